@@ -1,0 +1,268 @@
+=============
+Design Review
+=============
+
+The plan of rcwdrv was reviewed before design work began, and a second review
+of the changed plan followed. Both looked for inputs on which the design would
+fail. Each failing case is listed here with the change that answers it and the
+test, bench or report that covers it. The project is at its first stage, the
+characterisation spine, which holds the sky130A Liberty of inv_2 and inv_8 at
+tt_025C_1v80, the ngspice job pool with its result cache, and the unit tests.
+A case whose part is not yet built is covered by a pending row, which stays in
+the list of open items (``signoff/pending``) until the part and its gate exist.
+
+
+1. Review of the Plan
+=====================
+
+The first review searched the whole plan for failures in normal operation, at
+limits and mode changes, and against the budgets. Its figures come from the
+review's probe runs with ngspice 45 and Magic 8.3, not from the project's runs.
+Every fix below is already part of the plan, and section numbers refer to
+rcwdrv Architecture. The thirteen findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case (review's probe runs)
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The unseen-point gate could not fail, because a model that missed was
+       dropped from ``drivers.json`` before scoring. With Ro and Co swapped
+       between sky130 inv_2 and inv_8, both miss by 3 times and are dropped,
+       and the gate passes on clkinv_4 and buf_16 alone.
+     - serious
+     - Score each cell and corner of section 2. A model is left out only where
+       a committed pending row names it with its error, and the run does not
+       edit that list (sections 8.4 and 12.1).
+     - ``rcwdrv:drivers:unseen_points``, ``rcwdrv:faults:ro_co_swap``
+   * - 2
+     - The Bakoglu and Meindl delay omits each repeater's intrinsic delay and
+       output capacitance, so it cannot meet a 10% gate. ihp inv_1 on 10 mm of
+       Metal3 gives 0.683 ns by formula and 1.05 ns simulated (+54%). sky130
+       on 3 mm of met1 gives 261 ps against 380 ps (+46%). On ihp 3 mm Metal2
+       the classic ``k`` is 7.6% slower than ``k - 1``.
+     - serious
+     - Gate an extended expression that adds the fitted intrinsic delay and
+       ``Cp`` of each stage, and choose ``k`` and ``h`` from it. The classic
+       ``k``, ``h`` and ``T50`` are reported beside it with their measured gap
+       and are not gated (section 9).
+     - ``rcwdrv:repeaters:bench``
+   * - 3
+     - The sky130 instance multiplier ``m`` does not reach the transistors, so
+       a repeater of size ``h`` is a unit cell. The inv_1 operating point draws
+       295.29 uA at ``m=1`` and at ``m=19``. On ihp ``m`` works (0.290 mA
+       against 5.50 mA).
+     - serious
+     - Build a repeater of size ``h`` from ``round(h)`` parallel instances. A
+       unit test checks on both kits that its DC output current is ``h`` times
+       the unit cell's within 1% (section 9).
+     - ``rcwdrv:repeaters:sizing``
+   * - 4
+     - The ihp tech LEF holds the high-resistance corner. It gives Metal1
+       0.135 ohm/sq and 20 ohm a via, where the typical ITF gives 0.110 ohm/sq
+       and 9 ohm. Its edge capacitance gives 68.8 fF for 1 mm of Metal1 against
+       84.8 fF from Magic's typical rules, about 10% of a delay behind 1 kohm.
+     - serious
+     - Read ihp resistance from the typical ITF and capacitance from Magic's
+       typical rules, and report the LEF beside them. ihp capacitance is
+       checked at one point by an isolated-line hand calculation. A
+       commented-out ``RESISTANCE`` line is a reader test case (section 6.1).
+     - ``rcwdrv:wires:layers``
+   * - 5
+     - Sensitivity was taken at the net's far end, but slack is spent at the
+       receiver output, which slows further with the far-end slew. For sky130
+       inv_8, 3 mm of met1 and inv_2 (falling), the net moves 2.52 ps/% and the
+       receiver output 3.78 ps/%.
+     - serious
+     - Take both reliability figures at the receiving cell's output and
+       confirm them in ngspice at that point (section 11).
+     - ``rcwdrv:sensitivity:bench``
+   * - 6
+     - The 20 ps floor exempted via chains and narrowed segments from
+       confirmation. Eight via1 cuts (36 ohm) with 258 fF downstream move the
+       delay 1.3 ps between 90% and 110% of R, where 3 mm of met3 moves 9.5 ps.
+     - serious
+     - Confirm a part by scaling it alone until the delay moves 20 ps or
+       reaches the predicted rise, and compare slopes over that step at 5% or
+       2 ps. A bisection without a bracket is an error (section 11).
+     - ``rcwdrv:sensitivity:bench``
+   * - 7
+     - A Nelder-Mead driver fit on ngspice playback overruns the CPU budget
+       and, on 2 cores, the 60 minute limit. Compact transients take 0.9 s to
+       10.5 s, a fit at ``-maxiter 400`` makes 316 evaluations, and 24 fits
+       cost 121 to 237 core-minutes before fault copies refit them.
+     - serious
+     - The CSM comes from DC tables and charges with no search, and only the
+       buffers' ``t0`` and ``dt`` are fitted. Results are cached under a deck
+       digest, so benches and fault copies rerun only what a patch changes
+       (sections 5.2, 8.2 and 13).
+     - ``rcwdrv:drivers:csm``. The result cache is built and covered by the
+       job pool cache tests in ``tests/spice.test``.
+   * - 8
+     - The Magic check compared only a delay behind 1 kohm, which hides
+       resistance errors on thick layers, and R at 125 C was not checked. met5
+       carries 1.1% of that delay, so a resistance of zero or of 5.7 times
+       passes a 5% gate.
+     - moderate
+     - Compare Magic's R and C each with the layer model at 2%, and check
+       R(T) by one ngspice run of the kit's metal resistor model at 125 C. The
+       delay comparison stays for unit faults (section 6.2).
+     - ``rcwdrv:wires:magic``, ``rcwdrv:wires:r_of_t``
+   * - 9
+     - Two planned fault catches could not work. ``reduce_net`` converges back
+       to the detailed net, so far-end lumping does not reach the timed paths.
+       With wire capacitance dominant, a dropped 0.69 moves the sensitivity by
+       only 1.4%.
+     - moderate
+     - Far-end lumping is caught by the ladder test and the dropped factor by
+       the 0.69 test, which miss by 3% to 44% (section 12.2).
+     - ``rcwdrv:faults:pi_far_end``, ``rcwdrv:faults:drop_069``
+   * - 10
+     - A constant-Ro Thevenin driver cannot meet the unseen-point bound,
+       because the saturated transistor is a current source. Fitted for the
+       worst error on 20 inv_2 falling points (0.1 mm to 4 mm of met1 into
+       2 fF to 200 fF), it still misses by about 15% at both the lightest and
+       the heaviest load on 0.1 mm. Lumped loads want about 2.15 kohm and long
+       wires about 1.5 kohm.
+     - serious
+     - Use a CSM, the cell's I(Vin, Vout) table from a DC sweep played through
+       XSPICE ``table2D`` with Miller and output capacitance, and a fitted
+       internal ramp for buffers. Ro and Co remain its linear summary. The
+       review's probe of this form on inv_2 matched within 0.4%, and within
+       4.5% (3.1 ps) at the lightest point (section 8).
+     - ``rcwdrv:drivers:csm``
+   * - 11
+     - The constant-Ro model overstates the resistance sensitivity. For inv_2
+       at 2 mm and 50 fF the transistor delay moves 20.9 ps between 90% and
+       110% of R, and the Thevenin model 37.2 ps (+78%). At 4 mm and 10 fF it
+       is 70.5 ps against 99.4 ps (+41%). For a 50 ps slack it predicts a
+       26.9% rise, which gains only 28 ps.
+     - serious
+     - Compute the figures on the compact path (driver CSM, reduced net,
+       receiver CSM) in ngspice, and report OpenSTA over R-scaled SPEF beside
+       them with its measured error. Both are confirmed at transistor level
+       (section 11).
+     - ``rcwdrv:sensitivity:bench``
+   * - 12
+     - Batched transients kept every plot in memory. 84 ladder transients of
+       one cell and corner at 11 MB to 15 MB each reach 0.9 GB to 1.3 GB a
+       process, about 10 GB with 8 processes.
+     - moderate
+     - Save only the measured nodes and destroy each plot after its measures.
+       The run report gives peak memory against the specification's 1 GB limit
+       (sections 5.2 and 13).
+     - Built. Peak memory of each stage is given in
+       ``runs/sky130A/tt_025C_1v80/report.md``.
+   * - 13
+     - The delay calculator decides whether the path bound holds. With the
+       kit's 25 C Liberty and inv_2 behind 2 mm and 4 mm of met1,
+       ``dmp_ceff_elmore`` is 3% and 2% low, ``arnoldi`` 19% and 23% high, and
+       ``dmp_ceff_two_pole`` gives 227 ps against 473 ps.
+     - note
+     - Report each path with each calculator, and gate the one that the flow
+       names (section 10).
+     - ``rcwdrv:paths:timed``
+
+The review also confirmed three bounds of the plan, again by its probe runs
+and not the project's. A ladder of 10 sections lies within 1% of one of 200
+sections. The constant 0.69 is 0.45% below ln 2. The parts of the lecture's
+worked example, 78 fF of area and 760 fF of fringe capacitance, sum to 838 fF
+per cm, although the slide prints 848 fF per cm (ECE 124a/256c VLSI RC(L)
+Interconnect Models, slide "How to use fringe capacitance tables"). The
+project uses 838 fF per cm.
+
+
+2. Second Review
+================
+
+A second review of the changed plan found five more cases. Cases 1, 2, 3 and 5
+concern parts that are not built yet, and nothing was simulated for them.
+Their figures are the second review's, not the project's, and the fix column
+gives the rule that the part must follow when it is built. Case 4 concerns the
+result cache, which is built, and its fix is in place. Severity is graded on
+the scale of section 1, and section numbers again refer to rcwdrv
+Architecture. The five cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case (second review's figures)
+     - severity
+     - fix, or rule for the part
+     - covered by
+   * - 1
+     - ``reduce_net`` picks N from the far-end delay at nominal R alone, so
+       a net can pass with a wrong sensitivity and near-pin delay (sections
+       6.4 and 11). Behind Ro, a line of R = 3Ro (about 3 mm of minimum-width
+       met1 behind 900 ohm) gives 1.868 RoC with one pi section and 1.865 RoC
+       distributed, so N = 1 passes by coincidence. Its delay change from 90%
+       to 110% of R is 6% low. At R = 10Ro it adds 2.45 RoC instead of 2.67, so
+       the reported rise that consumes a slack is too large. A pin near the
+       driver crosses 50% at 0.40 RoC instead of 0.20. No gate times a near
+       pin, and the sensitivity gate sees only its listed nets.
+     - serious
+     - N must be chosen so that the delay of each load pin, and its gain at
+       each scaled resistance that the report uses, agree with the detailed
+       net within 1%. The check is repeated at the predicted rise.
+     - Not built and not simulated. ``rcwdrv:nets:reduce_all_pins``
+   * - 2
+     - For small parts the gate confirms a different slope from the one
+       printed (sections 11 and 12.1). Ten 9 ohm vias near the receiver with
+       10 fF behind them give about 0.6 ps of delay, so the runs at 90% and
+       110% differ by about 0.12 ps, and a 0.05 ps time-step error makes the
+       printed figure 40% wrong. The gate instead scales the chain about 30
+       times, finds matching slopes there and passes. The printed ps per
+       percent is compared with nothing.
+     - serious
+     - A part confirmed over an enlarged step must report its slope from that
+       same step, and the step must be printed. Half the step must give the
+       same slope within 5%.
+     - Not built and not simulated. ``rcwdrv:sensitivity:small_parts``
+   * - 3
+     - A buffer's CSM cannot be played back as a receiver (sections 8.1 and
+       11). Its internal ramp starts ``t0`` after the input's 50% crossing and
+       lasts ``dt``, both looked up by input slew. For buf_16 or buf_8 at the
+       end of a wire, that crossing and slew come out of the same run and move
+       with each resistance step. On a slow far-end edge the first stage
+       switches before 50%, so ``t0`` would be negative, which no triggered
+       source can produce. Nets with inverter receivers pass, while a net
+       ending in a buffer has no valid model.
+     - serious
+     - The buffer's first stage must also be a current table, driven by the
+       actual input waveform. The gated net cases of each kit must include a
+       buffer receiver.
+     - Not built and not simulated. ``rcwdrv:drivers:buffer_receiver``
+   * - 4
+     - The result cache could return old passes after a file behind a deck
+       changed (section 5.2). The digest covered only the filled deck text,
+       while the deck includes the netlist by name and CSM playback reads
+       ``drivers.sp`` and a ``table2D`` data file. Re-characterising a driver,
+       a patch that halves its current table, or a new kit model file at the
+       same path leaves the deck text unchanged, so old delays are returned,
+       to fault copies as well.
+     - serious
+     - Fixed. The digest holds the contents of each file that a deck reads,
+       through nested includes and ``.lib`` sections, together with the
+       ngspice start-up lines and the ngspice version.
+     - Unit test in ``tests/spice.test`` that changes an included file behind
+       the same path and sees a new digest.
+   * - 5
+     - The unseen-point gate scores the driver models at one input slew only
+       (sections 8.2 and 8.4). A buffer's ``t0`` and ``dt`` are fitted at each
+       slew and interpolated, but the scored points fall in one slew interval.
+       With eight slews, six of the seven intervals go unscored, possibly the
+       last among them. buf_16 could hold 2% at the scored slew and miss by
+       10% in the slowest interval, and the arc checks of signoff test the
+       Liberty tables, not the CSM.
+     - serious
+     - Each cell, edge and corner must be scored at the midpoint of each slew
+       interval, the last included, with at least the shortest and the longest
+       wire at each.
+     - Not built and not simulated. ``rcwdrv:drivers:every_slew_interval``

@@ -1,0 +1,580 @@
+################################################################
+# cells.tcl  cell characterisation on a refined slew and load grid
+################################################################
+
+namespace eval rcwdrv {
+  variable cells
+  array set cells {}
+  variable table_names {cell_rise cell_fall rise_transition fall_transition}
+  variable arc_bound_pct 5.0
+  variable arc_bound_ps  2.0
+}
+
+################################################################
+# Grid and interpolation
+################################################################
+
+proc rcwdrv::geometric_axis { low high count } {
+  if { $count < 2 || !($low > 0) || !($high > $low) } {
+    fail 401 "geometric axis needs 0 < low < high and two points or more ($low, $high, $count)."
+  }
+  set axis {}
+  set ratio [expr {pow(double($high) / $low, 1.0 / ($count - 1))}]
+  for { set index 0 } { $index < $count - 1 } { incr index } {
+    lappend axis [expr {$low * pow($ratio, $index)}]
+  }
+  lappend axis [expr {double($high)}]
+  return $axis
+}
+
+# Index of the interval holding x; the last interval for x at the top and
+# the end intervals outside the axis, as a table lookup extrapolates.
+proc rcwdrv::axis_interval { axis x } {
+  set last [expr {[llength $axis] - 2}]
+  if { $last < 0 } {
+    fail 402 "an axis needs two points or more."
+  }
+  for { set index 0 } { $index < $last } { incr index } {
+    if { $x < [lindex $axis [expr {$index + 1}]] } {
+      return $index
+    }
+  }
+  return $last
+}
+
+# Bilinear interpolation of a table held as rows over the first axis.
+proc rcwdrv::bilinear { axis_1 axis_2 table x y } {
+  set i [axis_interval $axis_1 $x]
+  set j [axis_interval $axis_2 $y]
+  set x0 [lindex $axis_1 $i]
+  set x1 [lindex $axis_1 [expr {$i + 1}]]
+  set y0 [lindex $axis_2 $j]
+  set y1 [lindex $axis_2 [expr {$j + 1}]]
+  set u [expr {($x - $x0) / double($x1 - $x0)}]
+  set v [expr {($y - $y0) / double($y1 - $y0)}]
+  set f00 [lindex $table $i $j]
+  set f01 [lindex $table $i [expr {$j + 1}]]
+  set f10 [lindex $table [expr {$i + 1}] $j]
+  set f11 [lindex $table [expr {$i + 1}] [expr {$j + 1}]]
+  return [expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01
+                + $u * (1 - $v) * $f10 + $u * $v * $f11}]
+}
+
+# A miss as a share of its bound, so that above 1 fails.
+proc rcwdrv::miss_ratio { predicted simulated } {
+  variable arc_bound_pct
+  variable arc_bound_ps
+  set bound [expr {max($arc_bound_pct / 100.0 * abs($simulated), $arc_bound_ps * 1e-12)}]
+  return [expr {abs($predicted - $simulated) / $bound}]
+}
+
+proc rcwdrv::worst_miss { misses } {
+  set worst {}
+  foreach miss $misses {
+    if { $worst eq {} || [dict get $miss ratio] > [dict get $worst ratio] } {
+      set worst $miss
+    }
+  }
+  return $worst
+}
+
+# Bilinear interpolation at a cell centre errs by about h^2/8 times the
+# second derivative along each axis. The axis with the larger estimate,
+# from second divided differences of the grid, is split.
+proc rcwdrv::axis_at_fault { axis_1 axis_2 table i j } {
+  set along_1 0.0
+  set along_2 0.0
+  foreach row [list $j [expr {$j + 1}]] {
+    set column [lmap line $table {lindex $line $row}]
+    set along_1 [expr {max($along_1, [curvature_error $axis_1 $column $i])}]
+  }
+  foreach line [list $i [expr {$i + 1}]] {
+    set along_2 [expr {max($along_2, [curvature_error $axis_2 [lindex $table $line] $j])}]
+  }
+  return [expr {$along_1 >= $along_2 ? "slew" : "load"}]
+}
+
+proc rcwdrv::curvature_error { axis values interval } {
+  set count [llength $axis]
+  if { $count < 3 } {
+    return 0.0
+  }
+  set width [expr {[lindex $axis [expr {$interval + 1}]] - [lindex $axis $interval]}]
+  set worst 0.0
+  foreach start [list [expr {$interval - 1}] $interval] {
+    if { $start < 0 || $start + 2 >= $count } {
+      continue
+    }
+    lassign [lrange $axis $start [expr {$start + 2}]] x0 x1 x2
+    lassign [lrange $values $start [expr {$start + 2}]] f0 f1 f2
+    set second [expr {2.0 * (($f2 - $f1) / ($x2 - $x1) - ($f1 - $f0) / ($x1 - $x0)) / ($x2 - $x0)}]
+    set worst [expr {max($worst, abs($second) * $width * $width / 8.0)}]
+  }
+  return $worst
+}
+
+################################################################
+# Characterisation
+################################################################
+
+rcwdrv::define_cmd_args "characterize_cell" {cell_name -corner corner_name [-kit kit_name] \
+                                                [-slews count] [-loads count] [-rounds count] \
+                                                [-jobs count] [-points_per_deck count]}
+
+proc rcwdrv::characterize_cell { args } {
+  variable cells
+  parse_key_args "characterize_cell" args keys {-corner -kit -slews -loads -rounds -jobs -points_per_deck}
+  check_argc_eq1 "characterize_cell" $args
+  require_keys "characterize_cell" keys {-corner}
+  set cell_name [lindex $args 0]
+  set kit [get_kit "characterize_cell" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
+  set kit_name [dict get $kit name]
+  set corner [get_corner "characterize_cell" $kit_name $keys(-corner)]
+  set options [dict create slews 8 loads 8 rounds 3 jobs [spice::core_count] points_per_deck 200]
+  foreach key [dict keys $options] {
+    if { [info exists keys(-$key)] } {
+      dict set options $key $keys(-$key)
+    }
+  }
+  foreach key {slews loads} {
+    if { [check_positive_integer "characterize_cell" -$key [dict get $options $key]] < 2 } {
+      fail 403 "characterize_cell -$key must be 2 or more."
+    }
+  }
+  check_count "characterize_cell" -rounds [dict get $options rounds]
+  check_positive_integer "characterize_cell" -jobs [dict get $options jobs]
+  check_positive_integer "characterize_cell" -points_per_deck [dict get $options points_per_deck]
+
+  set bench [cell_bench $kit $corner $cell_name]
+  lassign [read_liberty_index_range [dict get $kit liberty] $cell_name] slew_low slew_high load_low load_high
+  set slews [geometric_axis [expr {$slew_low * 1e-9}] [expr {$slew_high * 1e-9}] [dict get $options slews]]
+  set loads [geometric_axis [expr {$load_low * 1e-12}] [expr {$load_high * 1e-12}] [dict get $options loads]]
+  set stage "cells/$kit_name/[dict get $corner name]/$cell_name"
+  progress "characterising $cell_name at [dict get $corner name]: [llength $slews] x [llength $loads] grid"
+
+  # output current and light-load delay set each transient's window
+  set bench [probe_cell $bench $slews $loads $options $stage]
+
+  # grid and centres, then refinement rounds
+  set simulated [dict create]
+  set pin [list [lindex $slews [expr {[llength $slews] / 2 - 1}]] [lindex $loads [expr {[llength $loads] / 2 - 1}]]]
+  set round 0
+  set worst {}
+  set history {}
+  while 1 {
+    set wanted {}
+    foreach slew $slews {
+      foreach load $loads {
+        if { ![dict exists $simulated [point_key $slew $load]] } {
+          lappend wanted [list $slew $load [expr {$slew == [lindex $pin 0] && $load == [lindex $pin 1]}]]
+        }
+      }
+    }
+    foreach {slew load} [centre_list $slews $loads] {
+      if { ![dict exists $simulated [point_key $slew $load]] } {
+        lappend wanted [list $slew $load 0]
+      }
+    }
+    progress "$cell_name round $round: [llength $wanted] points"
+    set measured [measure_points $bench $wanted $options $stage "r$round"]
+    foreach {key value} $measured {
+      if { [dict exists $value charge] } {
+        dict set bench pin_charge [dict get $value charge]
+      }
+      dict set simulated $key $value
+    }
+    set misses [centre_misses $slews $loads $simulated]
+    set failing [lmap miss $misses {expr {[dict get $miss ratio] > 1.0 ? $miss : [continue]}}]
+    set worst [worst_miss $misses]
+    lappend history [dict create round $round slews [llength $slews] loads [llength $loads] \
+                       points [llength $wanted] failing [llength $failing] worst $worst]
+    progress "$cell_name round $round: worst centre miss [format %.2f [dict get $worst ratio]] of the bound\
+              ([dict get $worst table] at slew [format %.4g [expr {[dict get $worst slew] * 1e9}]] ns,\
+              load [format %.4g [expr {[dict get $worst load] * 1e12}]] pF), [llength $failing] cells over"
+    if { $failing eq {} || $round >= [dict get $options rounds] } {
+      break
+    }
+    incr round
+    lassign [split_axes $slews $loads $simulated $failing] slews loads
+  }
+
+  variable table_names
+  set tables [dict create]
+  foreach name $table_names {
+    dict set tables $name [table_of $slews $loads $simulated $name]
+  }
+  lassign [dict get $bench pin_charge] charge_rise charge_fall
+  set vdd [dict get $corner voltage]
+  set result [dict merge $bench [dict create \
+      corner [dict get $corner name] slews $slews loads $loads tables $tables \
+      rise_capacitance [expr {$charge_rise / $vdd}] fall_capacitance [expr {$charge_fall / $vdd}] \
+      worst $worst history $history passed [expr {$failing eq {}}] \
+      stats [spice::stage_stats $stage]]]
+  set cells($kit_name,[dict get $corner name],$cell_name) $result
+  if { $failing ne {} } {
+    warn 404 "$cell_name at [dict get $corner name]: [llength $failing] grid cells still miss after\
+              $round rounds (worst [format %.2f [dict get $worst ratio]] of the bound); it is left out of the library."
+  }
+  return $cell_name
+}
+
+proc rcwdrv::point_key { slew load } {
+  return [format "%.6e %.6e" $slew $load]
+}
+
+proc rcwdrv::centre_list { slews loads } {
+  set list {}
+  for { set i 0 } { $i < [llength $slews] - 1 } { incr i } {
+    for { set j 0 } { $j < [llength $loads] - 1 } { incr j } {
+      lappend list [expr {([lindex $slews $i] + [lindex $slews [expr {$i + 1}]]) / 2.0}] \
+                   [expr {([lindex $loads $j] + [lindex $loads [expr {$j + 1}]]) / 2.0}]
+    }
+  }
+  return $list
+}
+
+proc rcwdrv::table_of { slews loads points name } {
+  set table {}
+  foreach slew $slews {
+    set row {}
+    foreach load $loads {
+      lappend row [dict get $points [point_key $slew $load] $name]
+    }
+    lappend table $row
+  }
+  return $table
+}
+
+proc rcwdrv::centre_misses { slews loads simulated } {
+  variable table_names
+  set tables [dict create]
+  foreach name $table_names {
+    dict set tables $name [table_of $slews $loads $simulated $name]
+  }
+  set misses {}
+  for { set i 0 } { $i < [llength $slews] - 1 } { incr i } {
+    for { set j 0 } { $j < [llength $loads] - 1 } { incr j } {
+      set slew [expr {([lindex $slews $i] + [lindex $slews [expr {$i + 1}]]) / 2.0}]
+      set load [expr {([lindex $loads $j] + [lindex $loads [expr {$j + 1}]]) / 2.0}]
+      set centre [dict get $simulated [point_key $slew $load]]
+      foreach name $table_names {
+        set predicted [bilinear $slews $loads [dict get $tables $name] $slew $load]
+        set actual [dict get $centre $name]
+        lappend misses [dict create i $i j $j table $name slew $slew load $load \
+                          predicted $predicted simulated $actual \
+                          ratio [miss_ratio $predicted $actual]]
+      }
+    }
+  }
+  return $misses
+}
+
+# Adds the midpoint of each failing interval to the axis at fault, worst
+# first, one split an interval.
+proc rcwdrv::split_axes { slews loads points failing } {
+  set added_slews {}
+  set added_loads {}
+  foreach miss [lsort -real -decreasing -command {apply {{a b} {
+      expr {[dict get $a ratio] < [dict get $b ratio] ? -1 : [dict get $a ratio] > [dict get $b ratio]}}}} $failing] {
+    set i [dict get $miss i]
+    set j [dict get $miss j]
+    set table [table_of $slews $loads $points [dict get $miss table]]
+    if { [axis_at_fault $slews $loads $table $i $j] eq "slew" } {
+      lappend added_slews [expr {([lindex $slews $i] + [lindex $slews [expr {$i + 1}]]) / 2.0}]
+    } else {
+      lappend added_loads [expr {([lindex $loads $j] + [lindex $loads [expr {$j + 1}]]) / 2.0}]
+    }
+  }
+  return [list [lsort -real -unique [concat $slews $added_slews]] \
+               [lsort -real -unique [concat $loads $added_loads]]]
+}
+
+################################################################
+# Benches
+################################################################
+
+# Ports, function and the SPICE lines of one cell at one corner.
+proc rcwdrv::cell_bench { kit corner cell_name } {
+  set netlist_path [dict get $kit netlist]
+  set ports [read_subckt_ports $netlist_path $cell_name]
+  set functions [read_verilog_function [dict get $kit verilog] $cell_name]
+  set area [read_lef_area [dict get $kit lef] $cell_name]
+  if { [dict size $functions] != 1 } {
+    fail 405 "$cell_name has [dict size $functions] outputs; only single-output cells are characterised."
+  }
+  set output [lindex [dict keys $functions] 0]
+  set function [dict get $functions $output]
+  set roles [dict get $kit supplies]
+  set inputs {}
+  foreach port $ports {
+    if { $port ne $output && ![dict exists $roles $port] } {
+      lappend inputs $port
+    }
+  }
+  if { [llength $inputs] != 1 } {
+    fail 406 "$cell_name has inputs [join $inputs {, }]; only single-input cells are characterised."
+  }
+  set input [lindex $inputs 0]
+  set high [logic_value $function $input 1]
+  set low [logic_value $function $input 0]
+  if { $high == $low } {
+    fail 407 "$cell_name: output $output does not depend on $input ($function)."
+  }
+  set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+
+  # supply nets by role
+  set vdd [dict get $corner voltage]
+  set nodes [dict create]
+  foreach port $ports {
+    if { [dict exists $roles $port] } {
+      dict set nodes $port [expr {[dict get $roles $port] in {primary_power nwell} ? "vdd" : "0"}]
+    }
+  }
+  set header [read_liberty_header [dict get $kit liberty]]
+  return [dict create kit [dict get $kit name] cell $cell_name ports $ports input $input \
+            output $output function $function sense $sense area $area nodes $nodes \
+            roles $roles vdd $vdd header $header \
+            model_header [model_header [dict get $kit name] $corner] \
+            netlist [subckt_text $netlist_path $cell_name]]
+}
+
+proc rcwdrv::logic_value { function input value } {
+  set text [regsub -all "\\m$input\\M" $function $value]
+  if { [catch { expr $text } result] || $result ni {0 1} } {
+    fail 408 "cannot evaluate function '$function' with $input = $value."
+  }
+  return $result
+}
+
+proc rcwdrv::instance_line { bench name input output } {
+  set words [list $name]
+  foreach port [dict get $bench ports] {
+    if { $port eq [dict get $bench input] } {
+      lappend words $input
+    } elseif { $port eq [dict get $bench output] } {
+      lappend words $output
+    } else {
+      lappend words [dict get $bench nodes $port]
+    }
+  }
+  lappend words [dict get $bench cell]
+  return [join $words " "]
+}
+
+# Thresholds in volts and the full-swing ramp of a table slew.
+proc rcwdrv::bench_levels { bench } {
+  set header [dict get $bench header]
+  set vdd [dict get $bench vdd]
+  set levels [dict create]
+  foreach key [dict keys $header *_pct_*] {
+    dict set levels $key [expr {$vdd * [dict get $header $key] / 100.0}]
+  }
+  return $levels
+}
+
+proc rcwdrv::full_ramp { bench slew } {
+  set header [dict get $bench header]
+  set span [expr {([dict get $header slew_upper_threshold_pct_rise]
+                   - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
+  return [expr {$slew * [dict get $header slew_derate_from_library] / $span}]
+}
+
+proc rcwdrv::deck_text { bench title runs fixture } {
+  set vdd [dict get $bench vdd]
+  set supplies "Vsupply vdd 0 $vdd"
+  return [spice::fill [spice::template arc_deck.sp] [dict create \
+      title $title header [dict get $bench model_header] netlist [dict get $bench netlist] \
+      supplies $supplies vdd $vdd input in output out load 1f fixture $fixture runs $runs \
+      dut [instance_line $bench Xdut in out]] "arc_deck.sp"]
+}
+
+# The output current with the output held at the opposite rail, and the
+# delay into the lightest load at the fastest slew.
+proc rcwdrv::probe_cell { bench slews loads options stage } {
+  set vdd [dict get $bench vdd]
+  set high [logic_value [dict get $bench function] [dict get $bench input] 1]
+  set fixture [spice::fill [spice::template probe_fixture.sp] [dict create vdd $vdd \
+      hold_high [expr {$high ? 0 : $vdd}] hold_low [expr {$high ? $vdd : 0}] \
+      dut_high [instance_line $bench Xhigh in_high out_high] \
+      dut_low [instance_line $bench Xlow in_low out_low]] "probe_fixture.sp"]
+  set window [dict create t_rise 10e-12 settle 2e-9 max_step 1e-12]
+  set runs [spice::template probe.ctl]
+  append runs [arc_run $bench p0 [lindex $slews 0] [lindex $loads 0] $window 0]
+  set name "[dict get $bench kit]_[dict get $bench cell]_[lindex [split $stage /] 2]_probe"
+  set deck [dict create name $name text [deck_text $bench "probe of [dict get $bench cell]" $runs $fixture] \
+              measures {i_high i_low d1_p0 d2_p0 s1_p0 s2_p0 e1_p0 e2_p0}]
+  set measured [dict get [spice::run [list $deck] -kit [dict get $bench kit] -jobs 1 -stage $stage] $name]
+  check_settled $bench $measured p0 $name
+  foreach key {i_high i_low} {
+    if { !([dict get $measured $key] > 0) } {
+      fail 409 "[dict get $bench cell]: no output current ($key = [dict get $measured $key]) in $name."
+    }
+  }
+  set current [expr {min([dict get $measured i_high], [dict get $measured i_low])}]
+  dict set bench resistance [expr {$vdd / (2.0 * $current)}]
+  dict set bench light_delay [expr {max(abs([dict get $measured d1_p0]), abs([dict get $measured d2_p0]))}]
+  dict set bench isat_high [dict get $measured i_high]
+  dict set bench isat_low [dict get $measured i_low]
+  return $bench
+}
+
+# The window after each input edge is twenty times the estimated output
+# delay, and the step is a twentieth of it. The ramp is left out of the
+# step, because a slow input can still give a fast output edge.
+proc rcwdrv::transient_window { bench slew load } {
+  set estimate [expr {[dict get $bench light_delay] + 0.69 * [dict get $bench resistance] * $load}]
+  return [dict create t_rise 10e-12 settle [expr {20.0 * $estimate}] max_step [expr {$estimate / 20.0}]]
+}
+
+# One control block: the input rises, holds and falls, and both output
+# edges are measured with the header's thresholds.
+proc rcwdrv::arc_run { bench point slew load window charge } {
+  set levels [bench_levels $bench]
+  set ramp [full_ramp $bench $slew]
+  set t_rise [dict get $window t_rise]
+  set settle [dict get $window settle]
+  set t_fall [expr {$t_rise + $ramp + $settle}]
+  set stop [expr {$t_fall + $ramp + $settle}]
+  set first_rises [logic_value [dict get $bench function] [dict get $bench input] 1]
+  set edge_1 [expr {$first_rises ? "rise" : "fall"}]
+  set edge_2 [expr {$first_rises ? "fall" : "rise"}]
+  set values [dict create point $point slew [format %.4e $slew] load [format %.4e $load] \
+      vdd [dict get $bench vdd] input in output out edge_1 $edge_1 edge_2 $edge_2 \
+      t_rise $t_rise ramp [format %.6e $ramp] width [format %.6e $settle] \
+      period [format %.6e [expr {2.0 * $stop}]] t_fall [format %.6e $t_fall] stop [format %.6e $stop] \
+      t_end [format %.6e [expr {$stop - 0.01 * $settle}]] \
+      step [format %.4e [expr {$stop / 1000.0}]] \
+      max_step [format %.4e [dict get $window max_step]] \
+      v_in_rise [dict get $levels input_threshold_pct_rise] v_in_fall [dict get $levels input_threshold_pct_fall]]
+  foreach {edge number} [list $edge_1 1 $edge_2 2] {
+    dict set values v_out_$number [dict get $levels output_threshold_pct_$edge]
+    set lower [dict get $levels slew_lower_threshold_pct_$edge]
+    set upper [dict get $levels slew_upper_threshold_pct_$edge]
+    dict set values v_start_$number [expr {$edge eq "rise" ? $lower : $upper}]
+    dict set values v_end_$number [expr {$edge eq "rise" ? $upper : $lower}]
+  }
+  dict set values charge [expr {$charge ? [spice::fill [spice::template charge.ctl] $values "charge.ctl"] : ""}]
+  return [spice::fill [spice::template arc_run.ctl] $values "arc_run.ctl"]
+}
+
+proc rcwdrv::check_settled { bench measured point deck } {
+  set vdd [dict get $bench vdd]
+  set first_rises [logic_value [dict get $bench function] [dict get $bench input] 1]
+  set targets [expr {$first_rises ? [list $vdd 0.0] : [list 0.0 $vdd]}]
+  foreach number {1 2} target $targets {
+    set value [dict get $measured e${number}_$point]
+    if { abs($value - $target) > 0.02 * $vdd } {
+      fail 410 "[dict get $bench cell] point $point of $deck: the output ends edge $number at $value V, not within 2% of $target V."
+    }
+  }
+}
+
+# Runs points in decks of at most points_per_deck. Returns a dict from
+# point key to its table values, and the input charges where asked.
+proc rcwdrv::measure_points { bench wanted options stage tag } {
+  set decks {}
+  set members {}
+  set size [dict get $options points_per_deck]
+  set count [llength $wanted]
+  set deck_count [expr {max(1, ($count + $size - 1) / $size)}]
+  set per_deck [expr {($count + $deck_count - 1) / $deck_count}]
+  for { set start 0 } { $start < $count } { incr start $per_deck } {
+    set chunk [lrange $wanted $start [expr {$start + $per_deck - 1}]]
+    set name "[dict get $bench kit]_[dict get $bench cell]_[lindex [split $stage /] 2]_${tag}_[llength $decks]"
+    set runs ""
+    set measures {}
+    set index 0
+    set chunk_points {}
+    foreach want $chunk {
+      lassign $want slew load charge
+      set point "p$index"
+      append runs [arc_run $bench $point $slew $load [transient_window $bench $slew $load] $charge]
+      lappend measures d1_$point s1_$point e1_$point d2_$point s2_$point e2_$point
+      if { $charge } {
+        lappend measures q1_$point q2_$point
+      }
+      lappend chunk_points $point $want
+      incr index
+    }
+    lappend decks [dict create name $name measures $measures \
+                     text [deck_text $bench "[dict get $bench cell] arcs $tag" $runs ""]]
+    lappend members $name $chunk_points
+  }
+  set results [spice::run $decks -kit [dict get $bench kit] -jobs [dict get $options jobs] -stage $stage]
+
+  set first_rises [logic_value [dict get $bench function] [dict get $bench input] 1]
+  set derate [dict get $bench header slew_derate_from_library]
+  set out [dict create]
+  foreach {name chunk_points} $members {
+    set measured [dict get $results $name]
+    foreach {point want} $chunk_points {
+      lassign $want slew load charge
+      check_settled $bench $measured $point $name
+      set edge_1 [expr {$first_rises ? "rise" : "fall"}]
+      set edge_2 [expr {$first_rises ? "fall" : "rise"}]
+      set value [dict create \
+          cell_$edge_1 [dict get $measured d1_$point] cell_$edge_2 [dict get $measured d2_$point] \
+          ${edge_1}_transition [expr {[dict get $measured s1_$point] / $derate}] \
+          ${edge_2}_transition [expr {[dict get $measured s2_$point] / $derate}]]
+      if { $charge } {
+        # the source delivers the charge, so its current is negative on the rising input
+        set rising [expr {-[dict get $measured q1_$point]}]
+        set falling [dict get $measured q2_$point]
+        if { !($rising > 0) || !($falling > 0) } {
+          fail 411 "[dict get $bench cell] point $point of $name: input charge has the wrong sign\
+                    (rising [format %.4g $rising] C, falling [format %.4g $falling] C)."
+        }
+        dict set value charge [list $rising $falling]
+      }
+      dict set out [point_key $slew $load] $value
+    }
+  }
+  return $out
+}
+
+################################################################
+# Results file
+################################################################
+
+rcwdrv::define_cmd_args "write_cells_json" {-corner corner_name [-kit kit_name] [-file path]}
+
+proc rcwdrv::write_cells_json { args } {
+  variable cells
+  package require json::write
+  parse_key_args "write_cells_json" args keys {-corner -kit -file}
+  check_argc_eq0 "write_cells_json" $args
+  require_keys "write_cells_json" keys {-corner}
+  set kit_name [dict get [get_kit "write_cells_json" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
+  set corner_name [dict get [get_corner "write_cells_json" $kit_name $keys(-corner)] name]
+  set path [expr {[info exists keys(-file)] ? $keys(-file)
+                  : [file join $spice::build_dir $kit_name $corner_name cells.json]}]
+  set entries {}
+  foreach key [lsort [array names cells "$kit_name,$corner_name,*"]] {
+    set result $cells($key)
+    set history {}
+    foreach round [dict get $result history] {
+      set worst [dict get $round worst]
+      lappend history [json::write object round [dict get $round round] \
+          slews [dict get $round slews] loads [dict get $round loads] \
+          points [dict get $round points] failing [dict get $round failing] \
+          worst_ratio [dict get $worst ratio] worst_table [json::write string [dict get $worst table]] \
+          worst_slew_ns [expr {[dict get $worst slew] * 1e9}] worst_load_pf [expr {[dict get $worst load] * 1e12}]]
+    }
+    set stats [dict get $result stats]
+    lappend entries [dict get $result cell] [json::write object \
+        passed [expr {[dict get $result passed] ? "true" : "false"}] \
+        sense [json::write string [dict get $result sense]] \
+        function [json::write string [dict get $result function]] \
+        area_um2 [dict get $result area] \
+        slews_ns [json::write array {*}[lmap value [dict get $result slews] {expr {$value * 1e9}}]] \
+        loads_pf [json::write array {*}[lmap value [dict get $result loads] {expr {$value * 1e12}}]] \
+        rise_capacitance_pf [expr {[dict get $result rise_capacitance] * 1e12}] \
+        fall_capacitance_pf [expr {[dict get $result fall_capacitance] * 1e12}] \
+        isat_high_a [dict get $result isat_high] isat_low_a [dict get $result isat_low] \
+        rounds [json::write array {*}$history] \
+        processes [dict get $stats processes] cached_decks [dict get $stats cached] \
+        cpu_seconds [dict get $stats cpu_seconds] peak_kb [dict get $stats peak_kb]]
+  }
+  write_file_atomic $path "[json::write object {*}$entries]\n"
+  return $path
+}

@@ -1,0 +1,565 @@
+################################################################
+# kit.tcl  process kits, corners and the kit file readers
+################################################################
+
+namespace eval rcwdrv {
+  variable kits
+  variable kit_table
+  array set kits {}
+
+  # The paths are under $PDK_ROOT. Supply roles name the Liberty pg_type
+  # of each supply port of the kit's cells.
+  set kit_table {
+    sky130A {
+      library      sky130_fd_sc_hd
+      signoff_kit  sky130hd
+      models       {libs.tech/combined/sky130.lib.spice}
+      section      {%s}
+      osdi         {}
+      init         {{set num_threads=1} {set ngbehavior=hsa} {set ng_nomodcheck}}
+      netlist      libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+      lef          libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+      verilog      libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+      liberty      libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+      supplies     {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
+    }
+    ihp-sg13g2 {
+      library      sg13g2_stdcell
+      signoff_kit  ihp-sg13g2
+      models       {libs.tech/ngspice/models/cornerMOSlv.lib}
+      section      {mos_%s}
+      osdi         {libs.tech/ngspice/osdi/psp103.osdi libs.tech/ngspice/osdi/psp103_nqs.osdi
+                    libs.tech/ngspice/osdi/r3_cmc.osdi libs.tech/ngspice/osdi/mosvar.osdi}
+      init         {{set num_threads=1} {set ng_nomodcheck}}
+      netlist      libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+      lef          libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+      verilog      libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+      liberty      libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+      supplies     {VDD primary_power VSS primary_ground}
+    }
+  }
+}
+
+################################################################
+# Kits
+################################################################
+
+rcwdrv::define_cmd_args "read_kit" {kit_name [-pdk_root path]}
+
+proc rcwdrv::read_kit { args } {
+  variable kits
+  variable kit_table
+  parse_key_args "read_kit" args keys {-pdk_root}
+  check_argc_eq1 "read_kit" $args
+  set name [lindex $args 0]
+  check_member "read_kit" kit $name [dict keys $kit_table]
+
+  if { [info exists keys(-pdk_root)] } {
+    set root $keys(-pdk_root)
+  } elseif { [info exists ::env(PDK_ROOT)] } {
+    set root $::env(PDK_ROOT)
+  } else {
+    fail 201 "read_kit: PDK_ROOT is not set and -pdk_root was not given."
+  }
+  set kit [dict get $kit_table $name]
+  set folder [file join $root $name]
+  if { ![file isdirectory $folder] } {
+    fail 202 "read_kit: kit folder $folder does not exist."
+  }
+
+  # every kit file must be there before anything runs
+  foreach field {netlist lef verilog liberty} {
+    set path [file join $folder [dict get $kit $field]]
+    if { ![file readable $path] } {
+      fail 203 "read_kit $name: missing kit file $path ($field)."
+    }
+    dict set kit $field $path
+  }
+  set models {}
+  foreach path [dict get $kit models] {
+    set path [file join $folder $path]
+    if { ![file readable $path] } {
+      fail 203 "read_kit $name: missing kit file $path (models)."
+    }
+    lappend models $path
+  }
+  dict set kit models $models
+  set osdi {}
+  foreach path [dict get $kit osdi] {
+    set path [file join $folder $path]
+    if { ![file readable $path] } {
+      fail 203 "read_kit $name: missing kit file $path (osdi)."
+    }
+    lappend osdi $path
+  }
+  dict set kit osdi $osdi
+
+  dict set kit name $name
+  dict set kit root $folder
+  dict set kit header [read_liberty_header [dict get $kit liberty]]
+  dict set kit corners {}
+  set kits($name) $kit
+  variable current_kit $name
+  progress "kit $name from $folder"
+  return $name
+}
+
+proc rcwdrv::kit_names {} {
+  variable kit_table
+  return [dict keys $kit_table]
+}
+
+proc rcwdrv::get_kit { cmd {name ""} } {
+  variable kits
+  variable current_kit
+  if { $name eq "" } {
+    if { ![info exists current_kit] } {
+      fail 204 "$cmd: no kit has been read (read_kit [join [kit_names] { or }])."
+    }
+    set name $current_kit
+  }
+  if { ![info exists kits($name)] } {
+    fail 205 "$cmd: kit '$name' has not been read; read: [join [lsort [array names kits]] {, }]."
+  }
+  return $kits($name)
+}
+
+proc rcwdrv::kit_value { kit_name key } {
+  variable kits
+  return [dict get $kits($kit_name) $key]
+}
+
+################################################################
+# Corners
+################################################################
+
+rcwdrv::define_cmd_args "define_corner" {corner_name -process tt|ss|ff|sf|fs \
+                                           -voltage volts -temperature celsius [-kit kit_name]}
+
+proc rcwdrv::define_corner { args } {
+  variable kits
+  parse_key_args "define_corner" args keys {-process -voltage -temperature -kit}
+  check_argc_eq1 "define_corner" $args
+  require_keys "define_corner" keys {-process -voltage -temperature}
+  set name [lindex $args 0]
+  set kit_name [dict get [get_kit "define_corner" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
+
+  check_member "define_corner" process $keys(-process) {tt ss ff sf fs}
+  check_positive_float "define_corner" -voltage $keys(-voltage)
+  check_float "define_corner" -temperature $keys(-temperature)
+  if { $keys(-temperature) < -273.15 } {
+    fail 206 "define_corner -temperature $keys(-temperature) is below absolute zero."
+  }
+  set corner [dict create name $name kit $kit_name process $keys(-process) \
+                voltage [expr {double($keys(-voltage))}] \
+                temperature [expr {double($keys(-temperature))}]]
+  dict set kits($kit_name) corners $name $corner
+  return $name
+}
+
+proc rcwdrv::get_corner { cmd kit_name corner_name } {
+  variable kits
+  set corners [dict get $kits($kit_name) corners]
+  if { ![dict exists $corners $corner_name] } {
+    set known [dict keys $corners]
+    if { $known eq {} } {
+      set known {none}
+    }
+    fail 207 "$cmd: unknown corner '$corner_name' of kit $kit_name; defined: [join $known {, }]."
+  }
+  return [dict get $corners $corner_name]
+}
+
+################################################################
+# SPICE set-up of a kit and corner
+################################################################
+
+# The model header that every deck of this kit and corner starts with.
+proc rcwdrv::model_header { kit_name corner } {
+  variable kits
+  set kit $kits($kit_name)
+  set section [format [dict get $kit section] [dict get $corner process]]
+  set lines {}
+  foreach path [dict get $kit models] {
+    lappend lines ".lib \"$path\" $section"
+  }
+  lappend lines ".temp [dict get $corner temperature]"
+  return [join $lines "\n"]
+}
+
+proc rcwdrv::spice_init { kit_name } {
+  variable kits
+  set kit $kits($kit_name)
+  set lines [dict get $kit init]
+  foreach path [dict get $kit osdi] {
+    lappend lines "osdi '$path'"
+  }
+  return [join $lines "\n"]
+}
+
+proc rcwdrv::spice_environment { kit_name } {
+  return [list PDK $kit_name]
+}
+
+################################################################
+# Liberty header
+################################################################
+
+# Reads the library-level attributes ahead of the first cell group. Only
+# thresholds, units and nominal conditions are taken; no table is read.
+proc rcwdrv::read_liberty_header { path } {
+  set stream [open_kit_file $path "Liberty"]
+  set attributes [dict create]
+  set depth 0
+  set number 0
+  set continued 0
+  set in_comment 0
+  while { [gets $stream line] >= 0 } {
+    incr number
+    # comments
+    if { $in_comment } {
+      set end [string first "*/" $line]
+      if { $end < 0 } {
+        continue
+      }
+      set line [string range $line [expr {$end + 2}] end]
+      set in_comment 0
+    }
+    while { [set start [string first "/*" $line]] >= 0 } {
+      set end [string first "*/" $line [expr {$start + 2}]]
+      if { $end < 0 } {
+        set line [string range $line 0 [expr {$start - 1}]]
+        set in_comment 1
+        break
+      }
+      set line [string replace $line $start [expr {$end + 1}] " "]
+    }
+    set text [string trim $line]
+
+    if { $continued } {
+      set continued [string match {*\\} $text]
+      continue
+    }
+    if { $text eq "" } {
+      continue
+    }
+    if { [regexp {^(\w+)\s*:\s*(.*?)\s*;$} $text -> name value] } {
+      if { $depth == 1 } {
+        dict set attributes $name [string trim $value "\""]
+      }
+    } elseif { [regexp {^(\w+)\s*\((.*)\)\s*\{$} $text -> group group_args] } {
+      if { $depth == 1 && $group eq "cell" } {
+        break
+      }
+      incr depth
+    } elseif { [regexp {^(\w+)\s*\((.*)\)\s*;$} $text -> name value] } {
+      if { $depth == 1 } {
+        dict set attributes $name $value
+      }
+    } elseif { [regexp {^\w+\s*\(.*\\$} $text] } {
+      set continued 1
+    } elseif { $text eq "\}" } {
+      incr depth -1
+      if { $depth < 0 } {
+        close $stream
+        fail 211 "$path:$number: unbalanced '\}' in the Liberty header."
+      }
+    } else {
+      close $stream
+      fail 212 "$path:$number: cannot read Liberty line '$text'."
+    }
+  }
+  close $stream
+
+  set header [dict create file $path]
+  foreach name {input_threshold_pct_rise input_threshold_pct_fall
+                output_threshold_pct_rise output_threshold_pct_fall
+                slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+                slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+                slew_derate_from_library time_unit capacitive_load_unit} {
+    if { ![dict exists $attributes $name] } {
+      fail 213 "$path: the Liberty header has no $name."
+    }
+    dict set header $name [dict get $attributes $name]
+  }
+  foreach name [dict keys $header *_pct_*] {
+    set value [dict get $header $name]
+    if { ![string is double -strict $value] || $value <= 0 || $value >= 100 } {
+      fail 214 "$path: $name is '$value', not a percentage between 0 and 100."
+    }
+  }
+  set derate [dict get $header slew_derate_from_library]
+  if { ![string is double -strict $derate] || $derate <= 0 || $derate > 1 } {
+    fail 214 "$path: slew_derate_from_library is '$derate', not in (0, 1]."
+  }
+  if { ![regexp {^1(\.0*)?\s*ns$} [dict get $header time_unit]] } {
+    fail 215 "$path: time_unit [dict get $header time_unit] is not 1ns."
+  }
+  if { ![regexp -nocase {^\s*1(\.0*)?\s*,\s*"?pf"?\s*$} [dict get $header capacitive_load_unit]] } {
+    fail 215 "$path: capacitive_load_unit [dict get $header capacitive_load_unit] is not 1 pf."
+  }
+  return $header
+}
+
+proc rcwdrv::open_kit_file { path what } {
+  if { ![file readable $path] } {
+    fail 216 "cannot read $what file $path."
+  }
+  return [open $path r]
+}
+
+################################################################
+# Netlist ports
+################################################################
+
+proc rcwdrv::read_subckt_ports { path cell } {
+  set stream [open_kit_file $path "netlist"]
+  set number 0
+  set ports {}
+  set found 0
+  set names {}
+  while { [gets $stream line] >= 0 } {
+    incr number
+    if { $found } {
+      if { [regexp {^\+(.*)$} $line -> more] } {
+        lappend ports {*}$more
+        continue
+      }
+      break
+    }
+    if { [regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest] } {
+      lappend names $name
+      if { $name eq $cell } {
+        set found 1
+        set start $number
+        foreach word $rest {
+          if { [string first "=" $word] >= 0 } {
+            break
+          }
+          lappend ports $word
+        }
+      }
+    }
+  }
+  close $stream
+  if { !$found } {
+    fail 221 "$path: no .subckt $cell; cells: [join [lsort $names] {, }]."
+  }
+  if { [llength $ports] < 2 } {
+    fail 222 "$path:$start: .subckt $cell has [llength $ports] ports."
+  }
+  return $ports
+}
+
+# The cell's own subcircuit, with the subcircuits it calls, as text. A
+# deck includes this instead of the whole kit netlist.
+proc rcwdrv::subckt_text { path cell } {
+  set blocks [dict create]
+  set name ""
+  foreach line [split [read_text $path "netlist"] "\n"] {
+    if { [regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] } {
+      dict set blocks $name [list $line]
+    } elseif { $name ne "" } {
+      dict lappend blocks $name $line
+      if { [regexp -nocase {^\s*\.ends} $line] } {
+        set name ""
+      }
+    }
+  }
+  if { ![dict exists $blocks $cell] } {
+    fail 221 "$path: no .subckt $cell; cells: [join [lsort [dict keys $blocks]] {, }]."
+  }
+  set wanted [list $cell]
+  set out {}
+  while { $wanted ne {} } {
+    set name [lindex $wanted 0]
+    set wanted [lrange $wanted 1 end]
+    if { [lsearch -exact $out $name] >= 0 } {
+      continue
+    }
+    lappend out $name
+    foreach line [dict get $blocks $name] {
+      if { [regexp -nocase {^\s*x\S*\s+(.*)$} $line -> rest] } {
+        foreach word $rest {
+          if { [dict exists $blocks $word] } {
+            lappend wanted $word
+          }
+        }
+      }
+    }
+  }
+  set text ""
+  foreach name $out {
+    append text [join [dict get $blocks $name] "\n"] "\n"
+  }
+  return $text
+}
+
+################################################################
+# LEF area
+################################################################
+
+proc rcwdrv::read_lef_area { path cell } {
+  set stream [open_kit_file $path "LEF"]
+  set number 0
+  set inside 0
+  set names {}
+  set area ""
+  while { [gets $stream line] >= 0 } {
+    incr number
+    set text [string trim [regsub {#.*$} $line ""]]
+    if { [regexp {^MACRO\s+(\S+)$} $text -> name] } {
+      lappend names $name
+      set inside [expr {$name eq $cell}]
+      continue
+    }
+    if { !$inside } {
+      continue
+    }
+    if { [regexp {^SIZE\M} $text] } {
+      if { ![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $text -> width height]
+           || ![string is double -strict $width] || ![string is double -strict $height]
+           || $width <= 0 || $height <= 0 } {
+        close $stream
+        fail 231 "$path:$number: cannot read the SIZE of $cell: '$text'."
+      }
+      set area [expr {$width * $height}]
+    } elseif { [regexp "^END\\s+$cell\$" $text] } {
+      break
+    }
+  }
+  close $stream
+  if { [lsearch -exact $names $cell] < 0 } {
+    fail 232 "$path: no MACRO $cell; cells: [join [lsort $names] {, }]."
+  }
+  if { $area eq "" } {
+    fail 233 "$path: MACRO $cell has no SIZE."
+  }
+  return $area
+}
+
+################################################################
+# Verilog function
+################################################################
+
+# Gives the cell's output function in Liberty syntax from the gate
+# primitives of its functional model. A power-good primitive passes its
+# first input through.
+proc rcwdrv::read_verilog_function { path cell } {
+  set text [read_text $path "Verilog"]
+  set modules {}
+  set at 0
+  while { [regexp -indices -start $at "\\mmodule\\s+[string map {$ \\$} $cell]\\s*\\(" $text found] } {
+    set start [lindex $found 0]
+    set end [string first "endmodule" $text $start]
+    if { $end < 0 } {
+      fail 244 "$path: module $cell has no endmodule."
+    }
+    lappend modules [string range $text $start [expr {$end - 1}]]
+    set at $end
+  }
+  if { $modules eq {} } {
+    set names [lmap {all name} [regexp -all -inline {\mmodule\s+(\w+)} $text] {set name}]
+    fail 241 "$path: no module $cell; cells: [join [lsort -unique $names] {, }]."
+  }
+  foreach module $modules {
+    set module [regsub -all {/\*.*?\*/} $module " "]
+    set module [regsub -all -line {//.*$} $module ""]
+    set module [regsub -all {\mspecify\M.*?\mendspecify\M} $module ""]
+    set outputs {}
+    set inputs {}
+    foreach {all direction names} [regexp -all -inline {\m(input|output)\s+([^;]*);} $module] {
+      foreach name [split $names ", \t\n"] {
+        if { $name ne "" } {
+          lappend ${direction}s $name
+        }
+      }
+    }
+    set drivers [dict create]
+    foreach statement [split $module ";"] {
+      if { [regexp {^\s*(not|buf|and|or|nand|nor|xor|xnor|\S*udp_pwrgood\S*)\s+(?:[\w$]+\s*)?\(([^)]*)\)\s*$} \
+              $statement -> gate pins] } {
+        set pins [lmap pin [split $pins ","] {string trim $pin}]
+        dict set drivers [lindex $pins 0] [list $gate [lrange $pins 1 end]]
+      }
+    }
+    if { [dict size $drivers] == 0 || $outputs eq {} } {
+      continue
+    }
+    set supplies {VPWR VGND VPB VNB VDD VSS}
+    set signals [lmap name $inputs {
+      if { [lsearch -exact $supplies $name] >= 0 } { continue } else { set name }
+    }]
+    set functions [dict create]
+    foreach output $outputs {
+      dict set functions $output [verilog_expression $drivers $output $signals 0 $path $cell]
+    }
+    return $functions
+  }
+  fail 242 "$path: module $cell has no gate primitives to read a function from."
+}
+
+proc rcwdrv::verilog_expression { drivers net inputs depth path cell } {
+  if { [lsearch -exact $inputs $net] >= 0 } {
+    return $net
+  }
+  if { $depth > 32 || ![dict exists $drivers $net] } {
+    fail 243 "$path: module $cell: net $net is not driven by a gate or an input."
+  }
+  lassign [dict get $drivers $net] gate pins
+  if { [string match *pwrgood* $gate] } {
+    set pins [lrange $pins 0 0]
+  }
+  set terms {}
+  foreach pin $pins {
+    lappend terms [verilog_expression $drivers $pin $inputs [expr {$depth + 1}] $path $cell]
+  }
+  switch -glob -- $gate {
+    not   { return "(!$terms)" }
+    buf   { return [lindex $terms 0] }
+    and   { return "([join $terms &])" }
+    or    { return "([join $terms |])" }
+    nand  { return "!([join $terms &])" }
+    nor   { return "!([join $terms |])" }
+    xor   { return "([join $terms ^])" }
+    xnor  { return "!([join $terms ^])" }
+    default { return [lindex $terms 0] }
+  }
+}
+
+################################################################
+# Kit table index range
+################################################################
+
+# Only the first and last index of the cell's cell_rise table are taken,
+# to span the grid over the range the kit characterised. No value is read.
+proc rcwdrv::read_liberty_index_range { path cell } {
+  set text [read_text $path "Liberty"]
+  set start [string first "cell (\"$cell\")" $text]
+  if { $start < 0 } {
+    set start [string first "cell ($cell)" $text]
+  }
+  if { $start < 0 } {
+    set names [lmap {all name} [regexp -all -inline {\mcell\s*\(\s*"?(\w+)"?\s*\)} $text] {set name}]
+    fail 251 "$path: no cell $cell; cells: [join [lsort -unique $names] {, }]."
+  }
+  set table [string first "cell_rise" $text $start]
+  set next [string first "\n    cell (" $text [expr {$start + 1}]]
+  if { $table < 0 || ($next >= 0 && $table > $next) } {
+    fail 252 "$path: cell $cell has no cell_rise table."
+  }
+  set range {}
+  foreach index {index_1 index_2} {
+    if { ![regexp -start $table "$index\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $text -> values] } {
+      fail 253 "$path: the cell_rise table of $cell has no $index."
+    }
+    set numbers [lmap value [split $values ","] {string trim $value}]
+    foreach value $numbers {
+      if { ![string is double -strict $value] || $value <= 0 } {
+        fail 254 "$path: $index of $cell holds '$value', not a positive number."
+      }
+    }
+    lappend range [lindex $numbers 0] [lindex $numbers end]
+  }
+  return $range
+}

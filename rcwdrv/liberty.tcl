@@ -1,0 +1,203 @@
+################################################################
+# liberty.tcl  Liberty library writer
+################################################################
+
+rcwdrv::define_cmd_args "write_liberty" {-corner corner_name [-kit kit_name] [-cells cell_names] \
+                                           [-library name] [-comment text] [-file path]}
+
+proc rcwdrv::write_liberty { args } {
+  variable cells
+  parse_key_args "write_liberty" args keys {-corner -kit -cells -library -comment -file}
+  check_argc_eq0 "write_liberty" $args
+  require_keys "write_liberty" keys {-corner}
+  set kit [get_kit "write_liberty" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
+  set kit_name [dict get $kit name]
+  set corner [get_corner "write_liberty" $kit_name $keys(-corner)]
+  set corner_name [dict get $corner name]
+
+  set done {}
+  foreach key [lsort [array names cells "$kit_name,$corner_name,*"]] {
+    lappend done [lindex [split $key ,] 2]
+  }
+  set names [expr {[info exists keys(-cells)] ? $keys(-cells) : $done}]
+  if { $names eq {} } {
+    fail 501 "write_liberty: no cell of $kit_name has been characterised at $corner_name."
+  }
+  set written {}
+  set left_out {}
+  foreach name $names {
+    check_member "write_liberty" "cell characterised at $corner_name" $name $done
+    if { [dict get $cells($kit_name,$corner_name,$name) passed] } {
+      lappend written $name
+    } else {
+      lappend left_out $name
+    }
+  }
+  if { $written eq {} } {
+    fail 502 "write_liberty: every cell missed its bound at $corner_name ([join $left_out {, }]); no library is written."
+  }
+
+  set library [expr {[info exists keys(-library)] ? $keys(-library) : "rcwdrv_[dict get $kit library]__$corner_name"}]
+  set path [expr {[info exists keys(-file)] ? $keys(-file)
+                  : [file join $spice::build_dir $kit_name $corner_name lib $library.lib]}]
+  set comment [expr {[info exists keys(-comment)] ? $keys(-comment) : ""}]
+  set text [liberty_text $kit $corner $library $comment [lmap name $written {set cells($kit_name,$corner_name,$name)}]]
+  write_file_atomic $path $text
+  foreach name $left_out {
+    warn 503 "write_liberty: $name is left out of $path because its tables miss the bound."
+  }
+  progress "wrote $path ([llength $written] cells)"
+  return $path
+}
+
+################################################################
+# Text
+################################################################
+
+proc rcwdrv::liberty_number { value } {
+  return [format %.6g $value]
+}
+
+proc rcwdrv::liberty_list { values scale } {
+  return "\"[join [lmap value $values {liberty_number [expr {$value * $scale}]}] {, }]\""
+}
+
+proc rcwdrv::liberty_text { kit corner library comment results } {
+  set header [dict get $kit header]
+  set vdd [dict get $corner voltage]
+  set corner_name [dict get $corner name]
+  set lines {}
+  if { $comment ne "" } {
+    foreach line [split $comment "\n"] {
+      lappend lines "/* $line */"
+    }
+  }
+  lappend lines "library (\"$library\") \{"
+  lappend lines "  technology (cmos) ;"
+  lappend lines "  delay_model : table_lookup ;"
+  lappend lines "  time_unit : \"1ns\" ;"
+  lappend lines "  voltage_unit : \"1V\" ;"
+  lappend lines "  current_unit : \"1mA\" ;"
+  lappend lines "  pulling_resistance_unit : \"1kohm\" ;"
+  lappend lines "  leakage_power_unit : \"1nW\" ;"
+  lappend lines "  capacitive_load_unit (1, pf) ;"
+  foreach name [lsort [dict keys $header *_pct_*]] {
+    lappend lines "  $name : [liberty_number [dict get $header $name]] ;"
+  }
+  lappend lines "  slew_derate_from_library : [liberty_number [dict get $header slew_derate_from_library]] ;"
+  lappend lines "  nom_process : 1 ;"
+  lappend lines "  nom_voltage : [liberty_number $vdd] ;"
+  lappend lines "  nom_temperature : [liberty_number [dict get $corner temperature]] ;"
+  lappend lines "  operating_conditions (\"$corner_name\") \{"
+  lappend lines "    process : 1 ;"
+  lappend lines "    voltage : [liberty_number $vdd] ;"
+  lappend lines "    temperature : [liberty_number [dict get $corner temperature]] ;"
+  lappend lines "  \}"
+  lappend lines "  default_operating_conditions : \"$corner_name\" ;"
+
+  # supply voltages
+  foreach {port role} [dict get $kit supplies] {
+    set level [expr {$role in {primary_power nwell} ? $vdd : 0}]
+    lappend lines "  voltage_map ($port, [liberty_number $level]) ;"
+  }
+
+  # straight ramp driver waveform over every slew of the library
+  set slews {}
+  foreach result $results {
+    lappend slews {*}[dict get $result slews]
+  }
+  set slews [lsort -real -unique $slews]
+  set first [lindex $results 0]
+  set span [expr {([dict get $header slew_upper_threshold_pct_rise]
+                   - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
+  set derate [dict get $header slew_derate_from_library]
+  lappend lines "  lu_table_template (driver_waveform_template) \{"
+  lappend lines "    variable_1 : input_net_transition ;"
+  lappend lines "    variable_2 : normalized_voltage ;"
+  lappend lines "    index_1 (\"1, 2\") ;"
+  lappend lines "    index_2 (\"1, 2\") ;"
+  lappend lines "  \}"
+  lappend lines "  normalized_driver_waveform (driver_waveform_template) \{"
+  lappend lines "    driver_waveform_name : \"ramp\" ;"
+  lappend lines "    index_1 ([liberty_list $slews 1e9]) ;"
+  lappend lines "    index_2 (\"0, 0.5, 1\") ;"
+  set rows {}
+  foreach slew $slews {
+    set ramp [expr {$slew * $derate / $span}]
+    lappend rows [liberty_list [list 0 [expr {$ramp / 2}] $ramp] 1e9]
+  }
+  lappend lines "    values ([join $rows ", \\\n            "]) ;"
+  lappend lines "  \}"
+
+  lappend lines "  lu_table_template (delay_template) \{"
+  lappend lines "    variable_1 : input_net_transition ;"
+  lappend lines "    variable_2 : total_output_net_capacitance ;"
+  lappend lines "    index_1 (\"1, 2\") ;"
+  lappend lines "    index_2 (\"1, 2\") ;"
+  lappend lines "  \}"
+
+  foreach result $results {
+    lappend lines {*}[liberty_cell $result]
+  }
+  lappend lines "\}"
+  return "[join $lines \n]\n"
+}
+
+proc rcwdrv::liberty_cell { result } {
+  set lines {}
+  set cell [dict get $result cell]
+  set input [dict get $result input]
+  set output [dict get $result output]
+  set rise [dict get $result rise_capacitance]
+  set fall [dict get $result fall_capacitance]
+  lappend lines "  cell (\"$cell\") \{"
+  lappend lines "    area : [liberty_number [dict get $result area]] ;"
+  lappend lines "    driver_waveform_rise : \"ramp\" ;"
+  lappend lines "    driver_waveform_fall : \"ramp\" ;"
+  set power ""
+  set ground ""
+  foreach port [dict get $result ports] {
+    if { [dict exists [dict get $result roles] $port] } {
+      set role [dict get $result roles $port]
+      lappend lines "    pg_pin ($port) \{"
+      lappend lines "      voltage_name : $port ;"
+      lappend lines "      pg_type : $role ;"
+      lappend lines "    \}"
+      if { $role eq "primary_power" } {
+        set power $port
+      } elseif { $role eq "primary_ground" } {
+        set ground $port
+      }
+    }
+  }
+  lappend lines "    pin ($input) \{"
+  lappend lines "      direction : input ;"
+  lappend lines "      related_power_pin : $power ;"
+  lappend lines "      related_ground_pin : $ground ;"
+  lappend lines "      capacitance : [liberty_number [expr {($rise + $fall) / 2.0 * 1e12}]] ;"
+  lappend lines "      rise_capacitance : [liberty_number [expr {$rise * 1e12}]] ;"
+  lappend lines "      fall_capacitance : [liberty_number [expr {$fall * 1e12}]] ;"
+  lappend lines "    \}"
+  lappend lines "    pin ($output) \{"
+  lappend lines "      direction : output ;"
+  lappend lines "      function : \"[dict get $result function]\" ;"
+  lappend lines "      related_power_pin : $power ;"
+  lappend lines "      related_ground_pin : $ground ;"
+  lappend lines "      max_capacitance : [liberty_number [expr {[lindex [dict get $result loads] end] * 1e12}]] ;"
+  lappend lines "      timing () \{"
+  lappend lines "        related_pin : \"$input\" ;"
+  lappend lines "        timing_sense : [dict get $result sense] ;"
+  lappend lines "        timing_type : combinational ;"
+  foreach name {cell_rise rise_transition cell_fall fall_transition} {
+    lappend lines "        $name (delay_template) \{"
+    lappend lines "          index_1 ([liberty_list [dict get $result slews] 1e9]) ;"
+    lappend lines "          index_2 ([liberty_list [dict get $result loads] 1e12]) ;"
+    set rows [lmap row [dict get $result tables $name] {liberty_list $row 1e9}]
+    lappend lines "          values ([join $rows ", \\\n                  "]) ;"
+    lappend lines "        \}"
+  }
+  lappend lines "      \}"
+  lappend lines "    \}"
+  lappend lines "  \}"
+  return $lines
+}

@@ -1,0 +1,1 @@
+package ifneeded rcwdrv 0.1 [list source [file join $dir rcwdrv.tcl]]

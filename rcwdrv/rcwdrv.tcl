@@ -1,0 +1,23 @@
+################################################################
+# rcwdrv.tcl  package loader
+################################################################
+
+namespace eval rcwdrv {
+  variable version 0.1
+  variable home [file dirname [file normalize [info script]]]
+}
+
+foreach file {cmdargs kit spice cells liberty} {
+  source [file join $rcwdrv::home $file.tcl]
+}
+
+# Commands go to the global namespace unless the interpreter already has
+# one of the same name (OpenSTA's own stay in charge).
+foreach command [array names rcwdrv::cmd_args] {
+  if { [info commands ::$command] eq "" } {
+    interp alias {} ::$command {} rcwdrv::$command
+  }
+}
+unset command file
+
+package provide rcwdrv $rcwdrv::version

@@ -1,0 +1,5 @@
+op
+let i_high = abs(i(vhigh_out))
+let i_low = abs(i(vlow_out))
+print i_high i_low
+destroy all

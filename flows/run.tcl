@@ -6,8 +6,11 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require rcwdrv
 
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [rcwdrv::spice::core_count]}]
-if { [catch { exec git -C [file dirname [info script]] rev-parse --short HEAD } commit] } {
+set here [file dirname [info script]]
+if { [catch { exec git -C $here rev-parse --short HEAD } commit] } {
   set commit "none (not a git checkout)"
+} elseif { ![catch { exec git -C $here status --porcelain --untracked-files=no } changes] && $changes ne "" } {
+  append commit " with uncommitted changes"
 }
 set command "tclsh flows/run.tcl"
 

@@ -20,7 +20,7 @@ proc rcwdrv::define_cmd_args { cmd arglist } {
 proc rcwdrv::cmd_usage { cmd } {
   variable cmd_args
   if { [info exists cmd_args($cmd)] } {
-    return "$cmd $cmd_args($cmd)"
+    return [regsub -all {\s+} "$cmd $cmd_args($cmd)" " "]
   }
   return $cmd
 }

@@ -7,17 +7,18 @@ namespace eval rcwdrv {
   variable home [file dirname [file normalize [info script]]]
 }
 
-foreach file {cmdargs kit spice cells liberty} {
-  source [file join $rcwdrv::home $file.tcl]
+foreach rcwdrv::file {cmdargs kit spice cells liberty} {
+  source [file join $rcwdrv::home $rcwdrv::file.tcl]
 }
 
 # Commands go to the global namespace unless the interpreter already has
 # one of the same name (OpenSTA's own stay in charge).
-foreach command [array names rcwdrv::cmd_args] {
-  if { [info commands ::$command] eq "" } {
-    interp alias {} ::$command {} rcwdrv::$command
+apply {{} {
+  foreach command [array names rcwdrv::cmd_args] {
+    if { [info commands ::$command] eq "" && [info commands ::rcwdrv::$command] ne "" } {
+      interp alias {} ::$command {} rcwdrv::$command
+    }
   }
-}
-unset command file
+}}
 
 package provide rcwdrv $rcwdrv::version

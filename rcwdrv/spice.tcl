@@ -5,10 +5,8 @@
 namespace eval rcwdrv::spice {
   variable template_dir [file join [file dirname [file dirname [file normalize [info script]]]] templates]
   variable build_dir build
-  variable file_digests
   variable ngspice_version ""
   variable stats
-  array set file_digests {}
   array set stats {}
 }
 
@@ -97,17 +95,13 @@ proc rcwdrv::spice::log_errors { text } {
 # Digest
 ################################################################
 
+# No memo by time stamp, because a file rewritten within the same second at
+# the same size would keep its old digest.
 proc rcwdrv::spice::file_digest { path } {
-  variable file_digests
   if { ![file readable $path] } {
     rcwdrv::fail 321 "deck reads $path, which does not exist."
   }
-  file stat $path info
-  set key "$path $info(mtime) $info(size)"
-  if { ![info exists file_digests($key)] } {
-    set file_digests($key) [lindex [exec sha256sum $path] 0]
-  }
-  return $file_digests($key)
+  return [lindex [exec sha256sum $path] 0]
 }
 
 # Files a deck or start-up file names: includes, library sections, OSDI
@@ -176,6 +170,10 @@ proc rcwdrv::spice::deck_digest { text init {folder .} } {
 ################################################################
 
 rcwdrv::define_cmd_args "run_decks" {decks -kit kit_name [-jobs count] [-stage name]}
+
+proc rcwdrv::run_decks { decks args } {
+  return [spice::run $decks {*}$args]
+}
 
 # Each deck is a dict with name, text and measures. Returns a dict from
 # deck name to its measures. Any failure fails the whole call.
@@ -298,7 +296,7 @@ proc rcwdrv::spice::job_output { stream deck folder stage } {
   if { $errors ne {} } {
     lappend pool(errors) "deck $name failed ([lindex $errors 0]); deck [file join $folder deck.sp], log $log_path"
   } elseif { [catch { read_measures "$log\n$stderr_text" [dict get $deck measures] "deck $name" } measures] } {
-    lappend pool(errors) "[regsub {^Error \d+: } $measures {}]; deck [file join $folder deck.sp], log $log_path"
+    lappend pool(errors) "[string trimright [regsub {^Error \d+: } $measures {}] .]; deck [file join $folder deck.sp], log $log_path"
   } else {
     lappend pool(done) $name $measures
     rcwdrv::write_file_atomic [file join $build_dir cache [dict get $deck digest].log] $log

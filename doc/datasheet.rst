@@ -1,0 +1,107 @@
+================
+rcwdrv Datasheet
+================
+
+1. Design
+=========
+
+rcwdrv is a Tcl package that characterises standard-cell drivers on the
+sky130A and ihp-sg13g2 kits with ngspice 45 and writes Liberty libraries
+that OpenSTA and Yosys read. It runs in plain ``tclsh`` and inside OpenSTA's
+``sta``. Every table value comes from the project's own ngspice runs of the
+kit's plain transistor netlist and device models. The kit's Liberty file is
+read for its header thresholds and for the first and last index of each
+cell's tables, never for a value.
+
+The commands of the first release are listed below.
+
+=====================  ==========================================================
+command                function
+=====================  ==========================================================
+``read_kit``           reads a kit's paths, start-up lines and Liberty header
+``define_corner``      names a corner by process, supply and temperature
+``characterize_cell``  measures the delay and slew tables and pin capacitance
+``write_liberty``      writes one library per kit and corner
+``write_cells_json``   writes the measured grid, refinement and run figures
+=====================  ==========================================================
+
+Each simulation is a deck filled from a template in ``templates/``. A field
+left without a value stops the fill. Decks run in a pool of ngspice
+processes, one thread each, in their own run folder. A result is read only
+from ``.measure`` lines, and a failed measure, an ngspice error or a
+non-zero exit stops the stage with the deck and its log named. Results are
+cached under a digest of the deck, the ngspice version, the start-up lines
+and the contents of every file the deck reads.
+
+2. Kits and Corners
+===================
+
+The kits and corners of the specification are listed below. The 125 C
+corners and the whole ihp-sg13g2 library are not characterised yet and stand
+as open items.
+
+==========  ===============  ==============  =======  ==========  ===============  ==============
+kit         library          corner          process  supply (V)  temperature (C)  status
+==========  ===============  ==============  =======  ==========  ===============  ==============
+sky130A     sky130_fd_sc_hd  tt_025C_1v80    tt       1.80        25               built
+sky130A     sky130_fd_sc_hd  tt_125C_1v80    tt       1.80        125              open
+ihp-sg13g2  sg13g2_stdcell   typ_1p20V_25C   tt       1.20        25               open
+ihp-sg13g2  sg13g2_stdcell   typ_1p20V_125C  tt       1.20        125              open
+==========  ===============  ==============  =======  ==========  ===============  ==============
+
+The sky130A decks load section ``tt`` of ``libs.tech/combined/sky130.lib.spice``
+and start ngspice with one thread and ``ngbehavior=hsa``. Delay thresholds
+are 50% and slew thresholds 20% to 80%, with a derate of 1, as read from the
+kit's Liberty header. A table slew ``s`` is therefore driven as a straight
+full-swing ramp of ``s / 0.6``, which is the ``driver_waveform`` that the
+written library names.
+
+3. Cells
+========
+
+3.1 Method
+----------
+
+Port order comes from the ``.subckt`` line, function from the kit's Verilog
+and area from the kit's LEF. Each cell is first probed with two operating
+points, which give the output current with the output held at the opposite
+rail, and with one transient into the lightest load. These set the window
+and the largest time step of every later transient: the window after an
+input edge is twenty times the estimated delay, and the step is a twentieth
+of that delay. Each transient ends with a check that the output has settled
+within 2% of its rail, so a window that is too short is an error.
+
+The grid starts at eight slews and eight loads, spaced geometrically over
+the kit's own index range. The centre of every grid cell is simulated as
+well. Where bilinear interpolation misses ngspice at a centre by more than
+5% or 2 ps, whichever is larger, the interval is split on the axis whose
+estimated curvature error is larger. Refinement stops after three rounds,
+and a cell whose tables still miss is left out of the library. Input pin
+capacitance is the charge delivered by the input source over one edge,
+divided by the supply, at the grid point nearest the middle of both axes.
+
+All points of one round run in one ngspice process, so the model library
+loads once a round. Each point saves only the input, the output and the
+source current, and its plot is destroyed after its measures.
+
+3.2 Measured Results
+--------------------
+
+The figures below come from the run of commit b82e7a1 with the changes
+that follow it in the same commit history, made with ``make`` and ``make
+signoff`` on an 8-core machine from an empty build folder. The run report
+holds the full figures. The arc error is signoff's worst over the items it
+simulated, and the kit median is signoff's median error of the own tables
+against the kit's at 25 C.
+
+=========================  ==============  ===========  ===============  ==============  ============
+cell                       grid (S x L)    CPU (s)      input C (fF)     worst arc (ps)  share of bound
+=========================  ==============  ===========  ===============  ==============  ============
+sky130_fd_sc_hd__inv_2     10 x 12         39.6         4.11             1.62            0.81
+sky130_fd_sc_hd__inv_8     10 x 14         91.8         16.45            1.09            0.28
+=========================  ==============  ===========  ===============  ==============  ============
+
+The median error against the kit's tables at tt_025C_1v80 was 8.8%, where
+the specification allows 25% for plain netlists. Both cells stay within the
+budget of 2 core-minutes for one cell at one corner. The peak memory of an
+ngspice process was 77 MB, against 1 GB.

@@ -1,0 +1,20 @@
+/****************************************************************
+ * header_pct_at_limit.lib  Liberty header with a slew threshold of 100
+ ****************************************************************/
+library (rcwdrv_case) {
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  capacitive_load_unit (1, pf) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 100 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1 ;
+  cell (case_inv) {
+    area : 1 ;
+  }
+}

@@ -1,0 +1,134 @@
+################################################################
+# cmdargs.test  key parsing, value checks and numbered errors
+################################################################
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import -force rcwtest::*
+
+################################################################
+# Errors
+################################################################
+
+test cmdargs-fail-errorcode {fail gives the number in the error code and message} -body {
+  catch { rcwdrv::fail 999 "case message." } message options
+  list [dict get $options -errorcode] $message
+} -result {{RCWDRV 999} {Error 999: case message.}}
+
+test cmdargs-warn-stderr {warn writes a numbered warning to stderr} -body {
+  rcwdrv::warn 998 "case warning."
+} -errorOutput "Warning 998: case warning.\n" -result ""
+
+################################################################
+# Key parsing
+################################################################
+
+test cmdargs-keys-and-flags {keys, flags and positional arguments are parted} -body {
+  set words {first -kit sky130A -quiet second}
+  rcwdrv::parse_key_args "case_cmd" words keys {-kit} flags {-quiet -verbose}
+  list $words [array get keys] $flags(-quiet) $flags(-verbose)
+} -result {{first second} {-kit sky130A} 1 0}
+
+test cmdargs-negative-positional {a negative number is a positional argument} -body {
+  set words {-1.5 -kit sky130A}
+  rcwdrv::parse_key_args "case_cmd" words keys {-kit}
+  list $words $keys(-kit)
+} -result {-1.5 sky130A}
+
+test cmdargs-missing-value {a key without its value fails} -body {
+  failure { rcwdrv::define_corner tt_025C_1v80 -process } -process
+} -result {101 -process}
+
+test cmdargs-unknown-option {an unknown option fails with the usage} -body {
+  failure { rcwdrv::read_kit sky130A -root /opt/pdk } -root "read_kit kit_name"
+} -result {102 -root {read_kit kit_name}}
+
+test cmdargs-extra-positional {a positional argument to write_liberty fails} -body {
+  failure { rcwdrv::write_liberty extra -corner tt_025C_1v80 } write_liberty
+} -result {103 write_liberty}
+
+test cmdargs-no-positional {read_kit without a kit name fails} -body {
+  failure { rcwdrv::read_kit } read_kit
+} -result {104 read_kit}
+
+################################################################
+# Value checks
+################################################################
+
+test cmdargs-float-word {a word where a number is wanted fails} -body {
+  failure { rcwdrv::check_float case_cmd -voltage high } -voltage 'high'
+} -result {106 -voltage 'high'}
+
+test cmdargs-positive-zero {zero is not a positive number} -body {
+  failure { rcwdrv::check_positive_float case_cmd -voltage 0 } -voltage
+} -result {107 -voltage}
+
+test cmdargs-positive-integer {a fraction is not a job count} -body {
+  list [rcwdrv::check_positive_integer case_cmd -jobs 2] \
+       [failure { rcwdrv::check_positive_integer case_cmd -jobs 1.5 } -jobs] \
+       [failure { rcwdrv::check_positive_integer case_cmd -jobs 0 } -jobs]
+} -result {2 {108 -jobs} {108 -jobs}}
+
+test cmdargs-count {a count may be zero and not negative} -body {
+  list [rcwdrv::check_count case_cmd -rounds 0] [failure { rcwdrv::check_count case_cmd -rounds -1 } -rounds]
+} -result {0 {109 -rounds}}
+
+test cmdargs-member {an unknown member fails listing the known ones} -body {
+  failure { rcwdrv::check_member case_cmd kit nokit {sky130A ihp-sg13g2} } nokit "sky130A, ihp-sg13g2"
+} -result {110 nokit {sky130A, ihp-sg13g2}}
+
+################################################################
+# Files
+################################################################
+
+test cmdargs-atomic-write {an atomic write leaves the file and no temporary} -setup {
+  set folder [file join $rcwtest::scratch atomic]
+} -body {
+  rcwdrv::write_file_atomic [file join $folder out.txt] "line\n"
+  list [file_text [file join $folder out.txt]] [glob -nocomplain -directory $folder *.tmp*]
+} -result [list "line\n" {}]
+
+test cmdargs-read-missing {reading a missing file fails naming it} -body {
+  failure { rcwdrv::read_text [file join $rcwtest::scratch no_such.txt] } no_such.txt
+} -result {112 no_such.txt}
+
+################################################################
+# Commands
+################################################################
+
+test cmdargs-help-usage {help gives each command with its usage} -body {
+  set text [rcwdrv::help]
+  list [string match "*read_kit kit_name \\\[-pdk_root path\\\]*" $text] \
+       [string match "*write_liberty -corner corner_name*" $text]
+} -result {1 1}
+
+# The loader runs at global level, so it must leave the caller's own
+# variables as they were.
+test cmdargs-load-keeps-globals {loading the package keeps global variables} -setup {
+  set child [interp create]
+  $child eval [list lappend auto_path [file dirname $rcwtest::tests]]
+} -body {
+  $child eval {
+    set file case.lib
+    set command case_cmd
+    package require rcwdrv
+    list [info exists file] [info exists command]
+  }
+} -cleanup {
+  interp delete $child
+} -result {1 1}
+
+# Every command of the help text must be callable at global level.
+test cmdargs-commands-resolve {each listed command resolves to a procedure} -body {
+  set broken {}
+  foreach command [lsort [array names rcwdrv::cmd_args]] {
+    set target [interp alias {} ::$command]
+    if { $target ne "" && [info commands [lindex $target 0]] eq "" } {
+      lappend broken "$command -> $target"
+    } elseif { $target eq "" && [info commands ::$command] eq "" } {
+      lappend broken "$command has no command"
+    }
+  }
+  set broken
+} -result {}
+
+cleanupTests

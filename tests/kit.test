@@ -1,0 +1,219 @@
+################################################################
+# kit.test  kit set-up, corners and the kit file readers
+################################################################
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import -force rcwtest::*
+
+################################################################
+# Kits
+################################################################
+
+test kit-pdk-root-holds-kits {PDK_ROOT is set and holds both kits} -body {
+  list [info exists ::env(PDK_ROOT)] \
+       [file isdirectory [file join $rcwtest::pdk_root sky130A]] \
+       [file isdirectory [file join $rcwtest::pdk_root ihp-sg13g2]]
+} -result {1 1 1}
+
+test kit-read-both {both kits read from PDK_ROOT} -body {
+  list [rcwdrv::read_kit sky130A] [rcwdrv::read_kit ihp-sg13g2] [rcwdrv::read_kit sky130A]
+} -output "*kit sky130A*kit ihp-sg13g2*" -match glob -result {sky130A ihp-sg13g2 sky130A}
+
+test kit-nokit-lists-known {an unknown kit fails listing the known kits} -body {
+  failure { rcwdrv::read_kit nokit } nokit sky130A ihp-sg13g2
+} -result {110 nokit sky130A ihp-sg13g2}
+
+test kit-root-without-kit {a PDK root without the kit folder fails} -setup {
+  set root [file join $rcwtest::scratch empty_pdk]
+  file mkdir $root
+} -body {
+  failure { rcwdrv::read_kit sky130A -pdk_root $root } [file join $root sky130A]
+} -result [list 202 [file join $rcwtest::scratch empty_pdk sky130A]]
+
+# The netlist is there and the LEF is not, so the second kit file fails.
+test kit-missing-file {a kit folder missing a kit file fails naming it} -setup {
+  set root [file join $rcwtest::scratch partial_pdk]
+  put_text [file join $root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] "* empty\n"
+} -body {
+  failure { rcwdrv::read_kit sky130A -pdk_root $root } \
+    [file join $root sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] (lef)
+} -result [list 203 [file join $rcwtest::scratch partial_pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] (lef)]
+
+test kit-no-pdk-root {no PDK_ROOT and no -pdk_root fails} -setup {
+  set saved $::env(PDK_ROOT)
+  unset ::env(PDK_ROOT)
+} -body {
+  failure { rcwdrv::read_kit sky130A } PDK_ROOT
+} -cleanup {
+  set ::env(PDK_ROOT) $saved
+} -result {201 PDK_ROOT}
+
+################################################################
+# Corners
+################################################################
+
+test kit-corner-defined {a corner holds its process, voltage and temperature} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::define_corner ss_100C_1v60 -process ss -voltage 1.6 -temperature 100 -kit sky130A
+  set corner [rcwdrv::get_corner test sky130A ss_100C_1v60]
+  list [dict get $corner process] [dict get $corner voltage] [dict get $corner temperature]
+} -result {ss 1.6 100.0}
+
+test kit-corner-negative-voltage {a negative -voltage fails naming -voltage} -setup {
+  need_kit sky130A
+} -body {
+  failure { rcwdrv::define_corner bad -process tt -voltage -1.8 -temperature 25 -kit sky130A } -voltage -1.8
+} -result {107 -voltage -1.8}
+
+test kit-corner-missing-key {a corner without -temperature fails naming it} -setup {
+  need_kit sky130A
+} -body {
+  failure { rcwdrv::define_corner bad -process tt -voltage 1.8 -kit sky130A } -temperature
+} -result {105 -temperature}
+
+test kit-corner-unknown-process {an unknown process fails listing the known ones} -setup {
+  need_kit sky130A
+} -body {
+  failure { rcwdrv::define_corner bad -process xx -voltage 1.8 -temperature 25 -kit sky130A } \
+    'xx' "tt, ss, ff, sf, fs"
+} -result {110 'xx' {tt, ss, ff, sf, fs}}
+
+test kit-corner-below-absolute-zero {a temperature below absolute zero fails} -setup {
+  need_kit sky130A
+} -body {
+  failure { rcwdrv::define_corner bad -process tt -voltage 1.8 -temperature -300 -kit sky130A } -300
+} -result {206 -300}
+
+test kit-corner-kit-not-read {a corner of a kit not read fails listing the read kits} -setup {
+  need_kit sky130A
+} -body {
+  failure { rcwdrv::define_corner bad -process tt -voltage 1.8 -temperature 25 -kit nokit } nokit sky130A
+} -result {205 nokit sky130A}
+
+test kit-corner-unknown-name {an undefined corner fails listing the defined ones} -setup {
+  need_kit sky130A
+  rcwdrv::define_corner tt_025C_1v80 -process tt -voltage 1.8 -temperature 25 -kit sky130A
+} -body {
+  failure { rcwdrv::get_corner test sky130A ff_n40C_1v95 } ff_n40C_1v95 tt_025C_1v80
+} -result {207 ff_n40C_1v95 tt_025C_1v80}
+
+################################################################
+# Liberty header
+################################################################
+
+proc header_thresholds { path } {
+  set header [rcwdrv::read_liberty_header $path]
+  set out {}
+  foreach name {input_threshold_pct_rise input_threshold_pct_fall
+                output_threshold_pct_rise output_threshold_pct_fall
+                slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+                slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+                slew_derate_from_library} {
+    lappend out [expr {double([dict get $header $name])}]
+  }
+  return $out
+}
+
+test kit-header-sky130 {the sky130A Liberty gives 50 % delay and 20/80 slew thresholds} -body {
+  header_thresholds $rcwtest::sky130_liberty
+} -result {50.0 50.0 50.0 50.0 20.0 20.0 80.0 80.0 1.0}
+
+test kit-header-sg13g2 {the ihp-sg13g2 Liberty gives 50 % delay and 20/80 slew thresholds} -body {
+  header_thresholds $rcwtest::sg13g2_liberty
+} -result {50.0 50.0 50.0 50.0 20.0 20.0 80.0 80.0 1.0}
+
+test kit-header-garbled {a broken header line fails naming file and line} -body {
+  failure { rcwdrv::read_liberty_header [case header_garbled.lib] } \
+    header_garbled.lib:9: "input_threshold_pct_fall 50"
+} -result {212 header_garbled.lib:9: {input_threshold_pct_fall 50}}
+
+test kit-header-missing-attribute {a header without the derate fails naming it} -body {
+  failure { rcwdrv::read_liberty_header [case header_no_derate.lib] } \
+    header_no_derate.lib slew_derate_from_library
+} -result {213 header_no_derate.lib slew_derate_from_library}
+
+test kit-header-threshold-at-limit {a slew threshold of 100 fails} -body {
+  failure { rcwdrv::read_liberty_header [case header_pct_at_limit.lib] } \
+    slew_upper_threshold_pct_rise '100'
+} -result {214 slew_upper_threshold_pct_rise '100'}
+
+test kit-header-threshold-inside {a slew threshold of 99.9 is read} -body {
+  dict get [rcwdrv::read_liberty_header [case header_pct_inside.lib]] slew_upper_threshold_pct_rise
+} -result 99.9
+
+################################################################
+# Netlist ports
+################################################################
+
+test kit-ports-sky130-inv {sky130A inv_2 ports in netlist order} -body {
+  rcwdrv::read_subckt_ports $rcwtest::sky130_netlist sky130_fd_sc_hd__inv_2
+} -result {A VGND VNB VPB VPWR Y}
+
+test kit-ports-sg13g2-inv {ihp-sg13g2 inv_1 ports in netlist order} -body {
+  rcwdrv::read_subckt_ports $rcwtest::sg13g2_netlist sg13g2_inv_1
+} -result {Y A VDD VSS}
+
+test kit-ports-differ {the two kits order inverter ports differently} -body {
+  expr {[rcwdrv::read_subckt_ports $rcwtest::sky130_netlist sky130_fd_sc_hd__inv_2]
+        ne [rcwdrv::read_subckt_ports $rcwtest::sg13g2_netlist sg13g2_inv_1]}
+} -result 1
+
+test kit-ports-unknown-cell {an unknown cell fails listing the netlist cells} -body {
+  failure { rcwdrv::read_subckt_ports $rcwtest::sky130_netlist nokit_inv_2 } \
+    nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16
+} -result {221 nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16}
+
+################################################################
+# LEF area
+################################################################
+
+test kit-lef-area-inv {sky130A inv_2 is 1.38 by 2.72} -body {
+  within [rcwdrv::read_lef_area $rcwtest::sky130_lef sky130_fd_sc_hd__inv_2] 3.7536 0.0001
+} -result ok
+
+test kit-lef-area-case {the good macro of the case LEF is read} -body {
+  within [rcwdrv::read_lef_area [case garbled.lef] case_inv_good] 3.7536 0.0001
+} -result ok
+
+test kit-lef-garbled-size {a broken SIZE line fails naming file and line} -body {
+  failure { rcwdrv::read_lef_area [case garbled.lef] case_inv_garbled } garbled.lef:16: "SIZE 1.380 BY ;"
+} -result {231 garbled.lef:16: {SIZE 1.380 BY ;}}
+
+test kit-lef-unknown-macro {an unknown macro fails listing the macros} -body {
+  failure { rcwdrv::read_lef_area [case garbled.lef] nokit_inv } \
+    nokit_inv "cells: case_inv_garbled, case_inv_good"
+} -result {232 nokit_inv {cells: case_inv_garbled, case_inv_good}}
+
+################################################################
+# Verilog function
+################################################################
+
+test kit-verilog-sky130-inv {sky130A inv_2 is an inverter} -body {
+  rcwdrv::read_verilog_function $rcwtest::sky130_verilog sky130_fd_sc_hd__inv_2
+} -result {Y (!A)}
+
+test kit-verilog-sky130-buf {sky130A buf_16 is a buffer} -body {
+  rcwdrv::read_verilog_function $rcwtest::sky130_verilog sky130_fd_sc_hd__buf_16
+} -result {X A}
+
+test kit-verilog-sg13g2-buf {ihp-sg13g2 buf_8 is a buffer} -body {
+  rcwdrv::read_verilog_function $rcwtest::sg13g2_verilog sg13g2_buf_8
+} -result {X A}
+
+test kit-verilog-unknown-module {an unknown module fails listing the modules} -body {
+  failure { rcwdrv::read_verilog_function $rcwtest::sg13g2_verilog nokit_inv } nokit_inv sg13g2_inv_1
+} -result {241 nokit_inv sg13g2_inv_1}
+
+################################################################
+# Kit table range
+################################################################
+
+test kit-index-range-inv {sky130A inv_2 tables span 0.01 to 1.5 ns} -body {
+  lassign [rcwdrv::read_liberty_index_range $rcwtest::sky130_liberty sky130_fd_sc_hd__inv_2] \
+    slew_low slew_high load_low load_high
+  list [within $slew_low 0.01 1e-9] [within $slew_high 1.5 1e-9] \
+       [within $load_low 0.0005 1e-9] [expr {$load_high > $load_low}]
+} -result {ok ok ok 1}
+
+cleanupTests

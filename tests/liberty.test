@@ -1,0 +1,156 @@
+################################################################
+# liberty.test  Liberty writer on hand-made cell results
+################################################################
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import -force rcwtest::*
+
+################################################################
+# Hand-made results
+################################################################
+
+# Two slews by two loads, every table value distinct. Times are in
+# seconds and loads in farads, as characterize_cell stores them.
+proc hand_result { cell passed } {
+  return [dict create kit sky130A cell $cell corner tt_025C_1v80 \
+      ports {A VGND VNB VPB VPWR Y} input A output Y function "(!A)" sense negative_unate \
+      area 3.7536 roles {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
+      slews {1e-11 1.5e-9} loads {5e-16 2e-13} \
+      tables {
+        cell_rise       {{1.1e-11 1.2e-10} {3.1e-11 4.2e-10}}
+        cell_fall       {{1.3e-11 1.4e-10} {3.3e-11 4.4e-10}}
+        rise_transition {{1.5e-11 1.6e-10} {3.5e-11 4.6e-10}}
+        fall_transition {{1.7e-11 1.8e-10} {3.7e-11 4.8e-10}}
+      } \
+      rise_capacitance 2.3e-15 fall_capacitance 2.1e-15 passed $passed]
+}
+
+proc hand_setup {} {
+  need_kit sky130A
+  rcwdrv::define_corner tt_025C_1v80 -process tt -voltage 1.8 -temperature 25 -kit sky130A
+  array unset rcwdrv::cells sky130A,tt_025C_1v80,*
+  set rcwdrv::cells(sky130A,tt_025C_1v80,sky130_fd_sc_hd__inv_2) [hand_result sky130_fd_sc_hd__inv_2 1]
+}
+
+# The numbers of one attribute of a table group of the written text.
+proc table_numbers { text group attribute } {
+  set pattern [format {%s \(delay_template\) \{[^\}]*?%s \(([^;]*)\) ;} $group $attribute]
+  if { ![regexp $pattern $text -> values] } {
+    return "no $attribute in $group"
+  }
+  return [regexp -all -inline {[-+0-9.eE]+} $values]
+}
+
+set lib_folder [file join $rcwtest::scratch lib]
+set lib_path [file join $lib_folder hand.lib]
+
+################################################################
+# Text
+################################################################
+
+test liberty-writes-file {write_liberty writes the named file} -setup {
+  hand_setup
+} -body {
+  set path [rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path]
+  list [expr {$path eq $lib_path}] [file exists $lib_path]
+} -output "*wrote*" -match glob -result {1 1}
+
+test liberty-cell-present {the cell and its pins are written} -body {
+  set text [file_text $lib_path]
+  list [string match {*cell ("sky130_fd_sc_hd__inv_2")*} $text] \
+       [string match {*function : "(!A)"*} $text] \
+       [string match {*timing_sense : negative_unate*} $text] \
+       [string match {*area : 3.7536 ;*} $text]
+} -result {1 1 1 1}
+
+test liberty-thresholds {the kit thresholds are written} -body {
+  set text [file_text $lib_path]
+  set found {}
+  foreach {name value} {input_threshold_pct_rise 50 output_threshold_pct_fall 50
+                        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_fall 80
+                        slew_derate_from_library 1} {
+    lappend found [regexp "\\m$name : $value ;" $text]
+  }
+  set found
+} -result {1 1 1 1 1}
+
+test liberty-units-ns-pf {indices and values are in ns and pF} -body {
+  set text [file_text $lib_path]
+  list [table_numbers $text cell_rise index_1] [table_numbers $text cell_rise index_2] \
+       [table_numbers $text cell_rise values] [table_numbers $text fall_transition values]
+} -result {{0.01 1.5} {0.0005 0.2} {0.011 0.12 0.031 0.42} {0.017 0.18 0.037 0.48}}
+
+test liberty-each-table {each table holds its own values} -body {
+  set text [file_text $lib_path]
+  list [table_numbers $text cell_fall values] [table_numbers $text rise_transition values]
+} -result {{0.013 0.14 0.033 0.44} {0.015 0.16 0.035 0.46}}
+
+test liberty-pin-capacitance-pf {pin capacitance is in pF} -body {
+  set text [file_text $lib_path]
+  list [regexp {\mcapacitance : 0.0022 ;} $text] [regexp {rise_capacitance : 0.0023 ;} $text] \
+       [regexp {fall_capacitance : 0.0021 ;} $text] [regexp {max_capacitance : 0.2 ;} $text]
+} -result {1 1 1 1}
+
+test liberty-no-temporary {no temporary file is left beside the library} -body {
+  glob -nocomplain -directory $lib_folder *.tmp*
+} -result {}
+
+################################################################
+# OpenSTA
+################################################################
+
+test liberty-sta-found {OpenSTA is on PATH} -body {
+  expr {[auto_execok sta] ne ""}
+} -result 1
+
+test liberty-sta-reads {OpenSTA reads the library without a warning} -setup {
+  set script [put_text [file join $lib_folder read.tcl] [join [list \
+      "read_liberty $lib_path" \
+      "foreach cell \[get_lib_cells */*\] \{ puts \"cell \[get_name \$cell\]\" \}" ""] "\n"]]
+} -body {
+  catch { exec sta -no_init -no_splash -exit $script 2>@1 } output
+  list [regexp -nocase {warning|error} $output] [string match "*cell sky130_fd_sc_hd__inv_2*" $output] $output
+} -match glob -result {0 1 *}
+
+################################################################
+# Cells that missed
+################################################################
+
+test liberty-failing-cell-left-out {a cell that missed its bound is left out} -setup {
+  hand_setup
+  set rcwdrv::cells(sky130A,tt_025C_1v80,sky130_fd_sc_hd__inv_8) [hand_result sky130_fd_sc_hd__inv_8 0]
+  set path [file join $lib_folder mixed.lib]
+} -body {
+  rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $path
+  set text [file_text $path]
+  list [string match "*sky130_fd_sc_hd__inv_2*" $text] [string match "*sky130_fd_sc_hd__inv_8*" $text]
+} -output "*wrote*(1 cells)*" -errorOutput "*Warning 503*sky130_fd_sc_hd__inv_8*" -match glob -result {1 0}
+
+test liberty-only-failing-cells {only failing cells fail the call and write no file} -setup {
+  hand_setup
+  set rcwdrv::cells(sky130A,tt_025C_1v80,sky130_fd_sc_hd__inv_2) [hand_result sky130_fd_sc_hd__inv_2 0]
+  set path [file join $lib_folder failing.lib]
+} -body {
+  list {*}[failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $path } \
+             tt_025C_1v80 sky130_fd_sc_hd__inv_2] [file exists $path] \
+       [glob -nocomplain -directory $lib_folder failing.lib*]
+} -result {502 tt_025C_1v80 sky130_fd_sc_hd__inv_2 0 {}}
+
+test liberty-unknown-cell {a cell not characterised fails listing those that were} -setup {
+  hand_setup
+} -body {
+  failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -cells nokit_inv \
+              -file [file join $lib_folder unknown.lib] } nokit_inv sky130_fd_sc_hd__inv_2
+} -result {110 nokit_inv sky130_fd_sc_hd__inv_2}
+
+test liberty-no-cells {a corner without results fails} -setup {
+  need_kit sky130A
+  rcwdrv::define_corner ff_n40C_1v95 -process ff -voltage 1.95 -temperature -40 -kit sky130A
+} -body {
+  failure { rcwdrv::write_liberty -corner ff_n40C_1v95 -kit sky130A \
+              -file [file join $lib_folder empty.lib] } ff_n40C_1v95
+} -result {501 ff_n40C_1v95}
+
+array unset rcwdrv::cells sky130A,tt_025C_1v80,*
+
+cleanupTests

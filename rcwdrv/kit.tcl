@@ -75,24 +75,17 @@ proc rcwdrv::read_kit { args } {
     }
     dict set kit $field $path
   }
-  set models {}
-  foreach path [dict get $kit models] {
-    set path [file join $folder $path]
-    if { ![file readable $path] } {
-      fail 203 "read_kit $name: missing kit file $path (models)."
+  foreach field {models osdi} {
+    set paths {}
+    foreach path [dict get $kit $field] {
+      set path [file join $folder $path]
+      if { ![file readable $path] } {
+        fail 203 "read_kit $name: missing kit file $path ($field)."
+      }
+      lappend paths $path
     }
-    lappend models $path
+    dict set kit $field $paths
   }
-  dict set kit models $models
-  set osdi {}
-  foreach path [dict get $kit osdi] {
-    set path [file join $folder $path]
-    if { ![file readable $path] } {
-      fail 203 "read_kit $name: missing kit file $path (osdi)."
-    }
-    lappend osdi $path
-  }
-  dict set kit osdi $osdi
 
   dict set kit name $name
   dict set kit root $folder
@@ -369,30 +362,41 @@ proc rcwdrv::subckt_text { path cell } {
   if { ![dict exists $blocks $cell] } {
     fail 221 "$path: no .subckt $cell; cells: [join [lsort [dict keys $blocks]] {, }]."
   }
-  set wanted [list $cell]
-  set out {}
-  while { $wanted ne {} } {
-    set name [lindex $wanted 0]
-    set wanted [lrange $wanted 1 end]
-    if { [lsearch -exact $out $name] >= 0 } {
-      continue
-    }
-    lappend out $name
+  set out [reach [list $cell] [list apply {{blocks name} {
+    set called {}
     foreach line [dict get $blocks $name] {
       if { [regexp -nocase {^\s*x\S*\s+(.*)$} $line -> rest] } {
         foreach word $rest {
           if { [dict exists $blocks $word] } {
-            lappend wanted $word
+            lappend called $word
           }
         }
       }
     }
-  }
+    return $called
+  }} $blocks]]
   set text ""
   foreach name $out {
     append text [join [dict get $blocks $name] "\n"] "\n"
   }
   return $text
+}
+
+# Everything reached from the start list by the expand command, each once,
+# in the order first reached.
+proc rcwdrv::reach { start expand } {
+  set queue $start
+  set seen {}
+  while { $queue ne {} } {
+    set item [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    if { [lsearch -exact $seen $item] >= 0 } {
+      continue
+    }
+    lappend seen $item
+    lappend queue {*}[{*}$expand $item]
+  }
+  return $seen
 }
 
 ################################################################

@@ -123,22 +123,18 @@ proc rcwdrv::spice::named_files { text folder } {
 }
 
 proc rcwdrv::spice::reached_files { text folder } {
-  set queue [named_files $text $folder]
-  set seen {}
-  while { $queue ne {} } {
-    set path [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    if { [lsearch -exact $seen $path] >= 0 } {
-      continue
-    }
-    lappend seen $path
-    file_digest $path
-    # model data and compiled modules name no further files
-    if { [file extension $path] ni {.osdi .so .dat .tbl .csv} } {
-      lappend queue {*}[named_files [rcwdrv::read_text $path "deck file"] [file dirname $path]]
-    }
+  return [rcwdrv::reach [named_files $text $folder] rcwdrv::spice::files_named_by]
+}
+
+# Model data and compiled modules name no further files.
+proc rcwdrv::spice::files_named_by { path } {
+  if { ![file readable $path] } {
+    rcwdrv::fail 321 "deck reads $path, which does not exist."
   }
-  return $seen
+  if { [file extension $path] in {.osdi .so .dat .tbl .csv} } {
+    return {}
+  }
+  return [named_files [rcwdrv::read_text $path "deck file"] [file dirname $path]]
 }
 
 proc rcwdrv::spice::version {} {

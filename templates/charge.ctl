@@ -1,2 +1,3 @@
+* input charge over each edge
 meas tran q1_{point} integ vin#branch from={t_rise} to={t_fall}
 meas tran q2_{point} integ vin#branch from={t_fall} to={stop}

@@ -1,3 +1,4 @@
+* output current with the output held at the opposite rail
 op
 let i_high = abs(i(vhigh_out))
 let i_low = abs(i(vlow_out))

@@ -164,6 +164,10 @@ test kit-ports-unknown-cell {an unknown cell fails listing the netlist cells} -b
     nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16
 } -result {221 nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16}
 
+test kit-ports-cut-subckt {a .subckt line with one port fails with file and line} -body {
+  failure { rcwdrv::read_subckt_ports [case cut_subckt.spice] cut_inv } cut_subckt.spice:5 "1 ports"
+} -result {222 cut_subckt.spice:5 {1 ports}}
+
 ################################################################
 # LEF area
 ################################################################

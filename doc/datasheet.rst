@@ -87,21 +87,35 @@ source current, and its plot is destroyed after its measures.
 3.2 Measured Results
 --------------------
 
-The figures below come from the run of commit b82e7a1 with the changes
-that follow it in the same commit history, made with ``make`` and ``make
-signoff`` on an 8-core machine from an empty build folder. The run report
-holds the full figures. The arc error is signoff's worst over the items it
-simulated, and the kit median is signoff's median error of the own tables
-against the kit's at 25 C.
+The figures below come from the run at commit 9891ef3, made with ``make``,
+``make signoff`` and ``make report`` on an 8-core machine from an empty build
+folder. The sky130A run report of tt_025C_1v80 holds the full figures. The
+arc error is signoff's worst over the items it simulated, and the share of
+bound divides it by 5% or 2 ps, whichever is larger.
 
 =========================  ==============  ===========  ===============  ==============  ============
 cell                       grid (S x L)    CPU (s)      input C (fF)     worst arc (ps)  share of bound
 =========================  ==============  ===========  ===============  ==============  ============
-sky130_fd_sc_hd__inv_2     10 x 12         39.6         4.11             1.62            0.81
-sky130_fd_sc_hd__inv_8     10 x 14         91.8         16.45            1.09            0.28
+sky130_fd_sc_hd__inv_2     10 x 12         37.0         4.11             1.62            0.81
+sky130_fd_sc_hd__inv_8     10 x 14         91.6         16.45            1.09            0.28
 =========================  ==============  ===========  ===============  ==============  ============
 
 The median error against the kit's tables at tt_025C_1v80 was 8.8%, where
-the specification allows 25% for plain netlists. Both cells stay within the
+the specification allows 25% for plain netlists. The signed median of each
+table, taken from the same run's comparison file of signoff, is listed below
+(positive where the own table is slower than the kit's).
+
+=========================  =========  =========  ===============  ===============
+cell                       cell_rise  cell_fall  rise_transition  fall_transition
+=========================  =========  =========  ===============  ===============
+sky130_fd_sc_hd__inv_2     +13.1%     -2.7%      +4.4%            -1.7%
+sky130_fd_sc_hd__inv_8     -8.6%      -7.6%      -10.1%           -10.8%
+=========================  =========  =========  ===============  ===============
+
+The own tables come from the plain netlist, which carries no wiring
+capacitance, and the specification's 25% bound is the one for such
+netlists. The inv_2 rising delays lie above the kit's while the inv_8 ones
+lie below, so the gap is not a single offset. The largest relative errors lie on falling delays near zero
+at slow input slews, where the output crosses 50% before the input does. Both cells stay within the
 budget of 2 core-minutes for one cell at one corner. The peak memory of an
 ngspice process was 77 MB, against 1 GB.

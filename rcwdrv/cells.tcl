@@ -469,6 +469,18 @@ proc rcwdrv::check_settled { bench measured point deck } {
   }
 }
 
+# The source delivers the charge, so its current is negative while the
+# input rises. Gives both charges as positive numbers.
+proc rcwdrv::input_charges { bench measured point deck } {
+  set rising [expr {-[dict get $measured q1_$point]}]
+  set falling [dict get $measured q2_$point]
+  if { !($rising > 0) || !($falling > 0) } {
+    fail 411 "[dict get $bench cell] point $point of $deck: input charge has the wrong sign\
+              (rising [format %.4g $rising] C, falling [format %.4g $falling] C)."
+  }
+  return [list $rising $falling]
+}
+
 # Runs points in decks of at most points_per_deck. Returns a dict from
 # point key to its table values, and the input charges where asked.
 proc rcwdrv::measure_points { bench wanted options stage tag } {
@@ -517,14 +529,7 @@ proc rcwdrv::measure_points { bench wanted options stage tag } {
           ${edge_1}_transition [expr {[dict get $measured s1_$point] / $derate}] \
           ${edge_2}_transition [expr {[dict get $measured s2_$point] / $derate}]]
       if { $charge } {
-        # the source delivers the charge, so its current is negative on the rising input
-        set rising [expr {-[dict get $measured q1_$point]}]
-        set falling [dict get $measured q2_$point]
-        if { !($rising > 0) || !($falling > 0) } {
-          fail 411 "[dict get $bench cell] point $point of $name: input charge has the wrong sign\
-                    (rising [format %.4g $rising] C, falling [format %.4g $falling] C)."
-        }
-        dict set value charge [list $rising $falling]
+        dict set value charge [input_charges $bench $measured $point $name]
       }
       dict set out [point_key $slew $load] $value
     }

@@ -98,10 +98,14 @@ proc rcwdrv::spice::log_errors { text } {
 # No memo by time stamp, because a file rewritten within the same second at
 # the same size would keep its old digest.
 proc rcwdrv::spice::file_digest { path } {
+  check_deck_file $path
+  return [lindex [exec sha256sum $path] 0]
+}
+
+proc rcwdrv::spice::check_deck_file { path } {
   if { ![file readable $path] } {
     rcwdrv::fail 321 "deck reads $path, which does not exist."
   }
-  return [lindex [exec sha256sum $path] 0]
 }
 
 # Files a deck or start-up file names: includes, library sections, OSDI
@@ -128,9 +132,7 @@ proc rcwdrv::spice::reached_files { text folder } {
 
 # Model data and compiled modules name no further files.
 proc rcwdrv::spice::files_named_by { path } {
-  if { ![file readable $path] } {
-    rcwdrv::fail 321 "deck reads $path, which does not exist."
-  }
+  check_deck_file $path
   if { [file extension $path] in {.osdi .so .dat .tbl .csv} } {
     return {}
   }

@@ -206,3 +206,24 @@ proc split_case { order } {
 test cells-split-midpoints {splits add the midpoint of each failing interval on its axis} -body {
   list [split_case 1] [split_case 0]
 } -result {{{1.0 1.5 2.0 3.0 4.0} {10.0 20.0 40.0}} {{1.0 1.5 2.0 3.0 4.0} {10.0 20.0 40.0}}}
+
+################################################################
+# Input charge sense
+################################################################
+
+proc charges { rising_current_charge falling_charge } {
+  set bench [dict create cell check]
+  return [rcwdrv::input_charges $bench [dict create q1_p0 $rising_current_charge q2_p0 $falling_charge] p0 deck]
+}
+
+test cells-charge-sense {source charges of -9 fC and +9 fC give two positive charges} -body {
+  charges -9e-15 9e-15
+} -result {9e-15 9e-15}
+
+test cells-charge-rising-swapped {a rising edge that returns charge to the source fails} -body {
+  failure { charges 1e-21 9e-15 } "wrong sign"
+} -result {411 {wrong sign}}
+
+test cells-charge-falling-swapped {a falling edge that draws charge from the source fails} -body {
+  failure { charges -9e-15 -1e-21 } "wrong sign"
+} -result {411 {wrong sign}}

@@ -7,8 +7,7 @@ namespace eval rcwdrv {
   variable kit_table
   array set kits {}
 
-  # The paths are under $PDK_ROOT. Supply roles name the Liberty pg_type
-  # of each supply port of the kit's cells.
+  # paths under PDK_ROOT, supply pg_types
   set kit_table {
     sky130A {
       library      sky130_fd_sc_hd
@@ -67,7 +66,7 @@ proc rcwdrv::read_kit { args } {
     fail 202 "read_kit: kit folder $folder does not exist."
   }
 
-  # every kit file must be there before anything runs
+  # kit files readable
   foreach field {netlist lef verilog liberty} {
     set path [file join $folder [dict get $kit $field]]
     if { ![file readable $path] } {
@@ -167,7 +166,7 @@ proc rcwdrv::get_corner { cmd kit_name corner_name } {
 # SPICE set-up of a kit and corner
 ################################################################
 
-# The model header that every deck of this kit and corner starts with.
+# deck model header
 proc rcwdrv::model_header { kit_name corner } {
   variable kits
   set kit $kits($kit_name)
@@ -198,8 +197,7 @@ proc rcwdrv::spice_environment { kit_name } {
 # Liberty header
 ################################################################
 
-# Reads the library-level attributes ahead of the first cell group. Only
-# thresholds, units and nominal conditions are taken; no table is read.
+# library attributes before the cells
 proc rcwdrv::read_liberty_header { path } {
   set stream [open_kit_file $path "Liberty"]
   set attributes [dict create]
@@ -310,27 +308,32 @@ proc rcwdrv::read_subckt_ports { path cell } {
   set number 0
   set ports {}
   set found 0
+  set parameters 0
   set names {}
   while { [gets $stream line] >= 0 } {
     incr number
     if { $found } {
-      if { [regexp {^\+(.*)$} $line -> more] } {
-        lappend ports {*}$more
+      if { ![regexp {^\+(.*)$} $line -> rest] } {
+        break
+      }
+    } elseif { [regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest] } {
+      lappend names $name
+      if { $name ne $cell } {
         continue
       }
-      break
+      set found 1
+      set start $number
+    } else {
+      continue
     }
-    if { [regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest] } {
-      lappend names $name
-      if { $name eq $cell } {
-        set found 1
-        set start $number
-        foreach word $rest {
-          if { [string first "=" $word] >= 0 } {
-            break
-          }
-          lappend ports $word
-        }
+
+    # ports end at the first parameter
+    foreach word [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $rest "="]] {
+      if { [string first "=" $word] >= 0 } {
+        set parameters 1
+      }
+      if { !$parameters } {
+        lappend ports $word
       }
     }
   }
@@ -344,8 +347,7 @@ proc rcwdrv::read_subckt_ports { path cell } {
   return $ports
 }
 
-# The cell's own subcircuit, with the subcircuits it calls, as text. A
-# deck includes this instead of the whole kit netlist.
+# cell subcircuit and its callees
 proc rcwdrv::subckt_text { path cell } {
   set blocks [dict create]
   set name ""
@@ -382,8 +384,7 @@ proc rcwdrv::subckt_text { path cell } {
   return $text
 }
 
-# Everything reached from the start list by the expand command, each once,
-# in the order first reached.
+# breadth-first reach, first-seen order
 proc rcwdrv::reach { start expand } {
   set queue $start
   set seen {}
@@ -446,9 +447,7 @@ proc rcwdrv::read_lef_area { path cell } {
 # Verilog function
 ################################################################
 
-# Gives the cell's output function in Liberty syntax from the gate
-# primitives of its functional model. A power-good primitive passes its
-# first input through.
+# output function from gate primitives
 proc rcwdrv::read_verilog_function { path cell } {
   set text [read_text $path "Verilog"]
   set modules {}
@@ -511,6 +510,9 @@ proc rcwdrv::verilog_expression { drivers net inputs depth path cell } {
     fail 243 "$path: module $cell: net $net is not driven by a gate or an input."
   }
   lassign [dict get $drivers $net] gate pins
+
+  # A power-good primitive is read as a buffer of its first input, because
+  # its other pins are supplies.
   if { [string match *pwrgood* $gate] } {
     set pins [lrange $pins 0 0]
   }
@@ -535,26 +537,34 @@ proc rcwdrv::verilog_expression { drivers net inputs depth path cell } {
 # Kit table index range
 ################################################################
 
-# Only the first and last index of the cell's cell_rise table are taken,
-# to span the grid over the range the kit characterised. No value is read.
+# cell_rise index span
 proc rcwdrv::read_liberty_index_range { path cell } {
   set text [read_text $path "Liberty"]
-  set start [string first "cell (\"$cell\")" $text]
-  if { $start < 0 } {
-    set start [string first "cell ($cell)" $text]
-  }
-  if { $start < 0 } {
+
+  # cell group
+  set name [regsub -all {\W} $cell {\\&}]
+  set open [liberty_group_open $text "\\mcell\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{" 0 [string length $text]]
+  if { $open < 0 } {
     set names [lmap {all name} [regexp -all -inline {\mcell\s*\(\s*"?(\w+)"?\s*\)} $text] {set name}]
     fail 251 "$path: no cell $cell; cells: [join [lsort -unique $names] {, }]."
   }
-  set table [string first "cell_rise" $text $start]
-  set next [string first "\n    cell (" $text [expr {$start + 1}]]
-  if { $table < 0 || ($next >= 0 && $table > $next) } {
+
+  # The cell ends at its matching brace, not at the next indented cell
+  # line, because ihp-sg13g2 indents its cells by two spaces and sky130A
+  # by four.
+  set close [liberty_group_end $text $open $path "cell $cell"]
+
+  # first cell_rise table of the cell
+  set table [liberty_group_open $text {\mcell_rise\s*\([^)]*\)\s*\{} $open $close]
+  if { $table < 0 } {
     fail 252 "$path: cell $cell has no cell_rise table."
   }
+  set table_end [liberty_group_end $text $table $path "the cell_rise table of $cell"]
+  set table [regsub -all {/\*.*?\*/} [string range $text $table $table_end] " "]
+
   set range {}
   foreach index {index_1 index_2} {
-    if { ![regexp -start $table "$index\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $text -> values] } {
+    if { ![regexp "\\m$index\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $table -> values] } {
       fail 253 "$path: the cell_rise table of $cell has no $index."
     }
     set numbers [lmap value [split $values ","] {string trim $value}]
@@ -566,4 +576,63 @@ proc rcwdrv::read_liberty_index_range { path cell } {
     lappend range [lindex $numbers 0] [lindex $numbers end]
   }
   return $range
+}
+
+# first group head outside comments
+proc rcwdrv::liberty_group_open { text pattern first last } {
+  set at $first
+  while { [regexp -indices -start $at $pattern $text found] } {
+    lassign $found head brace
+    if { $head >= $last } {
+      break
+    }
+    set comment [string last "/*" $text $head]
+    set comment_end [string first "*/" $text [expr {$comment + 2}]]
+    if { $comment < 0 || ($comment_end >= 0 && $comment_end < $head) } {
+      return $brace
+    }
+    set at [expr {$head + 1}]
+  }
+  return -1
+}
+
+# matching brace outside strings, comments
+proc rcwdrv::liberty_group_end { text open path what } {
+  set depth 0
+  set at $open
+  while { [regexp -indices -start $at {[{}"]|/\*} $text token] } {
+    set at [lindex $token 0]
+    switch -- [string index $text $at] {
+      "\{" {
+        incr depth
+        set next [expr {$at + 1}]
+      }
+      "\}" {
+        if { [incr depth -1] == 0 } {
+          return $at
+        }
+        set next [expr {$at + 1}]
+      }
+      "\"" {
+        set next [string first "\"" $text [expr {$at + 1}]]
+        if { $next < 0 } {
+          fail 255 "$path:[line_number $text $at]: a string in $what is not closed."
+        }
+        incr next
+      }
+      default {
+        set next [string first "*/" $text [expr {$at + 2}]]
+        if { $next < 0 } {
+          fail 255 "$path:[line_number $text $at]: a comment in $what is not closed."
+        }
+        incr next 2
+      }
+    }
+    set at $next
+  }
+  fail 255 "$path:[line_number $text $open]: $what is not closed."
+}
+
+proc rcwdrv::line_number { text index } {
+  return [expr {[regexp -all "\n" [string range $text 0 $index]] + 1}]
 }

@@ -6,6 +6,20 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 namespace import -force rcwtest::*
 
 ################################################################
+# Case variants
+################################################################
+
+# one text of a case file changed
+proc case_variant { case name from to } {
+  set text [file_text [case $case]]
+  set changed [string map [list $from $to] $text]
+  if { $changed eq $text } {
+    error "case_variant $name: no '$from' in $case"
+  }
+  return [put_text [file join $rcwtest::scratch $name[file extension $case]] $changed]
+}
+
+################################################################
 # Kits
 ################################################################
 
@@ -30,7 +44,7 @@ test kit-root-without-kit {a PDK root without the kit folder fails} -setup {
   failure { rcwdrv::read_kit sky130A -pdk_root $root } [file join $root sky130A]
 } -result [list 202 [file join $rcwtest::scratch empty_pdk sky130A]]
 
-# The netlist is there and the LEF is not, so the second kit file fails.
+# netlist present, LEF missing
 test kit-missing-file {a kit folder missing a kit file fails naming it} -setup {
   set root [file join $rcwtest::scratch partial_pdk]
   put_text [file join $root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] "* empty\n"
@@ -142,6 +156,45 @@ test kit-header-threshold-inside {a slew threshold of 99.9 is read} -body {
   dict get [rcwdrv::read_liberty_header [case header_pct_inside.lib]] slew_upper_threshold_pct_rise
 } -result 99.9
 
+test kit-header-distinct {every threshold and a derate of 0.5 are read from their own attribute} -body {
+  header_thresholds [case header_distinct.lib]
+} -result {45.0 55.0 40.0 60.0 10.0 15.0 90.0 85.0 0.5}
+
+test kit-header-derate-zero {a derate of 0 fails} -body {
+  set path [case_variant header_distinct.lib derate_zero ": 0.5 ;" ": 0 ;"]
+  failure { rcwdrv::read_liberty_header $path } derate_zero.lib slew_derate_from_library '0'
+} -result {214 derate_zero.lib slew_derate_from_library '0'}
+
+test kit-header-derate-one {a derate of 1 is read} -body {
+  set path [case_variant header_distinct.lib derate_one ": 0.5 ;" ": 1 ;"]
+  dict get [rcwdrv::read_liberty_header $path] slew_derate_from_library
+} -result 1
+
+test kit-header-derate-above-one {a derate of 1.01 fails} -body {
+  set path [case_variant header_distinct.lib derate_above_one ": 0.5 ;" ": 1.01 ;"]
+  failure { rcwdrv::read_liberty_header $path } derate_above_one.lib slew_derate_from_library '1.01'
+} -result {214 derate_above_one.lib slew_derate_from_library '1.01'}
+
+test kit-header-time-unit-ps {a time unit of 1ps fails} -body {
+  set path [case_variant header_distinct.lib time_ps {"1ns"} {"1ps"}]
+  failure { rcwdrv::read_liberty_header $path } time_ps.lib "time_unit 1ps"
+} -result {215 time_ps.lib {time_unit 1ps}}
+
+test kit-header-cap-unit-ff {a capacitance unit of 1,ff fails} -body {
+  set path [case_variant header_distinct.lib cap_ff "(1,pf)" "(1,ff)"]
+  failure { rcwdrv::read_liberty_header $path } cap_ff.lib "capacitive_load_unit 1,ff"
+} -result {215 cap_ff.lib {capacitive_load_unit 1,ff}}
+
+test kit-header-unbalanced {a stray closing brace in the header fails naming the file} -body {
+  set path [case_variant header_distinct.lib unbalanced ": 0.5 ;\n" ": 0.5 ;\n  \}\n"]
+  failure { rcwdrv::read_liberty_header $path } unbalanced.lib: "unbalanced '\}'"
+} -result [list 211 unbalanced.lib: "unbalanced '\}'"]
+
+test kit-header-missing-file {a missing Liberty file fails naming it} -body {
+  set path [file join $rcwtest::scratch no_such.lib]
+  failure { rcwdrv::read_liberty_header $path } $path
+} -result [list 216 [file join $rcwtest::scratch no_such.lib]]
+
 ################################################################
 # Netlist ports
 ################################################################
@@ -165,8 +218,25 @@ test kit-ports-unknown-cell {an unknown cell fails listing the netlist cells} -b
 } -result {221 nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16}
 
 test kit-ports-cut-subckt {a .subckt line with one port fails with file and line} -body {
-  failure { rcwdrv::read_subckt_ports [case cut_subckt.spice] cut_inv } cut_subckt.spice:5 "1 ports"
-} -result {222 cut_subckt.spice:5 {1 ports}}
+  failure { rcwdrv::read_subckt_ports [case cut_subckt.spice] cut_inv } cut_subckt.spice:7 "1 ports"
+} -result {222 cut_subckt.spice:7 {1 ports}}
+
+test kit-ports-two {a .subckt line with two ports is read} -body {
+  rcwdrv::read_subckt_ports [case cut_subckt.spice] good_inv
+} -result {A Y}
+
+test kit-ports-continued {a continuation line gives its port and stops at the parameters} -body {
+  rcwdrv::read_subckt_ports [case continued_subckt.spice] cont_inv
+} -result {A VDD VSS Y}
+
+test kit-ports-after-parameter {no port is taken after a parameter (w = 2u)} -body {
+  rcwdrv::read_subckt_ports [case continued_subckt.spice] cont_buf
+} -result {A X}
+
+test kit-ports-missing-file {a missing netlist fails naming it} -body {
+  set path [file join $rcwtest::scratch no_such.spice]
+  failure { rcwdrv::read_subckt_ports $path cont_inv } $path
+} -result [list 216 [file join $rcwtest::scratch no_such.spice]]
 
 ################################################################
 # LEF area
@@ -205,6 +275,34 @@ test kit-verilog-sg13g2-buf {ihp-sg13g2 buf_8 is a buffer} -body {
   rcwdrv::read_verilog_function $rcwtest::sg13g2_verilog sg13g2_buf_8
 } -result {X A}
 
+test kit-verilog-gates {each gate primitive gives its function} -body {
+  lmap gate {nand2 and2 nor2 or2 xor2 xnor2 inv buf} {
+    rcwdrv::read_verilog_function [case gates.v] case_$gate
+  }
+} -result {{Y !(A&B)} {Y (A&B)} {Y !(A|B)} {Y (A|B)} {Y (A^B)} {Y !(A^B)} {Y (!A)} {Y A}}
+
+# outputs for AB 00 01 10 11, or A 0 1
+proc truth_table { cell } {
+  set function [dict get [rcwdrv::read_verilog_function [case gates.v] $cell] Y]
+  set out {}
+  foreach a {0 1} {
+    if { [regexp {\mB\M} $function] } {
+      foreach b {0 1} {
+        lappend out [rcwdrv::logic_value [regsub -all {\mB\M} $function $b] A $a]
+      }
+    } else {
+      lappend out [rcwdrv::logic_value $function A $a]
+    }
+  }
+  return $out
+}
+
+test kit-verilog-truth-tables {nand and the other gates evaluate to their truth tables} -body {
+  lmap gate {nand2 and2 nor2 or2 xor2 xnor2 inv buf} {
+    list $gate [truth_table case_$gate]
+  }
+} -result {{nand2 {1 1 1 0}} {and2 {0 0 0 1}} {nor2 {1 0 0 0}} {or2 {0 1 1 1}} {xor2 {0 1 1 0}} {xnor2 {1 0 0 1}} {inv {1 0}} {buf {0 1}}}
+
 test kit-verilog-unknown-module {an unknown module fails listing the modules} -body {
   failure { rcwdrv::read_verilog_function $rcwtest::sg13g2_verilog nokit_inv } nokit_inv sg13g2_inv_1
 } -result {241 nokit_inv sg13g2_inv_1}
@@ -219,5 +317,60 @@ test kit-index-range-inv {sky130A inv_2 tables span 0.01 to 1.5 ns} -body {
   list [within $slew_low 0.01 1e-9] [within $slew_high 1.5 1e-9] \
        [within $load_low 0.0005 1e-9] [expr {$load_high > $load_low}]
 } -result {ok ok ok 1}
+
+test kit-index-range-sg13g2-inv {ihp-sg13g2 inv_1 tables span 0.0186 to 2.5074 ns and 0.001 to 0.3 pF} -body {
+  rcwdrv::read_liberty_index_range $rcwtest::sg13g2_liberty sg13g2_inv_1
+} -result {0.0186 2.5074 0.001 0.3}
+
+test kit-index-range-sg13g2-no-table {ihp-sg13g2 antennanp has no cell_rise, although buf_1 follows it} -body {
+  failure { rcwdrv::read_liberty_index_range $rcwtest::sg13g2_liberty sg13g2_antennanp } \
+    "sg13g2_antennanp has no cell_rise"
+} -result {252 {sg13g2_antennanp has no cell_rise}}
+
+test kit-index-range-two-space-first {a two-space cell without cell_rise fails} -body {
+  failure { rcwdrv::read_liberty_index_range [case index_two_space.lib] case_tie } \
+    "case_tie has no cell_rise"
+} -result {252 {case_tie has no cell_rise}}
+
+test kit-index-range-two-space-second {the next two-space cell gives its own range} -body {
+  rcwdrv::read_liberty_index_range [case index_two_space.lib] case_inv
+} -result {0.02 1.6 0.003 0.25}
+
+test kit-index-range-unknown-cell {an unknown cell fails listing the cells} -body {
+  failure { rcwdrv::read_liberty_index_range [case index_two_space.lib] nokit_inv } \
+    nokit_inv "cells: case_inv, case_tie"
+} -result {251 nokit_inv {cells: case_inv, case_tie}}
+
+test kit-index-range-cut {a cell group left open fails naming file and line} -body {
+  failure { rcwdrv::read_liberty_index_range [case index_cut.lib] case_inv } \
+    index_cut.lib:5: "cell case_inv is not closed"
+} -result {255 index_cut.lib:5: {cell case_inv is not closed}}
+
+test kit-index-range-open-comment {a comment left open in the cell fails naming file and line} -body {
+  set path [case_variant index_two_space.lib open_comment "inside a comment */" "inside a comment"]
+  failure { rcwdrv::read_liberty_index_range $path case_inv } \
+    open_comment.lib:24: "comment in cell case_inv is not closed"
+} -result {255 open_comment.lib:24: {comment in cell case_inv is not closed}}
+
+test kit-index-range-open-string {a string left open in the cell fails naming file and line} -body {
+  set path [case_variant index_two_space.lib open_string {"8, 9, 10")} {"8, 9, 10)}]
+  failure { rcwdrv::read_liberty_index_range $path case_inv } \
+    open_string.lib:40: "string in cell case_inv is not closed"
+} -result {255 open_string.lib:40: {string in cell case_inv is not closed}}
+
+test kit-index-range-table-without-index {a cell_rise table without index_1 fails, though the next table has one} -body {
+  set path [case_variant index_two_space.lib no_index {index_1 ("0.02, 0.2, 1.6") ;} ""]
+  failure { rcwdrv::read_liberty_index_range $path case_inv } "cell_rise table of case_inv has no index_1"
+} -result {253 {cell_rise table of case_inv has no index_1}}
+
+test kit-index-range-zero-index {an index of 0 fails} -body {
+  set path [case_variant index_two_space.lib zero_index {"0.003, 0.03, 0.25"} {"0, 0.03, 0.25"}]
+  failure { rcwdrv::read_liberty_index_range $path case_inv } index_2 '0'
+} -result {254 index_2 '0'}
+
+test kit-index-range-missing-file {a missing Liberty file fails naming it} -body {
+  set path [file join $rcwtest::scratch no_such_cells.lib]
+  failure { rcwdrv::read_liberty_index_range $path case_inv } $path
+} -result [list 112 [file join $rcwtest::scratch no_such_cells.lib]]
 
 cleanupTests

@@ -1,4 +1,6 @@
-* netlist with a cut .subckt line
+****************************************************************
+* cut_subckt.spice  a two-port cell and a one-port cell
+****************************************************************
 .subckt good_inv A Y
 R1 A Y 1k
 .ends

@@ -1,4 +1,5 @@
 /****************************************************************
+ * header_no_derate.lib  Liberty header without slew_derate_from_library
  ****************************************************************/
 library (rcwdrv_case) {
   delay_model : table_lookup ;

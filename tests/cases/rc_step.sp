@@ -1,4 +1,7 @@
 * {title}
+****************************************************************
+* rc_step.sp  RC step deck without kit models
+****************************************************************
 V1 a 0 PULSE(0 1 0 1p 1p 1 2)
 {resistor}
 C1 b 0 1p

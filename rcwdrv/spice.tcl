@@ -8,6 +8,20 @@ namespace eval rcwdrv::spice {
   variable ngspice_version ""
   variable stats
   array set stats {}
+
+  # job pool, batches of run, task groups of concurrently
+  variable pool
+  array set pool {limit "" running 0 peak 0 queue {} serial 0}
+  variable batches
+  array set batches {}
+  variable groups
+  array set groups {}
+  variable tasks
+  array set tasks {}
+  variable busy
+  array set busy {}
+  variable waiters
+  array set waiters {}
 }
 
 ################################################################
@@ -19,8 +33,7 @@ proc rcwdrv::spice::template { name } {
   return [rcwdrv::read_text [file join $template_dir $name] "template"]
 }
 
-# Replaces each {field} by its value. A field left without a value is an
-# error, so no deck ever runs with a hole in it.
+# every field filled, none left empty
 proc rcwdrv::spice::fill { text values {what "template"} } {
   set fields [lsort -unique [lmap {all name} [regexp -all -inline {\{([A-Za-z_]\w*)\}} $text] {set name}]]
   set missing {}
@@ -42,8 +55,7 @@ proc rcwdrv::spice::fill { text values {what "template"} } {
 # Measure reader
 ################################################################
 
-# Reads 'name = value' lines of an ngspice log. Every requested measure
-# must be there with a number; a failed measure is an error.
+# requested measures from a log
 proc rcwdrv::spice::read_measures { log_text requested {where "ngspice log"} } {
   set failed {}
   set found [dict create]
@@ -74,7 +86,7 @@ proc rcwdrv::spice::read_measures { log_text requested {where "ngspice log"} } {
   return $found
 }
 
-# Lines of an ngspice log or its error stream that void the run.
+# lines that void a run
 proc rcwdrv::spice::log_errors { text } {
   set errors {}
   foreach line [split $text "\n"] {
@@ -108,8 +120,7 @@ proc rcwdrv::spice::check_deck_file { path } {
   }
 }
 
-# Files a deck or start-up file names: includes, library sections, OSDI
-# modules and model data files, resolved against the naming file.
+# files named by a deck or start-up file
 proc rcwdrv::spice::named_files { text folder } {
   set paths {}
   foreach line [split $text "\n"] {
@@ -130,7 +141,7 @@ proc rcwdrv::spice::reached_files { text folder } {
   return [rcwdrv::reach [named_files $text $folder] rcwdrv::spice::files_named_by]
 }
 
-# Model data and compiled modules name no further files.
+# data and modules end the walk
 proc rcwdrv::spice::files_named_by { path } {
   check_deck_file $path
   if { [file extension $path] in {.osdi .so .dat .tbl .csv} } {
@@ -139,22 +150,28 @@ proc rcwdrv::spice::files_named_by { path } {
   return [named_files [rcwdrv::read_text $path "deck file"] [file dirname $path]]
 }
 
+# version text decides, not exit status
 proc rcwdrv::spice::version {} {
   variable ngspice_version
   if { $ngspice_version eq "" } {
-    if { [catch { exec ngspice --version } output] } {
-      if { ![regexp {ngspice-\S+} $output] } {
-        rcwdrv::fail 322 "cannot run ngspice: $output"
-      }
-    }
-    regexp {ngspice-\S+} $output ngspice_version
+    set failed [catch { exec ngspice --version } output]
+    set ngspice_version [parse_version $output $failed]
   }
   return $ngspice_version
 }
 
-# The cache key holds the deck, the start-up lines, the ngspice version and
-# the contents of every file the deck reads, so a changed model or table
-# behind the same path is simulated again.
+proc rcwdrv::spice::parse_version { output {failed 0} } {
+  if { [regexp {ngspice-\S+} $output version] } {
+    return $version
+  }
+  if { $failed } {
+    rcwdrv::fail 322 "cannot run ngspice: $output"
+  }
+  rcwdrv::fail 322 "ngspice --version names no version: '[string trim $output]'."
+}
+
+# Every file the deck reads is hashed into the key, so a changed model or
+# table behind the same path is simulated again.
 proc rcwdrv::spice::deck_digest { text init {folder .} } {
   set parts [list [version] $init $text]
   foreach path [concat [reached_files $text $folder] [reached_files $init $folder]] {
@@ -167,25 +184,77 @@ proc rcwdrv::spice::deck_digest { text init {folder .} } {
 # Job pool
 ################################################################
 
+# limit for the whole interpreter
+proc rcwdrv::spice::set_job_limit { count } {
+  variable pool
+  set pool(limit) [rcwdrv::check_positive_integer "set_job_limit" count $count]
+  set pool(peak) $pool(running)
+  dispatch
+  return $pool(limit)
+}
+
+proc rcwdrv::spice::job_limit {} {
+  variable pool
+  if { $pool(limit) eq "" } {
+    set pool(limit) [core_count]
+  }
+  return $pool(limit)
+}
+
+# most processes at once since set_job_limit
+proc rcwdrv::spice::pool_peak {} {
+  variable pool
+  return $pool(peak)
+}
+
+proc rcwdrv::spice::running_jobs {} {
+  variable pool
+  return $pool(running)
+}
+
+proc rcwdrv::spice::core_count {} {
+  if { [catch { exec nproc } count] || ![string is integer -strict $count] } {
+    return 1
+  }
+  return $count
+}
+
 rcwdrv::define_cmd_args "run_decks" {decks -kit kit_name [-jobs count] [-stage name]}
 
 proc rcwdrv::run_decks { decks args } {
   return [spice::run $decks {*}$args]
 }
 
-# Each deck is a dict with name, text and measures. Returns a dict from
-# deck name to its measures. Any failure fails the whole call.
+# Inside a coroutine the call yields until its batch has ended, so other
+# coroutines run meanwhile. Outside one it waits in vwait.
 proc rcwdrv::spice::run { decks args } {
   variable build_dir
   variable pool
+  variable batches
+  variable busy
   rcwdrv::parse_key_args "run_decks" args keys {-kit -jobs -stage}
   rcwdrv::require_keys "run_decks" keys {-kit}
-  set jobs [expr {[info exists keys(-jobs)] ? $keys(-jobs) : [core_count]}]
-  rcwdrv::check_positive_integer "run_decks" -jobs $jobs
+  set jobs ""
+  if { [info exists keys(-jobs)] } {
+    set jobs [rcwdrv::check_positive_integer "run_decks" -jobs $keys(-jobs)]
+  }
   set stage [expr {[info exists keys(-stage)] ? $keys(-stage) : "spice"}]
+  set group [task_group]
+  check_not_stopped $group
   set init [rcwdrv::spice_init $keys(-kit)]
   set environment [rcwdrv::spice_environment $keys(-kit)]
 
+  # one run folder a deck
+  set names {}
+  foreach deck $decks {
+    set name [dict get $deck name]
+    if { $name in $names || [info exists busy($name)] } {
+      rcwdrv::fail 334 "deck $name is given twice or is already waiting or running in the job pool."
+    }
+    lappend names $name
+  }
+
+  # cached results
   set results [dict create]
   set waiting {}
   foreach deck $decks {
@@ -200,75 +269,134 @@ proc rcwdrv::spice::run { decks args } {
       lappend waiting [dict merge $deck [dict create digest $digest]]
     }
   }
+  if { $waiting eq {} } {
+    return $results
+  }
 
-  set pool(running) 0
-  set pool(errors) {}
-  set pool(done) {}
-  while { $waiting ne {} || $pool(running) > 0 } {
-    while { $waiting ne {} && $pool(running) < $jobs && $pool(errors) eq {} } {
-      start_job [lindex $waiting 0] $init $environment $stage
-      set waiting [lrange $waiting 1 end]
-    }
-    if { $pool(running) == 0 } {
-      break
-    }
-    vwait rcwdrv::spice::pool(running)
+  # batch on the shared queue
+  set id [incr pool(serial)]
+  array set batches [list \
+      $id,group       $group \
+      $id,jobs        $jobs \
+      $id,stage       $stage \
+      $id,init        $init \
+      $id,environment $environment \
+      $id,waiting     [llength $waiting] \
+      $id,running     0 \
+      $id,done        {} \
+      $id,errors      {} \
+      $id,stopped     "" \
+      $id,ended       0]
+  foreach deck $waiting {
+    set busy([dict get $deck name]) $id
+    lappend pool(queue) [list $id $deck]
   }
-  if { $pool(errors) ne {} } {
-    rcwdrv::fail 331 [join $pool(errors) "\n"]
+  dispatch
+  await ::rcwdrv::spice::batches($id,ended)
+
+  set errors $batches($id,errors)
+  set stopped $batches($id,stopped)
+  set done $batches($id,done)
+  array unset batches $id,*
+  if { $errors ne {} } {
+    rcwdrv::fail 331 [join $errors "\n"]
   }
-  foreach {name measures} $pool(done) {
+  if { $stopped ne "" } {
+    rcwdrv::fail 332 "ngspice runs stopped because task $stopped failed."
+  }
+  foreach {name measures} $done {
     dict set results $name $measures
   }
   return $results
 }
 
-proc rcwdrv::spice::core_count {} {
-  if { [catch { exec nproc } count] || ![string is integer -strict $count] } {
-    return 1
+# Queued decks start first come, first served across batches, each batch
+# held to its own -jobs.
+proc rcwdrv::spice::dispatch {} {
+  variable pool
+  variable batches
+  variable busy
+  set kept {}
+  foreach entry $pool(queue) {
+    lassign $entry id deck
+    set cap $batches($id,jobs)
+    set stopped [stopped_by $batches($id,group)]
+    if { $batches($id,errors) ne {} || $stopped ne "" } {
+      if { $batches($id,errors) eq {} } {
+        set batches($id,stopped) $stopped
+      }
+      incr batches($id,waiting) -1
+      unset -nocomplain busy([dict get $deck name])
+    } elseif { $pool(running) < [job_limit] && ($cap eq "" || $batches($id,running) < $cap) } {
+      incr batches($id,waiting) -1
+      if { [catch { start_job $id $deck } message] } {
+        set name [dict get $deck name]
+        lappend batches($id,errors) "deck $name: cannot start ngspice: [regsub {^Error \d+: } $message {}]"
+        unset -nocomplain busy($name)
+      }
+    } else {
+      lappend kept $entry
+    }
   }
-  return $count
+  set pool(queue) $kept
+
+  foreach key [array names batches *,ended] {
+    set id [lindex [split $key ,] 0]
+    if { !$batches($key) && $batches($id,waiting) == 0 && $batches($id,running) == 0 } {
+      signal ::rcwdrv::spice::batches($key)
+    }
+  }
 }
 
-proc rcwdrv::spice::start_job { deck init environment stage } {
+proc rcwdrv::spice::start_job { id deck } {
   variable build_dir
   variable pool
+  variable batches
   set name [dict get $deck name]
   set folder [file normalize [file join $build_dir runs $name]]
   file delete -force $folder
   file mkdir $folder
-  rcwdrv::write_file_atomic [file join $folder .spiceinit] "$init\n"
+  rcwdrv::write_file_atomic [file join $folder .spiceinit] "$batches($id,init)\n"
   rcwdrv::write_file_atomic [file join $folder deck.sp] [dict get $deck text]
 
-  set saved_env [array get ::env]
-  foreach {key value} $environment {
-    set ::env($key) $value
+  # The kit environment goes to the child through env(1) and ::env is left
+  # alone, because unsetting and setting ::env as a whole drops its link to
+  # the process environment.
+  set assignments [list SPICE_USERINIT_DIR=$folder]
+  foreach {key value} $batches($id,environment) {
+    lappend assignments $key=$value
   }
-  set ::env(SPICE_USERINIT_DIR) $folder
+  set command [list /usr/bin/env {*}$assignments \
+                 /usr/bin/time -f "%U %S %M" -o time.txt ngspice -b deck.sp 2> stderr.txt]
   set here [pwd]
   cd $folder
-  set command [list /usr/bin/time -f "%U %S %M" -o time.txt ngspice -b deck.sp 2> stderr.txt]
-  set failed [catch { open "|$command" r } stream]
-  cd $here
-  array unset ::env
-  array set ::env $saved_env
-  if { $failed } {
-    lappend pool(errors) "deck $name: cannot start ngspice: $stream"
-    return
+  try {
+    set stream [open "|$command" r]
+  } finally {
+    cd $here
   }
+
   fconfigure $stream -blocking 0
   set pool(log,$stream) ""
-  incr pool(running)
-  fileevent $stream readable [list rcwdrv::spice::job_output $stream $deck $folder $stage]
+  incr batches($id,running)
+  if { [incr pool(running)] > $pool(peak) } {
+    set pool(peak) $pool(running)
+  }
+  fileevent $stream readable [list rcwdrv::spice::job_output $stream $id $deck $folder]
 }
 
-proc rcwdrv::spice::job_output { stream deck folder stage } {
+# Any failure of a finished job goes to its batch, so the running count
+# always comes down and no caller waits for ever.
+proc rcwdrv::spice::job_output { stream id deck folder } {
   variable pool
-  variable build_dir
+  variable batches
+  variable busy
   append pool(log,$stream) [read $stream]
   if { ![eof $stream] } {
     return
   }
+
+  # exit status
   fconfigure $stream -blocking 1
   set status 0
   if { [catch { close $stream } message options] } {
@@ -281,26 +409,169 @@ proc rcwdrv::spice::job_output { stream deck folder stage } {
   }
   set log $pool(log,$stream)
   unset pool(log,$stream)
-  set log_path [file join $folder deck.log]
-  rcwdrv::write_file_atomic $log_path $log
-  set name [dict get $deck name]
-  set stderr_text ""
-  catch { set stderr_text [rcwdrv::read_text [file join $folder stderr.txt]] }
 
+  set name [dict get $deck name]
+  if { [catch { finish_job $deck $folder $log $status $batches($id,stage) } measures] } {
+    lappend batches($id,errors) "[string trimright [regsub {^Error \d+: } $measures {}] .];\
+        deck [file join $folder deck.sp], log [file join $folder deck.log]"
+  } else {
+    lappend batches($id,done) $name $measures
+  }
+  incr pool(running) -1
+  incr batches($id,running) -1
+  unset -nocomplain busy($name)
+  dispatch
+}
+
+proc rcwdrv::spice::finish_job { deck folder log status stage } {
+  variable build_dir
+  set name [dict get $deck name]
+  rcwdrv::write_file_atomic [file join $folder deck.log] $log
+  if { [catch { rcwdrv::read_text [file join $folder stderr.txt] } stderr_text] } {
+    rcwdrv::fail 335 "deck $name: cannot read the ngspice error stream in run folder $folder."
+  }
+  set measures [job_verdict $name $log $stderr_text $status [dict get $deck measures]]
+  record_time $stage [file join $folder time.txt]
+  rcwdrv::write_file_atomic [file join $build_dir cache [dict get $deck digest].log] $log
+  return $measures
+}
+
+# verdict on a finished run
+proc rcwdrv::spice::job_verdict { name log stderr_text status measures } {
   set errors [log_errors "$log\n$stderr_text"]
   if { $status ne "0" } {
     lappend errors "ngspice exit status $status"
   }
   if { $errors ne {} } {
-    lappend pool(errors) "deck $name failed ([lindex $errors 0]); deck [file join $folder deck.sp], log $log_path"
-  } elseif { [catch { read_measures "$log\n$stderr_text" [dict get $deck measures] "deck $name" } measures] } {
-    lappend pool(errors) "[string trimright [regsub {^Error \d+: } $measures {}] .]; deck [file join $folder deck.sp], log $log_path"
-  } else {
-    lappend pool(done) $name $measures
-    rcwdrv::write_file_atomic [file join $build_dir cache [dict get $deck digest].log] $log
-    record_time $stage [file join $folder time.txt]
+    rcwdrv::fail 331 "deck $name failed ([lindex $errors 0])."
   }
-  incr pool(running) -1
+  return [read_measures "$log\n$stderr_text" $measures "deck $name"]
+}
+
+################################################################
+# Coroutine tasks
+################################################################
+
+# The first failure stops every later ngspice start of the call's tasks.
+# Running processes are still waited for, then the failure is raised again.
+proc rcwdrv::spice::concurrently { tasks } {
+  variable pool
+  variable groups
+  if { [llength $tasks] % 2 != 0 } {
+    rcwdrv::fail 333 "concurrently takes name and command pairs, not '$tasks'."
+  }
+  set names {}
+  foreach {name command} $tasks {
+    if { $name in $names } {
+      rcwdrv::fail 333 "concurrently names task $name twice."
+    }
+    lappend names $name
+  }
+  if { $names eq {} } {
+    return [dict create]
+  }
+
+  set group [incr pool(serial)]
+  array set groups [list \
+      $group,pending [llength $names] \
+      $group,results {} \
+      $group,failed  "" \
+      $group,error   {} \
+      $group,ended   0]
+  foreach {name command} $tasks {
+    coroutine [namespace current]::task[incr pool(serial)] rcwdrv::spice::task $group $name $command
+  }
+  await ::rcwdrv::spice::groups($group,ended)
+
+  set results $groups($group,results)
+  set error $groups($group,error)
+  array unset groups $group,*
+  if { $error ne {} } {
+    lassign $error message options
+    return -code error -errorcode [dict get $options -errorcode] \
+      -errorinfo [dict get $options -errorinfo] $message
+  }
+  set ordered [dict create]
+  foreach name $names {
+    dict set ordered $name [dict get $results $name]
+  }
+  return $ordered
+}
+
+proc rcwdrv::spice::task { group name command } {
+  variable tasks
+  variable groups
+  set coroutine [info coroutine]
+  set tasks($coroutine) $group
+  set code [catch { uplevel #0 $command } result options]
+  unset tasks($coroutine)
+  if { $code == 1 } {
+    if { $groups($group,failed) eq "" } {
+      set groups($group,failed) $name
+      set groups($group,error) [list $result $options]
+    }
+  } else {
+    dict set groups($group,results) $name $result
+  }
+  if { [incr groups($group,pending) -1] == 0 } {
+    signal ::rcwdrv::spice::groups($group,ended)
+  }
+}
+
+proc rcwdrv::spice::task_group {} {
+  variable tasks
+  set coroutine [info coroutine]
+  if { $coroutine ne "" && [info exists tasks($coroutine)] } {
+    return $tasks($coroutine)
+  }
+  return ""
+}
+
+# name of the failed task that stops the group
+proc rcwdrv::spice::stopped_by { group } {
+  variable groups
+  if { $group eq "" } {
+    return ""
+  }
+  return $groups($group,failed)
+}
+
+proc rcwdrv::spice::check_not_stopped { group } {
+  set failed [stopped_by $group]
+  if { $failed ne "" } {
+    rcwdrv::fail 332 "ngspice runs stopped because task $failed failed."
+  }
+}
+
+################################################################
+# Waiting
+################################################################
+
+# A coroutine is resumed from the event loop, never from inside the pool,
+# so no pool procedure runs again while it is still on the stack.
+proc rcwdrv::spice::await { flag } {
+  variable waiters
+  upvar #0 $flag done
+  if { [info coroutine] ne "" } {
+    set waiters($flag) [info coroutine]
+    while { !$done } {
+      yield
+    }
+    unset waiters($flag)
+  } else {
+    while { !$done } {
+      vwait $flag
+    }
+  }
+}
+
+proc rcwdrv::spice::signal { flag } {
+  variable waiters
+  upvar #0 $flag done
+  set done 1
+  if { [info exists waiters($flag)] } {
+    after 0 [list $waiters($flag)]
+  }
 }
 
 ################################################################
@@ -308,9 +579,16 @@ proc rcwdrv::spice::job_output { stream deck folder stage } {
 ################################################################
 
 proc rcwdrv::spice::record_time { stage path } {
-  if { [catch { rcwdrv::read_text $path } text]
-       || ![regexp {([0-9.]+)\s+([0-9.]+)\s+([0-9]+)\s*$} $text -> user system memory] } {
+  if { [catch { rcwdrv::read_text $path } text] } {
     rcwdrv::fail 341 "cannot read the CPU time of an ngspice run from $path."
+  }
+
+  # last line is "user system kilobytes"
+  set fields [regexp -all -inline {\S+} [lindex [split [string trim $text] "\n"] end]]
+  lassign $fields user system memory
+  if { [llength $fields] != 3 || ![string is double -strict $user] || ![string is double -strict $system]
+       || ![string is integer -strict $memory] } {
+    rcwdrv::fail 341 "cannot read the CPU time of an ngspice run from $path: '[string trim $text]'."
   }
   add_stats $stage processes 1
   add_stats $stage cpu_seconds [expr {$user + $system}]

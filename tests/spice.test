@@ -13,6 +13,28 @@ test spice-ngspice-45-found {ngspice 45 is on PATH} -body {
   rcwdrv::spice::version
 } -result ngspice-45
 
+set version_banner [join {
+  "******"
+  "** ngspice-45 : Circuit level simulation program"
+  "** Compiled with KLU Direct Linear Solver"
+  "** The U. C. Berkeley CAD Group"
+  "******"
+} "\n"]
+
+test spice-version-banner {the version is read from the ngspice banner} -body {
+  rcwdrv::spice::parse_version $version_banner
+} -result ngspice-45
+
+test spice-version-unnamed {version text without ngspice- fails} -body {
+  failure { rcwdrv::spice::parse_version [string map {ngspice-45 ngspice45} $version_banner] } \
+    "names no version" "ngspice45"
+} -result {322 {names no version} ngspice45}
+
+test spice-version-not-run {a failed start without version text fails} -body {
+  failure { rcwdrv::spice::parse_version {couldn't execute "ngspice": no such file or directory} 1 } \
+    "cannot run ngspice" "no such file"
+} -result {322 {cannot run ngspice} {no such file}}
+
 ################################################################
 # Template fill
 ################################################################
@@ -70,6 +92,44 @@ test spice-measures-garbled-value {a value that is not a number is an error} -bo
 test spice-measures-missing {a requested measure that is absent is an error} -body {
   failure { rcwdrv::spice::read_measures "d1_p0 = 1e-10\n" {d1_p0 d2_p0} } "measure d2_p0 is missing"
 } -result {313 {measure d2_p0 is missing}}
+
+################################################################
+# Run verdict
+################################################################
+
+set clean_log [join {
+  "Circuit: * verdict case"
+  "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+  "No. of Data Rows : 5012"
+  "tdelay              =  6.931472e-10 targ=  6.936472e-10 trig=  5.000000e-13"
+  "Note: Simulation executed from .control section "
+} "\n"]
+
+test spice-log-errors-clean {a clean log gives no error line} -body {
+  rcwdrv::spice::log_errors $clean_log
+} -result {}
+
+test spice-log-errors-timestep {a timestep collapse voids the run} -body {
+  rcwdrv::spice::log_errors \
+    {doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 2.5e-24: trouble with node "b"}
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 2.5e-24: trouble with node "b"}}
+
+test spice-log-errors-singular {a singular matrix warning voids the run} -body {
+  rcwdrv::spice::log_errors "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node d\n"
+} -result {{Warning: singular matrix:  check node d}}
+
+test spice-verdict-clean {a clean log with exit status 0 gives its measures} -body {
+  rcwdrv::spice::job_verdict verdict $clean_log "" 0 {tdelay}
+} -result {tdelay 6.931472e-10}
+
+test spice-verdict-exit-status {a non-zero exit fails a clean log} -body {
+  failure { rcwdrv::spice::job_verdict verdict $clean_log "" 3 {tdelay} } "deck verdict" "exit status 3"
+} -result {331 {deck verdict} {exit status 3}}
+
+test spice-verdict-error-stream {an error line on the error stream fails a clean log} -body {
+  failure { rcwdrv::spice::job_verdict verdict $clean_log "Error: unknown subckt: x1 a b inv" 0 {tdelay} } \
+    "deck verdict" "unknown subckt"
+} -result {331 {deck verdict} {unknown subckt}}
 
 ################################################################
 # Job pool
@@ -133,12 +193,324 @@ test spice-pool-cached {an unchanged deck comes from the cache the second time} 
        [dict get [rcwdrv::spice::stage_stats cache_second] processes]
 } -result {1 1 1 0}
 
+test spice-pool-environment {each run sees its own folder and kit, and the interpreter's environment stays live} -setup {
+  need_kit sky130A
+} -body {
+  set before [lsort -stride 2 [array get ::env]]
+  set out {}
+  foreach name {environment_first environment_second} {
+    rcwdrv::spice::run [list [rc_deck $name "R1 a b 1k" "shell printenv SPICE_USERINIT_DIR PDK"]] \
+      -kit sky130A -stage environment
+    set folder [file join $rcwdrv::spice::build_dir runs $name]
+    set lines [split [file_text [file join $folder deck.log]] "\n"]
+    lappend out [expr {$folder in $lines}] [expr {"sky130A" in $lines}]
+  }
+  lappend out [expr {[lsort -stride 2 [array get ::env]] eq $before}]
+  set ::env(RCWDRV_PROBE) after_runs
+  lappend out [exec sh -c {echo $RCWDRV_PROBE}]
+} -cleanup {
+  unset -nocomplain ::env(RCWDRV_PROBE)
+} -result {1 1 1 1 1 after_runs}
+
+test spice-pool-singular-matrix {a floating capacitor fails the run on its singular matrix} -setup {
+  need_kit sky130A
+} -body {
+  set decks [list [rc_deck pool_singular "R1 a b 1k\nC9 c d 1p"]]
+  failure { rcwdrv::spice::run $decks -kit sky130A -stage pool_singular } "deck pool_singular" "singular matrix"
+} -result {331 {deck pool_singular} {singular matrix}}
+
+################################################################
+# Run checks with a stand-in ngspice
+################################################################
+
+# The stand-in answers for ngspice through PATH. The memoised version is
+# set apart, so its logs never meet those of ngspice 45 in the cache.
+proc stub_setup {} {
+  set folder [file join $rcwtest::scratch stub_bin]
+  file mkdir $folder
+  file copy -force [case ngspice_stub.sh] [file join $folder ngspice]
+  file attributes [file join $folder ngspice] -permissions 0755
+  set ::stub_saved [list $::env(PATH) $rcwdrv::spice::ngspice_version]
+  set ::env(PATH) "$folder:$::env(PATH)"
+  set rcwdrv::spice::ngspice_version ngspice-stub
+  need_kit sky130A
+}
+
+proc stub_cleanup {} {
+  lassign $::stub_saved ::env(PATH) rcwdrv::spice::ngspice_version
+}
+
+proc stub_deck { name lines } {
+  return [dict create name $name text "* $name\n$lines\n.end\n" measures {tdelay}]
+}
+
+test spice-stub-clean {a clean stand-in run gives its measure} -setup stub_setup -body {
+  rcwdrv::spice::run [list [stub_deck stub_clean ""]] -kit sky130A -stage stub_clean
+} -cleanup stub_cleanup -result {stub_clean {tdelay 6.931472e-10}}
+
+test spice-stub-exit-status {a clean log with a non-zero exit fails the run} -setup stub_setup -body {
+  failure { rcwdrv::spice::run [list [stub_deck stub_exit "* stub exit 3"]] -kit sky130A -stage stub_exit } \
+    "deck stub_exit" "exit status 3"
+} -cleanup stub_cleanup -result {331 {deck stub_exit} {exit status 3}}
+
+test spice-stub-no-error-stream {a run without stderr.txt fails naming its folder} -setup stub_setup -body {
+  failure { rcwdrv::spice::run [list [stub_deck stub_stream "* stub no stderr"]] -kit sky130A -stage stub_stream } \
+    "error stream" "run folder [file join $rcwdrv::spice::build_dir runs stub_stream]"
+} -cleanup stub_cleanup -result [list 331 "error stream" "run folder [file join $rcwtest::scratch build runs stub_stream]"]
+
+test spice-stub-failures-not-counted {failed stand-in runs add no process} -body {
+  list [dict get [rcwdrv::spice::stage_stats stub_exit] processes] \
+       [dict get [rcwdrv::spice::stage_stats stub_stream] processes] \
+       [dict get [rcwdrv::spice::stage_stats stub_clean] processes]
+} -result {0 0 1}
+
+################################################################
+# Stage figures
+################################################################
+
+test spice-time-read {a time line adds its process, CPU time and memory} -body {
+  set path [put_text [file join $rcwtest::scratch time_read time.txt] "0.25 0.05 5120\n"]
+  rcwdrv::spice::record_time time_read $path
+  rcwdrv::spice::stage_stats time_read
+} -result {processes 1 cached 0 cpu_seconds 0.3 peak_kb 5120}
+
+test spice-time-peak-both-orders {the peak memory is the greater in either order} -body {
+  set low [put_text [file join $rcwtest::scratch time_peak low.txt] "0.1 0.0 5000\n"]
+  set high [put_text [file join $rcwtest::scratch time_peak high.txt] "0.1 0.0 7000\n"]
+  rcwdrv::spice::record_time peak_up $low
+  rcwdrv::spice::record_time peak_up $high
+  rcwdrv::spice::record_time peak_down $high
+  rcwdrv::spice::record_time peak_down $low
+  list [dict get [rcwdrv::spice::stage_stats peak_up] peak_kb] [dict get [rcwdrv::spice::stage_stats peak_down] peak_kb]
+} -result {7000 7000}
+
+test spice-time-missing {a missing time.txt fails naming it} -body {
+  set path [file join $rcwtest::scratch time_missing time.txt]
+  failure { rcwdrv::spice::record_time time_missing $path } $path
+} -result [list 341 [file join $rcwtest::scratch time_missing time.txt]]
+
+test spice-time-garbled {garbled time lines fail and add nothing} -body {
+  set out {}
+  foreach text {"0.25 x 5120" "0.25 0.05" "0.25 0.05 5120 7" "0.25 0.05 5.1k" "0.25 0.05 5120.5" "1..2 0.05 5120" ""} {
+    set path [put_text [file join $rcwtest::scratch time_garbled time.txt] "$text\n"]
+    lappend out [lindex [failure { rcwdrv::spice::record_time time_garbled $path }] 0]
+  }
+  lappend out [dict get [rcwdrv::spice::stage_stats time_garbled] processes]
+} -result {341 341 341 341 341 341 341 0}
+
+################################################################
+# Shared pool
+################################################################
+
+test spice-limit-checked {the pool limit must be a whole number of at least 1} -body {
+  list [lindex [failure { rcwdrv::spice::set_job_limit 0 }] 0] \
+       [lindex [failure { rcwdrv::spice::set_job_limit 1.5 }] 0] \
+       [rcwdrv::spice::set_job_limit 1] [rcwdrv::spice::job_limit]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {108 108 1 1}
+
+# decks that log their start order
+proc order_deck { name resistor order } {
+  return [rc_deck $name $resistor "echo $name >> $order"]
+}
+
+proc run_order { path } {
+  return [split [string trim [file_text $path]] "\n"]
+}
+
+# one run_decks call a deck, as refinement rounds are
+proc run_each { decks stage args } {
+  set results [dict create]
+  foreach deck $decks {
+    set results [dict merge $results [rcwdrv::spice::run [list $deck] -kit sky130A -stage $stage {*}$args]]
+  }
+  return $results
+}
+
+# delays of each task's decks against their RC products
+proc task_delays { results expected } {
+  set out {}
+  foreach {task deck factor} $expected {
+    lappend out [near [dict get $results $task $deck tdelay] [expr {$factor * $::rc_delay}] 0.002]
+  }
+  return $out
+}
+
+test spice-tasks-empty {no task gives an empty dict} -body {
+  rcwdrv::spice::concurrently {}
+} -result {}
+
+test spice-tasks-name-twice {a task name given twice fails} -body {
+  failure { rcwdrv::spice::concurrently {one {set a 1} one {set b 2}} } "task one twice"
+} -result {333 {task one twice}}
+
+test spice-tasks-odd-list {a task without its command fails} -body {
+  lindex [failure { rcwdrv::spice::concurrently {one {set a 1} two} }] 0
+} -result 333
+
+test spice-tasks-results {each task gives its own result in task order, not in order of ending} -setup {
+  need_kit sky130A
+} -body {
+  set deck [rc_deck results_slow "R1 a b 1k"]
+  set results [rcwdrv::spice::concurrently [list \
+      slow [list rcwdrv::spice::run [list $deck] -kit sky130A -stage results] quick {expr {2 * 3}}]]
+  list [dict keys $results] [near [dict get $results slow results_slow tdelay] $rc_delay 0.002] \
+       [dict get $results quick]
+} -result {{slow quick} ok 6}
+
+test spice-tasks-error-code {a task's own error is raised again with its message and code} -body {
+  catch { rcwdrv::spice::concurrently {a {set x 1} b {error boom "" {TEST BOOM}}} } message options
+  list $message [dict get $options -errorcode]
+} -result {boom {TEST BOOM}}
+
+# The late task fails in ngspice after the early one has failed in Tcl,
+# whichever of the two is listed first.
+test spice-tasks-first-failure-both-orders {the first failure in time is raised in either order} -setup {
+  need_kit sky130A
+} -body {
+  set late [list rcwdrv::spice::run [list [rc_deck first_late "R1 a b 1k" "bogus_command"]] -kit sky130A -stage first]
+  set early {error "early failure" "" {TEST EARLY}}
+  list [catch { rcwdrv::spice::concurrently [list late $late early $early] } message] $message \
+       [catch { rcwdrv::spice::concurrently [list early $early late $late] } message] $message
+} -result {1 {early failure} 1 {early failure}}
+
+test spice-tasks-limit-one {under a limit of 1 two batches run one process at a time, in order} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+  set order [file join $rcwtest::scratch limit_one order.txt]
+  file mkdir [file dirname $order]
+} -body {
+  set a [list [order_deck one_a1 "R1 a b 1k" $order] [order_deck one_a2 "R1 a b 2k" $order]]
+  set b [list [order_deck one_b1 "R1 a b 1.5k" $order] [order_deck one_b2 "R1 a b 3k" $order]]
+  set results [rcwdrv::spice::concurrently [list \
+      a [list rcwdrv::spice::run $a -kit sky130A -stage limit_one] \
+      b [list rcwdrv::spice::run $b -kit sky130A -stage limit_one]]]
+  list [rcwdrv::spice::pool_peak] [run_order $order] \
+       [task_delays $results {a one_a1 1 a one_a2 2 b one_b1 1.5 b one_b2 3}]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {1 {one_a1 one_a2 one_b1 one_b2} {ok ok ok ok}}
+
+test spice-tasks-rounds-interleave {a task waiting on its round lets the other task run} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+  set order [file join $rcwtest::scratch rounds order.txt]
+  file mkdir [file dirname $order]
+} -body {
+  set a [list [order_deck round_a1 "R1 a b 1k" $order] [order_deck round_a2 "R1 a b 2k" $order]]
+  set b [list [order_deck round_b1 "R1 a b 1.5k" $order] [order_deck round_b2 "R1 a b 3k" $order]]
+  set results [rcwdrv::spice::concurrently [list a [list run_each $a rounds] b [list run_each $b rounds]]]
+  list [rcwdrv::spice::pool_peak] [run_order $order] \
+       [task_delays $results {a round_a1 1 a round_a2 2 b round_b1 1.5 b round_b2 3}]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {1 {round_a1 round_b1 round_a2 round_b2} {ok ok ok ok}}
+
+test spice-tasks-limit-two {three tasks under a limit of 2 run exactly two processes at once} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 2
+} -body {
+  set tasks {}
+  foreach task {a b c} factor {1 2 3} {
+    set decks [list [rc_deck two_${task}1 "R1 a b ${factor}k"] [rc_deck two_${task}2 "R1 a b [expr {2 * $factor}]k"]]
+    lappend tasks $task [list run_each $decks limit_two]
+  }
+  set results [rcwdrv::spice::concurrently $tasks]
+  list [rcwdrv::spice::pool_peak] \
+       [task_delays $results {a two_a1 1 a two_a2 2 b two_b1 2 b two_b2 4 c two_c1 3 c two_c2 6}] \
+       [dict get [rcwdrv::spice::stage_stats limit_two] processes]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {2 {ok ok ok ok ok ok} 6}
+
+test spice-tasks-batch-cap {a batch's -jobs 1 holds it to one process under a limit of 4} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 4
+} -body {
+  set capped [lmap index {1 2 3} {rc_deck cap_a$index "R1 a b ${index}k"}]
+  set open [lmap index {1 2} {rc_deck cap_b$index "R1 a b ${index}k"}]
+  set results [rcwdrv::spice::concurrently [list \
+      a [list rcwdrv::spice::run $capped -kit sky130A -jobs 1 -stage batch_cap] \
+      b [list rcwdrv::spice::run $open -kit sky130A -stage batch_cap]]]
+  list [rcwdrv::spice::pool_peak] [task_delays $results {a cap_a1 1 a cap_a2 2 a cap_a3 3 b cap_b1 1 b cap_b2 2}]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {3 {ok ok ok ok ok}}
+
+test spice-tasks-deck-name-in-use {a deck name already in the pool or given twice fails} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+} -body {
+  set deck [rc_deck in_use "R1 a b 1k"]
+  list [failure { rcwdrv::spice::concurrently [list \
+                    a [list rcwdrv::spice::run [list $deck] -kit sky130A -stage in_use] \
+                    b [list rcwdrv::spice::run [list $deck] -kit sky130A -stage in_use]] } "deck in_use"] \
+       [failure { rcwdrv::spice::run [list $deck $deck] -kit sky130A -stage in_use } "deck in_use"] \
+       [dict get [rcwdrv::spice::stage_stats in_use] processes]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {{334 {deck in_use}} {334 {deck in_use}} 1}
+
+# Under a limit of 1 the good deck starts as the bad one ends, ahead of
+# the failing task's own error.
+test spice-tasks-failure-stops-later-runs {a failed task stops the next run of another, even a cached one} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+  set ::second_call ""
+  set second [rc_deck stop_second "R1 a b 2k"]
+  rcwdrv::spice::run [list $second] -kit sky130A -stage stop_cached
+} -body {
+  set bad [list [rc_deck stop_bad "R1 a b 1k" "bogus_command"]]
+  set first [rc_deck stop_first "R1 a b 1k"]
+  set outcome [failure { rcwdrv::spice::concurrently [list \
+      bad [list rcwdrv::spice::run $bad -kit sky130A -stage stop_bad] \
+      good [list apply {{first second} {
+        rcwdrv::spice::run [list $first] -kit sky130A -stage stop_good
+        set ::second_call [failure { rcwdrv::spice::run [list $second] -kit sky130A -stage stop_good } \
+                             "task bad failed"]
+      }} $first $second]] } "deck stop_bad" "bogus_command"]
+  list $outcome $::second_call [rcwdrv::spice::running_jobs] \
+       [dict get [rcwdrv::spice::stage_stats stop_good] processes]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {{331 {deck stop_bad} bogus_command} {332 {task bad failed}} 0 1}
+
+test spice-tasks-failure-drops-queued {a failed task drops the queued decks of another} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+  set ::queued_call ""
+} -body {
+  set bad [list [rc_deck drop_bad "R1 a b 1k" "bogus_command"]]
+  set good [list [rc_deck drop_1 "R1 a b 1k"] [rc_deck drop_2 "R1 a b 2k"]]
+  set outcome [failure { rcwdrv::spice::concurrently [list \
+      bad [list rcwdrv::spice::run $bad -kit sky130A -stage drop_bad] \
+      good [list apply {{decks} {
+        set ::queued_call [failure { rcwdrv::spice::run $decks -kit sky130A -stage drop_good } "task bad failed"]
+      }} $good]] } "deck drop_bad"]
+  list $outcome $::queued_call [rcwdrv::spice::running_jobs] \
+       [dict get [rcwdrv::spice::stage_stats drop_good] processes]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {{331 {deck drop_bad}} {332 {task bad failed}} 0 1}
+
+test spice-tasks-after-failure {runs and tasks after a failed call run again} -setup {
+  need_kit sky130A
+} -body {
+  set failed [lindex [failure { rcwdrv::spice::concurrently [list bad [list rcwdrv::spice::run \
+      [list [rc_deck after_bad "R1 a b 1k" "bogus_command"]] -kit sky130A -stage after_bad]] }] 0]
+  set plain [rcwdrv::spice::run [list [rc_deck after_plain "R1 a b 1k"]] -kit sky130A -stage after]
+  set tasks [rcwdrv::spice::concurrently [list again \
+      [list rcwdrv::spice::run [list [rc_deck after_task "R1 a b 2k"]] -kit sky130A -stage after]]]
+  list $failed [near [dict get $plain after_plain tdelay] $rc_delay 0.002] \
+       [task_delays $tasks {again after_task 2}]
+} -result {331 ok ok}
+
 ################################################################
 # Cache and included files
 ################################################################
 
-# Runs the deck, edits the file behind it and runs the deck again. Gives
-# whether the digest changed, the second stage's figures and both delays.
+# run, edit the file, run again
 proc edit_and_rerun { deck path new_text stage {keep_mtime 0} } {
   set init [rcwdrv::spice_init sky130A]
   set before [rcwdrv::spice::deck_digest [dict get $deck text] $init]

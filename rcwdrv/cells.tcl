@@ -8,6 +8,14 @@ namespace eval rcwdrv {
   variable table_names {cell_rise cell_fall rise_transition fall_transition}
   variable arc_bound_pct 5.0
   variable arc_bound_ps  2.0
+
+  # Centres are refined to half the bound, so that a sign-off draw near a
+  # centre does not fail on solver noise. The gate stays the whole bound.
+  variable refine_margin      0.5
+  variable refine_round_limit 5
+
+  variable stage_runs
+  array set stage_runs {}
 }
 
 ################################################################
@@ -27,8 +35,7 @@ proc rcwdrv::geometric_axis { low high count } {
   return $axis
 }
 
-# Index of the interval holding x; the last interval for x at the top and
-# the end intervals outside the axis, as a table lookup extrapolates.
+# interval of x, end intervals beyond the axis
 proc rcwdrv::axis_interval { axis x } {
   set last [expr {[llength $axis] - 2}]
   if { $last < 0 } {
@@ -42,7 +49,7 @@ proc rcwdrv::axis_interval { axis x } {
   return $last
 }
 
-# Bilinear interpolation of a table held as rows over the first axis.
+# rows over the first axis
 proc rcwdrv::bilinear { axis_1 axis_2 table x y } {
   set i [axis_interval $axis_1 $x]
   set j [axis_interval $axis_2 $y]
@@ -60,7 +67,7 @@ proc rcwdrv::bilinear { axis_1 axis_2 table x y } {
                 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
-# A miss as a share of its bound, so that above 1 fails.
+# miss as a share of the bound
 proc rcwdrv::miss_ratio { predicted simulated } {
   variable arc_bound_pct
   variable arc_bound_ps
@@ -96,9 +103,6 @@ proc rcwdrv::axis_at_fault { axis_1 axis_2 table i j } {
 
 proc rcwdrv::curvature_error { axis values interval } {
   set count [llength $axis]
-  if { $count < 3 } {
-    return 0.0
-  }
   set width [expr {[lindex $axis [expr {$interval + 1}]] - [lindex $axis $interval]}]
   set worst 0.0
   foreach start [list [expr {$interval - 1}] $interval] {
@@ -122,51 +126,154 @@ rcwdrv::define_cmd_args "characterize_cell" {cell_name -corner corner_name [-kit
                                                 [-jobs count] [-points_per_deck count]}
 
 proc rcwdrv::characterize_cell { args } {
-  variable cells
-  parse_key_args "characterize_cell" args keys {-corner -kit -slews -loads -rounds -jobs -points_per_deck}
-  check_argc_eq1 "characterize_cell" $args
-  require_keys "characterize_cell" keys {-corner}
-  set cell_name [lindex $args 0]
-  set kit [get_kit "characterize_cell" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
+  return [lindex [characterize "characterize_cell" $args 1] 0]
+}
+
+rcwdrv::define_cmd_args "characterize_cells" {cell_names -corner corner_name [-kit kit_name] \
+                                                 [-slews count] [-loads count] [-rounds count] \
+                                                 [-jobs count] [-points_per_deck count]}
+
+proc rcwdrv::characterize_cells { args } {
+  return [characterize "characterize_cells" $args 0]
+}
+
+# one coroutine a cell, one job pool
+proc rcwdrv::characterize { cmd argv single } {
+  variable stage_runs
+  parse_key_args $cmd argv keys {-corner -kit -slews -loads -rounds -jobs -points_per_deck}
+  check_argc_eq1 $cmd $argv
+  set names [expr {$single ? [list [lindex $argv 0]] : [lindex $argv 0]}]
+  if { $names eq {} } {
+    fail 412 "$cmd needs at least one cell name."
+  }
+  if { [llength [lsort -unique $names]] != [llength $names] } {
+    fail 413 "$cmd names a cell twice ([join $names {, }])."
+  }
+  require_keys $cmd keys {-corner}
+  set kit [get_kit $cmd [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
   set kit_name [dict get $kit name]
-  set corner [get_corner "characterize_cell" $kit_name $keys(-corner)]
-  set options [dict create slews 8 loads 8 rounds 3 jobs [spice::core_count] points_per_deck 200]
+  set corner [get_corner $cmd $kit_name $keys(-corner)]
+  set corner_name [dict get $corner name]
+  set options [dict create slews 8 loads 8 rounds [refine_rounds] jobs [spice::core_count] points_per_deck 200]
   foreach key [dict keys $options] {
     if { [info exists keys(-$key)] } {
       dict set options $key $keys(-$key)
     }
   }
   foreach key {slews loads} {
-    if { [check_positive_integer "characterize_cell" -$key [dict get $options $key]] < 2 } {
-      fail 403 "characterize_cell -$key must be 2 or more."
+    if { [check_positive_integer $cmd -$key [dict get $options $key]] < 2 } {
+      fail 403 "$cmd -$key must be 2 or more."
     }
   }
-  check_count "characterize_cell" -rounds [dict get $options rounds]
-  check_positive_integer "characterize_cell" -jobs [dict get $options jobs]
-  check_positive_integer "characterize_cell" -points_per_deck [dict get $options points_per_deck]
+  check_count $cmd -rounds [dict get $options rounds]
+  check_positive_integer $cmd -jobs [dict get $options jobs]
+  check_positive_integer $cmd -points_per_deck [dict get $options points_per_deck]
+  spice::set_job_limit [dict get $options jobs]
 
+  set start [clock milliseconds]
+  set tasks {}
+  foreach name $names {
+    lappend tasks $name [list rcwdrv::characterize_one $kit $corner $name $options]
+  }
+  spice::concurrently $tasks
+  set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+
+  # wall time of the kit and corner, over every call
+  set key $kit_name,$corner_name
+  if { ![info exists stage_runs($key)] } {
+    set stage_runs($key) [dict create wall_seconds 0.0 jobs [dict get $options jobs]]
+  }
+  dict set stage_runs($key) wall_seconds [expr {[dict get $stage_runs($key) wall_seconds] + $wall}]
+  dict set stage_runs($key) jobs [dict get $options jobs]
+  if { [llength $names] > 1 } {
+    progress "characterised [llength $names] cells at $corner_name in [format %.1f $wall] s"
+  }
+  return $names
+}
+
+proc rcwdrv::characterize_one { kit corner cell_name options } {
+  variable cells
+  set start [clock milliseconds]
+  set kit_name [dict get $kit name]
+  set corner_name [dict get $corner name]
   set bench [cell_bench $kit $corner $cell_name]
   lassign [read_liberty_index_range [dict get $kit liberty] $cell_name] slew_low slew_high load_low load_high
   set slews [geometric_axis [expr {$slew_low * 1e-9}] [expr {$slew_high * 1e-9}] [dict get $options slews]]
   set loads [geometric_axis [expr {$load_low * 1e-12}] [expr {$load_high * 1e-12}] [dict get $options loads]]
-  set stage "cells/$kit_name/[dict get $corner name]/$cell_name"
-  progress "characterising $cell_name at [dict get $corner name]: [llength $slews] x [llength $loads] grid"
+  set stage "cells/$kit_name/$corner_name/$cell_name"
+  progress "characterising $cell_name at $corner_name: [llength $slews] x [llength $loads] grid"
 
   # output current and light-load delay set each transient's window
   set bench [probe_cell $bench $slews $loads $options $stage]
 
-  # grid and centres, then refinement rounds
-  set simulated [dict create]
+  # pin charge at the grid point nearest the middle
   set pin [list [lindex $slews [expr {[llength $slews] / 2 - 1}]] [lindex $loads [expr {[llength $loads] / 2 - 1}]]]
+  set grid [refine_grid $cell_name $slews $loads [list rcwdrv::measure_points $bench $options $stage] \
+                [dict get $options rounds] $pin]
+  set result [cell_result $bench $corner_name [dict get $corner voltage] $grid $pin]
+  dict set result stats [spice::stage_stats $stage]
+  dict set result wall_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+  set cells($kit_name,$corner_name,$cell_name) $result
+
+  set share [format %.2f [dict get $grid worst ratio]]
+  set rounds [expr {[llength [dict get $grid history]] - 1}]
+  if { ![dict get $grid passed] } {
+    warn 404 "$cell_name at $corner_name: grid cells still miss the bound after $rounds rounds\
+              (worst $share of the bound); it is left out of the library."
+  } elseif { ![dict get $grid margin_met] } {
+    warn 414 "$cell_name at $corner_name: within the bound but not within half of it after $rounds rounds\
+              (worst $share of the bound); it is written to the library."
+  }
+  return $cell_name
+}
+
+# tables and pin capacitance of a grid
+proc rcwdrv::cell_result { bench corner_name vdd grid pin } {
+  variable table_names
+  set tables [dict create]
+  foreach name $table_names {
+    dict set tables $name [table_of [dict get $grid slews] [dict get $grid loads] [dict get $grid simulated] $name]
+  }
+  set pin_values [dict get $grid simulated [point_key {*}$pin]]
+  lassign [pin_capacitances [dict get $pin_values charge] $vdd] rise fall
+  return [dict merge $bench [dict create corner $corner_name \
+      slews [dict get $grid slews] loads [dict get $grid loads] tables $tables \
+      rise_capacitance $rise fall_capacitance $fall worst [dict get $grid worst] \
+      history [dict get $grid history] passed [dict get $grid passed] \
+      margin_met [dict get $grid margin_met]]]
+}
+
+################################################################
+# Refinement
+################################################################
+
+proc rcwdrv::refine_rounds {} {
+  variable refine_round_limit
+  return $refine_round_limit
+}
+
+proc rcwdrv::misses_over { misses ratio } {
+  return [lmap miss $misses {expr {[dict get $miss ratio] > $ratio ? $miss : [continue]}}]
+}
+
+# The measure command takes the wanted points and a round tag and gives
+# a dict from point key to table values. Only the pin point asks for the
+# input charge.
+proc rcwdrv::refine_grid { label slews loads measure {rounds ""} {pin {}} } {
+  variable refine_margin
+  if { $rounds eq "" } {
+    set rounds [refine_rounds]
+  }
+  set simulated [dict create]
   set round 0
-  set worst {}
   set history {}
   while 1 {
     set wanted {}
     foreach slew $slews {
       foreach load $loads {
         if { ![dict exists $simulated [point_key $slew $load]] } {
-          lappend wanted [list $slew $load [expr {$slew == [lindex $pin 0] && $load == [lindex $pin 1]}]]
+          set charge [expr {$pin ne {} && $slew == [lindex $pin 0] && $load == [lindex $pin 1]}]
+          lappend wanted [list $slew $load $charge]
         }
       }
     }
@@ -175,47 +282,30 @@ proc rcwdrv::characterize_cell { args } {
         lappend wanted [list $slew $load 0]
       }
     }
-    progress "$cell_name round $round: [llength $wanted] points"
-    set measured [measure_points $bench $wanted $options $stage "r$round"]
-    foreach {key value} $measured {
-      if { [dict exists $value charge] } {
-        dict set bench pin_charge [dict get $value charge]
-      }
+    progress "$label round $round: [llength $wanted] points"
+    dict for {key value} [{*}$measure $wanted "r$round"] {
       dict set simulated $key $value
     }
+
     set misses [centre_misses $slews $loads $simulated]
-    set failing [lmap miss $misses {expr {[dict get $miss ratio] > 1.0 ? $miss : [continue]}}]
+    set failing [misses_over $misses 1.0]
+    set over_margin [misses_over $misses $refine_margin]
     set worst [worst_miss $misses]
     lappend history [dict create round $round slews [llength $slews] loads [llength $loads] \
-                       points [llength $wanted] failing [llength $failing] worst $worst]
-    progress "$cell_name round $round: worst centre miss [format %.2f [dict get $worst ratio]] of the bound\
+                       points [llength $wanted] failing [llength $failing] \
+                       over_margin [llength $over_margin] worst $worst]
+    progress "$label round $round: worst centre miss [format %.2f [dict get $worst ratio]] of the bound\
               ([dict get $worst table] at slew [format %.4g [expr {[dict get $worst slew] * 1e9}]] ns,\
-              load [format %.4g [expr {[dict get $worst load] * 1e12}]] pF), [llength $failing] cells over"
-    if { $failing eq {} || $round >= [dict get $options rounds] } {
+              load [format %.4g [expr {[dict get $worst load] * 1e12}]] pF),\
+              [llength $failing] cells over, [llength $over_margin] over half"
+    if { $over_margin eq {} || $round >= $rounds } {
       break
     }
     incr round
-    lassign [split_axes $slews $loads $simulated $failing] slews loads
+    lassign [split_axes $slews $loads $simulated $over_margin] slews loads
   }
-
-  variable table_names
-  set tables [dict create]
-  foreach name $table_names {
-    dict set tables $name [table_of $slews $loads $simulated $name]
-  }
-  lassign [dict get $bench pin_charge] charge_rise charge_fall
-  set vdd [dict get $corner voltage]
-  set result [dict merge $bench [dict create \
-      corner [dict get $corner name] slews $slews loads $loads tables $tables \
-      rise_capacitance [expr {$charge_rise / $vdd}] fall_capacitance [expr {$charge_fall / $vdd}] \
-      worst $worst history $history passed [expr {$failing eq {}}] \
-      stats [spice::stage_stats $stage]]]
-  set cells($kit_name,[dict get $corner name],$cell_name) $result
-  if { $failing ne {} } {
-    warn 404 "$cell_name at [dict get $corner name]: [llength $failing] grid cells still miss after\
-              $round rounds (worst [format %.2f [dict get $worst ratio]] of the bound); it is left out of the library."
-  }
-  return $cell_name
+  return [dict create slews $slews loads $loads simulated $simulated history $history \
+            worst $worst passed [expr {$failing eq {}}] margin_met [expr {$over_margin eq {}}]]
 }
 
 proc rcwdrv::point_key { slew load } {
@@ -269,13 +359,12 @@ proc rcwdrv::centre_misses { slews loads simulated } {
   return $misses
 }
 
-# Adds the midpoint of each failing interval to the axis at fault, worst
-# first, one split an interval.
-proc rcwdrv::split_axes { slews loads points failing } {
+# midpoint of each interval on its axis at fault
+proc rcwdrv::split_axes { slews loads points misses } {
   set added_slews {}
   set added_loads {}
   foreach miss [lsort -real -decreasing -command {apply {{a b} {
-      expr {[dict get $a ratio] < [dict get $b ratio] ? -1 : [dict get $a ratio] > [dict get $b ratio]}}}} $failing] {
+      expr {[dict get $a ratio] < [dict get $b ratio] ? -1 : [dict get $a ratio] > [dict get $b ratio]}}}} $misses] {
     set i [dict get $miss i]
     set j [dict get $miss j]
     set table [table_of $slews $loads $points [dict get $miss table]]
@@ -293,7 +382,7 @@ proc rcwdrv::split_axes { slews loads points failing } {
 # Benches
 ################################################################
 
-# Ports, function and the SPICE lines of one cell at one corner.
+# ports, function and SPICE lines
 proc rcwdrv::cell_bench { kit corner cell_name } {
   set netlist_path [dict get $kit netlist]
   set ports [read_subckt_ports $netlist_path $cell_name]
@@ -361,7 +450,7 @@ proc rcwdrv::instance_line { bench name input output } {
   return [join $words " "]
 }
 
-# Thresholds in volts and the full-swing ramp of a table slew.
+# thresholds in volts
 proc rcwdrv::bench_levels { bench } {
   set header [dict get $bench header]
   set vdd [dict get $bench vdd]
@@ -388,8 +477,7 @@ proc rcwdrv::deck_text { bench title runs fixture } {
       dut [instance_line $bench Xdut in out]] "arc_deck.sp"]
 }
 
-# The output current with the output held at the opposite rail, and the
-# delay into the lightest load at the fastest slew.
+# output current and light-load delay
 proc rcwdrv::probe_cell { bench slews loads options stage } {
   set vdd [dict get $bench vdd]
   set high [logic_value [dict get $bench function] [dict get $bench input] 1]
@@ -410,12 +498,16 @@ proc rcwdrv::probe_cell { bench slews loads options stage } {
       fail 409 "[dict get $bench cell]: no output current ($key = [dict get $measured $key]) in $name."
     }
   }
+  return [dict merge $bench [probe_figures $vdd $measured]]
+}
+
+# The weaker edge sets the resistance and the slower edge the delay, so
+# that no window is too short for either edge.
+proc rcwdrv::probe_figures { vdd measured } {
   set current [expr {min([dict get $measured i_high], [dict get $measured i_low])}]
-  dict set bench resistance [expr {$vdd / (2.0 * $current)}]
-  dict set bench light_delay [expr {max(abs([dict get $measured d1_p0]), abs([dict get $measured d2_p0]))}]
-  dict set bench isat_high [dict get $measured i_high]
-  dict set bench isat_low [dict get $measured i_low]
-  return $bench
+  return [dict create resistance [expr {$vdd / (2.0 * $current)}] \
+            light_delay [expr {max(abs([dict get $measured d1_p0]), abs([dict get $measured d2_p0]))}] \
+            isat_high [dict get $measured i_high] isat_low [dict get $measured i_low]]
 }
 
 # The window after each input edge is twenty times the estimated output
@@ -426,8 +518,7 @@ proc rcwdrv::transient_window { bench slew load } {
   return [dict create t_rise 10e-12 settle [expr {20.0 * $estimate}] max_step [expr {$estimate / 20.0}]]
 }
 
-# One control block: the input rises, holds and falls, and both output
-# edges are measured with the header's thresholds.
+# one control block, both edges
 proc rcwdrv::arc_run { bench point slew load window charge } {
   set levels [bench_levels $bench]
   set ramp [full_ramp $bench $slew]
@@ -481,9 +572,14 @@ proc rcwdrv::input_charges { bench measured point deck } {
   return [list $rising $falling]
 }
 
-# Runs points in decks of at most points_per_deck. Returns a dict from
-# point key to its table values, and the input charges where asked.
-proc rcwdrv::measure_points { bench wanted options stage tag } {
+# charge over swing, rise then fall
+proc rcwdrv::pin_capacitances { charges vdd } {
+  lassign $charges rising falling
+  return [list [expr {$rising / double($vdd)}] [expr {$falling / double($vdd)}]]
+}
+
+# points in decks of points_per_deck
+proc rcwdrv::measure_points { bench options stage wanted tag } {
   set decks {}
   set members {}
   set size [dict get $options points_per_deck]
@@ -545,6 +641,7 @@ rcwdrv::define_cmd_args "write_cells_json" {-corner corner_name [-kit kit_name] 
 
 proc rcwdrv::write_cells_json { args } {
   variable cells
+  variable stage_runs
   package require json::write
   parse_key_args "write_cells_json" args keys {-corner -kit -file}
   check_argc_eq0 "write_cells_json" $args
@@ -553,8 +650,18 @@ proc rcwdrv::write_cells_json { args } {
   set corner_name [dict get [get_corner "write_cells_json" $kit_name $keys(-corner)] name]
   set path [expr {[info exists keys(-file)] ? $keys(-file)
                   : [file join $spice::build_dir $kit_name $corner_name cells.json]}]
+  set names [lsort [array names cells "$kit_name,$corner_name,*"]]
+  if { $names eq {} } {
+    fail 415 "write_cells_json: no cell of $kit_name has been characterised at $corner_name."
+  }
+  if { ![info exists stage_runs($kit_name,$corner_name)] } {
+    fail 416 "write_cells_json: the cells of $kit_name at $corner_name were not characterised by this run."
+  }
+  set run $stage_runs($kit_name,$corner_name)
+
   set entries {}
-  foreach key [lsort [array names cells "$kit_name,$corner_name,*"]] {
+  set totals [dict create processes 0 cached 0 cpu_seconds 0.0 peak_kb 0]
+  foreach key $names {
     set result $cells($key)
     set history {}
     foreach round [dict get $result history] {
@@ -562,12 +669,19 @@ proc rcwdrv::write_cells_json { args } {
       lappend history [json::write object round [dict get $round round] \
           slews [dict get $round slews] loads [dict get $round loads] \
           points [dict get $round points] failing [dict get $round failing] \
+          over_margin [dict get $round over_margin] \
           worst_ratio [dict get $worst ratio] worst_table [json::write string [dict get $worst table]] \
           worst_slew_ns [expr {[dict get $worst slew] * 1e9}] worst_load_pf [expr {[dict get $worst load] * 1e12}]]
     }
     set stats [dict get $result stats]
+    foreach figure {processes cached cpu_seconds} {
+      dict set totals $figure [expr {[dict get $totals $figure] + [dict get $stats $figure]}]
+    }
+    dict set totals peak_kb [expr {max([dict get $totals peak_kb], [dict get $stats peak_kb])}]
     lappend entries [dict get $result cell] [json::write object \
-        passed [expr {[dict get $result passed] ? "true" : "false"}] \
+        passed [json_bool [dict get $result passed]] \
+        margin_met [json_bool [dict get $result margin_met]] \
+        worst_ratio [dict get $result worst ratio] \
         sense [json::write string [dict get $result sense]] \
         function [json::write string [dict get $result function]] \
         area_um2 [dict get $result area] \
@@ -578,8 +692,20 @@ proc rcwdrv::write_cells_json { args } {
         isat_high_a [dict get $result isat_high] isat_low_a [dict get $result isat_low] \
         rounds [json::write array {*}$history] \
         processes [dict get $stats processes] cached_decks [dict get $stats cached] \
-        cpu_seconds [dict get $stats cpu_seconds] peak_kb [dict get $stats peak_kb]]
+        cpu_seconds [dict get $stats cpu_seconds] peak_kb [dict get $stats peak_kb] \
+        wall_seconds [dict get $result wall_seconds]]
   }
-  write_file_atomic $path "[json::write object {*}$entries]\n"
+
+  # stage figures of the kit and corner
+  set stage [json::write object kit [json::write string $kit_name] corner [json::write string $corner_name] \
+      cells [llength $names] wall_seconds [dict get $run wall_seconds] \
+      cpu_seconds [dict get $totals cpu_seconds] processes [dict get $totals processes] \
+      cached_decks [dict get $totals cached] peak_kb [dict get $totals peak_kb] \
+      jobs [dict get $run jobs] cores [spice::core_count]]
+  write_file_atomic $path "[json::write object stage $stage cells [json::write object {*}$entries]]\n"
   return $path
+}
+
+proc rcwdrv::json_bool { value } {
+  return [expr {$value ? "true" : "false"}]
 }

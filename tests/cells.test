@@ -9,45 +9,55 @@ namespace import -force rcwtest::*
 # Bilinear interpolation
 ################################################################
 
-# f(x, y) = a + b x + c y + d x y is reproduced exactly by bilinear
-# interpolation, and distinct coefficients give distinct corners.
-proc plane { x y } {
-  return [expr {1.5 - 2.25 * $x + 3.5 * $y + 0.75 * $x * $y}]
+# No single bilinear function fits this table, and the four corners of
+# every grid cell differ, so a wrong interval shows as a wrong value.
+set slews {1.0 2.0 4.0 8.0}
+set loads {10.0 20.0 40.0 80.0}
+set corner_table {
+  { 3.0  5.0 11.0 30.0}
+  { 4.0  7.0 16.0 41.0}
+  { 6.0 12.0 25.0 60.0}
+  {13.0 21.0 47.0 99.0}
 }
 
-set slews {0.5 1.5 4.0}
-set loads {2.0 3.0 7.0}
-set plane_table [lmap x $slews { lmap y $loads { plane $x $y } }]
-
-proc bilinear_check { x y } {
-  set value [rcwdrv::bilinear $::slews $::loads $::plane_table $x $y]
-  return [near $value [plane $x $y] 1e-12]
+proc interpolated { x y } {
+  return [rcwdrv::bilinear $::slews $::loads $::corner_table $x $y]
 }
 
-test cells-bilinear-first-intervals {exact off the grid in the first interval of both axes} -body {
-  bilinear_check 0.9 2.4
+# expected values worked out from the four corners of each cell
+test cells-bilinear-first-intervals {first interval of both axes} -body {
+  within [interpolated 1.5 12.5] 4.125 1e-9
 } -result ok
 
-test cells-bilinear-last-intervals {exact off the grid in the last interval of both axes} -body {
-  bilinear_check 3.1 5.5
+test cells-bilinear-inner-intervals {inner interval of both axes} -body {
+  within [interpolated 3.0 25.0] 12.25 1e-9
 } -result ok
 
-test cells-bilinear-mixed-intervals {exact with one axis in its first and one in its last interval} -body {
-  list [bilinear_check 0.9 5.5] [bilinear_check 3.1 2.4]
+test cells-bilinear-last-intervals {last interval of both axes} -body {
+  within [interpolated 6.0 70.0] 68.625 1e-9
+} -result ok
+
+test cells-bilinear-mixed-intervals {first and last intervals crossed} -body {
+  list [within [interpolated 1.25 50.0] 17.375 1e-9] [within [interpolated 7.0 15.0] 15.0 1e-9]
 } -result {ok ok}
 
-test cells-bilinear-top-corner {exact at the top corner} -body {
-  bilinear_check 4.0 7.0
+test cells-bilinear-below-range {below both axes, extrapolated from the first cell} -body {
+  within [interpolated 0.5 5.0] 1.75 1e-9
 } -result ok
 
-test cells-bilinear-grid-point {exact at an inner grid point} -body {
-  bilinear_check 1.5 3.0
+test cells-bilinear-under-grid-point {just under an inner grid point on both axes} -body {
+  within [interpolated 3.999 39.99] 24.989001 1e-9
 } -result ok
+
+test cells-bilinear-grid-points {inner grid point and top corner} -body {
+  list [within [interpolated 4.0 40.0] 25.0 1e-12] [within [interpolated 8.0 80.0] 99.0 1e-12]
+} -result {ok ok}
 
 test cells-axis-interval-top {the top value falls in the last interval} -body {
-  list [rcwdrv::axis_interval $slews 4.0] [rcwdrv::axis_interval $slews 0.5] \
-       [rcwdrv::axis_interval $slews 1.5] [rcwdrv::axis_interval {1 2 3 4} 4]
-} -result {1 0 1 2}
+  list [rcwdrv::axis_interval $slews 8.0] [rcwdrv::axis_interval $slews 0.5] \
+       [rcwdrv::axis_interval $slews 2.0] [rcwdrv::axis_interval $slews 3.999] \
+       [rcwdrv::axis_interval $slews 9.0]
+} -result {2 0 1 1 2}
 
 test cells-geometric-axis {a geometric axis ends exactly at both limits} -body {
   set axis [rcwdrv::geometric_axis 1e-11 1.5e-9 8]
@@ -122,6 +132,22 @@ test cells-fault-swapped {swapping the axes of either table swaps the answer} -b
        [rcwdrv::axis_at_fault $axis_2 $axis_1 [transpose $curved_2] 1 0]
 } -result {load slew}
 
+# x^2 + y^2 on equal axes has equal estimates, and slew takes the tie
+test cells-fault-tie {equal curvature on both axes is split on slew} -body {
+  set square [lmap x $axis_1 { lmap y $axis_1 { expr {$x * $x + $y * $y} } }]
+  list [rcwdrv::axis_at_fault $axis_1 $axis_1 $square 0 0] [rcwdrv::axis_at_fault $axis_1 $axis_1 $square 1 1]
+} -result {slew slew}
+
+# a two-point axis gives no curvature estimate, so the other axis is split
+test cells-fault-two-point-axis {a two-point axis leaves the split to the curved axis} -body {
+  set short {1.0 2.0}
+  set curved_load [lmap x $short { lmap y $axis_2 { expr {0.01 * $y * $y + $x} } }]
+  set curved_slew [lmap x $axis_1 { lmap y {10.0 20.0} { expr {$x * $x + 0.1 * $y} } }]
+  list [rcwdrv::axis_at_fault $short $axis_2 $curved_load 0 1] \
+       [rcwdrv::axis_at_fault $axis_1 {10.0 20.0} $curved_slew 1 0] \
+       [rcwdrv::curvature_error $short {3.0 9.0} 0]
+} -result {load slew 0.0}
+
 ################################################################
 # Pin capacitance bench
 ################################################################
@@ -131,14 +157,21 @@ test cells-fault-swapped {swapping the axes of either table swaps the answer} -b
 set pin_point [list [list 1e-10 1e-14 1]]
 set pin_options {points_per_deck 10 jobs 1}
 
-proc pin_values {} {
-  set results [rcwdrv::measure_points [ideal_bench] $::pin_point $::pin_options teststage t]
+proc pin_values { {netlist ideal_inverter.sp} } {
+  set bench [dict replace [ideal_bench] netlist [string trim [file_text [case $netlist]]]]
+  set results [rcwdrv::measure_points $bench $::pin_options teststage $::pin_point t]
   return [dict get $results [rcwdrv::point_key 1e-10 1e-14]]
 }
 
 test cells-pin-capacitance {rise and fall pin capacitance are 5 fF} -body {
-  lassign [dict get [pin_values] charge] rising falling
-  list [near [expr {$rising / 1.8}] 5e-15 0.01] [near [expr {$falling / 1.8}] 5e-15 0.01]
+  lassign [rcwdrv::pin_capacitances [dict get [pin_values] charge] 1.8] rise fall
+  list [near $rise 5e-15 0.01] [near $fall 5e-15 0.01]
+} -result {ok ok}
+
+# 7 fF while the input rises and 5 fF while it falls
+test cells-pin-capacitance-asymmetric {the rising edge gives the rise capacitance} -body {
+  lassign [rcwdrv::pin_capacitances [dict get [pin_values ideal_inverter_asymmetric.sp] charge] 1.8] rise fall
+  list [near $rise 7e-15 0.01] [near $fall 5e-15 0.01]
 } -result {ok ok}
 
 test cells-pin-ideal-delay {an ideal inverter has no delay} -body {
@@ -150,8 +183,6 @@ test cells-pin-ideal-transition {an ideal inverter passes the input slew} -body 
   set values [pin_values]
   list [near [dict get $values rise_transition] 1e-10 0.01] [near [dict get $values fall_transition] 1e-10 0.01]
 } -result {ok ok}
-
-cleanupTests
 
 ################################################################
 # Settling and charge checks
@@ -185,27 +216,27 @@ test cells-settled-buffer-rails {the rails follow the sense of the function} -bo
 # Refinement step
 ################################################################
 
-# Two failing cells, one curved along each axis, give one new point on
-# each axis at the midpoint of its interval, whatever their order.
+# x^2 + 0.01 y^2: the cell at slew interval 1 is most curved along slew,
+# the cell at load interval 1 along load, so each gives one midpoint on
+# its own axis, in either order.
 proc split_case { order } {
   set slews {1.0 2.0 4.0}
   set loads {10.0 20.0 40.0}
-  set table [lmap x $slews { lmap y $loads { expr {$x * $x + 0.1 * $y} } }]
   set simulated [dict create]
-  foreach x $slews row $table {
-    foreach y $loads value $row {
-      dict set simulated [rcwdrv::point_key $x $y] [dict create cell_rise $value]
+  foreach x $slews {
+    foreach y $loads {
+      dict set simulated [rcwdrv::point_key $x $y] [dict create cell_rise [expr {$x * $x + 0.01 * $y * $y}]]
     }
   }
   set along_slew [dict create i 1 j 0 table cell_rise ratio 1.4]
-  set other [dict create i 0 j 1 table cell_rise ratio 1.1]
-  set failing [expr {$order ? [list $along_slew $other] : [list $other $along_slew]}]
-  return [rcwdrv::split_axes $slews $loads $simulated $failing]
+  set along_load [dict create i 0 j 1 table cell_rise ratio 1.1]
+  set misses [expr {$order ? [list $along_slew $along_load] : [list $along_load $along_slew]}]
+  return [rcwdrv::split_axes $slews $loads $simulated $misses]
 }
 
-test cells-split-midpoints {splits add the midpoint of each failing interval on its axis} -body {
+test cells-split-midpoints {each miss adds the midpoint of its interval on its own axis} -body {
   list [split_case 1] [split_case 0]
-} -result {{{1.0 1.5 2.0 3.0 4.0} {10.0 20.0 40.0}} {{1.0 1.5 2.0 3.0 4.0} {10.0 20.0 40.0}}}
+} -result {{{1.0 2.0 3.0 4.0} {10.0 20.0 30.0 40.0}} {{1.0 2.0 3.0 4.0} {10.0 20.0 30.0 40.0}}}
 
 ################################################################
 # Input charge sense
@@ -216,9 +247,9 @@ proc charges { rising_current_charge falling_charge } {
   return [rcwdrv::input_charges $bench [dict create q1_p0 $rising_current_charge q2_p0 $falling_charge] p0 deck]
 }
 
-test cells-charge-sense {source charges of -9 fC and +9 fC give two positive charges} -body {
-  charges -9e-15 9e-15
-} -result {9e-15 9e-15}
+test cells-charge-sense {source charges of -9 fC and +7.2 fC give two positive charges} -body {
+  list [charges -9e-15 7.2e-15] [charges -7.2e-15 9e-15]
+} -result {{9e-15 7.2e-15} {7.2e-15 9e-15}}
 
 test cells-charge-rising-swapped {a rising edge that returns charge to the source fails} -body {
   failure { charges 1e-21 9e-15 } "wrong sign"
@@ -227,3 +258,162 @@ test cells-charge-rising-swapped {a rising edge that returns charge to the sourc
 test cells-charge-falling-swapped {a falling edge that draws charge from the source fails} -body {
   failure { charges -9e-15 -1e-21 } "wrong sign"
 } -result {411 {wrong sign}}
+
+# 9 fC and 7.2 fC over 1.8 V
+test cells-pin-capacitance-division {charge over swing keeps rise and fall apart} -body {
+  lassign [rcwdrv::pin_capacitances {9e-15 7.2e-15} 1.8] rise_1 fall_1
+  lassign [rcwdrv::pin_capacitances {7.2e-15 9e-15} 1.8] rise_2 fall_2
+  list [near $rise_1 5e-15 1e-9] [near $fall_1 4e-15 1e-9] [near $rise_2 4e-15 1e-9] [near $fall_2 5e-15 1e-9]
+} -result {ok ok ok ok}
+
+################################################################
+# Probe figures
+################################################################
+
+# 1.8 V over twice the weaker current of 0.1 mA is 9 kohm
+proc probe_case { i_high i_low d1 d2 } {
+  return [rcwdrv::probe_figures 1.8 [dict create i_high $i_high i_low $i_low d1_p0 $d1 d2_p0 $d2]]
+}
+
+test cells-probe-weaker-current {the smaller output current sets the resistance} -body {
+  list [within [dict get [probe_case 2e-4 1e-4 5e-12 8e-12] resistance] 9000.0 1e-6] \
+       [within [dict get [probe_case 1e-4 2e-4 5e-12 8e-12] resistance] 9000.0 1e-6]
+} -result {ok ok}
+
+test cells-probe-slower-delay {the larger light-load delay sets the window} -body {
+  list [within [dict get [probe_case 2e-4 1e-4 5e-12 -8e-12] light_delay] 8e-12 1e-18] \
+       [within [dict get [probe_case 2e-4 1e-4 -8e-12 5e-12] light_delay] 8e-12 1e-18]
+} -result {ok ok}
+
+################################################################
+# Refinement loop
+################################################################
+
+# Every table gets the value of the function, and the pin point a
+# charge, so the loop runs without a deck.
+proc synthetic_measure { function wanted tag } {
+  lappend ::synthetic_wanted {*}$wanted
+  set out [dict create]
+  foreach want $wanted {
+    lassign $want slew load charge
+    set value [apply $function $slew $load]
+    set point [dict create cell_rise $value cell_fall $value rise_transition $value fall_transition $value]
+    if { $charge } {
+      dict set point charge {9e-15 7.2e-15}
+    }
+    dict set out [rcwdrv::point_key $slew $load] $point
+  }
+  return $out
+}
+
+# q s^2 + 2 ps l + 1 ps on the unit square misses q/4 at the centre,
+# under the 2 ps floor of the bound, so q = 8 ps gives a ratio of 1.
+proc quadratic_grid { ratio rounds } {
+  set q [expr {8e-12 * $ratio}]
+  set function [list {slew load} [format {expr {%.17g * $slew * $slew + 2e-12 * $load + 1e-12}} $q]]
+  return [rcwdrv::refine_grid case {0.0 1.0} {0.0 1.0} [list synthetic_measure $function] $rounds {0.0 1.0}]
+}
+
+proc grid_summary { grid } {
+  return [list [dict get $grid passed] [dict get $grid margin_met] [llength [dict get $grid history]] \
+               [format %.3f [dict get [lindex [dict get $grid history] 0] worst ratio]]]
+}
+
+test cells-refine-gate-over {a centre at 1.02 of the bound fails the cell} -body {
+  grid_summary [quadratic_grid 1.02 0]
+} -result {0 0 1 1.020}
+
+test cells-refine-gate-under {a centre at 0.98 of the bound passes, short of the margin} -body {
+  grid_summary [quadratic_grid 0.98 0]
+} -result {1 0 1 0.980}
+
+test cells-refine-margin-over {a centre at 0.52 of the bound is refined once more} -body {
+  set grid [quadratic_grid 0.52 1]
+  list {*}[grid_summary $grid] [dict get $grid slews] [format %.3f [dict get $grid worst ratio]]
+} -result {1 1 2 0.520 {0.0 0.5 1.0} 0.130}
+
+test cells-refine-margin-under {a centre at 0.48 of the bound ends the refinement} -body {
+  grid_summary [quadratic_grid 0.48 1]
+} -result {1 1 1 0.480}
+
+# A kink at slew 1/3 is never a grid point, so each split only halves
+# the miss and five rounds cannot reach the margin.
+proc kinked_grid { args } {
+  set function {{slew load} {expr {1e-9 * abs($slew - 1.0 / 3.0) + 1e-12 * $load}}}
+  return [rcwdrv::refine_grid case {0.0 1.0} {0.0 1.0} [list synthetic_measure $function] {*}$args]
+}
+
+test cells-refine-round-limit {refinement stops after five rounds by default} -body {
+  set grid [kinked_grid]
+  list [dict get $grid passed] [llength [dict get $grid history]] [llength [dict get $grid slews]]
+} -result {0 6 7}
+
+test cells-refine-rounds-given {refinement stops after the rounds given} -body {
+  set grid [kinked_grid 2]
+  list [dict get $grid passed] [llength [dict get $grid history]]
+} -result {0 3}
+
+test cells-refine-pin-point {only the pin point asks for the input charge} -setup {
+  set ::synthetic_wanted {}
+} -body {
+  quadratic_grid 0.48 0
+  lmap want $::synthetic_wanted { expr {[lindex $want 2] ? [lrange $want 0 1] : [continue]} }
+} -result {{0.0 1.0}}
+
+# the pin point of the grid carries 9 fC rising and 7.2 fC falling
+test cells-result-pin-capacitance {the cell result takes rise and fall capacitance from the pin point} -body {
+  set grid [quadratic_grid 0.48 0]
+  set result [rcwdrv::cell_result [dict create cell case] tt 1.8 $grid {0.0 1.0}]
+  list [near [dict get $result rise_capacitance] 5e-15 1e-9] [near [dict get $result fall_capacitance] 4e-15 1e-9] \
+       [dict get $result passed] [dict get $result margin_met] \
+       [within [lindex [dict get $result tables cell_rise] 1 0] 4.84e-12 1e-20]
+} -result {ok ok 1 1 ok}
+
+################################################################
+# Command arguments
+################################################################
+
+proc corner_setup {} {
+  need_kit sky130A
+  rcwdrv::define_corner tt_025C_1v80 -process tt -voltage 1.8 -temperature 25 -kit sky130A
+}
+
+test cells-cells-empty-list {an empty cell list fails} -setup corner_setup -body {
+  failure { rcwdrv::characterize_cells {} -corner tt_025C_1v80 -kit sky130A } characterize_cells
+} -result {412 characterize_cells}
+
+test cells-cells-named-twice {a cell named twice fails} -setup corner_setup -body {
+  failure { rcwdrv::characterize_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_2} \
+              -corner tt_025C_1v80 -kit sky130A } twice
+} -result {413 twice}
+
+test cells-cells-unknown-cell {an unknown cell fails with the reader's error} -setup corner_setup -body {
+  failure { rcwdrv::characterize_cells {nokit_inv} -corner tt_025C_1v80 -kit sky130A } nokit_inv
+} -result {221 nokit_inv}
+
+test cells-cells-too-few-slews {a one-slew grid fails} -setup corner_setup -body {
+  failure { rcwdrv::characterize_cell sky130_fd_sc_hd__inv_2 -corner tt_025C_1v80 -kit sky130A -slews 1 } -slews
+} -result {403 -slews}
+
+test cells-json-no-cells {a corner without results writes no cells file} -setup {
+  need_kit sky130A
+  rcwdrv::define_corner ss_100C_1v60 -process ss -voltage 1.6 -temperature 100 -kit sky130A
+  set path [file join $rcwtest::scratch json empty.json]
+} -body {
+  list {*}[failure { rcwdrv::write_cells_json -corner ss_100C_1v60 -kit sky130A -file $path } ss_100C_1v60] \
+       [file exists $path]
+} -result {415 ss_100C_1v60 0}
+
+test cells-json-not-this-run {results not made by characterisation write no cells file} -setup {
+  need_kit sky130A
+  rcwdrv::define_corner ff_n40C_1v95 -process ff -voltage 1.95 -temperature -40 -kit sky130A
+  set rcwdrv::cells(sky130A,ff_n40C_1v95,case_inv) [dict create cell case_inv]
+  set path [file join $rcwtest::scratch json foreign.json]
+} -body {
+  list {*}[failure { rcwdrv::write_cells_json -corner ff_n40C_1v95 -kit sky130A -file $path } ff_n40C_1v95] \
+       [file exists $path]
+} -cleanup {
+  array unset rcwdrv::cells sky130A,ff_n40C_1v95,*
+} -result {416 ff_n40C_1v95 0}
+
+cleanupTests

@@ -39,7 +39,7 @@ test cmdargs-missing-value {a key without its value fails} -body {
 } -result {101 -process}
 
 test cmdargs-unknown-option {an unknown option fails with the usage} -body {
-  failure { rcwdrv::read_kit sky130A -root /opt/pdk } -root "read_kit kit_name"
+  failure { rcwdrv::read_kit sky130A -root [file join $rcwtest::scratch pdk] } -root "read_kit kit_name"
 } -result {102 -root {read_kit kit_name}}
 
 test cmdargs-extra-positional {a positional argument to write_liberty fails} -body {
@@ -117,7 +117,7 @@ test cmdargs-load-keeps-globals {loading the package keeps global variables} -se
   interp delete $child
 } -result {1 1}
 
-# Every command of the help text must be callable at global level.
+# help commands at global level
 test cmdargs-commands-resolve {each listed command resolves to a procedure} -body {
   set broken {}
   foreach command [lsort [array names rcwdrv::cmd_args]] {

@@ -9,7 +9,7 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require rcwdrv
 
 namespace eval rcwtest {
-  namespace export need_kit failure put_text file_text case near within rc_deck ideal_bench
+  namespace export need_kit failure put_text file_text case near within rc_deck ideal_bench sta_run
   variable tests [file dirname [file normalize [info script]]]
   variable cases [file join $tests cases]
   variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
@@ -117,6 +117,22 @@ proc rcwtest::within { value expected margin } {
     return ok
   }
   return "$value, expected $expected within $margin"
+}
+
+################################################################
+# OpenSTA
+################################################################
+
+# exit status and merged output
+proc rcwtest::sta_run { script } {
+  if { [catch { exec sta -no_init -no_splash -exit $script 2>@1 } output options] } {
+    set code [dict get $options -errorcode]
+    if { [lindex $code 0] eq "CHILDSTATUS" } {
+      return [list [lindex $code 2] $output]
+    }
+    return [list "not run ($code)" $output]
+  }
+  return [list 0 $output]
 }
 
 ################################################################

@@ -9,8 +9,8 @@ namespace import -force rcwtest::*
 # Hand-made results
 ################################################################
 
-# Two slews by two loads, every table value distinct. Times are in
-# seconds and loads in farads, as characterize_cell stores them.
+# Every table value is distinct. Times are in seconds and loads in
+# farads, as characterize_cell stores them.
 proc hand_result { cell passed } {
   return [dict create kit sky130A cell $cell corner tt_025C_1v80 \
       ports {A VGND VNB VPB VPWR Y} input A output Y function "(!A)" sense negative_unate \
@@ -32,7 +32,7 @@ proc hand_setup {} {
   set rcwdrv::cells(sky130A,tt_025C_1v80,sky130_fd_sc_hd__inv_2) [hand_result sky130_fd_sc_hd__inv_2 1]
 }
 
-# The numbers of one attribute of a table group of the written text.
+# numbers of one table attribute
 proc table_numbers { text group attribute } {
   set pattern [format {%s \(delay_template\) \{[^\}]*?%s \(([^;]*)\) ;} $group $attribute]
   if { ![regexp $pattern $text -> values] } {
@@ -105,12 +105,13 @@ test liberty-sta-found {OpenSTA is on PATH} -body {
 
 test liberty-sta-reads {OpenSTA reads the library without a warning} -setup {
   set script [put_text [file join $lib_folder read.tcl] [join [list \
-      "read_liberty $lib_path" \
-      "foreach cell \[get_lib_cells */*\] \{ puts \"cell \[get_name \$cell\]\" \}" ""] "\n"]]
+      [list read_liberty $lib_path] \
+      {foreach cell [get_lib_cells */*] { puts "cell [get_name $cell]" }} ""] "\n"]]
 } -body {
-  catch { exec sta -no_init -no_splash -exit $script 2>@1 } output
-  list [regexp -nocase {warning|error} $output] [string match "*cell sky130_fd_sc_hd__inv_2*" $output] $output
-} -match glob -result {0 1 *}
+  lassign [sta_run $script] status output
+  list $status [regexp -all -inline -nocase -line {^.*(?:warning|error).*$} $output] \
+       [regexp -all -inline -line {^cell \S+$} $output] $output
+} -match glob -result {0 {} {{cell sky130_fd_sc_hd__inv_2}} *}
 
 ################################################################
 # Cells that missed

@@ -15,15 +15,16 @@ cell's tables, never for a value.
 
 The commands of the first release are listed below.
 
-=====================  ==========================================================
-command                function
-=====================  ==========================================================
-``read_kit``           reads a kit's paths, start-up lines and Liberty header
-``define_corner``      names a corner by process, supply and temperature
-``characterize_cell``  measures the delay and slew tables and pin capacitance
-``write_liberty``      writes one library per kit and corner
-``write_cells_json``   writes the measured grid, refinement and run figures
-=====================  ==========================================================
+======================  ==========================================================
+command                 function
+======================  ==========================================================
+``read_kit``            reads a kit's paths, start-up lines and Liberty header
+``define_corner``       names a corner by process, supply and temperature
+``characterize_cell``   measures the delay and slew tables and pin capacitance
+``characterize_cells``  characterises several cells of one kit and corner at once
+``write_liberty``       writes one library per kit and corner
+``write_cells_json``    writes the measured grid, refinement and run figures
+======================  ==========================================================
 
 Each simulation is a deck filled from a template in ``templates/``. A field
 left without a value stops the fill. Decks run in a pool of ngspice
@@ -74,15 +75,29 @@ within 2% of its rail, so a window that is too short is an error.
 The grid starts at eight slews and eight loads, spaced geometrically over
 the kit's own index range. The centre of every grid cell is simulated as
 well. Where bilinear interpolation misses ngspice at a centre by more than
-5% or 2 ps, whichever is larger, the interval is split on the axis whose
-estimated curvature error is larger. Refinement stops after three rounds,
-and a cell whose tables still miss is left out of the library. Input pin
-capacitance is the charge delivered by the input source over one edge,
-divided by the supply, at the grid point nearest the middle of both axes.
+half the bound, that is 2.5% or 1 ps, whichever is larger, the interval is
+split on the axis whose estimated curvature error is larger. Refinement
+stops when every centre is within half the bound, or after five rounds. The
+half bound leaves a margin for sign-off points that fall near a centre.
 
-All points of one round run in one ngspice process, so the model library
-loads once a round. Each point saves only the input, the output and the
-source current, and its plot is destroyed after its measures.
+The specification's bound of 5% or 2 ps, whichever is larger, remains the
+gate. A cell whose centres are all within the bound, but not all within half
+of it, is still written to the library, and the run report gives its worst
+centre miss as a share of the bound. A cell with a centre over the bound
+after five rounds is left out of the library.
+
+Input pin capacitance is the charge delivered by the input source over one
+edge, divided by the supply, at the grid point nearest the middle of both
+axes.
+
+The cells of one kit and corner are characterised concurrently through one
+pool of ngspice jobs. The rounds of each cell run in order, because each
+round's points follow from the misses of the round before. The points of a
+round are shared evenly among the fewest decks of at most 200 points each
+(``-points_per_deck``), one ngspice process a deck, so the model library
+loads once a deck rather than once a point. Each point saves only the input,
+the output and the source current, and its plot is destroyed after its
+measures. The run report gives the wall time and the CPU time of the stage.
 
 3.2 Measured Results
 --------------------

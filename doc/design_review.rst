@@ -4,12 +4,13 @@ Design Review
 
 The plan of rcwdrv was reviewed before design work began, and a second review
 of the changed plan followed. Both looked for inputs on which the design would
-fail. Each failing case is listed here with the change that answers it and the
-test, bench or report that covers it. The project is at its first stage, the
-characterisation spine, which holds the sky130A Liberty of inv_2 and inv_8 at
-tt_025C_1v80, the ngspice job pool with its result cache, and the unit tests.
-A case whose part is not yet built is covered by a pending row, which stays in
-the list of open items (``signoff/pending``) until the part and its gate exist.
+fail. Each failing case is listed here with the change that answers it and its
+status. The project is at its first stage, the characterisation spine, which
+holds the sky130A Liberty of inv_2 and inv_8 at tt_025C_1v80, the ngspice job
+pool with its result cache, and the unit tests. A case whose part is built
+names the test or report that covers it. A case whose part is not built yet
+stands open, and its row stays in the list of open items (``signoff/pending``)
+until the part and its gate exist.
 
 
 1. Review of the Plan
@@ -19,7 +20,7 @@ The first review searched the whole plan for failures in normal operation, at
 limits and mode changes, and against the budgets. Its figures come from the
 review's probe runs with ngspice 45 and Magic 8.3, not from the project's runs.
 Every fix below is already part of the plan, and section numbers refer to
-rcwdrv Architecture. The thirteen findings and their cover are listed below.
+rcwdrv Architecture. The thirteen findings and their status are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - failing case (review's probe runs)
      - severity
      - fix
-     - covered by
+     - status
    * - 1
      - The unseen-point gate could not fail, because a model that missed was
        dropped from ``drivers.json`` before scoring. With Ro and Co swapped
@@ -39,7 +40,9 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - Score each cell and corner of section 2. A model is left out only where
        a committed pending row names it with its error, and the run does not
        edit that list (sections 8.4 and 12.1).
-     - ``rcwdrv:drivers:unseen_points``, ``rcwdrv:faults:ro_co_swap``
+     - Stands open until the unseen-point bench and the Ro and Co swap
+       fault are built (rows ``rcwdrv:drivers:unseen_points`` and
+       ``rcwdrv:faults:ro_co_swap``).
    * - 2
      - The Bakoglu and Meindl delay omits each repeater's intrinsic delay and
        output capacitance, so it cannot meet a 10% gate. ihp inv_1 on 10 mm of
@@ -51,7 +54,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
        ``Cp`` of each stage, and choose ``k`` and ``h`` from it. The classic
        ``k``, ``h`` and ``T50`` are reported beside it with their measured gap
        and are not gated (section 9).
-     - ``rcwdrv:repeaters:bench``
+     - Stands open until the repeater bench is built (row
+       ``rcwdrv:repeaters:bench``).
    * - 3
      - The sky130 instance multiplier ``m`` does not reach the transistors, so
        a repeater of size ``h`` is a unit cell. The inv_1 operating point draws
@@ -61,7 +65,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - Build a repeater of size ``h`` from ``round(h)`` parallel instances. A
        unit test checks on both kits that its DC output current is ``h`` times
        the unit cell's within 1% (section 9).
-     - ``rcwdrv:repeaters:sizing``
+     - Stands open until the sizing test is built (row
+       ``rcwdrv:repeaters:sizing``).
    * - 4
      - The ihp tech LEF holds the high-resistance corner. It gives Metal1
        0.135 ohm/sq and 20 ohm a via, where the typical ITF gives 0.110 ohm/sq
@@ -72,7 +77,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
        typical rules, and report the LEF beside them. ihp capacitance is
        checked at one point by an isolated-line hand calculation. A
        commented-out ``RESISTANCE`` line is a reader test case (section 6.1).
-     - ``rcwdrv:wires:layers``
+     - Stands open until the layer readers are built (row
+       ``rcwdrv:wires:layers``).
    * - 5
      - Sensitivity was taken at the net's far end, but slack is spent at the
        receiver output, which slows further with the far-end slew. For sky130
@@ -81,7 +87,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - serious
      - Take both reliability figures at the receiving cell's output and
        confirm them in ngspice at that point (section 11).
-     - ``rcwdrv:sensitivity:bench``
+     - Stands open until the sensitivity bench is built (row
+       ``rcwdrv:sensitivity:bench``).
    * - 6
      - The 20 ps floor exempted via chains and narrowed segments from
        confirmation. Eight via1 cuts (36 ohm) with 258 fF downstream move the
@@ -90,7 +97,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - Confirm a part by scaling it alone until the delay moves 20 ps or
        reaches the predicted rise, and compare slopes over that step at 5% or
        2 ps. A bisection without a bracket is an error (section 11).
-     - ``rcwdrv:sensitivity:bench``
+     - Stands open until the sensitivity bench is built (row
+       ``rcwdrv:sensitivity:bench``).
    * - 7
      - A Nelder-Mead driver fit on ngspice playback overruns the CPU budget
        and, on 2 cores, the 60 minute limit. Compact transients take 0.9 s to
@@ -101,8 +109,10 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
        buffers' ``t0`` and ``dt`` are fitted. Results are cached under a deck
        digest, so benches and fault copies rerun only what a patch changes
        (sections 5.2, 8.2 and 13).
-     - ``rcwdrv:drivers:csm``. The result cache is built and covered by the
-       job pool cache tests in ``tests/spice.test``.
+     - The result cache is built. Test ``spice-pool-cached`` in
+       ``tests/spice.test`` checks that an unchanged deck is taken from the
+       cache the second time. The CSM stands open until it is built (row
+       ``rcwdrv:drivers:csm``).
    * - 8
      - The Magic check compared only a delay behind 1 kohm, which hides
        resistance errors on thick layers, and R at 125 C was not checked. met5
@@ -112,7 +122,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - Compare Magic's R and C each with the layer model at 2%, and check
        R(T) by one ngspice run of the kit's metal resistor model at 125 C. The
        delay comparison stays for unit faults (section 6.2).
-     - ``rcwdrv:wires:magic``, ``rcwdrv:wires:r_of_t``
+     - Stands open until the Magic check and the R(T) check are built
+       (rows ``rcwdrv:wires:magic`` and ``rcwdrv:wires:r_of_t``).
    * - 9
      - Two planned fault catches could not work. ``reduce_net`` converges back
        to the detailed net, so far-end lumping does not reach the timed paths.
@@ -120,8 +131,10 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
        only 1.4%.
      - moderate
      - Far-end lumping is caught by the ladder test and the dropped factor by
-       the 0.69 test, which miss by 3% to 44% (section 12.2).
-     - ``rcwdrv:faults:pi_far_end``, ``rcwdrv:faults:drop_069``
+       the 0.69 test, which missed by 3% to 44% in the review's probe runs
+       (section 12.2).
+     - Stands open until the ladder test and the 0.69 test are built
+       (rows ``rcwdrv:faults:pi_far_end`` and ``rcwdrv:faults:drop_069``).
    * - 10
      - A constant-Ro Thevenin driver cannot meet the unseen-point bound,
        because the saturated transistor is a current source. Fitted for the
@@ -135,7 +148,7 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
        internal ramp for buffers. Ro and Co remain its linear summary. The
        review's probe of this form on inv_2 matched within 0.4%, and within
        4.5% (3.1 ps) at the lightest point (section 8).
-     - ``rcwdrv:drivers:csm``
+     - Stands open until the CSM is built (row ``rcwdrv:drivers:csm``).
    * - 11
      - The constant-Ro model overstates the resistance sensitivity. For inv_2
        at 2 mm and 50 fF the transistor delay moves 20.9 ps between 90% and
@@ -147,7 +160,8 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
        receiver CSM) in ngspice, and report OpenSTA over R-scaled SPEF beside
        them with its measured error. Both are confirmed at transistor level
        (section 11).
-     - ``rcwdrv:sensitivity:bench``
+     - Stands open until the sensitivity bench is built (row
+       ``rcwdrv:sensitivity:bench``).
    * - 12
      - Batched transients kept every plot in memory. 84 ladder transients of
        one cell and corner at 11 MB to 15 MB each reach 0.9 GB to 1.3 GB a
@@ -156,8 +170,9 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - Save only the measured nodes and destroy each plot after its measures.
        The run report gives peak memory against the specification's 1 GB limit
        (sections 5.2 and 13).
-     - Built. Peak memory of each stage is given in
-       ``runs/sky130A/tt_025C_1v80/report.md``.
+     - Built. The run report "Run report: sky130A at tt_025C_1v80", in
+       its section Characterisation, gives the peak memory of each cell and
+       of the stage.
    * - 13
      - The delay calculator decides whether the path bound holds. With the
        kit's 25 C Liberty and inv_2 behind 2 mm and 4 mm of met1,
@@ -166,27 +181,31 @@ rcwdrv Architecture. The thirteen findings and their cover are listed below.
      - note
      - Report each path with each calculator, and gate the one that the flow
        names (section 10).
-     - ``rcwdrv:paths:timed``
+     - Stands open until the timed-path bench is built (row
+       ``rcwdrv:paths:timed``).
 
-The review also confirmed three bounds of the plan, again by its probe runs
-and not the project's. A ladder of 10 sections lies within 1% of one of 200
-sections. The constant 0.69 is 0.45% below ln 2. The parts of the lecture's
-worked example, 78 fF of area and 760 fF of fringe capacitance, sum to 838 fF
-per cm, although the slide prints 848 fF per cm (ECE 124a/256c VLSI RC(L)
-Interconnect Models, slide "How to use fringe capacitance tables"). The
-project uses 838 fF per cm.
+The review also confirmed three bounds of the plan. These are the review's
+figures, and no project run has checked them yet. In the review's probe runs
+a ladder of 10 sections lay within 1% of one of 200 sections, and the
+project's ladder test stands open (row ``rcwdrv:wires:ladder``). The review
+found the constant 0.69 to be 0.45% below ln 2, and the project's 0.69 test
+stands open (row ``rcwdrv:wires:scaling_069``). The review also found that
+the parts of the lecture's worked example, 78 fF of area and 760 fF of fringe
+capacitance, sum to 838 fF per cm, although the slide prints 848 fF per cm
+(ECE 124a/256c VLSI RC(L) Interconnect Models, slide "How to use fringe
+capacitance tables"). The plan uses 838 fF per cm.
 
 
 2. Second Review
 ================
 
-A second review of the changed plan found five more cases. Cases 1, 2, 3 and 5
-concern parts that are not built yet, and nothing was simulated for them.
-Their figures are the second review's, not the project's, and the fix column
-gives the rule that the part must follow when it is built. Case 4 concerns the
-result cache, which is built, and its fix is in place. Severity is graded on
-the scale of section 1, and section numbers again refer to rcwdrv
-Architecture. The five cases are listed below.
+A second review of the changed plan found five more cases. Cases 1, 2, 3
+and 5 concern parts that are not built yet, and the project has run nothing
+for them. Their figures are the second review's, not the project's, and the
+fix column gives the rule that the part must follow when it is built. Case 4
+concerns the result cache, which is built, and its fix is in place. Severity
+is graded on the scale of section 1, and section numbers again refer to
+rcwdrv Architecture. The five cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +215,7 @@ Architecture. The five cases are listed below.
      - failing case (second review's figures)
      - severity
      - fix, or rule for the part
-     - covered by
+     - status
    * - 1
      - ``reduce_net`` picks N from the far-end delay at nominal R alone, so
        a net can pass with a wrong sensitivity and near-pin delay (sections
@@ -211,7 +230,8 @@ Architecture. The five cases are listed below.
      - N must be chosen so that the delay of each load pin, and its gain at
        each scaled resistance that the report uses, agree with the detailed
        net within 1%. The check is repeated at the predicted rise.
-     - Not built and not simulated. ``rcwdrv:nets:reduce_all_pins``
+     - Stands open until ``reduce_net`` is built (row
+       ``rcwdrv:nets:reduce_all_pins``).
    * - 2
      - For small parts the gate confirms a different slope from the one
        printed (sections 11 and 12.1). Ten 9 ohm vias near the receiver with
@@ -224,7 +244,8 @@ Architecture. The five cases are listed below.
      - A part confirmed over an enlarged step must report its slope from that
        same step, and the step must be printed. Half the step must give the
        same slope within 5%.
-     - Not built and not simulated. ``rcwdrv:sensitivity:small_parts``
+     - Stands open until the sensitivity bench is built (row
+       ``rcwdrv:sensitivity:small_parts``).
    * - 3
      - A buffer's CSM cannot be played back as a receiver (sections 8.1 and
        11). Its internal ramp starts ``t0`` after the input's 50% crossing and
@@ -238,7 +259,8 @@ Architecture. The five cases are listed below.
      - The buffer's first stage must also be a current table, driven by the
        actual input waveform. The gated net cases of each kit must include a
        buffer receiver.
-     - Not built and not simulated. ``rcwdrv:drivers:buffer_receiver``
+     - Stands open until the staged buffer models are built (row
+       ``rcwdrv:drivers:buffer_receiver``).
    * - 4
      - The result cache could return old passes after a file behind a deck
        changed (section 5.2). The digest covered only the filled deck text,
@@ -251,8 +273,13 @@ Architecture. The five cases are listed below.
      - Fixed. The digest holds the contents of each file that a deck reads,
        through nested includes and ``.lib`` sections, together with the
        ngspice start-up lines and the ngspice version.
-     - Unit test in ``tests/spice.test`` that changes an included file behind
-       the same path and sees a new digest.
+     - Built. Tests ``spice-include-edit-reruns``,
+       ``spice-include-same-size-edit-reruns``,
+       ``spice-nested-include-edit-reruns`` and
+       ``spice-nested-include-same-size-edit-reruns`` in ``tests/spice.test``
+       edit an included or nested included file behind the same path and see
+       a new digest and a new run. No test yet edits a ``.lib`` section file,
+       the start-up lines or the ngspice version.
    * - 5
      - The unseen-point gate scores the driver models at one input slew only
        (sections 8.2 and 8.4). A buffer's ``t0`` and ``dt`` are fitted at each
@@ -265,4 +292,5 @@ Architecture. The five cases are listed below.
      - Each cell, edge and corner must be scored at the midpoint of each slew
        interval, the last included, with at least the shortest and the longest
        wire at each.
-     - Not built and not simulated. ``rcwdrv:drivers:every_slew_interval``
+     - Stands open until the unseen-point bench is built (row
+       ``rcwdrv:drivers:every_slew_interval``).

@@ -1,4 +1,8 @@
 * {title}
+****************************************************************
+* arc_deck.sp  transient deck of one cell's delay arcs
+****************************************************************
+
 {header}
 
 * cell netlist

@@ -1,3 +1,7 @@
+****************************************************************
+* arc_run.ctl  transient and measures of one grid point
+****************************************************************
+
 * point {point}: slew {slew}, load {load}
 save v({input}) v({output}) vin#branch
 alter cload {load}

@@ -1,3 +1,7 @@
+****************************************************************
+* probe.ctl  output current probe at the operating point
+****************************************************************
+
 * output current with the output held at the opposite rail
 op
 let i_high = abs(i(vhigh_out))

@@ -1,3 +1,7 @@
+****************************************************************
+* probe_fixture.sp  cells held at the opposite rail for probing
+****************************************************************
+
 * output held at the opposite rail, input at each level
 Vhigh_in  in_high  0 {vdd}
 Vhigh_out out_high 0 {hold_high}

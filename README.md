@@ -1,10 +1,19 @@
 # rcwdrv
 
-rcwdrv is a Tcl command set that characterises standard-cell drivers and
-routing wires on the sky130A and ihp-sg13g2 process kits, reduces nets to
-compact RC models, and writes Liberty and SPEF that OpenSTA and Yosys read.
-Every figure in a written model comes from the project's own ngspice runs
-on the kit's transistor netlists and device models.
+rcwdrv is a Tcl command set that characterises standard-cell drivers on the
+sky130A and ihp-sg13g2 process kits with ngspice 45 and writes Liberty that
+OpenSTA and Yosys read. Every table value in a written library comes from
+the project's own ngspice runs on the kit's transistor netlists and device
+models.
+
+The package today characterises single-input, single-output drivers. The
+main job measures sky130A inv_2 and inv_8 at tt_025C_1v80 and writes their
+Liberty library and `cells.json`, and the unit tests and `signoff run` check
+these files. Wire models, driver models, repeaters, net reduction, SPEF,
+timed paths and the reliability figures are not built yet. Neither are the
+ihp-sg13g2 library, the 125 C corners, or the leakage and internal power
+groups. Each of these parts stands as a row of `signoff/pending`, the list
+of open items.
 
 ## Set-up
 
@@ -26,8 +35,7 @@ packages and calls `make test`.
 
 `signoff` judges the written libraries by simulating them again. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failed item stands in `signoff/pending`, the list of
-figures not yet met and parts of the plan not yet built.
+means that every failed item stands in `signoff/pending`.
 
 ## Use
 
@@ -40,5 +48,15 @@ The package loads in `tclsh` and in OpenSTA's `sta`:
     characterize_cell sky130_fd_sc_hd__inv_2 -corner tt_025C_1v80
     write_liberty -corner tt_025C_1v80
 
-`rcwdrv::help` lists every command with its usage. The datasheet is in
-`doc/datasheet.rst`, and run reports are under `runs/`.
+Several cells of one kit and corner can be characterised at once with
+`characterize_cells CELLS -corner NAME`. The cells run concurrently through
+one pool of ngspice jobs, while the refinement rounds of each cell run in
+order:
+
+    characterize_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_8} -corner tt_025C_1v80
+
+The main job prints progress lines (beginning with `rcwdrv:`) as each cell's
+grid and refinement rounds run.
+
+`rcwdrv::help` lists every command with its usage. The rcwdrv Datasheet and
+the Design Review notes are in `doc/`, and run reports are under `runs/`.

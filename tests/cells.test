@@ -132,6 +132,19 @@ test cells-fault-swapped {swapping the axes of either table swaps the answer} -b
        [rcwdrv::axis_at_fault $axis_2 $axis_1 [transpose $curved_2] 1 0]
 } -result {load slew}
 
+# Slew curvature lies only in load column 1 and load curvature only in
+# slew row 1, so both neighbours of the cell must be read.
+set far_curved {
+  {1.0  1.0  1.0}
+  {2.0  4.0  5.0}
+  {4.0 16.0 25.0}
+}
+
+test cells-fault-far-neighbours {the curvature of the far column and row counts} -body {
+  list [rcwdrv::axis_at_fault $axis_1 $axis_2 $far_curved 0 0] \
+       [rcwdrv::axis_at_fault $axis_2 $axis_1 [transpose $far_curved] 0 0]
+} -result {slew load}
+
 # x^2 + y^2 on equal axes has equal estimates, and slew takes the tie
 test cells-fault-tie {equal curvature on both axes is split on slew} -body {
   set square [lmap x $axis_1 { lmap y $axis_1 { expr {$x * $x + $y * $y} } }]

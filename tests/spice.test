@@ -289,6 +289,17 @@ test spice-time-missing {a missing time.txt fails naming it} -body {
   failure { rcwdrv::spice::record_time time_missing $path } $path
 } -result [list 341 [file join $rcwtest::scratch time_missing time.txt]]
 
+# a finished run folder holding the error stream and no time.txt
+test spice-finish-missing-time {a finished run without time.txt fails and is not cached} -setup {
+  set folder [file join $rcwtest::scratch finish_missing]
+  put_text [file join $folder stderr.txt] ""
+  set deck [dict create name finish_missing measures {tdelay} digest finish_missing_digest]
+} -body {
+  list {*}[failure { rcwdrv::spice::finish_job $deck $folder "tdelay = 1e-10\n" 0 finish_missing } \
+             [file join $folder time.txt]] \
+       [file exists [file join $rcwdrv::spice::build_dir cache finish_missing_digest.log]]
+} -result [list 341 [file join $rcwtest::scratch finish_missing time.txt] 0]
+
 test spice-time-garbled {garbled time lines fail and add nothing} -body {
   set out {}
   foreach text {"0.25 x 5120" "0.25 0.05" "0.25 0.05 5120 7" "0.25 0.05 5.1k" "0.25 0.05 5120.5" "1..2 0.05 5120" ""} {

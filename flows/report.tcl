@@ -30,7 +30,9 @@ cd $root
 if { [catch { exec git rev-parse --short HEAD } commit] } {
   set commit "none"
 }
-if { ![catch { exec git status --porcelain --untracked-files=no } changes] && $changes ne "" } {
+# The Liberty sample under runs/ is copied before signoff runs, so the
+# report's own folder does not count as a change.
+if { ![catch { exec git status --porcelain --untracked-files=no -- . :(exclude)runs } changes] && $changes ne "" } {
   append commit " with uncommitted changes"
 }
 

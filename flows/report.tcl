@@ -27,14 +27,8 @@ if { ![file isdirectory $root] } {
   stop "root $root is not a folder."
 }
 cd $root
-if { [catch { exec git rev-parse --short HEAD } commit] } {
-  set commit "none"
-}
-# The Liberty sample under runs/ is copied before signoff runs, so the
-# report's own folder does not count as a change.
-if { ![catch { exec git status --porcelain --untracked-files=no -- . :(exclude)runs } changes] && $changes ne "" } {
-  append commit " with uncommitted changes"
-}
+source [file join [file dirname [file normalize [info script]]] commit.tcl]
+set commit [source_commit $root]
 
 ################################################################
 # Readers

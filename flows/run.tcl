@@ -6,12 +6,8 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require rcwdrv
 
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [rcwdrv::spice::core_count]}]
-set here [file dirname [info script]]
-if { [catch { exec git -C $here rev-parse --short HEAD } commit] } {
-  set commit "none (not a git checkout)"
-} elseif { ![catch { exec git -C $here status --porcelain --untracked-files=no } changes] && $changes ne "" } {
-  append commit " with uncommitted changes"
-}
+source [file join [file dirname [info script]] commit.tcl]
+set commit [source_commit [file dirname [file normalize [info script]]]]
 set command "tclsh flows/run.tcl"
 
 ################################################################

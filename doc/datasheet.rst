@@ -102,20 +102,30 @@ measures. The run report gives the wall time and the CPU time of the stage.
 3.2 Measured Results
 --------------------
 
-The figures below come from the run at commit 9891ef3, made with ``make``,
+The figures below come from the run at commit 1e0b600, made with ``make``,
 ``make signoff`` and ``make report`` on an 8-core machine from an empty build
-folder. The sky130A run report of tt_025C_1v80 holds the full figures. The
-arc error is signoff's worst over the items it simulated, and the share of
-bound divides it by 5% or 2 ps, whichever is larger.
+folder, with both cells characterised concurrently. The sky130A run report of
+tt_025C_1v80 holds the full figures. The worst centre share is the largest
+interpolation miss at a grid-cell centre in the last round, as a share of the
+bound. The arc error is signoff's worst over the items it simulated, and its
+share divides it by 5% or 2 ps, whichever is larger.
 
-=========================  ==============  ===========  ===============  ==============  ============
-cell                       grid (S x L)    CPU (s)      input C (fF)     worst arc (ps)  share of bound
-=========================  ==============  ===========  ===============  ==============  ============
-sky130_fd_sc_hd__inv_2     10 x 12         37.0         4.11             1.62            0.81
-sky130_fd_sc_hd__inv_8     10 x 14         91.6         16.45            1.09            0.28
-=========================  ==============  ===========  ===============  ==============  ============
+=========================  ============  ======  =======  ============  ============  ==============  ============
+cell                       grid (S x L)  rounds  CPU (s)  centre share  input C (fF)  worst arc (ps)  arc share
+=========================  ============  ======  =======  ============  ============  ==============  ============
+sky130_fd_sc_hd__inv_2     14 x 16       3       82.9     0.46          4.11          0.29            0.14
+sky130_fd_sc_hd__inv_8     14 x 17       3       167.0    0.48          16.45         2.41            0.22
+=========================  ============  ======  =======  ============  ============  ==============  ============
 
-The median error against the kit's tables at tt_025C_1v80 was 8.8%, where
+Both cells reached the half-bound margin in three rounds. The stage took
+178.0 s of wall time and 250.0 s of CPU time in 11 ngspice processes, a ratio
+of 0.71, because a round of one cell is one or two decks and only two cells
+ran. inv_8 needs 167.0 CPU s, over the budget of 2 core-minutes for one cell
+at one corner, and stands as an open item. About 8 s of each ngspice process
+is spent loading the sky130A model library, and inv_8 ran five processes. The
+peak memory of an ngspice process was 78 MB, against 1 GB.
+
+The median error against the kit's tables at tt_025C_1v80 was 8.3%, where
 the specification allows 25% for plain netlists. The signed median of each
 table, taken from the same run's comparison file of signoff, is listed below
 (positive where the own table is slower than the kit's).
@@ -123,14 +133,13 @@ table, taken from the same run's comparison file of signoff, is listed below
 =========================  =========  =========  ===============  ===============
 cell                       cell_rise  cell_fall  rise_transition  fall_transition
 =========================  =========  =========  ===============  ===============
-sky130_fd_sc_hd__inv_2     +13.1%     -2.7%      +4.4%            -1.7%
-sky130_fd_sc_hd__inv_8     -8.6%      -7.6%      -10.1%           -10.8%
+sky130_fd_sc_hd__inv_2     +12.7%     -3.4%      +4.2%            -1.9%
+sky130_fd_sc_hd__inv_8     -8.1%      -7.1%      -10.0%           -10.6%
 =========================  =========  =========  ===============  ===============
 
 The own tables come from the plain netlist, which carries no wiring
 capacitance, and the specification's 25% bound is the one for such
 netlists. The inv_2 rising delays lie above the kit's while the inv_8 ones
-lie below, so the gap is not a single offset. The largest relative errors lie on falling delays near zero
-at slow input slews, where the output crosses 50% before the input does. Both cells stay within the
-budget of 2 core-minutes for one cell at one corner. The peak memory of an
-ngspice process was 77 MB, against 1 GB.
+lie below, so the gap is not a single offset. The largest relative errors
+lie on falling delays near zero at slow input slews, where the output
+crosses 50% before the input does.

@@ -12,6 +12,10 @@ set config sky130hd
 set gated_kinds  {delay slew}
 set passed_kinds {capacitance}
 
+# budgets of one cell at one corner
+set cpu_budget_s     120.0
+set memory_budget_kb 1048576
+
 proc stop { message } {
   puts stderr "report: $message"
   exit 1
@@ -148,6 +152,16 @@ foreach cell [lsort [dict keys $cells]] {
       [expr {[number $entry $where rise_capacitance_pf] * 1e3}] \
       [expr {[number $entry $where fall_capacitance_pf] * 1e3}]]
 
+  set cpu_seconds [number $entry $where cpu_seconds]
+  if { $cpu_seconds > $cpu_budget_s } {
+    lappend notes [format "%s used %.1f CPU s, over the budget of %.0f s of a cell and corner." \
+                       $cell $cpu_seconds $cpu_budget_s]
+  }
+  set peak_kb [number $entry $where peak_kb]
+  if { $peak_kb > $memory_budget_kb } {
+    lappend notes [format "%s peaked at %.0f kB in one ngspice process, over the budget of %.0f kB (1 GB)." \
+                       $cell $peak_kb $memory_budget_kb]
+  }
   if { ![flag $entry $where passed] } {
     lappend notes [format "%s missed the bound, with a worst share of %.2f, and is left out of the library." \
                        $cell $worst_ratio]

@@ -125,6 +125,22 @@ test report-missed-cell {a cell that missed the bound is said to be left out} -b
   list $outcome [report_lines $text {^\S+ missed the bound.*$}] [report_lines $text {^\S+ met the bound.*$}]
 } -result {wrote {{sky130_fd_sc_hd__inv_8 missed the bound, with a worst share of 0.73, and is left out of the library.}} {}}
 
+# inv_8 sits at 120.0 s and its peak at 1 GB less 1 kB
+proc budget_notes { cpu peak } {
+  set changes [list {"cpu_seconds": 120.0, "peak_kb": 81920} "\"cpu_seconds\": $cpu, \"peak_kb\": $peak"]
+  lassign [report_exec [report_tree $changes {}]] outcome text
+  return [list $outcome [report_lines $text {^\S+ (?:used|peaked) .*$}]]
+}
+
+test report-budget-at-limit {a cell at the CPU and memory budget gets no note} -body {
+  budget_notes 120.0 1048576
+} -result {wrote {}}
+
+test report-budget-over {a cell just over the CPU or memory budget is noted} -body {
+  list [budget_notes 120.1 1048576] [budget_notes 120.0 1048577]
+} -result {{wrote {{sky130_fd_sc_hd__inv_8 used 120.1 CPU s, over the budget of 120 s of a cell and corner.}}}\
+           {wrote {{sky130_fd_sc_hd__inv_8 peaked at 1048577 kB in one ngspice process, over the budget of 1048576 kB (1 GB).}}}}
+
 ################################################################
 # Stops
 ################################################################

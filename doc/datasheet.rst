@@ -102,7 +102,7 @@ measures. The run report gives the wall time and the CPU time of the stage.
 3.2 Measured Results
 --------------------
 
-The figures below come from the run at commit 1e0b600, made with ``make``,
+The figures below come from the run at commit 5b7c050, made with ``make``,
 ``make signoff`` and ``make report`` on an 8-core machine from an empty build
 folder, with both cells characterised concurrently. The sky130A run report of
 tt_025C_1v80 holds the full figures. The worst centre share is the largest
@@ -113,16 +113,18 @@ share divides it by 5% or 2 ps, whichever is larger.
 =========================  ============  ======  =======  ============  ============  ==============  ============
 cell                       grid (S x L)  rounds  CPU (s)  centre share  input C (fF)  worst arc (ps)  arc share
 =========================  ============  ======  =======  ============  ============  ==============  ============
-sky130_fd_sc_hd__inv_2     14 x 16       3       82.9     0.46          4.11          0.29            0.14
-sky130_fd_sc_hd__inv_8     14 x 17       3       167.0    0.48          16.45         2.41            0.22
+sky130_fd_sc_hd__inv_2     14 x 16       3       65.5     0.46          4.11          0.29            0.14
+sky130_fd_sc_hd__inv_8     14 x 17       3       142.8    0.48          16.45         2.41            0.22
 =========================  ============  ======  =======  ============  ============  ==============  ============
 
 Both cells reached the half-bound margin in three rounds. The stage took
-178.0 s of wall time and 250.0 s of CPU time in 11 ngspice processes, a ratio
-of 0.71, because a round of one cell is one or two decks and only two cells
-ran. inv_8 needs 167.0 CPU s, over the budget of 2 core-minutes for one cell
+152.6 s of wall time and 208.4 s of CPU time in 11 ngspice processes, a ratio
+of 0.73, because a round of one cell is one or two decks and only two cells
+ran. inv_8 needs 142.8 CPU s, over the budget of 2 core-minutes for one cell
 at one corner, and stands as an open item. About 8 s of each ngspice process
 is spent loading the sky130A model library, and inv_8 ran five processes. The
+same decks took 167.0 CPU s for inv_8 in the run at commit 1e0b600, so CPU
+time varies by about 15% between runs on this machine. The
 peak memory of an ngspice process was 78 MB, against 1 GB.
 
 The median error against the kit's tables at tt_025C_1v80 was 8.3%, where

@@ -22,6 +22,8 @@ namespace eval rcwdrv::spice {
   array set busy {}
   variable waiters
   array set waiters {}
+  variable sessions
+  array set sessions {}
 }
 
 ################################################################
@@ -219,6 +221,12 @@ proc rcwdrv::spice::core_count {} {
   return $count
 }
 
+rcwdrv::define_cmd_args "concurrently" {{name script ...}}
+
+proc rcwdrv::concurrently { tasks } {
+  return [spice::concurrently $tasks]
+}
+
 rcwdrv::define_cmd_args "run_decks" {decks -kit kit_name [-jobs count] [-stage name]}
 
 proc rcwdrv::run_decks { decks args } {
@@ -319,6 +327,12 @@ proc rcwdrv::spice::dispatch {} {
   set kept {}
   foreach entry $pool(queue) {
     lassign $entry id deck
+    if { $id eq "session" } {
+      if { ![dispatch_session $deck] } {
+        lappend kept $entry
+      }
+      continue
+    }
     set cap $batches($id,jobs)
     set stopped [stopped_by $batches($id,group)]
     if { $batches($id,errors) ne {} || $stopped ne "" } {
@@ -449,6 +463,233 @@ proc rcwdrv::spice::job_verdict { name log stderr_text status measures } {
 }
 
 ################################################################
+# Sessions
+################################################################
+
+# A session keeps one ngspice process in pipe mode on one circuit, so that
+# the model library loads once for many blocks of commands. The process
+# starts when a block first misses the cache, takes one place in the pool
+# and keeps it until the session is closed. Each block is cached on its
+# own, under the digest of the circuit and the block.
+proc rcwdrv::spice::session_open { name circuit kit stage } {
+  variable sessions
+  variable busy
+  if { [info exists sessions($name,state)] || [info exists busy($name)] } {
+    rcwdrv::fail 334 "session $name is already open, or a deck of that name is in the job pool."
+  }
+  array set sessions [list \
+      $name,state       closed \
+      $name,circuit     $circuit \
+      $name,init        [rcwdrv::spice_init $kit] \
+      $name,environment [rcwdrv::spice_environment $kit] \
+      $name,stage       $stage \
+      $name,group       [task_group] \
+      $name,stream      "" \
+      $name,output      "" \
+      $name,block       "" \
+      $name,log         "" \
+      $name,problem     "" \
+      $name,blocks      0]
+  return $name
+}
+
+# measures of one block, from the cache or the session's process
+proc rcwdrv::spice::session_run { name block text measures } {
+  variable sessions
+  variable build_dir
+  check_session $name
+  check_not_stopped $sessions($name,group)
+  set digest [deck_digest "$sessions($name,circuit)\n$text" $sessions($name,init)]
+  set cached [file join $build_dir cache $digest.log]
+  if { [file exists $cached] } {
+    add_stats $sessions($name,stage) cached 1
+    return [read_measures [rcwdrv::read_text $cached] $measures "session $name block $block (cached $cached)"]
+  }
+
+  if { $sessions($name,state) eq "closed" } {
+    session_start $name
+  }
+  set log [session_send $name $block $text]
+  set folder $sessions($name,folder)
+  rcwdrv::write_file_atomic [file join $folder $block.log] $log
+  set where "session $name block $block"
+  set errors [log_errors $log]
+  if { $errors ne {} } {
+    rcwdrv::fail 331 "$where failed ([lindex $errors 0]); deck [file join $folder deck.sp],\
+                      log [file join $folder $block.log]"
+  }
+  set found [read_measures $log $measures $where]
+  rcwdrv::write_file_atomic $cached $log
+  return $found
+}
+
+proc rcwdrv::spice::check_session { name } {
+  variable sessions
+  if { ![info exists sessions($name,state)] } {
+    rcwdrv::fail 336 "session $name is not open."
+  }
+  if { $sessions($name,problem) ne "" } {
+    rcwdrv::fail 336 "session $name: $sessions($name,problem)"
+  }
+}
+
+# waits for a place in the pool, then loads the circuit
+proc rcwdrv::spice::session_start { name } {
+  variable sessions
+  variable pool
+  set sessions($name,state) queued
+  set sessions($name,started) 0
+  lappend pool(queue) [list session $name]
+  dispatch
+  await ::rcwdrv::spice::sessions($name,started)
+  check_session $name
+  check_not_stopped $sessions($name,group)
+  set log [session_send $name load ""]
+  set errors [log_errors $log]
+  if { $errors ne {} } {
+    rcwdrv::fail 331 "session $name cannot load its circuit ([lindex $errors 0]);\
+                      deck [file join $sessions($name,folder) deck.sp]"
+  }
+}
+
+# 1 when the queued session has started or been stopped
+proc rcwdrv::spice::dispatch_session { name } {
+  variable sessions
+  variable pool
+  set stopped [stopped_by $sessions($name,group)]
+  if { $stopped ne "" } {
+    set sessions($name,problem) "stopped because task $stopped failed."
+  } elseif { $pool(running) < [job_limit] } {
+    if { [catch { session_process $name } message] } {
+      set sessions($name,problem) "cannot start ngspice: [regsub {^Error \d+: } $message {}]"
+    }
+  } else {
+    return 0
+  }
+  signal ::rcwdrv::spice::sessions($name,started)
+  return 1
+}
+
+proc rcwdrv::spice::session_process { name } {
+  variable sessions
+  variable build_dir
+  variable pool
+  set folder [file normalize [file join $build_dir runs $name]]
+  file delete -force $folder
+  file mkdir $folder
+  rcwdrv::write_file_atomic [file join $folder .spiceinit] "$sessions($name,init)\n"
+  rcwdrv::write_file_atomic [file join $folder deck.sp] $sessions($name,circuit)
+  set assignments [list SPICE_USERINIT_DIR=$folder]
+  foreach {key value} $sessions($name,environment) {
+    lappend assignments $key=$value
+  }
+  set command [list /usr/bin/env {*}$assignments \
+                 /usr/bin/time -f "%U %S %M" -o time.txt ngspice -p deck.sp 2>@1]
+  set here [pwd]
+  cd $folder
+  try {
+    set stream [open "|$command" r+]
+  } finally {
+    cd $here
+  }
+  fconfigure $stream -blocking 0 -buffering line
+  set sessions($name,stream) $stream
+  set sessions($name,folder) $folder
+  set sessions($name,state) running
+  if { [incr pool(running)] > $pool(peak) } {
+    set pool(peak) $pool(running)
+  }
+  fileevent $stream readable [list rcwdrv::spice::session_output $name]
+}
+
+# The block ends with an echoed marker, which ngspice prints on a line of
+# its own after every line of the block has run.
+proc rcwdrv::spice::session_send { name block text } {
+  variable sessions
+  set marker "@@rcwdrv [incr sessions($name,blocks)]"
+  set sessions($name,block) $marker
+  set sessions($name,ended) 0
+  if { [catch { puts $sessions($name,stream) "$text\necho $marker" } message] } {
+    set sessions($name,problem) "ngspice no longer reads commands ($message)."
+  } else {
+    await ::rcwdrv::spice::sessions($name,ended)
+  }
+  if { $sessions($name,problem) ne "" } {
+    rcwdrv::fail 336 "session $name block $block: $sessions($name,problem)\
+                      Log [file join $sessions($name,folder) $block.log]"
+  }
+  return $sessions($name,log)
+}
+
+proc rcwdrv::spice::session_output { name } {
+  variable sessions
+  set stream $sessions($name,stream)
+  append sessions($name,output) [read $stream]
+  set marker [string map {. \\. * \\* + \\+ ? \\? ( \\( ) \\) [ \\[ ] \\] \{ \\\{ \} \\\}} $sessions($name,block)]
+  if { $sessions($name,block) ne "" && [regexp -indices -line "^$marker\$" $sessions($name,output) found] } {
+    set sessions($name,log) [string range $sessions($name,output) 0 [expr {[lindex $found 0] - 1}]]
+    set sessions($name,output) [string range $sessions($name,output) [expr {[lindex $found 1] + 2}] end]
+    set sessions($name,block) ""
+    signal ::rcwdrv::spice::sessions($name,ended)
+  } elseif { [eof $stream] } {
+    fileevent $stream readable {}
+    set sessions($name,state) ended
+    set sessions($name,log) $sessions($name,output)
+    if { $sessions($name,block) ne "" } {
+      rcwdrv::write_file_atomic [file join $sessions($name,folder) ended.log] $sessions($name,output)
+      set sessions($name,problem) "ngspice ended before the block did."
+      signal ::rcwdrv::spice::sessions($name,ended)
+    }
+    signal ::rcwdrv::spice::sessions($name,eof)
+  }
+}
+
+# Quits ngspice and frees its place in the pool. A session that never
+# started only forgets its state.
+proc rcwdrv::spice::session_close { name } {
+  variable sessions
+  variable pool
+  if { ![info exists sessions($name,state)] } {
+    return
+  }
+  set state $sessions($name,state)
+  set problem ""
+  if { $state in {running ended} } {
+    set stream $sessions($name,stream)
+    if { $state eq "running" } {
+      set sessions($name,eof) 0
+      if { [catch { puts $stream "quit" }] } {
+        set sessions($name,eof) 1
+      }
+      await ::rcwdrv::spice::sessions($name,eof)
+    }
+    fconfigure $stream -blocking 1
+    if { [catch { close $stream } message options] } {
+      set code [dict get $options -errorcode]
+      set problem "ngspice ended with status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]"
+    }
+    incr pool(running) -1
+    set timing [catch { record_time $sessions($name,stage) [file join $sessions($name,folder) time.txt] } message]
+    if { $timing && $problem eq "" } {
+      set problem $message
+    }
+  } elseif { $state eq "queued" } {
+    set kept {}
+    foreach entry $pool(queue) {
+      if { $entry ne [list session $name] } {
+        lappend kept $entry
+      }
+    }
+    set pool(queue) $kept
+  }
+  array unset sessions $name,*
+  dispatch
+  if { $problem ne "" } {
+    rcwdrv::fail 336 "session $name: $problem"
+  }
+}
+
+################################################################
 # Coroutine tasks
 ################################################################
 
@@ -471,8 +712,11 @@ proc rcwdrv::spice::concurrently { tasks } {
     return [dict create]
   }
 
+  # a group started inside a task stops with that task's group
+  set parent [task_group]
   set group [incr pool(serial)]
   array set groups [list \
+      $group,parent  $parent \
       $group,pending [llength $names] \
       $group,results {} \
       $group,failed  "" \
@@ -527,13 +771,16 @@ proc rcwdrv::spice::task_group {} {
   return ""
 }
 
-# name of the failed task that stops the group
+# name of the failed task that stops the group or one around it
 proc rcwdrv::spice::stopped_by { group } {
   variable groups
-  if { $group eq "" } {
-    return ""
+  while { $group ne "" } {
+    if { $groups($group,failed) ne "" } {
+      return $groups($group,failed)
+    }
+    set group $groups($group,parent)
   }
-  return $groups($group,failed)
+  return ""
 }
 
 proc rcwdrv::spice::check_not_stopped { group } {

@@ -51,7 +51,7 @@ test spice-fill-value-not-rescanned {a value holding {x} is left as it is} -body
 test spice-fill-deck-no-braces {the filled deck template has no brace left} -body {
   set text [rcwdrv::spice::fill [rcwdrv::spice::template arc_deck.sp] [dict create \
       title "fill case" header "" netlist "* none" supplies "Vsupply vdd 0 1.8" vdd 1.8 \
-      input in output out load 1f dut "R1 in out 1k" fixture "" runs "tran 1p 1n"]]
+      input in output out load 1f dut "R1 in out 1k"]]
   list [string first "\{" $text] [string first "\}" $text]
 } -result {-1 -1}
 
@@ -386,6 +386,30 @@ test spice-tasks-first-failure-both-orders {the first failure in time is raised 
        [catch { rcwdrv::spice::concurrently [list early $early late $late] } message] $message
 } -result {1 {early failure} 1 {early failure}}
 
+# Task b fails in Tcl while task a waits on its first inner deck, so a's
+# second inner deck is never run, in whichever order a and b are listed.
+proc nested_tasks { order } {
+  set first [list rcwdrv::spice::run [list [rc_deck nested_first_$order "R1 a b 1k"]] -kit sky130A -stage nested]
+  set second [list rcwdrv::spice::run [list [rc_deck nested_second_$order "R1 a b 2k"]] -kit sky130A -stage nested]
+  set a [list rcwdrv::concurrently [list inner [list run_scripts [list $first $second]]]]
+  set b {error "outer failure" "" {TEST OUTER}}
+  set tasks [expr {$order eq "ab" ? [list a $a b $b] : [list b $b a $a]}]
+  catch { rcwdrv::concurrently $tasks } message
+  return [list $message [file exists [file join $rcwdrv::spice::build_dir runs nested_second_$order]]]
+}
+
+proc run_scripts { scripts } {
+  foreach script $scripts {
+    uplevel #0 $script
+  }
+}
+
+test spice-tasks-nested-stop {a failed task stops the inner tasks of its siblings, in either order} -setup {
+  need_kit sky130A
+} -body {
+  list [nested_tasks ab] [nested_tasks ba]
+} -result {{{outer failure} 0} {{outer failure} 0}}
+
 test spice-tasks-limit-one {under a limit of 1 two batches run one process at a time, in order} -setup {
   need_kit sky130A
   rcwdrv::spice::set_job_limit 1
@@ -580,5 +604,157 @@ test spice-nested-include-same-size-edit-reruns {a nested include edited in the 
     changed cached processes first second
   list $changed $cached $processes [near $first $rc_delay 0.002] [near $second [expr {2 * $rc_delay}] 0.002]
 } -result {1 0 1 ok ok}
+
+################################################################
+# Sessions
+################################################################
+
+# an RC circuit with no control block, and a block that steps it
+proc rc_circuit { title } {
+  return "* $title\nV1 a 0 PULSE(0 1 0 1p 1p 1 2)\nR1 a b 1k\nC1 b 0 1p\n.end\n"
+}
+
+proc rc_block { capacitor {commands ""} } {
+  return "alter c1 $capacitor\ntran 1p 5n\n$commands\nmeas tran tdelay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1\ndestroy all"
+}
+
+proc session_delays { name title blocks } {
+  rcwdrv::spice::session_open $name [rc_circuit $title] sky130A session_$name
+  set delays {}
+  try {
+    foreach {block capacitor} $blocks {
+      lappend delays [dict get [rcwdrv::spice::session_run $name $block [rc_block $capacitor] tdelay] tdelay]
+    }
+  } finally {
+    rcwdrv::spice::session_close $name
+  }
+  return $delays
+}
+
+test spice-session-blocks {two blocks run in one ngspice process and give their own delays} -setup {
+  need_kit sky130A
+} -body {
+  lassign [session_delays two "session two" {b1 1p b2 2p}] first second
+  list [near $first $rc_delay 0.002] [near $second [expr {2 * $rc_delay}] 0.002] \
+       [dict get [rcwdrv::spice::stage_stats session_two] processes]
+} -result {ok ok 1}
+
+test spice-session-cached {a session whose blocks are all cached starts no process} -setup {
+  need_kit sky130A
+  session_delays cached_first "session cached" {b1 1p b2 2p}
+} -body {
+  lassign [session_delays cached "session cached" {b1 1p b2 2p}] first second
+  list [near $second [expr {2 * $rc_delay}] 0.002] [rcwdrv::spice::stage_stats session_cached]
+} -result {ok {processes 0 cached 2 cpu_seconds 0.0 peak_kb 0}}
+
+test spice-session-error {an ngspice error in a block fails naming the block and its log} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::spice::session_open bad [rc_circuit "session bad"] sky130A session_bad
+  try {
+    failure { rcwdrv::spice::session_run bad b1 [rc_block 1p bogus_command] tdelay } "block b1" b1.log bogus_command
+  } finally {
+    rcwdrv::spice::session_close bad
+  }
+} -result {331 {block b1} b1.log bogus_command}
+
+test spice-session-ended {ngspice quitting inside a block fails the block} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::spice::session_open quits [rc_circuit "session quits"] sky130A session_quits
+  try {
+    failure { rcwdrv::spice::session_run quits b1 "quit" tdelay } "block b1" "ended before"
+  } finally {
+    catch { rcwdrv::spice::session_close quits }
+  }
+} -result {336 {block b1} {ended before}}
+
+test spice-session-missing-measure {a block without a requested measure fails} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::spice::session_open short [rc_circuit "session short"] sky130A session_short
+  try {
+    failure { rcwdrv::spice::session_run short b1 [rc_block 1p] {tdelay other} } other
+  } finally {
+    rcwdrv::spice::session_close short
+  }
+} -result {313 other}
+
+test spice-session-twice {a session name in use fails} -setup {
+  need_kit sky130A
+  rcwdrv::spice::session_open twice [rc_circuit "session twice"] sky130A session_twice
+} -body {
+  failure { rcwdrv::spice::session_open twice [rc_circuit "session twice"] sky130A session_twice } twice
+} -cleanup {
+  rcwdrv::spice::session_close twice
+} -result {334 twice}
+
+test spice-session-not-open {a block of a session not opened fails} -body {
+  failure { rcwdrv::spice::session_run nosession b1 "tran 1p 1n" {} } nosession
+} -result {336 nosession}
+
+test spice-session-bad-circuit {a circuit that ngspice cannot load fails on the first block} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::spice::session_open unloadable "* unloadable\nV1 a 0 1\nQ1 a\n.end\n" sky130A session_unloadable
+  try {
+    lindex [failure { rcwdrv::spice::session_run unloadable b1 "op" {} } "cannot load"] 0
+  } finally {
+    catch { rcwdrv::spice::session_close unloadable }
+  }
+} -result 331
+
+# A session holds its place in the pool until it is closed, so under a
+# limit of 1 the second session starts only after the first has closed,
+# in whichever order the tasks are listed.
+proc session_order { first second order } {
+  set script {
+    rcwdrv::spice::session_open $name [rc_circuit "session order $name"] sky130A session_order
+    try {
+      rcwdrv::spice::session_run $name b1 [rc_block 1p "echo $name-1 >> $order"] tdelay
+      rcwdrv::spice::session_run $name b2 [rc_block 2p "echo $name-2 >> $order"] tdelay
+    } finally {
+      rcwdrv::spice::session_close $name
+    }
+  }
+  set tasks {}
+  foreach name [list $first $second] {
+    lappend tasks $name [list apply [list {name order} $script] $name $order]
+  }
+  rcwdrv::concurrently $tasks
+  return [run_order $order]
+}
+
+test spice-session-pool-place {a session keeps its pool place from first block to close} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+  set order_ab [file join $rcwtest::scratch session_order ab.txt]
+  set order_ba [file join $rcwtest::scratch session_order ba.txt]
+  file mkdir [file dirname $order_ab]
+} -body {
+  list [session_order sa sb $order_ab] [session_order sd sc $order_ba] [rcwdrv::spice::pool_peak]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {{sa-1 sa-2 sb-1 sb-2} {sd-1 sd-2 sc-1 sc-2} 1}
+
+test spice-session-stopped {a session queued behind a failed task never starts} -setup {
+  need_kit sky130A
+  rcwdrv::spice::set_job_limit 1
+} -body {
+  set hold [list rcwdrv::spice::run [list [rc_deck session_hold "R1 a b 3.3k"]] -kit sky130A -stage stopped]
+  set queued {
+    rcwdrv::spice::session_open queued [rc_circuit "session queued"] sky130A session_queued
+    try {
+      rcwdrv::spice::session_run queued b1 [rc_block 1p] tdelay
+    } finally {
+      rcwdrv::spice::session_close queued
+    }
+  }
+  set failing {error "sibling failure" "" {TEST SIBLING}}
+  list [catch { rcwdrv::concurrently [list hold $hold queued $queued failing $failing] } message] $message \
+       [file exists [file join $rcwdrv::spice::build_dir runs queued]]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {1 {sibling failure} 0}
 
 cleanupTests

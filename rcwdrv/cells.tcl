@@ -6,6 +6,7 @@ namespace eval rcwdrv {
   variable cells
   array set cells {}
   variable table_names {cell_rise cell_fall rise_transition fall_transition}
+  variable power_names {rise_power fall_power}
   variable arc_bound_pct 5.0
   variable arc_bound_ps  2.0
 
@@ -13,6 +14,10 @@ namespace eval rcwdrv {
   # centre does not fail on solver noise. The gate stays the whole bound.
   variable refine_margin      0.5
   variable refine_round_limit 5
+
+  # transient window over the estimated delay, least steps a run
+  variable settle_factor 12.0
+  variable steps_per_run 50.0
 
   variable stage_runs
   array set stage_runs {}
@@ -123,7 +128,7 @@ proc rcwdrv::curvature_error { axis values interval } {
 
 rcwdrv::define_cmd_args "characterize_cell" {cell_name -corner corner_name [-kit kit_name] \
                                                 [-slews count] [-loads count] [-rounds count] \
-                                                [-jobs count] [-points_per_deck count]}
+                                                [-jobs count]}
 
 proc rcwdrv::characterize_cell { args } {
   return [lindex [characterize "characterize_cell" $args 1] 0]
@@ -131,7 +136,7 @@ proc rcwdrv::characterize_cell { args } {
 
 rcwdrv::define_cmd_args "characterize_cells" {cell_names -corner corner_name [-kit kit_name] \
                                                  [-slews count] [-loads count] [-rounds count] \
-                                                 [-jobs count] [-points_per_deck count]}
+                                                 [-jobs count]}
 
 proc rcwdrv::characterize_cells { args } {
   return [characterize "characterize_cells" $args 0]
@@ -140,7 +145,7 @@ proc rcwdrv::characterize_cells { args } {
 # one coroutine a cell, one job pool
 proc rcwdrv::characterize { cmd argv single } {
   variable stage_runs
-  parse_key_args $cmd argv keys {-corner -kit -slews -loads -rounds -jobs -points_per_deck}
+  parse_key_args $cmd argv keys {-corner -kit -slews -loads -rounds -jobs}
   check_argc_eq1 $cmd $argv
   set names [expr {$single ? [list [lindex $argv 0]] : [lindex $argv 0]}]
   if { $names eq {} } {
@@ -154,7 +159,7 @@ proc rcwdrv::characterize { cmd argv single } {
   set kit_name [dict get $kit name]
   set corner [get_corner $cmd $kit_name $keys(-corner)]
   set corner_name [dict get $corner name]
-  set options [dict create slews 8 loads 8 rounds [refine_rounds] jobs [spice::core_count] points_per_deck 200]
+  set options [dict create slews 8 loads 8 rounds [refine_rounds] jobs [spice::core_count]]
   foreach key [dict keys $options] {
     if { [info exists keys(-$key)] } {
       dict set options $key $keys(-$key)
@@ -167,7 +172,6 @@ proc rcwdrv::characterize { cmd argv single } {
   }
   check_count $cmd -rounds [dict get $options rounds]
   check_positive_integer $cmd -jobs [dict get $options jobs]
-  check_positive_integer $cmd -points_per_deck [dict get $options points_per_deck]
   spice::set_job_limit [dict get $options jobs]
 
   set start [clock milliseconds]
@@ -203,13 +207,22 @@ proc rcwdrv::characterize_one { kit corner cell_name options } {
   set stage "cells/$kit_name/$corner_name/$cell_name"
   progress "characterising $cell_name at $corner_name: [llength $slews] x [llength $loads] grid"
 
-  # output current and light-load delay set each transient's window
-  set bench [probe_cell $bench $slews $loads $options $stage]
+  # one ngspice session for the probe and every round
+  set session "${kit_name}_${cell_name}_$corner_name"
+  spice::session_open $session [deck_text $bench "$cell_name at $corner_name"] $kit_name $stage
+  try {
+    # output current and light-load delay set each transient's window
+    set bench [probe_cell $bench $session $slews $loads]
 
-  # pin charge at the grid point nearest the middle
-  set pin [list [lindex $slews [expr {[llength $slews] / 2 - 1}]] [lindex $loads [expr {[llength $loads] / 2 - 1}]]]
-  set grid [refine_grid $cell_name $slews $loads [list rcwdrv::measure_points $bench $options $stage] \
-                [dict get $options rounds] $pin]
+    # pin charge at the grid point nearest the middle
+    set pin [list [lindex $slews [expr {[llength $slews] / 2 - 1}]] [lindex $loads [expr {[llength $loads] / 2 - 1}]]]
+    set grid [refine_grid $cell_name $slews $loads [list rcwdrv::measure_points $bench $session] \
+                  [dict get $options rounds] $pin]
+  } on error {message options} {
+    catch { spice::session_close $session }
+    return -options $options $message
+  }
+  spice::session_close $session
   set result [cell_result $bench $corner_name [dict get $corner voltage] $grid $pin]
   dict set result stats [spice::stage_stats $stage]
   dict set result wall_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -230,8 +243,9 @@ proc rcwdrv::characterize_one { kit corner cell_name options } {
 # tables and pin capacitance of a grid
 proc rcwdrv::cell_result { bench corner_name vdd grid pin } {
   variable table_names
+  variable power_names
   set tables [dict create]
-  foreach name $table_names {
+  foreach name [concat $table_names $power_names] {
     dict set tables $name [table_of [dict get $grid slews] [dict get $grid loads] [dict get $grid simulated] $name]
   }
   set pin_values [dict get $grid simulated [point_key {*}$pin]]
@@ -435,7 +449,8 @@ proc rcwdrv::logic_value { function input value } {
   return $result
 }
 
-proc rcwdrv::instance_line { bench name input output } {
+# power ports on the supply node given
+proc rcwdrv::instance_line { bench name input output {supply vdd} } {
   set words [list $name]
   foreach port [dict get $bench ports] {
     if { $port eq [dict get $bench input] } {
@@ -443,7 +458,8 @@ proc rcwdrv::instance_line { bench name input output } {
     } elseif { $port eq [dict get $bench output] } {
       lappend words $output
     } else {
-      lappend words [dict get $bench nodes $port]
+      set node [dict get $bench nodes $port]
+      lappend words [expr {$node eq "vdd" ? $supply : $node}]
     }
   }
   lappend words [dict get $bench cell]
@@ -468,37 +484,52 @@ proc rcwdrv::full_ramp { bench slew } {
   return [expr {$slew * [dict get $header slew_derate_from_library] / $span}]
 }
 
-proc rcwdrv::deck_text { bench title runs fixture } {
+proc rcwdrv::deck_text { bench title } {
   set vdd [dict get $bench vdd]
   set supplies "Vsupply vdd 0 $vdd"
   return [spice::fill [spice::template arc_deck.sp] [dict create \
       title $title header [dict get $bench model_header] netlist [dict get $bench netlist] \
-      supplies $supplies vdd $vdd input in output out load 1f fixture $fixture runs $runs \
+      supplies $supplies vdd $vdd input in output out load 1f \
       dut [instance_line $bench Xdut in out]] "arc_deck.sp"]
 }
 
-# output current and light-load delay
-proc rcwdrv::probe_cell { bench slews loads options stage } {
+# output current, light-load delay and leakage
+proc rcwdrv::probe_cell { bench session slews loads } {
   set vdd [dict get $bench vdd]
   set high [logic_value [dict get $bench function] [dict get $bench input] 1]
-  set fixture [spice::fill [spice::template probe_fixture.sp] [dict create vdd $vdd \
-      hold_high [expr {$high ? 0 : $vdd}] hold_low [expr {$high ? $vdd : 0}] \
-      dut_high [instance_line $bench Xhigh in_high out_high] \
-      dut_low [instance_line $bench Xlow in_low out_low]] "probe_fixture.sp"]
-  set window [dict create t_rise 10e-12 settle 2e-9 max_step 1e-12]
-  set runs [spice::template probe.ctl]
-  append runs [arc_run $bench p0 [lindex $slews 0] [lindex $loads 0] $window 0]
-  set name "[dict get $bench kit]_[dict get $bench cell]_[lindex [split $stage /] 2]_probe"
-  set deck [dict create name $name text [deck_text $bench "probe of [dict get $bench cell]" $runs $fixture] \
-              measures {i_high i_low d1_p0 d2_p0 s1_p0 s2_p0 e1_p0 e2_p0}]
-  set measured [dict get [spice::run [list $deck] -kit [dict get $bench kit] -jobs 1 -stage $stage] $name]
-  check_settled $bench $measured p0 $name
+  set runs [spice::fill [spice::template probe.ctl] [dict create vdd $vdd \
+      hold_high [expr {$high ? 0 : $vdd}] hold_low [expr {$high ? $vdd : 0}]] "probe.ctl"]
+  append runs [arc_run $bench p0 [lindex $slews 0] [lindex $loads 0] [run_window $bench [lindex $slews 0] 2e-9] 0]
+  set measured [spice::session_run $session probe $runs \
+                  {i_high i_low leak_high leak_low gate_high d1_p0 d2_p0 s1_p0 s2_p0 e1_p0 e2_p0}]
+  set where "the probe of session $session"
+  check_settled $bench $measured p0 $where
   foreach key {i_high i_low} {
     if { !([dict get $measured $key] > 0) } {
-      fail 409 "[dict get $bench cell]: no output current ($key = [dict get $measured $key]) in $name."
+      fail 409 "[dict get $bench cell]: no output current ($key = [dict get $measured $key]) in $where."
     }
   }
-  return [dict merge $bench [probe_figures $vdd $measured]]
+  return [dict merge $bench [probe_figures $vdd $measured] [leakage_powers $bench $measured $where]]
+}
+
+# Supply power with the input held low and high, and the cell's leakage,
+# which adds the power that a high input source delivers into the gate.
+# Internal energy is taken from the supply alone, so it subtracts only
+# the supply part.
+proc rcwdrv::leakage_powers { bench measured deck } {
+  set vdd [dict get $bench vdd]
+  set powers [dict create]
+  foreach state {low high} {
+    set current [dict get $measured leak_$state]
+    if { !($current > 0) } {
+      fail 417 "[dict get $bench cell]: the supply of the idle copy with its input $state delivers\
+                no current (leak_$state = $current A) in $deck."
+    }
+    dict set powers supply_leakage_$state [expr {$vdd * $current}]
+  }
+  dict set powers leakage_low [dict get $powers supply_leakage_low]
+  dict set powers leakage_high [expr {[dict get $powers supply_leakage_high] + $vdd * [dict get $measured gate_high]}]
+  return $powers
 }
 
 # The weaker edge sets the resistance and the slower edge the delay, so
@@ -510,22 +541,39 @@ proc rcwdrv::probe_figures { vdd measured } {
             isat_high [dict get $measured i_high] isat_low [dict get $measured i_low]]
 }
 
-# The window after each input edge is twenty times the estimated output
-# delay, and the step is a twentieth of it. The ramp is left out of the
-# step, because a slow input can still give a fast output edge.
+# The window after each input edge is twelve times the estimated output
+# delay, about twice what a 2% settle needs. The step is left to the
+# truncation error control of the deck's options, up to a fiftieth of the
+# run, because a fixed fine step spends most of its time on the input ramp
+# and on the settled output.
 proc rcwdrv::transient_window { bench slew load } {
+  variable settle_factor
   set estimate [expr {[dict get $bench light_delay] + 0.69 * [dict get $bench resistance] * $load}]
-  return [dict create t_rise 10e-12 settle [expr {20.0 * $estimate}] max_step [expr {$estimate / 20.0}]]
+  return [run_window $bench $slew [expr {$settle_factor * $estimate}]]
+}
+
+proc rcwdrv::run_window { bench slew settle } {
+  variable steps_per_run
+  set t_rise 10e-12
+  set stop [expr {$t_rise + 2.0 * ([full_ramp $bench $slew] + $settle)}]
+  return [dict create t_rise $t_rise settle $settle max_step [expr {$stop / $steps_per_run}]]
+}
+
+# input edge times of a run
+proc rcwdrv::arc_times { bench slew window } {
+  set ramp [full_ramp $bench $slew]
+  set t_rise [dict get $window t_rise]
+  set t_fall [expr {$t_rise + $ramp + [dict get $window settle]}]
+  return [dict create ramp $ramp t_rise $t_rise t_fall $t_fall \
+            stop [expr {$t_fall + $ramp + [dict get $window settle]}]]
 }
 
 # one control block, both edges
 proc rcwdrv::arc_run { bench point slew load window charge } {
   set levels [bench_levels $bench]
-  set ramp [full_ramp $bench $slew]
-  set t_rise [dict get $window t_rise]
   set settle [dict get $window settle]
-  set t_fall [expr {$t_rise + $ramp + $settle}]
-  set stop [expr {$t_fall + $ramp + $settle}]
+  set times [arc_times $bench $slew $window]
+  dict with times {}
   set first_rises [logic_value [dict get $bench function] [dict get $bench input] 1]
   set edge_1 [expr {$first_rises ? "rise" : "fall"}]
   set edge_2 [expr {$first_rises ? "fall" : "rise"}]
@@ -572,63 +620,72 @@ proc rcwdrv::input_charges { bench measured point deck } {
   return [list $rising $falling]
 }
 
+# Energy of each output edge from the supply, less the leakage of the
+# state after the edge over its window and, where the output rises, less
+# the C*V^2 that the supply delivers to the load. The supply delivers
+# current out of its positive node, so its integral is negated.
+proc rcwdrv::internal_energies { bench measured point load times } {
+  set vdd [dict get $bench vdd]
+  set first_rises [logic_value [dict get $bench function] [dict get $bench input] 1]
+  set windows [list [expr {[dict get $times t_fall] - [dict get $times t_rise]}] \
+                    [expr {[dict get $times stop] - [dict get $times t_fall]}]]
+  set energies [dict create]
+  foreach number {1 2} state {high low} window $windows {
+    set output_rises [expr {$number == 1 ? $first_rises : !$first_rises}]
+    set supplied [expr {-$vdd * [dict get $measured w${number}_$point]}]
+    set energy [expr {$supplied - [dict get $bench supply_leakage_$state] * $window}]
+    if { $output_rises } {
+      set energy [expr {$energy - $load * $vdd * $vdd}]
+    }
+    dict set energies [expr {$output_rises ? "rise_power" : "fall_power"}] $energy
+  }
+  return $energies
+}
+
 # charge over swing, rise then fall
 proc rcwdrv::pin_capacitances { charges vdd } {
   lassign $charges rising falling
   return [list [expr {$rising / double($vdd)}] [expr {$falling / double($vdd)}]]
 }
 
-# points in decks of points_per_deck
-proc rcwdrv::measure_points { bench options stage wanted tag } {
-  set decks {}
+# the points of one round as one block of the session
+proc rcwdrv::measure_points { bench session wanted tag } {
+  set runs ""
+  set measures {}
   set members {}
-  set size [dict get $options points_per_deck]
-  set count [llength $wanted]
-  set deck_count [expr {max(1, ($count + $size - 1) / $size)}]
-  set per_deck [expr {($count + $deck_count - 1) / $deck_count}]
-  for { set start 0 } { $start < $count } { incr start $per_deck } {
-    set chunk [lrange $wanted $start [expr {$start + $per_deck - 1}]]
-    set name "[dict get $bench kit]_[dict get $bench cell]_[lindex [split $stage /] 2]_${tag}_[llength $decks]"
-    set runs ""
-    set measures {}
-    set index 0
-    set chunk_points {}
-    foreach want $chunk {
-      lassign $want slew load charge
-      set point "p$index"
-      append runs [arc_run $bench $point $slew $load [transient_window $bench $slew $load] $charge]
-      lappend measures d1_$point s1_$point e1_$point d2_$point s2_$point e2_$point
-      if { $charge } {
-        lappend measures q1_$point q2_$point
-      }
-      lappend chunk_points $point $want
-      incr index
+  set index 0
+  foreach want $wanted {
+    lassign $want slew load charge
+    set point "p$index"
+    set window [transient_window $bench $slew $load]
+    append runs [arc_run $bench $point $slew $load $window $charge]
+    lappend measures d1_$point s1_$point e1_$point d2_$point s2_$point e2_$point w1_$point w2_$point
+    if { $charge } {
+      lappend measures q1_$point q2_$point
     }
-    lappend decks [dict create name $name measures $measures \
-                     text [deck_text $bench "[dict get $bench cell] arcs $tag" $runs ""]]
-    lappend members $name $chunk_points
+    lappend members $point [list {*}$want [arc_times $bench $slew $window]]
+    incr index
   }
-  set results [spice::run $decks -kit [dict get $bench kit] -jobs [dict get $options jobs] -stage $stage]
+  set measured [spice::session_run $session $tag $runs $measures]
 
+  set where "block $tag of session $session"
   set first_rises [logic_value [dict get $bench function] [dict get $bench input] 1]
   set derate [dict get $bench header slew_derate_from_library]
   set out [dict create]
-  foreach {name chunk_points} $members {
-    set measured [dict get $results $name]
-    foreach {point want} $chunk_points {
-      lassign $want slew load charge
-      check_settled $bench $measured $point $name
-      set edge_1 [expr {$first_rises ? "rise" : "fall"}]
-      set edge_2 [expr {$first_rises ? "fall" : "rise"}]
-      set value [dict create \
-          cell_$edge_1 [dict get $measured d1_$point] cell_$edge_2 [dict get $measured d2_$point] \
-          ${edge_1}_transition [expr {[dict get $measured s1_$point] / $derate}] \
-          ${edge_2}_transition [expr {[dict get $measured s2_$point] / $derate}]]
-      if { $charge } {
-        dict set value charge [input_charges $bench $measured $point $name]
-      }
-      dict set out [point_key $slew $load] $value
+  foreach {point want} $members {
+    lassign $want slew load charge times
+    check_settled $bench $measured $point $where
+    set edge_1 [expr {$first_rises ? "rise" : "fall"}]
+    set edge_2 [expr {$first_rises ? "fall" : "rise"}]
+    set value [dict create \
+        cell_$edge_1 [dict get $measured d1_$point] cell_$edge_2 [dict get $measured d2_$point] \
+        ${edge_1}_transition [expr {[dict get $measured s1_$point] / $derate}] \
+        ${edge_2}_transition [expr {[dict get $measured s2_$point] / $derate}]]
+    set value [dict merge $value [internal_energies $bench $measured $point $load $times]]
+    if { $charge } {
+      dict set value charge [input_charges $bench $measured $point $where]
     }
+    dict set out [point_key $slew $load] $value
   }
   return $out
 }
@@ -673,6 +730,8 @@ proc rcwdrv::write_cells_json { args } {
           worst_ratio [dict get $worst ratio] worst_table [json::write string [dict get $worst table]] \
           worst_slew_ns [expr {[dict get $worst slew] * 1e9}] worst_load_pf [expr {[dict get $worst load] * 1e12}]]
     }
+    set delay_tables [json_tables $result {cell_rise cell_fall rise_transition fall_transition} 1e9]
+    set energy_tables [json_tables $result {rise_power fall_power} 1e12]
     set stats [dict get $result stats]
     foreach figure {processes cached cpu_seconds} {
       dict set totals $figure [expr {[dict get $totals $figure] + [dict get $stats $figure]}]
@@ -690,7 +749,10 @@ proc rcwdrv::write_cells_json { args } {
         rise_capacitance_pf [expr {[dict get $result rise_capacitance] * 1e12}] \
         fall_capacitance_pf [expr {[dict get $result fall_capacitance] * 1e12}] \
         isat_high_a [dict get $result isat_high] isat_low_a [dict get $result isat_low] \
+        leakage_low_nw [expr {[dict get $result leakage_low] * 1e9}] \
+        leakage_high_nw [expr {[dict get $result leakage_high] * 1e9}] \
         rounds [json::write array {*}$history] \
+        delay_tables_ns $delay_tables energy_tables_pj $energy_tables \
         processes [dict get $stats processes] cached_decks [dict get $stats cached] \
         cpu_seconds [dict get $stats cpu_seconds] peak_kb [dict get $stats peak_kb] \
         wall_seconds [dict get $result wall_seconds]]
@@ -704,6 +766,18 @@ proc rcwdrv::write_cells_json { args } {
       jobs [dict get $run jobs] cores [spice::core_count]]
   write_file_atomic $path "[json::write object stage $stage cells [json::write object {*}$entries]]\n"
   return $path
+}
+
+# rows over the slews, scaled
+proc rcwdrv::json_tables { result names scale } {
+  set tables {}
+  foreach name $names {
+    set rows [lmap row [dict get $result tables $name] {
+      json::write array {*}[lmap value $row {expr {$value * $scale}}]
+    }]
+    lappend tables $name [json::write array {*}$rows]
+  }
+  return [json::write object {*}$tables]
 }
 
 proc rcwdrv::json_bool { value } {

@@ -107,16 +107,14 @@ proc rcwdrv::liberty_text { kit corner library comment results } {
     lappend slews {*}[dict get $result slews]
   }
   set slews [lsort -real -unique $slews]
-  set first [lindex $results 0]
   set span [expr {([dict get $header slew_upper_threshold_pct_rise]
                    - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
   set derate [dict get $header slew_derate_from_library]
-  lappend lines "  lu_table_template (driver_waveform_template) \{"
-  lappend lines "    variable_1 : input_net_transition ;"
-  lappend lines "    variable_2 : normalized_voltage ;"
-  lappend lines "    index_1 (\"1, 2\") ;"
-  lappend lines "    index_2 (\"1, 2\") ;"
-  lappend lines "  \}"
+  # Templates carry as many index points as the tables that name them,
+  # because ABC rejects a table whose index differs in size from its
+  # template's.
+  lappend lines {*}[liberty_template lu_table_template driver_waveform_template \
+                      input_net_transition normalized_voltage [llength $slews] 3]
   lappend lines "  normalized_driver_waveform (driver_waveform_template) \{"
   lappend lines "    driver_waveform_name : \"ramp\" ;"
   lappend lines "    index_1 ([liberty_list $slews 1e9]) ;"
@@ -129,12 +127,14 @@ proc rcwdrv::liberty_text { kit corner library comment results } {
   lappend lines "    values ([join $rows ", \\\n            "]) ;"
   lappend lines "  \}"
 
-  lappend lines "  lu_table_template (delay_template) \{"
-  lappend lines "    variable_1 : input_net_transition ;"
-  lappend lines "    variable_2 : total_output_net_capacitance ;"
-  lappend lines "    index_1 (\"1, 2\") ;"
-  lappend lines "    index_2 (\"1, 2\") ;"
-  lappend lines "  \}"
+  set sizes [lsort -unique [lmap result $results {table_size $result}]]
+  foreach size $sizes {
+    lassign [split $size x] slew_count load_count
+    lappend lines {*}[liberty_template lu_table_template delay_template_$size \
+                        input_net_transition total_output_net_capacitance $slew_count $load_count]
+    lappend lines {*}[liberty_template power_lut_template energy_template_$size \
+                        input_transition_time total_output_net_capacitance $slew_count $load_count]
+  }
 
   foreach result $results {
     lappend lines {*}[liberty_cell $result]
@@ -154,6 +154,17 @@ proc rcwdrv::liberty_cell { result } {
   lappend lines "    area : [liberty_number [dict get $result area]] ;"
   lappend lines "    driver_waveform_rise : \"ramp\" ;"
   lappend lines "    driver_waveform_fall : \"ramp\" ;"
+
+  # leakage in nW, by input state
+  set low [dict get $result leakage_low]
+  set high [dict get $result leakage_high]
+  lappend lines "    cell_leakage_power : [liberty_number [expr {($low + $high) / 2.0 * 1e9}]] ;"
+  foreach when [list "!$input" $input] power [list $low $high] {
+    lappend lines "    leakage_power () \{"
+    lappend lines "      when : \"$when\" ;"
+    lappend lines "      value : [liberty_number [expr {$power * 1e9}]] ;"
+    lappend lines "    \}"
+  }
   set power ""
   set ground ""
   foreach port [dict get $result ports] {
@@ -189,15 +200,50 @@ proc rcwdrv::liberty_cell { result } {
   lappend lines "        timing_sense : [dict get $result sense] ;"
   lappend lines "        timing_type : combinational ;"
   foreach name {cell_rise rise_transition cell_fall fall_transition} {
-    lappend lines "        $name (delay_template) \{"
-    lappend lines "          index_1 ([liberty_list [dict get $result slews] 1e9]) ;"
-    lappend lines "          index_2 ([liberty_list [dict get $result loads] 1e12]) ;"
-    set rows [lmap row [dict get $result tables $name] {liberty_list $row 1e9}]
-    lappend lines "          values ([join $rows ", \\\n                  "]) ;"
-    lappend lines "        \}"
+    lappend lines {*}[liberty_table $result $name delay_template_[table_size $result] 1e9]
+  }
+  lappend lines "      \}"
+
+  # energy in pJ, the unit of capacitance times voltage squared
+  lappend lines "      internal_power () \{"
+  lappend lines "        related_pin : \"$input\" ;"
+  foreach name {rise_power fall_power} {
+    lappend lines {*}[liberty_table $result $name energy_template_[table_size $result] 1e12]
   }
   lappend lines "      \}"
   lappend lines "    \}"
   lappend lines "  \}"
+  return $lines
+}
+
+proc rcwdrv::table_size { result } {
+  return "[llength [dict get $result slews]]x[llength [dict get $result loads]]"
+}
+
+# index points numbered from 1, the tables give their own values
+proc rcwdrv::liberty_template { group name variable_1 variable_2 count_1 count_2 } {
+  set lines {}
+  lappend lines "  $group ($name) \{"
+  lappend lines "    variable_1 : $variable_1 ;"
+  lappend lines "    variable_2 : $variable_2 ;"
+  foreach index {1 2} count [list $count_1 $count_2] {
+    set points {}
+    for { set point 1 } { $point <= $count } { incr point } {
+      lappend points $point
+    }
+    lappend lines "    index_$index (\"[join $points {, }]\") ;"
+  }
+  lappend lines "  \}"
+  return $lines
+}
+
+proc rcwdrv::liberty_table { result name template scale } {
+  set lines {}
+  lappend lines "        $name ($template) \{"
+  lappend lines "          index_1 ([liberty_list [dict get $result slews] 1e9]) ;"
+  lappend lines "          index_2 ([liberty_list [dict get $result loads] 1e12]) ;"
+  set rows [lmap row [dict get $result tables $name] {liberty_list $row $scale}]
+  lappend lines "          values ([join $rows ", \\\n                  "]) ;"
+  lappend lines "        \}"
   return $lines
 }

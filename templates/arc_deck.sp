@@ -1,9 +1,13 @@
 * {title}
 ****************************************************************
-* arc_deck.sp  transient deck of one cell's delay arcs
+* arc_deck.sp  one cell's delay and power circuit
 ****************************************************************
 
 {header}
+
+* Truncation error is held tight and the step left free, so that idle
+* stretches of a run cost few steps.
+.option reltol=1e-4 chgtol=1e-16 trtol=0.15
 
 * cell netlist
 {netlist}
@@ -15,9 +19,8 @@
 Vin {input} 0 PULSE(0 {vdd} 0 10p 10p 1n 2n)
 {dut}
 Cload {output} 0 {load}
-{fixture}
 
-.control
-{runs}
-.endc
+* Output hold for the current probe, open at 1e18 ohm otherwise
+Rhold {output} hold 1e18
+Vhold hold 0 0
 .end

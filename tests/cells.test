@@ -168,11 +168,12 @@ test cells-fault-two-point-axis {a two-point axis leaves the split to the curved
 # An ideal inverter with 5 fF on its input, so the input charge is
 # 5 fF x 1.8 V on each edge and the output follows the input ramp.
 set pin_point [list [list 1e-10 1e-14 1]]
-set pin_options {points_per_deck 10 jobs 1}
 
 proc pin_values { {netlist ideal_inverter.sp} } {
   set bench [dict replace [ideal_bench] netlist [string trim [file_text [case $netlist]]]]
-  set results [rcwdrv::measure_points $bench $::pin_options teststage $::pin_point t]
+  set results [session_measure $bench pin_[file rootname $netlist] {
+    rcwdrv::measure_points $bench $session $::pin_point t
+  }]
   return [dict get $results [rcwdrv::point_key 1e-10 1e-14]]
 }
 
@@ -310,7 +311,8 @@ proc synthetic_measure { function wanted tag } {
   foreach want $wanted {
     lassign $want slew load charge
     set value [apply $function $slew $load]
-    set point [dict create cell_rise $value cell_fall $value rise_transition $value fall_transition $value]
+    set point [dict create cell_rise $value cell_fall $value rise_transition $value fall_transition $value \
+                 rise_power $value fall_power $value]
     if { $charge } {
       dict set point charge {9e-15 7.2e-15}
     }

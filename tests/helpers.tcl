@@ -9,7 +9,8 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require rcwdrv
 
 namespace eval rcwtest {
-  namespace export need_kit failure put_text file_text case near within rc_deck ideal_bench sta_run
+  namespace export need_kit failure put_text file_text case near within rc_deck ideal_bench sta_run \
+    session_measure
   variable tests [file dirname [file normalize [info script]]]
   variable cases [file join $tests cases]
   variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
@@ -156,5 +157,18 @@ proc rcwtest::ideal_bench {} {
       function "(!A)" sense negative_unate nodes {} roles {} vdd 1.8 \
       header [rcwdrv::read_liberty_header $rcwtest::sky130_liberty] model_header "" \
       netlist [string trim [file_text [case ideal_inverter.sp]]] \
-      resistance 4e3 light_delay 10e-12]
+      resistance 4e3 light_delay 10e-12 leakage_low 0.0 leakage_high 0.0 \
+      supply_leakage_low 0.0 supply_leakage_high 0.0]
+}
+
+# Runs a script with a session of the bench's circuit named in variable
+# session, and closes the session whatever the script does.
+proc rcwtest::session_measure { bench name script } {
+  rcwdrv::spice::session_open $name [rcwdrv::deck_text $bench $name] [dict get $bench kit] tests/$name
+  uplevel 1 [list set session $name]
+  try {
+    return [uplevel 1 $script]
+  } finally {
+    rcwdrv::spice::session_close $name
+  }
 }

@@ -21,8 +21,11 @@ proc hand_result { cell passed } {
         cell_fall       {{1.3e-11 1.4e-10} {3.3e-11 4.4e-10}}
         rise_transition {{1.5e-11 1.6e-10} {3.5e-11 4.6e-10}}
         fall_transition {{1.7e-11 1.8e-10} {3.7e-11 4.8e-10}}
+        rise_power      {{2.1e-15 2.2e-15} {2.3e-15 2.4e-15}}
+        fall_power      {{1.1e-15 1.2e-15} {1.3e-15 1.4e-15}}
       } \
-      rise_capacitance 2.3e-15 fall_capacitance 2.1e-15 passed $passed]
+      rise_capacitance 2.3e-15 fall_capacitance 2.1e-15 leakage_low 3.0e-12 leakage_high 5.0e-12 \
+      passed $passed]
 }
 
 proc hand_setup {} {
@@ -34,7 +37,7 @@ proc hand_setup {} {
 
 # numbers of one table attribute
 proc table_numbers { text group attribute } {
-  set pattern [format {%s \(delay_template\) \{[^\}]*?%s \(([^;]*)\) ;} $group $attribute]
+  set pattern [format {%s \(delay_template_2x2\) \{[^\}]*?%s \(([^;]*)\) ;} $group $attribute]
   if { ![regexp $pattern $text -> values] } {
     return "no $attribute in $group"
   }
@@ -91,6 +94,85 @@ test liberty-pin-capacitance-pf {pin capacitance is in pF} -body {
        [regexp {fall_capacitance : 0.0021 ;} $text] [regexp {max_capacitance : 0.2 ;} $text]
 } -result {1 1 1 1}
 
+# 3 pW with the input low, 5 pW high
+test liberty-leakage-states {leakage is in nW for each input state, the mean for the cell} -body {
+  set text [file_text $lib_path]
+  list [regexp {cell_leakage_power : 0.004 ;} $text] \
+       [regexp {leakage_power \(\) \{\s*when : "!A" ;\s*value : 0.003 ;} $text] \
+       [regexp {leakage_power \(\) \{\s*when : "A" ;\s*value : 0.005 ;} $text]
+} -result {1 1 1}
+
+proc energy_numbers { text group } {
+  set pattern [format {%s \(energy_template_2x2\) \{[^\}]*?values \(([^;]*)\) ;} $group]
+  if { ![regexp $pattern $text -> values] } {
+    return "no values in $group"
+  }
+  return [regexp -all -inline {[-+0-9.eE]+} $values]
+}
+
+test liberty-energy-pj {internal energy is in pJ, each edge in its own table} -body {
+  set text [file_text $lib_path]
+  list [energy_numbers $text rise_power] [energy_numbers $text fall_power] \
+       [regexp {internal_power \(\) \{\s*related_pin : "A" ;} $text]
+} -result {{0.0021 0.0022 0.0023 0.0024} {0.0011 0.0012 0.0013 0.0014} 1}
+
+# counts of the index points of each template, and of each table by
+# the template it names
+proc index_counts { text } {
+  set templates [dict create]
+  foreach {-> name body} [regexp -all -inline {(?:lu_table_template|power_lut_template) \((\w+)\) \{([^\}]*)\}} $text] {
+    dict set templates $name [index_sizes $body]
+  }
+  set tables {}
+  set pattern {(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|normalized_driver_waveform) \((\w+)\) \{([^\}]*)\}}
+  foreach {-> group name body} [regexp -all -inline $pattern $text] {
+    lappend tables [list $group $name [index_sizes $body] \
+                      [expr {[dict exists $templates $name] ? [dict get $templates $name] : "none"}]]
+  }
+  return $tables
+}
+
+proc index_sizes { body } {
+  set sizes {}
+  foreach index {index_1 index_2} {
+    regexp "$index \\(\"(\[^\"\]*)\"\\)" $body -> points
+    lappend sizes [llength [split $points ,]]
+  }
+  return $sizes
+}
+
+# a 2 by 3 and a 3 by 2 cell share no template
+test liberty-template-sizes {every table has as many index points as its template} -setup {
+  hand_setup
+  set wide [hand_result sky130_fd_sc_hd__inv_8 1]
+  dict set wide loads {5e-16 1e-14 2e-13}
+  dict set wide tables [dict map {name table} [dict get $wide tables] {
+    lmap row $table {list {*}$row [lindex $row end]}
+  }]
+  set tall [hand_result sky130_fd_sc_hd__inv_4 1]
+  dict set tall slews {1e-11 1e-10 1.5e-9}
+  dict set tall tables [dict map {name table} [dict get $tall tables] {
+    list {*}$table [lindex $table end]
+  }]
+  set rcwdrv::cells(sky130A,tt_025C_1v80,sky130_fd_sc_hd__inv_8) $wide
+  set rcwdrv::cells(sky130A,tt_025C_1v80,sky130_fd_sc_hd__inv_4) $tall
+  set path [file join $lib_folder sizes.lib]
+} -body {
+  rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $path
+  set mismatched {}
+  set named {}
+  foreach table [index_counts [file_text $path]] {
+    lassign $table group name sizes template
+    if { $sizes ne $template } {
+      lappend mismatched $table
+    }
+    lappend named $name
+  }
+  list [llength $named] $mismatched [lsort -unique $named]
+} -cleanup {
+  hand_setup
+} -output "*wrote*" -match glob -result {19 {} {delay_template_2x2 delay_template_2x3 delay_template_3x2 driver_waveform_template energy_template_2x2 energy_template_2x3 energy_template_3x2}}
+
 test liberty-no-temporary {no temporary file is left beside the library} -body {
   glob -nocomplain -directory $lib_folder *.tmp*
 } -result {}
@@ -112,6 +194,26 @@ test liberty-sta-reads {OpenSTA reads the library without a warning} -setup {
   list $status [regexp -all -inline -nocase -line {^.*(?:warning|error).*$} $output] \
        [regexp -all -inline -line {^cell \S+$} $output] $output
 } -match glob -result {0 {} {{cell sky130_fd_sc_hd__inv_2}} *}
+
+# OpenSTA's own power report, at the table corner of 0.01 ns and 0.5 fF:
+# 1e8 toggles a second of the mean of 2.1 fJ and 1.1 fJ is 0.16 uW, and
+# the mean of 3 pW and 5 pW at a duty of one half is 4 pW.
+test liberty-sta-power {OpenSTA reads leakage in nW and internal energy in pJ} -setup {
+  set netlist [put_text [file join $lib_folder one_inverter.v] \
+      "module top (a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__inv_2 u1 (.A(a), .Y(y));\nendmodule\n"]
+  set script [put_text [file join $lib_folder power.tcl] [join [list \
+      [list read_liberty $lib_path] [list read_verilog $netlist] {link_design top} \
+      {create_clock -name clk -period 10} {set_input_delay 0 -clock clk [get_ports a]} \
+      {set_input_transition 0.01 [get_ports a]} {set_load 0.0005 [get_ports y]} \
+      {set_power_activity -input_ports [get_ports a] -activity 1 -duty 0.5} \
+      {report_power -digits 6} ""] "\n"]]
+} -body {
+  lassign [sta_run $script] status output
+  if { ![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)} $output -> internal switching leakage] } {
+    return "no total line in: $output"
+  }
+  list $status [near $internal 1.6e-7 0.001] [near $leakage 4e-12 0.001]
+} -result {0 ok ok}
 
 ################################################################
 # Cells that missed

@@ -7,13 +7,16 @@ the project's own ngspice runs on the kit's transistor netlists and device
 models.
 
 The package today characterises single-input, single-output drivers. The
-main job measures sky130A inv_2 and inv_8 at tt_025C_1v80 and writes their
-Liberty library and `cells.json`, and the unit tests and `signoff run` check
-these files. Wire models, driver models, repeaters, net reduction, SPEF,
-timed paths and the reliability figures are not built yet. Neither are the
-ihp-sg13g2 library, the 125 C corners, or the leakage and internal power
-groups. Each of these parts stands as a row of `signoff/pending`, the list
-of open items.
+main job measures the driver library of both kits at their typical and hot
+corners: sky130_fd_sc_hd__inv_2, __inv_8, __clkinv_4 and __buf_16 at
+tt_025C_1v80 and tt_125C_1v80, and sg13g2_inv_1 and sg13g2_buf_8 at
+typ_1p20V_25C and typ_1p20V_125C. It writes one Liberty library for each kit
+and corner, with delay, slew, pin capacitance, leakage and internal energy,
+and a `cells.json` of the run's figures. The unit tests, `signoff run` and a
+Yosys mapping test check these files. Wire models, driver models, repeaters,
+net reduction, SPEF, timed paths and the reliability figures are not built
+yet. Each of these parts stands as a row of `signoff/pending`, the list of
+open items.
 
 ## Set-up
 
@@ -23,8 +26,10 @@ The main job and the full test run are:
     make test
 
 `make` characterises the drivers and writes the Liberty files under
-`build/KIT/CORNER/lib/`. `make test` runs the unit tests, the main job and
-`signoff run` on both sign-off configurations in `signoff/`.
+`build/KIT/CORNER/lib/`. `make test` runs the unit tests, the main job,
+`signoff run` on both sign-off configurations in `signoff/` and the Yosys
+mapping test on every written library. `make report` then writes the run
+reports under `runs/`.
 
 ## Tools
 
@@ -54,6 +59,16 @@ one pool of ngspice jobs, while the refinement rounds of each cell run in
 order:
 
     characterize_cells {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_8} -corner tt_025C_1v80
+
+Both kits can be read into one session, and `concurrently` runs several
+such calls at once through the same pool, as the main job does for every
+kit and corner:
+
+    read_kit ihp-sg13g2
+    define_corner typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
+    concurrently [list \
+      sky130 {characterize_cells {sky130_fd_sc_hd__inv_2} -kit sky130A -corner tt_025C_1v80} \
+      sg13g2 {characterize_cells {sg13g2_inv_1} -kit ihp-sg13g2 -corner typ_1p20V_25C}]
 
 The main job prints progress lines (beginning with `rcwdrv:`) as each cell's
 grid and refinement rounds run.

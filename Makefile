@@ -6,21 +6,26 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 
-.PHONY: all test unit signoff report
+.PHONY: all test unit signoff report mapping
+
+# Each step that passes leaves its wall time and core count in
+# build/timing/STEP.txt for the run report.
+STARTED  = mkdir -p build/timing; start=$$(date +%s)
+FINISHED = echo "seconds=$$(( $$(date +%s) - start )) cores=$$(nproc)" > build/timing/$@.txt
 
 all:
-	$(TCLSH) flows/run.tcl
+	@$(STARTED); $(TCLSH) flows/run.tcl && $(FINISHED)
 
-test: unit all signoff
+test: unit all signoff mapping
 
 unit:
-	$(TCLSH) tests/all.tcl
+	@$(STARTED); $(TCLSH) tests/all.tcl && $(FINISHED)
 
 # Only the last line of each run decides. OPEN is accepted because every
 # item it leaves open stands in signoff/pending.
 signoff:
-	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@$(STARTED); \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config 2>&1 | tee build/signoff_$$name.txt; \
 	  status=$${PIPESTATUS[0]}; \
@@ -28,7 +33,18 @@ signoff:
 	  if [ $$status -ne 0 ] || ! [[ "$$verdict" =~ ^SIGNOFF\ (PASS|OPEN) ]]; then \
 	    echo "make: $$config ended in '$$verdict' (exit $$status)"; exit 1; \
 	  fi; \
-	done
+	done; \
+	$(FINISHED)
 
 report:
 	$(TCLSH) flows/report.tcl
+
+# Yosys maps the test design onto every written library. An unmatched
+# glob stays as written, so no library at all is caught as a failure.
+mapping:
+	@$(STARTED); \
+	set -- build/*/*/lib/*.lib; \
+	if [ ! -f "$$1" ]; then \
+	  echo "make: no library under build/*/*/lib; run 'make' first"; exit 1; \
+	fi; \
+	$(TCLSH) flows/mapping.tcl "$$@" && $(FINISHED)

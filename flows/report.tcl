@@ -527,7 +527,8 @@ proc stage_lines { kit corner config reference result signoff median } {
   lappend lines [format "budget of %.0f core-minutes of CPU a cell and corner and 1 GB a process." \
                      [expr {$cpu_budget_s / 60.0}]]
   lappend lines {*}$exceptions
-  lappend lines "Leakage is the supply power with the input held low and high."
+  lappend lines "Leakage is the static power with the input held low and high: the supply's power and,"
+  lappend lines "with the input high, the power that the input source delivers into the gate."
   lappend lines ""
   lappend lines "| cell | slews | loads | rounds | points | ngspice processes | wall (s) | CPU (s) | peak memory (MB) | worst share | half-bound margin | input C rise / fall (fF) | leakage low / high (nW) |"
   lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -541,7 +542,7 @@ proc stage_lines { kit corner config reference result signoff median } {
   lappend lines "process, so the ratio of wall time to CPU time falls towards one over the pool limit"
   lappend lines "as the pool keeps more processes running."
   lappend lines ""
-  lappend lines "| cells | wall (s) | CPU (s) | wall / CPU | ngspice processes | cached decks | peak memory (MB) | pool limit | cores |"
+  lappend lines "| cells | wall (s) | CPU (s) | wall / CPU | ngspice processes | cached blocks | peak memory (MB) | pool limit | cores |"
   lappend lines "|---|---|---|---|---|---|---|---|---|"
   lappend lines $stage_row
   lappend lines ""

@@ -163,6 +163,15 @@ proc table { values where rows columns args } {
   return $table
 }
 
+# a total against its limit in seconds, with a note when over
+proc against_limit { used limit used_text limit_text over_text } {
+  set lines [list "" [format $used_text $used] [format $limit_text $limit [expr {$limit / 60.0}]]]
+  if { $used > $limit } {
+    lappend lines "" [format $over_text [expr {$used - $limit}]]
+  }
+  return $lines
+}
+
 proc format_list { values } {
   return [join [lmap value $values {format %.4g $value}] ", "]
 }
@@ -637,14 +646,10 @@ foreach {kit corner config reference} $stages {
       [dict get $stage cpu_seconds] [dict get $stage wall_seconds] [dict get $stage processes] \
       [expr {[dict get $stage peak_kb] / 1024.0}]]
 }
-lappend lines ""
-lappend lines [format "The stages used %.1f CPU s together, against the specification's budget" $total_cpu_s]
-lappend lines [format "of %.0f s (%.0f core-minutes) for the library of both kits at both corners." \
-                   $library_budget_s [expr {$library_budget_s / 60.0}]]
-if { $total_cpu_s > $library_budget_s } {
-  lappend lines ""
-  lappend lines [format "The library is over its CPU budget by %.1f s." [expr {$total_cpu_s - $library_budget_s}]]
-}
+lappend lines {*}[against_limit $total_cpu_s $library_budget_s \
+    "The stages used %.1f CPU s together, against the specification's budget" \
+    "of %.0f s (%.0f core-minutes) for the library of both kits at both corners." \
+    "The library is over its CPU budget by %.1f s."]
 
 lappend lines ""
 lappend lines "## Make steps"
@@ -659,13 +664,10 @@ foreach step $steps {
   set total_wall_s [expr {$total_wall_s + $seconds}]
   lappend lines [format "| make %s | %.1f | %d |" $step $seconds $cores]
 }
-lappend lines ""
-lappend lines [format "The steps took %.1f s together, against the specification's CI limit" $total_wall_s]
-lappend lines [format "of %.0f s (%.0f minutes)." $ci_limit_s [expr {$ci_limit_s / 60.0}]]
-if { $total_wall_s > $ci_limit_s } {
-  lappend lines ""
-  lappend lines [format "The steps are over the CI limit by %.1f s." [expr {$total_wall_s - $ci_limit_s}]]
-}
+lappend lines {*}[against_limit $total_wall_s $ci_limit_s \
+    "The steps took %.1f s together, against the specification's CI limit" \
+    "of %.0f s (%.0f minutes)." \
+    "The steps are over the CI limit by %.1f s."]
 
 lappend lines ""
 lappend lines "## Error against the kit's tables"

@@ -33,6 +33,48 @@ test kit-read-both {both kits read from PDK_ROOT} -body {
   list [rcwdrv::read_kit sky130A] [rcwdrv::read_kit ihp-sg13g2] [rcwdrv::read_kit sky130A]
 } -output "*kit sky130A*kit ihp-sg13g2*" -match glob -result {sky130A ihp-sg13g2 sky130A}
 
+# Each kit keeps its own model section, start-up lines and environment
+# after the other has been read.
+proc kit_root { name } {
+  return [file join $rcwtest::pdk_root $name]
+}
+
+test kit-model-header-sg13g2 {ihp-sg13g2 loads section mos_tt of cornerMOSlv.lib at the corner's temperature} -setup {
+  need_kit ihp-sg13g2
+  need_kit sky130A
+} -body {
+  rcwdrv::model_header ihp-sg13g2 {name typ_1p20V_125C process tt voltage 1.2 temperature 125.0}
+} -result [format ".lib \"%s\" mos_tt\n.temp 125.0" \
+             [file join [kit_root ihp-sg13g2] libs.tech ngspice models cornerMOSlv.lib]]
+
+test kit-model-header-sky130 {sky130A loads section tt of the combined library} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::model_header sky130A {name tt_025C_1v80 process tt voltage 1.8 temperature 25.0}
+} -result [format ".lib \"%s\" tt\n.temp 25.0" \
+             [file join [kit_root sky130A] libs.tech combined sky130.lib.spice]]
+
+test kit-init-sg13g2 {ihp-sg13g2 starts one thread with its PSP103 and other OSDI modules} -setup {
+  need_kit ihp-sg13g2
+} -body {
+  set init [split [rcwdrv::spice_init ihp-sg13g2] "\n"]
+  set osdi [file join [kit_root ihp-sg13g2] libs.tech ngspice osdi]
+  list [expr {"set num_threads=1" in $init}] [expr {"osdi '[file join $osdi psp103.osdi]'" in $init}] \
+       [llength [lsearch -all $init osdi*]] [expr {"set ngbehavior=hsa" in $init}]
+} -result {1 1 4 0}
+
+test kit-init-sky130 {sky130A starts one thread in hsa mode without OSDI} -setup {
+  need_kit sky130A
+} -body {
+  set init [split [rcwdrv::spice_init sky130A] "\n"]
+  list [expr {"set num_threads=1" in $init}] [expr {"set ngbehavior=hsa" in $init}] \
+       [llength [lsearch -all $init osdi*]]
+} -result {1 1 0}
+
+test kit-environment {each kit sets PDK to its own name} -body {
+  list [rcwdrv::spice_environment ihp-sg13g2] [rcwdrv::spice_environment sky130A]
+} -result {{PDK ihp-sg13g2} {PDK sky130A}}
+
 test kit-nokit-lists-known {an unknown kit fails listing the known kits} -body {
   failure { rcwdrv::read_kit nokit } nokit sky130A ihp-sg13g2
 } -result {110 nokit sky130A ihp-sg13g2}

@@ -22,13 +22,15 @@ read_kit ihp-sg13g2
 define_corner typ_1p20V_25C  -process tt -voltage 1.2 -temperature 25
 define_corner typ_1p20V_125C -process tt -voltage 1.2 -temperature 125
 
+# Cells are listed longest first, because the pool starts their sessions
+# in this order and a long cell started last would set the wall time.
 set stages {
-  sky130A    tt_025C_1v80   {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_8
-                             sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__buf_16}
-  sky130A    tt_125C_1v80   {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_8
-                             sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__buf_16}
-  ihp-sg13g2 typ_1p20V_25C  {sg13g2_inv_1 sg13g2_buf_8}
-  ihp-sg13g2 typ_1p20V_125C {sg13g2_inv_1 sg13g2_buf_8}
+  sky130A    tt_025C_1v80   {sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__inv_8
+                             sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__inv_2}
+  sky130A    tt_125C_1v80   {sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__inv_8
+                             sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__inv_2}
+  ihp-sg13g2 typ_1p20V_25C  {sg13g2_buf_8 sg13g2_inv_1}
+  ihp-sg13g2 typ_1p20V_125C {sg13g2_buf_8 sg13g2_inv_1}
 }
 
 ################################################################

@@ -209,8 +209,7 @@ proc rcwdrv::characterize_one { kit corner cell_name options } {
 
   # one ngspice session for the probe and every round
   set session "${kit_name}_${cell_name}_$corner_name"
-  spice::session_open $session [deck_text $bench "$cell_name at $corner_name"] $kit_name $stage
-  try {
+  spice::with_session $session [deck_text $bench "$cell_name at $corner_name"] $kit_name $stage {
     # output current and light-load delay set each transient's window
     set bench [probe_cell $bench $session $slews $loads]
 
@@ -218,11 +217,7 @@ proc rcwdrv::characterize_one { kit corner cell_name options } {
     set pin [list [lindex $slews [expr {[llength $slews] / 2 - 1}]] [lindex $loads [expr {[llength $loads] / 2 - 1}]]]
     set grid [refine_grid $cell_name $slews $loads [list rcwdrv::measure_points $bench $session] \
                   [dict get $options rounds] $pin]
-  } on error {message options} {
-    catch { spice::session_close $session }
-    return -options $options $message
   }
-  spice::session_close $session
   set result [cell_result $bench $corner_name [dict get $corner voltage] $grid $pin]
   dict set result stats [spice::stage_stats $stage]
   dict set result wall_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -449,8 +444,7 @@ proc rcwdrv::logic_value { function input value } {
   return $result
 }
 
-# power ports on the supply node given
-proc rcwdrv::instance_line { bench name input output {supply vdd} } {
+proc rcwdrv::instance_line { bench name input output } {
   set words [list $name]
   foreach port [dict get $bench ports] {
     if { $port eq [dict get $bench input] } {
@@ -458,8 +452,7 @@ proc rcwdrv::instance_line { bench name input output {supply vdd} } {
     } elseif { $port eq [dict get $bench output] } {
       lappend words $output
     } else {
-      set node [dict get $bench nodes $port]
-      lappend words [expr {$node eq "vdd" ? $supply : $node}]
+      lappend words [dict get $bench nodes $port]
     }
   }
   lappend words [dict get $bench cell]
@@ -522,8 +515,8 @@ proc rcwdrv::leakage_powers { bench measured deck } {
   foreach state {low high} {
     set current [dict get $measured leak_$state]
     if { !($current > 0) } {
-      fail 417 "[dict get $bench cell]: the supply of the idle copy with its input $state delivers\
-                no current (leak_$state = $current A) in $deck."
+      fail 417 "[dict get $bench cell]: with its input $state and its output free, the supply\
+                delivers no current (leak_$state = $current A) in $deck."
     }
     dict set powers supply_leakage_$state [expr {$vdd * $current}]
   }
@@ -554,9 +547,9 @@ proc rcwdrv::transient_window { bench slew load } {
 
 proc rcwdrv::run_window { bench slew settle } {
   variable steps_per_run
-  set t_rise 10e-12
-  set stop [expr {$t_rise + 2.0 * ([full_ramp $bench $slew] + $settle)}]
-  return [dict create t_rise $t_rise settle $settle max_step [expr {$stop / $steps_per_run}]]
+  set window [dict create t_rise 10e-12 settle $settle]
+  dict set window max_step [expr {[dict get [arc_times $bench $slew $window] stop] / $steps_per_run}]
+  return $window
 }
 
 # input edge times of a run

@@ -644,6 +644,21 @@ proc rcwdrv::spice::session_output { name } {
   }
 }
 
+# Runs the script in the caller's frame with the session open, and closes
+# it whether the script ends or fails. The script's own error wins over
+# one of the close.
+proc rcwdrv::spice::with_session { name circuit kit stage script } {
+  session_open $name $circuit $kit $stage
+  try {
+    set result [uplevel 1 $script]
+  } on error {message failure} {
+    catch { session_close $name }
+    return -options $failure $message
+  }
+  session_close $name
+  return $result
+}
+
 # Quits ngspice and frees its place in the pool. A session that never
 # started only forgets its state.
 proc rcwdrv::spice::session_close { name } {

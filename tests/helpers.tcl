@@ -161,14 +161,10 @@ proc rcwtest::ideal_bench {} {
       supply_leakage_low 0.0 supply_leakage_high 0.0]
 }
 
-# Runs a script with a session of the bench's circuit named in variable
-# session, and closes the session whatever the script does.
+# Runs a script with a session of the bench's circuit, named in the
+# caller's variable session.
 proc rcwtest::session_measure { bench name script } {
-  rcwdrv::spice::session_open $name [rcwdrv::deck_text $bench $name] [dict get $bench kit] tests/$name
   uplevel 1 [list set session $name]
-  try {
-    return [uplevel 1 $script]
-  } finally {
-    rcwdrv::spice::session_close $name
-  }
+  return [uplevel 1 [list rcwdrv::spice::with_session $name [rcwdrv::deck_text $bench $name] \
+                       [dict get $bench kit] tests/$name $script]]
 }

@@ -689,6 +689,31 @@ test spice-session-twice {a session name in use fails} -setup {
   rcwdrv::spice::session_close twice
 } -result {334 twice}
 
+# The script fails after its first block has started ngspice, so the
+# session must give its pool place back and leave no state behind.
+test spice-session-closed-on-error {with_session closes the session when its script fails} -setup {
+  need_kit sky130A
+} -body {
+  set caught [catch {
+    rcwdrv::spice::with_session failing [rc_circuit "session failing"] sky130A session_failing {
+      rcwdrv::spice::session_run failing b1 [rc_block 1p] tdelay
+      error "script failure" "" {TEST SCRIPT}
+    }
+  } message]
+  list $caught $message [rcwdrv::spice::running_jobs] [array names rcwdrv::spice::sessions failing,*] \
+       [dict get [rcwdrv::spice::stage_stats session_failing] processes]
+} -result {1 {script failure} 0 {} 1}
+
+test spice-session-result {with_session gives the script's result and runs it in the caller's frame} -setup {
+  need_kit sky130A
+} -body {
+  set capacitor 2p
+  set delay [rcwdrv::spice::with_session framed [rc_circuit "session framed"] sky130A session_framed {
+    dict get [rcwdrv::spice::session_run framed b1 [rc_block $capacitor] tdelay] tdelay
+  }]
+  list [near $delay [expr {2 * $rc_delay}] 0.002] [array names rcwdrv::spice::sessions framed,*]
+} -result {ok {}}
+
 test spice-session-not-open {a block of a session not opened fails} -body {
   failure { rcwdrv::spice::session_run nosession b1 "tran 1p 1n" {} } nosession
 } -result {336 nosession}

@@ -536,6 +536,8 @@ proc stage_lines { kit corner config reference result signoff median } {
   lappend lines [format "budget of %.0f core-minutes of CPU a cell and corner and 1 GB a process." \
                      [expr {$cpu_budget_s / 60.0}]]
   lappend lines {*}$exceptions
+  lappend lines "A cell's wall time runs from its start to its end, and includes any wait for a place"
+  lappend lines "in the job pool."
   lappend lines "Leakage is the static power with the input held low and high: the supply's power and,"
   lappend lines "with the input high, the power that the input source delivers into the gate."
   lappend lines ""

@@ -24,38 +24,48 @@ command                 function
 ``characterize_cells``  characterises several cells of one kit and corner at once
 ``write_liberty``       writes one library per kit and corner
 ``write_cells_json``    writes the measured grid, refinement and run figures
+``concurrently``        runs several of the commands above at once, in one pool
 ======================  ==========================================================
 
 Each simulation is a deck filled from a template in ``templates/``. A field
 left without a value stops the fill. Decks run in a pool of ngspice
-processes, one thread each, in their own run folder. A result is read only
-from ``.measure`` lines, and a failed measure, an ngspice error or a
-non-zero exit stops the stage with the deck and its log named. Results are
-cached under a digest of the deck, the ngspice version, the start-up lines
-and the contents of every file the deck reads.
+processes, one thread each, in their own run folder. A cell is characterised
+in one session: a single ngspice process in pipe mode loads the cell's
+circuit and model library once, and then runs the probe and every
+refinement round as blocks of commands. A session holds one place in the
+pool from its first block to its close. A result is read only from
+``.measure`` and ``print`` lines, and a failed measure, an ngspice error, a
+non-zero exit or a process that ends inside a block stops the stage with
+the circuit and the block's log named. Every deck and every block is cached
+under a digest of its text, the circuit, the ngspice version, the start-up
+lines and the contents of every file it reads.
 
 2. Kits and Corners
 ===================
 
-The kits and corners of the specification are listed below. The 125 C
-corners and the whole ihp-sg13g2 library are not characterised yet and stand
-as open items.
+The kits and corners of the specification are listed below. The kits ship
+no typical library at 125 C, so the written libraries are the only timing
+views of those corners.
 
 ==========  ===============  ==============  =======  ==========  ===============  ==============
 kit         library          corner          process  supply (V)  temperature (C)  status
 ==========  ===============  ==============  =======  ==========  ===============  ==============
 sky130A     sky130_fd_sc_hd  tt_025C_1v80    tt       1.80        25               built
-sky130A     sky130_fd_sc_hd  tt_125C_1v80    tt       1.80        125              open
-ihp-sg13g2  sg13g2_stdcell   typ_1p20V_25C   tt       1.20        25               open
-ihp-sg13g2  sg13g2_stdcell   typ_1p20V_125C  tt       1.20        125              open
+sky130A     sky130_fd_sc_hd  tt_125C_1v80    tt       1.80        125              built
+ihp-sg13g2  sg13g2_stdcell   typ_1p20V_25C   tt       1.20        25               built
+ihp-sg13g2  sg13g2_stdcell   typ_1p20V_125C  tt       1.20        125              built
 ==========  ===============  ==============  =======  ==========  ===============  ==============
 
 The sky130A decks load section ``tt`` of ``libs.tech/combined/sky130.lib.spice``
-and start ngspice with one thread and ``ngbehavior=hsa``. Delay thresholds
-are 50% and slew thresholds 20% to 80%, with a derate of 1, as read from the
-kit's Liberty header. A table slew ``s`` is therefore driven as a straight
-full-swing ramp of ``s / 0.6``, which is the ``driver_waveform`` that the
-written library names.
+and start ngspice with one thread and ``ngbehavior=hsa``. The ihp-sg13g2
+decks load section ``mos_tt`` of ``libs.tech/ngspice/models/cornerMOSlv.lib``,
+set ``PDK`` in the environment and start ngspice with one thread and the
+kit's PSP103, r3_cmc and varactor OSDI modules. Port order is read from each
+netlist's ``.subckt`` line, which differs between the kits (``A VGND VNB VPB
+VPWR Y`` against ``Y A VDD VSS``). Both kits give delay thresholds of 50% and
+slew thresholds of 20% to 80%, with a derate of 1, in their Liberty headers.
+A table slew ``s`` is therefore driven as a straight full-swing ramp of
+``s / 0.6``, which is the ``driver_waveform`` that the written library names.
 
 3. Cells
 ========
@@ -63,14 +73,19 @@ written library names.
 3.1 Method
 ----------
 
-Port order comes from the ``.subckt`` line, function from the kit's Verilog
-and area from the kit's LEF. Each cell is first probed with two operating
-points, which give the output current with the output held at the opposite
-rail, and with one transient into the lightest load. These set the window
-and the largest time step of every later transient: the window after an
-input edge is twenty times the estimated delay, and the step is a twentieth
-of that delay. Each transient ends with a check that the output has settled
-within 2% of its rail, so a window that is too short is an error.
+Function comes from the kit's Verilog and area from the kit's LEF. Each
+cell is first probed at its operating points. With the output held at the
+opposite rail through a 1 milliohm resistor, they give the output current with
+the input at each rail. With that resistor set to 1e18 ohm, which leaves the
+output free, they give the leakage. One transient into the lightest load
+follows. The output current and that transient set the window of every
+later transient, which is twelve times the estimated delay after each input
+edge, about twice what a 2% settle needs. The time step is left to
+ngspice's truncation error control, held tight (``reltol=1e-4``,
+``chgtol=1e-16``, ``trtol=0.15``), up to a fiftieth of the run. A fixed fine
+step would spend most of its points on the input ramp and on the settled
+output. Each transient ends with a check that the output has settled within
+2% of its rail, so a window that is too short is an error.
 
 The grid starts at eight slews and eight loads, spaced geometrically over
 the kit's own index range. The centre of every grid cell is simulated as
@@ -91,57 +106,94 @@ edge, divided by the supply, at the grid point nearest the middle of both
 axes.
 
 The cells of one kit and corner are characterised concurrently through one
-pool of ngspice jobs. The rounds of each cell run in order, because each
-round's points follow from the misses of the round before. The points of a
-round are shared evenly among the fewest decks of at most 200 points each
-(``-points_per_deck``), one ngspice process a deck, so the model library
-loads once a deck rather than once a point. Each point saves only the input,
-the output and the source current, and its plot is destroyed after its
-measures. The run report gives the wall time and the CPU time of the stage.
+pool of ngspice jobs, and the main job runs every kit and corner at once
+through the same pool. The rounds of each cell run in order, because each
+round's points follow from the misses of the round before. Each round is one
+block of the cell's session, so the model library loads once a cell and
+corner. Each point saves only the input, the output and the source currents,
+and its plot is destroyed after its measures. The run report gives the wall
+time and the CPU time of every stage.
 
-3.2 Measured Results
+3.2 Power
+---------
+
+Leakage is measured in each input state with the output free. It is the
+supply's power, plus, with the input high, the power that the input source
+delivers into the gate at the supply level. A low input at 0 V delivers no
+power. The library gives both states in ``leakage_power`` groups with their
+``when`` condition and their mean as ``cell_leakage_power``, in nW.
+
+Internal energy is measured at every grid point, in the same transients as
+the delays. For each input edge, the supply's energy is integrated from the
+start of the edge to the start of the next. The supply leakage of the state
+after the edge, times that window, is taken off, and where the output
+rises, so is the load's C*V^2, which the supply delivers into the load. The
+library gives the result as ``rise_power`` and ``fall_power`` of the output
+pin's ``internal_power`` group, by the edge of the output, in pJ (the unit
+of capacitance times voltage squared).
+
+3.3 Measured Results
 --------------------
 
-The figures below come from the run at commit 5b7c050, made with ``make``,
-``make signoff`` and ``make report`` on an 8-core machine from an empty build
-folder, with both cells characterised concurrently. The sky130A run report of
-tt_025C_1v80 holds the full figures. The worst centre share is the largest
-interpolation miss at a grid-cell centre in the last round, as a share of the
-bound. The arc error is signoff's worst over the items it simulated, and its
-share divides it by 5% or 2 ps, whichever is larger.
+The figures below come from the run at commit 50420f9. It was made on two
+cores of the 8-core machine, from a fresh clone with an empty home folder,
+with ``.ci/run`` (the unit tests, ``make``, ``make signoff`` and ``make
+mapping``) followed by ``make report``. The run report of each kit and
+corner, and the library report, hold the full figures. The grid is the
+number of slews and loads after refinement. The centre share is the largest
+interpolation miss at a grid-cell centre in the last round, as a share of
+the bound. The arc share is signoff's worst arc error over the items it
+simulated at that corner, divided by 5% or 2 ps, whichever is larger.
 
-=========================  ============  ======  =======  ============  ============  ==============  ============
-cell                       grid (S x L)  rounds  CPU (s)  centre share  input C (fF)  worst arc (ps)  arc share
-=========================  ============  ======  =======  ============  ============  ==============  ============
-sky130_fd_sc_hd__inv_2     14 x 16       3       65.5     0.46          4.11          0.29            0.14
-sky130_fd_sc_hd__inv_8     14 x 17       3       142.8    0.48          16.45         2.41            0.22
-=========================  ============  ======  =======  ============  ============  ==============  ============
+=========================  ==============  ============  ======  =======  ============  =========
+cell                       corner          grid (S x L)  rounds  CPU (s)  centre share  arc share
+=========================  ==============  ============  ======  =======  ============  =========
+sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       27.1     0.48          0.15
+sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 17       3       47.8     0.49          0.19
+sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       29.5     0.48          0.16
+sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       141.6    0.45          0.09
+sky130_fd_sc_hd__inv_2     tt_125C_1v80    13 x 15       2       18.4     0.46          0.14
+sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       40.3     0.49          0.25
+sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       25.2     0.41          0.07
+sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       88.3     0.50          0.13
+sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       13.2     0.36          0.22
+sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       12.7     0.47          0.30
+sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       14.1     0.35          0.24
+sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       9.6      0.48          0.39
+=========================  ==============  ============  ======  =======  ============  =========
 
-Both cells reached the half-bound margin in three rounds. The stage took
-152.6 s of wall time and 208.4 s of CPU time in 11 ngspice processes, a ratio
-of 0.73, because a round of one cell is one or two decks and only two cells
-ran. inv_8 needs 142.8 CPU s, over the budget of 2 core-minutes for one cell
-at one corner, and stands as an open item. About 8 s of each ngspice process
-is spent loading the sky130A model library, and inv_8 ran five processes. The
-same decks took 167.0 CPU s for inv_8 in the run at commit 1e0b600, so CPU
-time varies by about 15% between runs on this machine. The
-peak memory of an ngspice process was 78 MB, against 1 GB.
+Every cell met the half-bound margin, and both sign-off configurations
+passed at both corners. The median error against the kit's tables at 25 C
+was 11.4% on sky130A and 6.9% on ihp-sg13g2, where the specification allows
+25% for plain netlists. The library report gives the histogram of these
+errors. The largest relative errors lie on falling delays near zero at slow
+input slews, where the output crosses 50% before the input does.
 
-The median error against the kit's tables at tt_025C_1v80 was 8.3%, where
-the specification allows 25% for plain netlists. The signed median of each
-table, taken from the same run's comparison file of signoff, is listed below
-(positive where the own table is slower than the kit's).
+Each cell ran in one ngspice process, so the whole library took 12
+processes and 467.9 s of CPU time, against the budget of 25 core-minutes.
+sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 141.6 s against its own budget
+of 3 core-minutes, and every other cell stayed under 2 core-minutes. The
+peak memory of a process was 79 MB. On two cores the four make steps took
+328 s together, against the 60-minute limit of CI.
 
-=========================  =========  =========  ===============  ===============
-cell                       cell_rise  cell_fall  rise_transition  fall_transition
-=========================  =========  =========  ===============  ===============
-sky130_fd_sc_hd__inv_2     +12.7%     -3.4%      +4.2%            -1.9%
-sky130_fd_sc_hd__inv_8     -8.1%      -7.1%      -10.0%           -10.6%
-=========================  =========  =========  ===============  ===============
+The input capacitance of each cell and its delays at one slew and load are
+listed in the table below, which the library report writes.
 
-The own tables come from the plain netlist, which carries no wiring
-capacitance, and the specification's 25% bound is the one for such
-netlists. The inv_2 rising delays lie above the kit's while the inv_8 ones
-lie below, so the gap is not a single offset. The largest relative errors
-lie on falling delays near zero at slow input slews, where the output
-crosses 50% before the input does.
+.. include:: ../runs/datasheet_cells.rst
+
+Yosys mapped the test design, a chain and a fanout tree of ten inverter
+and five buffer stages, onto each of the four libraries with no warning or
+error, and the result was proved equivalent to the design. It used ten
+sky130_fd_sc_hd__inv_2 and five sky130_fd_sc_hd__buf_16 cells on sky130A,
+and ten sg13g2_inv_1 and five sg13g2_buf_8 cells on ihp-sg13g2. ABC, which
+Yosys calls for the mapping, needs three cell functions at least, so the
+check adds three large and slow dummy cells to its own copy of each library.
+A result that uses one of them fails.
+
+Leakage and internal energy are compared by signoff with its own ngspice
+runs. At both corners of both kits the leakage of each input state equals
+signoff's figure over all sources to its four digits. The rise plus fall
+energy at signoff's point (10 ps and 0.5 fF on sky130A, 18.6 ps and 1 fF on
+ihp-sg13g2) lies within 0.7% of signoff's, for example 5.496 fJ against
+5.467 fJ for sky130_fd_sc_hd__inv_2 at tt_025C_1v80. The high-input leakage
+includes the power that the input source delivers into the gate.

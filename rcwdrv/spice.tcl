@@ -489,6 +489,8 @@ proc rcwdrv::spice::session_open { name circuit kit stage } {
       $name,block       "" \
       $name,log         "" \
       $name,problem     "" \
+      $name,closing     0 \
+      $name,eof         0 \
       $name,blocks      0]
   return $name
 }
@@ -625,8 +627,8 @@ proc rcwdrv::spice::session_output { name } {
   variable sessions
   set stream $sessions($name,stream)
   append sessions($name,output) [read $stream]
-  set marker [string map {. \\. * \\* + \\+ ? \\? ( \\( ) \\) [ \\[ ] \\] \{ \\\{ \} \\\}} $sessions($name,block)]
-  if { $sessions($name,block) ne "" && [regexp -indices -line "^$marker\$" $sessions($name,output) found] } {
+  set marker $sessions($name,block)
+  if { $marker ne "" && [regexp -indices -line "^$marker\$" $sessions($name,output) found] } {
     set sessions($name,log) [string range $sessions($name,output) 0 [expr {[lindex $found 0] - 1}]]
     set sessions($name,output) [string range $sessions($name,output) [expr {[lindex $found 1] + 2}] end]
     set sessions($name,block) ""
@@ -639,6 +641,8 @@ proc rcwdrv::spice::session_output { name } {
       rcwdrv::write_file_atomic [file join $sessions($name,folder) ended.log] $sessions($name,output)
       set sessions($name,problem) "ngspice ended before the block did."
       signal ::rcwdrv::spice::sessions($name,ended)
+    } elseif { !$sessions($name,closing) } {
+      set sessions($name,problem) "ngspice ended between blocks."
     }
     signal ::rcwdrv::spice::sessions($name,eof)
   }
@@ -671,6 +675,7 @@ proc rcwdrv::spice::session_close { name } {
   set problem ""
   if { $state in {running ended} } {
     set stream $sessions($name,stream)
+    set sessions($name,closing) 1
     if { $state eq "running" } {
       set sessions($name,eof) 0
       if { [catch { puts $stream "quit" }] } {

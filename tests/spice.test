@@ -669,6 +669,22 @@ test spice-session-ended {ngspice quitting inside a block fails the block} -setu
   }
 } -result {336 {block b1} {ended before}}
 
+# ngspice is killed after the first block, and the end of its output is
+# read before the second block is asked for.
+test spice-session-killed {a session whose ngspice has died between blocks fails the next one} -setup {
+  need_kit sky130A
+} -body {
+  rcwdrv::spice::session_open killed [rc_circuit "session killed"] sky130A session_killed
+  try {
+    rcwdrv::spice::session_run killed b1 [rc_block 1p] tdelay
+    exec pkill -KILL -f "ngspice -p deck.sp" -P [lindex [pid $rcwdrv::spice::sessions(killed,stream)] end]
+    rcwdrv::spice::await ::rcwdrv::spice::sessions(killed,eof)
+    failure { rcwdrv::spice::session_run killed b2 [rc_block 2p] tdelay } killed "ended between blocks"
+  } finally {
+    catch { rcwdrv::spice::session_close killed }
+  }
+} -result {336 killed {ended between blocks}}
+
 test spice-session-missing-measure {a block without a requested measure fails} -setup {
   need_kit sky130A
 } -body {

@@ -3,6 +3,8 @@
 ################################################################
 
 package require json
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require rcwdrv
 
 namespace eval mapping {
   variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,46 +43,24 @@ proc mapping::blank_comments { text } {
   return $text
 }
 
-# index of the brace closing the group opened at start, or -1
-proc mapping::group_end { text start } {
-  set depth 0
-  set quoted 0
-  foreach mark [regexp -all -indices -start $start -inline {[{}"]} $text] {
-    set index [lindex $mark 0]
-    switch -- [string index $text $index] {
-      "\"" { set quoted [expr {!$quoted}] }
-      "\{" { if { !$quoted } { incr depth } }
-      "\}" {
-        if { !$quoted && [incr depth -1] == 0 } {
-          return $index
-        }
-      }
-    }
-  }
-  return -1
-}
-
 # The groups directly inside the body from first to last, as a list of
 # kind, name, body start and body end.
-proc mapping::child_groups { text first last } {
+proc mapping::child_groups { text first last path } {
   set groups {}
   set start $first
   while { [regexp -start $start -indices {(\w+)\s*\(([^()]*)\)\s*\{} $text match kind name]
           && [lindex $match 1] <= $last } {
     set open [lindex $match 1]
-    set close [group_end $text $open]
-    if { $close < 0 || $close > $last } {
-      error "group [string range $text {*}$kind] at line [line_of $text $open] is not closed"
+    set what "group [string range $text {*}$kind]"
+    set close [rcwdrv::liberty_group_end $text $open $path $what]
+    if { $close > $last } {
+      error "$path:[rcwdrv::line_number $text $open]: $what is not closed."
     }
     set name [string trim [string range $text {*}$name] " \t\n\""]
     lappend groups [list [string range $text {*}$kind] $name [expr {$open + 1}] [expr {$close - 1}]]
     set start [expr {$close + 1}]
   }
   return $groups
-}
-
-proc mapping::line_of { text index } {
-  return [expr {[regexp -all "\n" [string range $text 0 $index]] + 1}]
 }
 
 proc mapping::simple_attribute { body name } {
@@ -94,24 +74,21 @@ proc mapping::simple_attribute { body name } {
 # Gives a dict with the library name, the index of its closing brace and
 # its cells, in file order. Each cell has its area and its pins, each pin
 # its direction and function.
-proc mapping::read_library { text } {
+proc mapping::read_library { text {path library} } {
   set plain [blank_comments $text]
   if { ![regexp -indices {\mlibrary\s*\(([^()]*)\)\s*\{} $plain match name] } {
     error "no library group"
   }
   set open [lindex $match 1]
-  set close [group_end $plain $open]
-  if { $close < 0 } {
-    error "the library group opened at line [line_of $plain $open] is not closed"
-  }
+  set close [rcwdrv::liberty_group_end $plain $open $path "the library group"]
   set cells [dict create]
-  foreach group [child_groups $plain [expr {$open + 1}] [expr {$close - 1}]] {
+  foreach group [child_groups $plain [expr {$open + 1}] [expr {$close - 1}] $path] {
     lassign $group kind cell first last
     if { $kind ne "cell" } {
       continue
     }
     set pins [dict create]
-    foreach child [child_groups $plain $first $last] {
+    foreach child [child_groups $plain $first $last $path] {
       lassign $child child_kind pin pin_first pin_last
       if { $child_kind ne "pin" } {
         continue
@@ -386,7 +363,7 @@ proc mapping::check_library { path folder } {
   set stream [open $path r]
   set text [read $stream]
   close $stream
-  if { [catch { read_library $text } library] } {
+  if { [catch { read_library $text [file tail $path] } library] } {
     return [outcome "no cells" "not a Liberty library: $library"]
   }
   set cells [dict get $library cells]

@@ -102,7 +102,7 @@ test mapping-unparsable {a cut library, one without a library group or one witho
   lmap {name text} [list cut $cut headless "cell (case_inv_1) \{\n\}\n" empty $empty] {
     dict get [mapping::check_library [mapping_library $name $text] [file join $mapping_root build $name]] reasons
   }
-} -result {{{not a Liberty library: the library group opened at line 4 is not closed}}\
+} -result {{{not a Liberty library: Error 255: cut.lib:4: the library group is not closed.}}\
            {{not a Liberty library: no library group}} {{the library defines no cell}}}
 
 test mapping-no-yosys {a missing yosys fails every library} -setup {

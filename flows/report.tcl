@@ -285,7 +285,7 @@ proc worst_arcs { signoff path corner corners } {
     foreach simulated [numbers $item $where ngspice_ps] {
       set error_ps [expr {abs($table - $simulated)}]
       set error_pct [expr {100.0 * $error_ps / abs($simulated)}]
-      set share [expr {$error_ps / max(0.05 * abs($simulated), 2.0)}]
+      set share [rcwdrv::miss_ratio [expr {$table * 1e-12}] [expr {$simulated * 1e-12}]]
       if { ![dict exists $worst $cell] || $share > [lindex [dict get $worst $cell] 0] } {
         dict set worst $cell [list $share $error_pct $error_ps $name]
       }

@@ -541,7 +541,7 @@ proc rcwdrv::probe_figures { vdd measured } {
 # and on the settled output.
 proc rcwdrv::transient_window { bench slew load } {
   variable settle_factor
-  set estimate [expr {[dict get $bench light_delay] + 0.69 * [dict get $bench resistance] * $load}]
+  set estimate [expr {[dict get $bench light_delay] + [stage_delay [dict get $bench resistance] 0.0 0.0 0.0 $load]}]
   return [run_window $bench $slew [expr {$settle_factor * $estimate}]]
 }
 

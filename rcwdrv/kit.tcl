@@ -21,6 +21,24 @@ namespace eval rcwdrv {
       verilog      libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
       liberty      libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
       supplies     {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
+      layer_source    lef
+      tech_lef        libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+      itf             {}
+      magic_rules     {}
+      magic_rc        libs.tech/magic/sky130A.magicrc
+      resistor_models libs.tech/combined/continuous/models_resistors.spice
+      resistor_library {libs.tech/combined/sky130.lib.spice tt}
+      resistor_instance {R1 a 0 %1$s w=%2$s l=%3$s}
+      routing_layers  {li1 allli met1 allm1 met2 allm2 met3 allm3 met4 allm4 met5 allm5}
+      cut_layers      {mcon mcon via m2c via2 m3c via3 via3 via4 via4}
+      resistor_models_of {
+        li1  sky130_fd_pr__res_generic_l1
+        met1 sky130_fd_pr__res_generic_m1
+        met2 sky130_fd_pr__res_generic_m2
+        met3 sky130_fd_pr__res_generic_m3
+        met4 sky130_fd_pr__res_generic_m4
+        met5 sky130_fd_pr__res_generic_m5
+      }
     }
     ihp-sg13g2 {
       library      sg13g2_stdcell
@@ -35,6 +53,21 @@ namespace eval rcwdrv {
       verilog      libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
       liberty      libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
       supplies     {VDD primary_power VSS primary_ground}
+      layer_source    itf
+      tech_lef        libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+      itf             libs.tech/parasitics/itf/sg13g2_typ.itf
+      magic_rules     libs.tech/magic/ihp-sg13g2-extract.tech
+      magic_rc        libs.tech/magic/ihp-sg13g2.magicrc
+      resistor_models libs.tech/ngspice/models/resistors_mod.lib
+      resistor_library {libs.tech/ngspice/models/cornerRES.lib res_typ}
+      resistor_instance {X1 a 0 %1$s R=%4$s}
+      routing_layers  {Metal1 allm1 Metal2 allm2 Metal3 allm3 Metal4 allm4 Metal5 allm5
+                       TopMetal1 allm6 TopMetal2 allm7}
+      cut_layers      {Via1 via1 Via2 via2 Via3 via3 Via4 via4 TopVia1 via5 TopVia2 via6}
+      resistor_models_of {
+        Metal1 Rparasitic Metal2 Rparasitic Metal3 Rparasitic Metal4 Rparasitic
+        Metal5 Rparasitic TopMetal1 Rparasitic TopMetal2 Rparasitic
+      }
     }
   }
 }
@@ -67,7 +100,10 @@ proc rcwdrv::read_kit { args } {
   }
 
   # kit files readable
-  foreach field {netlist lef verilog liberty} {
+  foreach field {netlist lef verilog liberty tech_lef itf magic_rules magic_rc resistor_models} {
+    if { [dict get $kit $field] eq "" } {
+      continue
+    }
     set path [file join $folder [dict get $kit $field]]
     if { ![file readable $path] } {
       fail 203 "read_kit $name: missing kit file $path ($field)."

@@ -7,7 +7,7 @@ namespace eval rcwdrv {
   variable home [file dirname [file normalize [info script]]]
 }
 
-foreach rcwdrv::file {cmdargs kit spice cells liberty} {
+foreach rcwdrv::file {cmdargs kit layers spice magic cells liberty rctree wires} {
   source [file join $rcwdrv::home $rcwdrv::file.tcl]
 }
 

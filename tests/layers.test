@@ -1,0 +1,277 @@
+################################################################
+# layers.test  layer readers, define_layer, R(T) and layers.json
+################################################################
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import -force rcwtest::*
+
+proc layer_kit { kit_name } {
+  need_kit $kit_name
+  if { [rcwdrv::layer_names $kit_name routing] eq {} } {
+    rcwdrv::read_layers -kit $kit_name
+  }
+}
+
+proc layer_field { kit_name layer field } {
+  return [dict get [rcwdrv::get_layer "test" $kit_name $layer] $field]
+}
+
+################################################################
+# Technology LEF
+################################################################
+
+test layers-lef-values {routing and cut values with units converted once} -body {
+  set found [rcwdrv::parse_tech_lef [case tech_layers.lef]]
+  list [dict keys $found] [dict get $found m1 type] [dict get $found m1 width] \
+    [dict get $found m1 thickness] [dict get $found m1 rsheet] \
+    [near [dict get $found m1 area_cap] 34.9e-18 1e-9] [near [dict get $found m1 edge_cap] 31.6e-18 1e-9] \
+    [dict get $found v1 type] [dict get $found m2 width]
+} -result {{m1 v1 m2} routing 0.16 0.4 0.135 ok ok cut 0.2}
+
+test layers-lef-commented-resistance {a resistance line commented out is never read} -body {
+  dict get [rcwdrv::parse_tech_lef [case tech_layers.lef]] v1 cut_resistance
+} -result 20.0
+
+test layers-lef-kit-via3 {the kit's Via3 keeps its live resistance line} -body {
+  layer_kit ihp-sg13g2
+  dict get $rcwdrv::layer_reference(ihp-sg13g2) Via3 lef cut_resistance
+} -result 20.0
+
+test layers-lef-semicolon {a missing semicolon names the file and line} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_semicolon.lef] } tech_semicolon.lef:7 "no closing"
+} -result {612 tech_semicolon.lef:7 {no closing}}
+
+test layers-lef-unclosed {a layer without END names the line it opened} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_unclosed.lef] } tech_unclosed.lef:4 m1
+} -result {613 tech_unclosed.lef:4 m1}
+
+test layers-lef-number {a value that is not a number names the line} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_number.lef] } tech_number.lef:9 40.5x7E-6
+} -result {616 tech_number.lef:9 40.5x7E-6}
+
+test layers-lef-units {capacitance in other units is refused} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_units.lef] } FEMTOFARADS
+} -result {615 FEMTOFARADS}
+
+test layers-lef-missing {a missing LEF file fails} -body {
+  failure { rcwdrv::parse_tech_lef [case no_such.lef] } no_such.lef
+} -result {112 no_such.lef}
+
+################################################################
+# ITF
+################################################################
+
+test layers-itf-values {conductors, vias and the stack from the top down} -body {
+  lassign [rcwdrv::parse_itf [case stack.itf]] conductors vias stack
+  list [dict keys $conductors] [dict get $conductors M1] [dict get $vias V1] \
+    [lmap entry $stack {lrange $entry 0 1}]
+} -result {{M2 M1} {rsheet 0.11 width 0.16 thickness 0.4} {cut_resistance 9.0}\
+  {{dielectric ox2} {conductor M2} {dielectric ox1} {conductor M1} {dielectric field} {conductor Poly}}}
+
+test layers-itf-number {a sheet resistance that is not a number names the line} -body {
+  failure { rcwdrv::parse_itf [case stack_number.itf] } stack_number.itf:4 RPSQ=0.0x9
+} -result {626 stack_number.itf:4 RPSQ=0.0x9}
+
+test layers-itf-brace {an unclosed brace names the line it opened} -body {
+  failure { rcwdrv::parse_itf [case stack_brace.itf] } stack_brace.itf:5
+} -result {621 stack_brace.itf:5}
+
+test layers-itf-field {a field without its value names the line} -body {
+  failure { rcwdrv::parse_itf [case stack_field.itf] } stack_field.itf:10 TO
+} -result {624 stack_field.itf:10 TO}
+
+################################################################
+# Magic rules
+################################################################
+
+test layers-magic-typical {only the typical variant is read} -body {
+  set rules [rcwdrv::parse_magic_rules [case rules.tech]]
+  list [dict get $rules areacap allm1] [dict get $rules perimeter allm1] \
+    [dict get $rules areacap m2fill] [dict get $rules resist allm1] [dict get $rules resist allm2] \
+    [dict get $rules contact via1]
+} -result {35.015 39.585 18.18 110.0 88.0 9000.0}
+
+test layers-magic-number {a rule value that is not a number names the line} -body {
+  failure { rcwdrv::parse_magic_rules [case rules_number.tech] } rules_number.tech:18 39.5x5
+} -result {633 rules_number.tech:18 39.5x5}
+
+################################################################
+# Resistor models
+################################################################
+
+test layers-resistor-models {coefficients from numbers, parameters and a subcircuit} -body {
+  lassign [rcwdrv::parse_resistor_models [case resistor_models.spice]] models parameters
+  set first [rcwdrv::model_coefficients x 1 [lindex [dict get $models case_m1] 1] $parameters]
+  set second [rcwdrv::model_coefficients x 1 [lindex [dict get $models case_rpara] 1] $parameters]
+  list $first $second
+} -result {{tc1 0.003179 tc2 3.094e-7 tref 30.0} {tc1 0.00353 tc2 0.0}}
+
+test layers-resistor-unknown-parameter {a coefficient that names no parameter fails with its line} -body {
+  lassign [rcwdrv::parse_resistor_models [case resistor_models.spice]] models parameters
+  lassign [dict get $models case_m2] line card
+  failure { rcwdrv::model_coefficients [case resistor_models.spice] $line $card $parameters } \
+    resistor_models.spice:6 unknown_parameter
+} -result {642 resistor_models.spice:6 unknown_parameter}
+
+################################################################
+# Kit layers
+################################################################
+
+test layers-sky130-lef {sky130A takes R and C from its tech LEF} -body {
+  layer_kit sky130A
+  list [rcwdrv::layer_names sky130A routing] [layer_field sky130A met1 rsheet] \
+    [near [layer_field sky130A met1 area_cap] 25.7784e-18 1e-9] \
+    [near [layer_field sky130A met1 edge_cap] 40.567e-18 1e-9] \
+    [layer_field sky130A met5 width] [layer_field sky130A via cut_resistance] \
+    [layer_field sky130A met1 tc1] [layer_field sky130A met1 tref]
+} -result {{li1 met1 met2 met3 met4 met5} 0.125 ok ok 1.6 4.5 0.003179 30.0}
+
+test layers-sg13g2-sources {ihp-sg13g2 takes R from its ITF and C from Magic's rules} -body {
+  layer_kit ihp-sg13g2
+  list [rcwdrv::layer_names ihp-sg13g2 routing] [layer_field ihp-sg13g2 Metal1 rsheet] \
+    [near [layer_field ihp-sg13g2 Metal1 area_cap] 35.015e-18 1e-9] \
+    [near [layer_field ihp-sg13g2 Metal1 edge_cap] 39.585e-18 1e-9] \
+    [layer_field ihp-sg13g2 Via1 cut_resistance] \
+    [dict get $rcwdrv::layer_reference(ihp-sg13g2) Metal1 lef rsheet] \
+    [layer_field ihp-sg13g2 TopMetal2 tc1] [layer_field ihp-sg13g2 TopMetal2 tref]
+} -result {{Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} 0.11 ok ok 9.0 0.135 0.00353 27.0}
+
+test layers-unknown {an unknown layer is named with the layers that exist} -body {
+  layer_kit sky130A
+  failure { rcwdrv::report_wire -layer nolayer -length 100 -kit sky130A } nolayer "li1, met1, met2"
+} -result {604 nolayer {li1, met1, met2}}
+
+test layers-cut-as-wire {a cut layer is no wire} -body {
+  layer_kit sky130A
+  failure { rcwdrv::report_wire -layer via2 -length 100 -kit sky130A } via2 met5
+} -result {605 via2 met5}
+
+test layers-length-zero {a zero length names the option} -body {
+  layer_kit sky130A
+  failure { rcwdrv::report_wire -layer met1 -length 0 -kit sky130A } -length
+} -result {107 -length}
+
+test layers-width-negative {a negative width names the option} -body {
+  layer_kit sky130A
+  failure { rcwdrv::report_wire -layer met1 -length 10 -width -0.14 -kit sky130A } -width
+} -result {107 -width}
+
+################################################################
+# define_layer
+################################################################
+
+test layers-define {a layer typed by hand gives the wire of its numbers} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  need_kit sky130A
+  rcwdrv::define_layer case_metal -kit sky130A -rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 \
+    -width 0.2 -tc1 3e-3 -tc2 1e-6 -tref 25
+  set wire [rcwdrv::wire_values test sky130A case_metal 0.2 1000.0 125]
+  list [near [dict get $wire resistance] [expr {500.0 * (1 + 0.3 + 0.01)}] 1e-12] \
+    [near [dict get $wire capacitance] [expr {(20e-18 * 0.2 + 80e-18) * 1000}] 1e-12]
+} -result {ok ok}
+
+test layers-define-override {define_layer changes one value and keeps the others} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  need_kit sky130A
+  rcwdrv::define_layer case_override -kit sky130A -rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2
+  rcwdrv::define_layer case_override -kit sky130A -rsheet 0.2
+  list [layer_field sky130A case_override rsheet] [layer_field sky130A case_override width] \
+    [dict get [rcwdrv::get_layer test sky130A case_override] sources rsheet]
+} -result {0.2 0.2 define_layer}
+
+test layers-define-zero {a zero sheet resistance names the option} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  need_kit sky130A
+  failure { rcwdrv::define_layer case_zero -kit sky130A -rsheet 0 } -rsheet
+} -result {107 -rsheet}
+
+test layers-define-mixed {a cut resistance with a sheet resistance is refused} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  need_kit sky130A
+  failure { rcwdrv::define_layer case_mixed -kit sky130A -rsheet 0.1 -cut_resistance 4 } rsheet
+} -result {601 rsheet}
+
+test layers-define-incomplete {a routing layer without capacitance cannot make a wire} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  need_kit sky130A
+  rcwdrv::define_layer case_part -kit sky130A -rsheet 0.1 -width 0.2
+  failure { rcwdrv::wire_values test sky130A case_part 0.2 10 } area_cap
+} -result {606 area_cap}
+
+################################################################
+# Temperature
+################################################################
+
+# sky130 met1 at 125 C against its model's tref of 30 C
+test layers-temperature-factor {R(T) by hand at 125 C and 25 C} -body {
+  layer_kit sky130A
+  set layer [rcwdrv::get_layer test sky130A met1]
+  list [near [rcwdrv::temperature_factor $layer 125] [expr {1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95}] 1e-12] \
+    [near [rcwdrv::temperature_factor $layer 25] [expr {1 - 3.179e-3 * 5 + 3.094e-7 * 25}] 1e-12]
+} -result {ok ok}
+
+test layers-temperature-sg13g2 {Rparasitic scales from 27 C} -body {
+  layer_kit ihp-sg13g2
+  set wire [rcwdrv::wire_values test ihp-sg13g2 Metal1 0.16 1000.0 125]
+  near [dict get $wire resistance] [expr {0.11 * 1000 / 0.16 * (1 + 0.00353 * 98)}] 1e-12
+} -result ok
+
+################################################################
+# layers.json
+################################################################
+
+test layers-json {every routing layer with its per-micron values at the corner} -body {
+  package require json
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch layers.json] -kit sky130A -corner case_hot]
+  set data [json::json2dict [file_text $path]]
+  set met1 [dict get $data layers met1]
+  list [dict get $data temperature_c] [near [dict get $met1 resistance_ohm_per_um] \
+      [expr {0.125 / 0.14 * (1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95)}] 1e-5] \
+    [near [dict get $met1 capacitance_ff_per_um] [expr {(25.7784e-3 * 0.14 + 2 * 40.567e-3)}] 1e-5] \
+    [dict get $data layers via cut_resistance_ohm]
+} -result {125 ok ok 4.5}
+
+test layers-json-no-layers {a kit whose layers were not read writes nothing} -body {
+  need_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+  set rcwdrv::layers(sky130A) {}
+  set path [file join $rcwtest::scratch none.json]
+  set result [failure { rcwdrv::write_layers $path -kit sky130A -corner case_hot } read_layers]
+  set rcwdrv::layers(sky130A) $saved
+  list $result [file exists $path]
+} -result {{608 read_layers} 0}
+
+################################################################
+# Layer model against typed numbers
+################################################################
+
+# 1000 um at minimum width behind 1 kohm into 10 fF, by the closed form
+proc typed_delay { rsheet area_cap edge_cap width } {
+  set resistance [expr {$rsheet * 1000.0 / $width}]
+  set capacitance [expr {($area_cap * $width + 2.0 * $edge_cap) * 1000.0}]
+  return [rcwdrv::stage_delay 1000.0 0.0 $resistance $capacitance 10e-15]
+}
+
+proc model_delay { kit_name layer } {
+  set wire [rcwdrv::report_wire -kit $kit_name -layer $layer -length 1000]
+  return [rcwdrv::stage_delay 1000.0 0.0 [dict get $wire resistance] [dict get $wire capacitance] 10e-15]
+}
+
+test layers-typed-sky130 {sky130A met1 from the tech LEF as typed} -body {
+  layer_kit sky130A
+  near [model_delay sky130A met1] [typed_delay 0.125 25.7784e-18 40.567e-18 0.14] 0.001
+} -result ok
+
+test layers-typed-sg13g2 {ihp-sg13g2 Metal2 from the ITF and Magic's rules as typed} -body {
+  layer_kit ihp-sg13g2
+  near [model_delay ihp-sg13g2 Metal2] [typed_delay 0.088 18.180e-18 34.798e-18 0.2] 0.001
+} -result ok
+
+cleanupTests

@@ -159,8 +159,10 @@ proc rcwdrv::magic_comparison { kit_name cases extractions } {
     lappend decks [rc_line_deck ${name}_model "layer model of $label" $tree far $time_constant]
     set wire [magic::distributed_tree $extracted]
     set lines [list "Rsource in A $magic_source_resistance" [rc_tree_spice $wire m] "Cload B 0 $magic_load"]
+    set magic_time_constant [expr {($magic_source_resistance + [dict get $extracted resistance])
+                                   * ([dict get $extracted capacitance] + $magic_load)}]
     lappend decks [rc_text_deck ${name}_magic "Magic extraction of $label" [join $lines "\n"] \
-                     B $time_constant]
+                     B $magic_time_constant]
     lappend models [list $name $model]
   }
   set results [spice::run $decks -kit $kit_name -stage magic_delay]

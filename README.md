@@ -13,10 +13,16 @@ tt_025C_1v80 and tt_125C_1v80, and sg13g2_inv_1 and sg13g2_buf_8 at
 typ_1p20V_25C and typ_1p20V_125C. It writes one Liberty library for each kit
 and corner, with delay, slew, pin capacitance, leakage and internal energy,
 and a `cells.json` of the run's figures. The unit tests, `signoff run` and a
-Yosys mapping test check these files. Wire models, driver models, repeaters,
-net reduction, SPEF, timed paths and the reliability figures are not built
-yet. Each of these parts stands as a row of `signoff/pending`, the list of
-open items.
+Yosys mapping test check these files.
+
+Each kit's routing layers are read from its own technology files: the tech
+LEF on sky130A, and the typical ITF with Magic's typical extraction rules on
+ihp-sg13g2. The main job writes a `layers.json` for every kit and corner,
+with the resistance scaled by the kit's metal resistor models. `make wires`
+checks the layer model against Magic's extraction of a 1000 um wire on
+every layer and against ngspice. Driver models, repeaters, net reduction,
+SPEF, timed paths and the reliability figures are not built yet. Each of
+these parts stands as a row of `signoff/pending`, the list of open items.
 
 ## Set-up
 
@@ -26,15 +32,16 @@ The main job and the full test run are:
     make test
 
 `make` characterises the drivers and writes the Liberty files under
-`build/KIT/CORNER/lib/`. `make test` runs the unit tests, the main job,
-`signoff run` on both sign-off configurations in `signoff/` and the Yosys
-mapping test on every written library. `make report` then writes the run
-reports under `runs/`.
+`build/KIT/CORNER/lib/` and the layer values in `build/KIT/CORNER/layers.json`.
+`make test` runs the unit tests, the wire checks (`make wires`), the main
+job, `signoff run` on both sign-off configurations in `signoff/` and the
+Yosys mapping test on every written library. `make report` then writes the
+run reports under `runs/`.
 
 ## Tools
 
 The project needs Tcl 8.6 with tcllib, ngspice 45, OpenSTA (`sta`), Yosys,
-GNU make, `/usr/bin/time`, the kits under `$PDK_ROOT`, and the sign-off
+Magic 8.3, GNU make, `/usr/bin/time`, the kits under `$PDK_ROOT`, and the sign-off
 command `signoff`. `.ci/run` installs what is missing from the Debian
 packages and calls `make test`.
 
@@ -72,6 +79,18 @@ kit and corner:
 
 The main job prints progress lines (beginning with `rcwdrv:`) as each cell's
 grid and refinement rounds run.
+
+Wires are built from the layers of a kit that has been read. A wire's
+resistance and capacitance, and the closed-form delay of a driver, wire and
+load stage, are:
+
+    read_layers -kit sky130A
+    report_wire -kit sky130A -layer met1 -length 1000 -corner tt_125C_1v80
+    report_stage_delay -ro 1000 -r 892.9 -c 84.74e-15 -load 10e-15
+
+`define_layer` sets a layer by hand or overrides one of its values, and
+`write_layers` writes a kit's layers at a corner. Nets are held as RC trees
+(`rcwdrv::rc_tree`, `rc_tree_add_segment` for N pi sections, `elmore`).
 
 `rcwdrv::help` lists every command with its usage. The rcwdrv Datasheet and
 the Design Review notes are in `doc/`, and run reports are under `runs/`.

@@ -173,6 +173,13 @@ proc rcwdrv::read_layers { args } {
   return [dict keys $kept]
 }
 
+# path and kit of a reader call
+proc rcwdrv::reader_arguments { cmd argv } {
+  parse_key_args $cmd argv keys {-kit}
+  check_argc_eq1 $cmd $argv
+  return [list [lindex $argv 0] [get_kit $cmd [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]]
+}
+
 ################################################################
 # Technology LEF
 ################################################################
@@ -373,10 +380,8 @@ rcwdrv::define_cmd_args "read_itf" {path [-kit kit_name]}
 # isolated-line hand calculation.
 proc rcwdrv::read_itf { args } {
   variable layer_reference
-  parse_key_args "read_itf" args keys {-kit}
-  check_argc_eq1 "read_itf" $args
-  set path [lindex $args 0]
-  set kit_name [dict get [get_kit "read_itf" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
+  lassign [reader_arguments "read_itf" $args] path kit
+  set kit_name [dict get $kit name]
   lassign [parse_itf $path] conductors vias stack
   dict for {name values} $conductors {
     set_layer $kit_name $name [dict merge {type routing} $values] "ITF $path"
@@ -488,10 +493,7 @@ rcwdrv::define_cmd_args "read_magic_rules" {path [-kit kit_name]}
 # is taken into the layers and Magic's resistances are kept for the report.
 proc rcwdrv::read_magic_rules { args } {
   variable layer_reference
-  parse_key_args "read_magic_rules" args keys {-kit}
-  check_argc_eq1 "read_magic_rules" $args
-  set path [lindex $args 0]
-  set kit [get_kit "read_magic_rules" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
+  lassign [reader_arguments "read_magic_rules" $args] path kit
   set kit_name [dict get $kit name]
   set rules [parse_magic_rules $path]
 
@@ -591,10 +593,7 @@ rcwdrv::define_cmd_args "read_resistor_models" {path [-kit kit_name]}
 # .param line and has ngspice's nominal temperature as reference.
 proc rcwdrv::read_resistor_models { args } {
   variable spice_nominal_temperature
-  parse_key_args "read_resistor_models" args keys {-kit}
-  check_argc_eq1 "read_resistor_models" $args
-  set path [lindex $args 0]
-  set kit [get_kit "read_resistor_models" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
+  lassign [reader_arguments "read_resistor_models" $args] path kit
   set kit_name [dict get $kit name]
   lassign [parse_resistor_models $path] models parameters
   dict for {name model} [dict get $kit resistor_models_of] {

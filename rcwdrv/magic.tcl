@@ -442,17 +442,7 @@ proc rcwdrv::magic::job_output { stream call job work } {
     return
   }
 
-  # exit status
-  fconfigure $stream -blocking 1
-  set status 0
-  if { [catch { close $stream } message options] } {
-    set code [dict get $options -errorcode]
-    if { [lindex $code 0] eq "CHILDSTATUS" } {
-      set status [lindex $code 2]
-    } else {
-      set status "($message)"
-    }
-  }
+  set status [rcwdrv::spice::exit_status $stream]
   set log $pool(log,$stream)
   unset pool(log,$stream)
 

@@ -399,6 +399,19 @@ proc rcwdrv::spice::start_job { id deck } {
   fileevent $stream readable [list rcwdrv::spice::job_output $stream $id $deck $folder]
 }
 
+# exit code of a finished pipe, or the close message in brackets
+proc rcwdrv::spice::exit_status { stream } {
+  fconfigure $stream -blocking 1
+  if { [catch { close $stream } message options] } {
+    set code [dict get $options -errorcode]
+    if { [lindex $code 0] eq "CHILDSTATUS" } {
+      return [lindex $code 2]
+    }
+    return "($message)"
+  }
+  return 0
+}
+
 # Any failure of a finished job goes to its batch, so the running count
 # always comes down and no caller waits for ever.
 proc rcwdrv::spice::job_output { stream id deck folder } {
@@ -410,17 +423,7 @@ proc rcwdrv::spice::job_output { stream id deck folder } {
     return
   }
 
-  # exit status
-  fconfigure $stream -blocking 1
-  set status 0
-  if { [catch { close $stream } message options] } {
-    set code [dict get $options -errorcode]
-    if { [lindex $code 0] eq "CHILDSTATUS" } {
-      set status [lindex $code 2]
-    } else {
-      set status "($message)"
-    }
-  }
+  set status [exit_status $stream]
   set log $pool(log,$stream)
   unset pool(log,$stream)
 

@@ -197,3 +197,171 @@ energy at signoff's point (10 ps and 0.5 fF on sky130A, 18.6 ps and 1 fF on
 ihp-sg13g2) lies within 0.7% of signoff's, for example 5.496 fJ against
 5.467 fJ for sky130_fd_sc_hd__inv_2 at tt_025C_1v80. The high-input leakage
 includes the power that the input source delivers into the gate.
+
+4. Wire Models
+==============
+
+4.1 Layer Values
+----------------
+
+Each routing layer is described by its minimum width W, sheet resistance
+Rsq, area capacitance Ca and edge capacitance Cf, and each cut layer by the
+resistance of one cut. The sources of these values are listed below.
+
+==========  ==============  ====================================================
+kit         value           source
+==========  ==============  ====================================================
+sky130A     W               ``WIDTH`` of the tech LEF
+sky130A     Rsq             ``RESISTANCE RPERSQ`` of the tech LEF
+sky130A     cut resistance  ``RESISTANCE`` of the cut layer in the tech LEF
+sky130A     Ca              ``CAPACITANCE CPERSQDIST`` of the tech LEF
+sky130A     Cf              ``EDGECAPACITANCE`` of the tech LEF
+ihp-sg13g2  W, Rsq          ``WMIN`` and ``RPSQ`` of the typical ITF
+ihp-sg13g2  cut resistance  ``RPV`` of the typical ITF
+ihp-sg13g2  Ca, Cf          ``defaultareacap`` and ``defaultperimeter`` of the
+                            first variant of Magic's typical extraction rules
+both        tc1, tc2, tref  the kit's metal resistor model of the layer
+==========  ==============  ====================================================
+
+The tech LEF of sky130A is ``sky130_fd_sc_hd__nom.tlef``. The ITF of
+ihp-sg13g2 is ``sg13g2_typ.itf`` and its extraction rules are
+``ihp-sg13g2-extract.tech``. The tech LEF of ihp-sg13g2 is read as well,
+and the run report lists its values beside the ones used, but it is not
+used. Its sheet resistances are those of the high-resistance variant of
+Magic's rules (0.135 ohm/sq on Metal1 against 0.110 ohm/sq in the typical
+ITF), and its vias are 20 ohm against 9 ohm. A LEF line that is commented
+out is never read.
+
+4.2 Resistance and Capacitance
+------------------------------
+
+A straight wire of length L and width W has the resistance and capacitance
+below.
+
+::
+
+   R = Rsq * L / W
+   C = (Ca * W + 2 * Cf) * L
+
+The sheet resistance holds at the reference temperature tref of the
+layer's metal resistor model, and the resistance at the corner temperature
+T is scaled as follows.
+
+::
+
+   R(T) = R * (1 + tc1 * dT + tc2 * dT^2),   dT = T - tref
+
+On sky130A the models are ``sky130_fd_pr__res_generic_l1`` for li1 and
+``sky130_fd_pr__res_generic_m1`` to ``_m5`` for met1 to met5. Their model
+cards give tref = 30 C, and the scaling is applied at both corners, so the
+resistance of met1 at 25 C is 1.6% under the LEF value. On ihp-sg13g2 the
+model is the ``Rparasitic`` subcircuit, which names no reference
+temperature, so ngspice's nominal 27 C is taken. Capacitance does not
+change with temperature.
+
+4.3 RC Trees and Stage Delay
+----------------------------
+
+A wire is modelled as a ladder of N pi sections, each a resistor R/N
+between two capacitors C/(2N). The single pi model is the case N = 1. The
+delay to each node of an RC tree is estimated by its Elmore delay, the sum
+over the capacitors of each capacitance times the resistance that its path
+to the root shares with the node's.
+
+A stage is a driver of output resistance Ro and output capacitance Cp that
+drives a wire R, C into a load CL. Its 50% delay is estimated as follows.
+
+::
+
+   T50 = 0.69 * Ro * (Cp + C + CL) + R * (0.38 * C + 0.69 * CL)
+
+Here 0.69 stands for ln 2, the 50% point of a step into a lumped RC, and
+0.38 is the 50% point of a distributed line.
+
+The commands of the wire models are listed below.
+
+======================  ==========================================================
+command                 function
+======================  ==========================================================
+``read_layers``         reads the layer values and temperature coefficients of a kit
+``define_layer``        sets or overrides values of one layer
+``report_wire``         gives R and C of a straight wire, at a corner if named
+``write_layers``        writes the layer values of a kit and corner to JSON
+``report_stage_delay``  gives the stage delay T50 of a driver, wire and load
+======================  ==========================================================
+
+4.4 Checks
+----------
+
+The wire checks of ``make wires`` and their limits are listed below. An
+error is taken against the second figure of the comparison.
+
+==================  =============================================  =======  ==========
+check               comparison                                     limit    gated on
+==================  =============================================  =======  ==========
+Magic R, C and T50  layer model against Magic's extraction          2%      sky130A
+R(T)                layer model against the kit's resistor in       1%      both kits
+                    ngspice
+isolated line       layer model against the hand calculation       15%      ihp-sg13g2
+ladder              N = 10 against N = 200 sections                 1%      sky130A
+0.69                0.69 RC against ngspice                         1%      sky130A
+==================  =============================================  =======  ==========
+
+Magic extracts a straight wire of 1000 um on every routing layer, at
+minimum and three times minimum width, with ``extract`` for capacitance and
+``extresist`` for resistance. The layer model is taken at the kit's
+reference temperature, as Magic's sheet values are. Both the extracted
+network and a 100-section ladder of the model are simulated behind 1 kohm
+into 10 fF, and the 50% delays at the far end are compared. On ihp-sg13g2
+the layer values and Magic's extraction come from the same rules, so its
+rows are reported only, and its capacitance is checked by hand instead.
+
+Magic 8.3.629 writes the whole capacitance of a net on one node of its
+``extresist`` network, and splits the resistance only at ports. The script
+therefore places 9 tap ports along the wire, which gives 10 resistors, and
+the comparison spreads the extracted capacitance over those resistors in
+proportion to their resistance, half at each end
+(``rcwdrv::magic::distributed_tree``). The extracted wires carry 0.005 ohm
+more than their squares at Magic's sheet values on every metal layer. That
+is about 0.02 squares of met5 for each of the 10 resistors and 0.08% of the
+met5 resistance at three times minimum width. ``extresist all`` crashed this
+Magic version on a two-port wire, so only the net of the wire is given to
+it.
+
+The hand check uses Sakurai and Tamaru's formula for a line over a plane,
+on ihp-sg13g2 Metal1 at three times minimum width.
+
+::
+
+   C = eps * (1.15 * W/H + 2.80 * (T/H)^0.222)
+
+H is the sum of the ITF dielectrics below the line and eps is their series
+value. The bound catches a unit or factor error, but not the formula's own
+error on a layered stack.
+
+The R(T) check is one ngspice run of the kit's own metal resistor model, at
+ten times minimum width and 1000 um, at its reference temperature and at
+125 C. The ratio of the two resistances is compared with the layer model's,
+because the model's sheet value and width bias differ from the routing
+values. ngspice 45 ignores the ``tref`` parameter of the sky130 resistor
+models (it warns and uses TNOM, 27 C), so the kit's model in ngspice scales
+from 27 C, while the layer model scales from the 30 C that the model card
+names. The R(T) check measures this as 0.21% at 125 C on met1.
+
+The ladder check drives a step into the bare met1 line of sky130A, 1000 um
+at minimum width, with 1, 2, 5 and 10 sections, and compares the 50% delay
+at the far end with that of 200 sections. The 0.69 check drives a step
+through 1 kohm into 100 fF.
+
+4.5 Measured Results
+--------------------
+
+The wire report under ``runs/`` gives every layer at both corners with its
+sources, every row of the Magic comparison and the figures of every check.
+The largest gated errors, -1.75% and -1.81% on the resistance of met5, come
+from the sheet values themselves, because the tech LEF gives 0.0285 ohm/sq
+and Magic's rules 0.029 ohm/sq. Every other gated error of the Magic
+comparison stays within 0.35%. The tables below are written by the run
+report, and the figures quoted in this section come from the same run.
+
+.. include:: ../runs/datasheet_wires.rst

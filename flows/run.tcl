@@ -7,7 +7,7 @@ package require rcwdrv
 
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [rcwdrv::spice::core_count]}]
 source [file join [file dirname [info script]] commit.tcl]
-set commit [source_commit [file dirname [file normalize [info script]]]]
+set commit [source_commit [file dirname [file dirname [file normalize [info script]]]]]
 set command "tclsh flows/run.tcl"
 
 ################################################################

@@ -6,7 +6,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require rcwdrv
 
 source [file join [file dirname [info script]] commit.tcl]
-set commit [source_commit [file dirname [file normalize [info script]]]]
+set commit [source_commit [file dirname [file dirname [file normalize [info script]]]]]
 set groups {magic temperature hand ladder lumped}
 
 # tclsh flows/wires.tcl [-check group ...]

@@ -518,7 +518,7 @@ proc rcwdrv::read_magic_rules { args } {
   return $rules
 }
 
-# rule -> first type -> value, from lines of the typical variant
+# rule -> type -> value, from lines of the typical variant
 proc rcwdrv::parse_magic_rules { path } {
   set text [read_text $path "Magic rules file"]
   set rules [dict create]
@@ -543,6 +543,7 @@ proc rcwdrv::parse_magic_rules { path } {
     switch -- $keyword {
       defaultareacap -
       defaultperimeter {
+        # the longer forms name the layers below, not the substrate
         if { [llength $words] != 4 } {
           continue
         }
@@ -564,7 +565,7 @@ proc rcwdrv::parse_magic_rules { path } {
         }
         set rule contact
         set types [lindex $words 1]
-        set value [lindex $words 2]
+        set value [lindex $words end]
       }
       default {
         continue
@@ -573,10 +574,9 @@ proc rcwdrv::parse_magic_rules { path } {
     if { ![string is double -strict $value] } {
       fail 633 "$path:$number: '$line' has '$value' where a number belongs."
     }
+    # a later rule for the same type replaces the earlier, as in Magic
     foreach type [split $types ","] {
-      if { ![dict exists $rules $rule $type] } {
-        dict set rules $rule $type [expr {double($value)}]
-      }
+      dict set rules $rule $type [expr {double($value)}]
     }
   }
   return $rules

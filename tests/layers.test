@@ -57,6 +57,34 @@ test layers-lef-missing {a missing LEF file fails} -body {
   failure { rcwdrv::parse_tech_lef [case no_such.lef] } no_such.lef
 } -result {112 no_such.lef}
 
+test layers-lef-trailing {a second number after a value names the line} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_trailing.lef] } tech_trailing.lef:7 "0.125 0.3"
+} -result {616 tech_trailing.lef:7 {0.125 0.3}}
+
+test layers-lef-negative {a negative capacitance names the line} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_negative.lef] } tech_negative.lef:8 -2.5E-05
+} -result {617 tech_negative.lef:8 -2.5E-05}
+
+test layers-lef-zero {a fringe capacitance of zero is read} -body {
+  dict get [rcwdrv::parse_tech_lef [case tech_zero.lef]] m1 edge_cap
+} -result 0.0
+
+test layers-lef-ohms {resistance in other units is refused} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_ohms.lef] } KOHMS
+} -result {615 KOHMS}
+
+test layers-lef-runon {a statement that runs into the next layer names its line} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_runon.lef] } tech_runon.lef:7 "';' is missing"
+} -result {612 tech_runon.lef:7 {';' is missing}}
+
+test layers-lef-capacitance-kind {a capacitance other than CPERSQDIST is refused} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_cap_kind.lef] } tech_cap_kind.lef:8 PERDIST
+} -result {614 tech_cap_kind.lef:8 PERDIST}
+
+test layers-lef-misnamed-end {an END under another name names that line} -body {
+  failure { rcwdrv::parse_tech_lef [case tech_misnamed.lef] } tech_misnamed.lef:8 "END m2"
+} -result {613 tech_misnamed.lef:8 {END m2}}
+
 ################################################################
 # ITF
 ################################################################
@@ -80,6 +108,23 @@ test layers-itf-field {a field without its value names the line} -body {
   failure { rcwdrv::parse_itf [case stack_field.itf] } stack_field.itf:10 TO
 } -result {624 stack_field.itf:10 TO}
 
+test layers-itf-missing {a conductor without RPSQ names the line} -body {
+  failure { rcwdrv::parse_itf [case stack_missing.itf] } stack_missing.itf:4 RPSQ
+} -result {625 stack_missing.itf:4 RPSQ}
+
+test layers-itf-no-conductor {a stack without a routing conductor fails} -body {
+  failure { rcwdrv::parse_itf [case stack_empty.itf] } stack_empty.itf "no routing CONDUCTOR"
+} -result {623 stack_empty.itf {no routing CONDUCTOR}}
+
+test layers-itf-negative {a negative thickness names the line} -body {
+  failure { rcwdrv::parse_itf [case stack_negative.itf] } stack_negative.itf:3 THICKNESS=-0.9
+} -result {626 stack_negative.itf:3 THICKNESS=-0.9}
+
+test layers-itf-zero {a via of zero resistance is read} -body {
+  lassign [rcwdrv::parse_itf [case stack_zero.itf]] conductors vias stack
+  dict get $vias V1
+} -result {cut_resistance 0.0}
+
 ################################################################
 # Magic rules
 ################################################################
@@ -91,9 +136,37 @@ test layers-magic-typical {only the typical variant is read} -body {
     [dict get $rules contact via1]
 } -result {35.015 39.585 18.18 110.0 88.0 9000.0}
 
+test layers-magic-repeated {a later rule replaces the earlier and a rule over another layer is skipped} -body {
+  set rules [rcwdrv::parse_magic_rules [case rules_repeated.tech]]
+  list [dict get $rules areacap allm1] [dict get $rules perimeter allm1]
+} -result {35.015 39.585}
+
 test layers-magic-number {a rule value that is not a number names the line} -body {
   failure { rcwdrv::parse_magic_rules [case rules_number.tech] } rules_number.tech:18 39.5x5
 } -result {633 rules_number.tech:18 39.5x5}
+
+# Magic takes a contact's resistance from the last field, ignores the size
+# fields of the older form and passes over a contact without resistance.
+test layers-magic-comments {comments after rules, and contacts of the old and short forms} -body {
+  set rules [rcwdrv::parse_magic_rules [case rules_comment.tech]]
+  list [dict get $rules resist allm1] [dict get $rules areacap allm1] [dict get $rules perimeter allm1] \
+    [dict get $rules contact via1] [dict get $rules contact via2] [dict exists $rules contact via3]
+} -result {110.0 35.015 39.585 9000.0 9000.0 0}
+
+test layers-magic-resist {a sheet resistance rule without its plane names the line} -body {
+  failure { rcwdrv::parse_magic_rules [case rules_resist.tech] } rules_resist.tech:8 "(allm2) 88"
+} -result {632 rules_resist.tech:8 {(allm2) 88}}
+
+test layers-magic-missing-type {a kit layer without a capacitance rule names its type} -setup {
+  layer_kit ihp-sg13g2
+  set saved $rcwdrv::layers(ihp-sg13g2)
+  set saved_reference $rcwdrv::layer_reference(ihp-sg13g2)
+} -cleanup {
+  set rcwdrv::layers(ihp-sg13g2) $saved
+  set rcwdrv::layer_reference(ihp-sg13g2) $saved_reference
+} -body {
+  failure { rcwdrv::read_magic_rules [case rules.tech] -kit ihp-sg13g2 } rules.tech allm3 Metal3
+} -result {631 rules.tech allm3 Metal3}
 
 ################################################################
 # Resistor models
@@ -112,6 +185,32 @@ test layers-resistor-unknown-parameter {a coefficient that names no parameter fa
   failure { rcwdrv::model_coefficients [case resistor_models.spice] $line $card $parameters } \
     resistor_models.spice:6 unknown_parameter
 } -result {642 resistor_models.spice:6 unknown_parameter}
+
+test layers-resistor-comment {a coefficient after a $ comment is not read} -body {
+  lassign [rcwdrv::parse_resistor_models [case resistor_scope.spice]] models parameters
+  rcwdrv::model_coefficients x 1 [lindex [dict get $models case_m3] 1] $parameters
+} -result {tc1 0.0031 tref 25.0}
+
+test layers-resistor-scope {parameters of a subcircuit stay inside it} -body {
+  lassign [rcwdrv::parse_resistor_models [case resistor_scope.spice]] models parameters
+  set global [rcwdrv::model_coefficients x 1 [lindex [dict get $models case_m5] 1] $parameters]
+  lassign [dict get $models case_m4] line card
+  list [lsort [dict keys $models]] $global \
+    [failure { rcwdrv::model_coefficients x $line $card $parameters } tc1_local]
+} -result {{case_local case_m3 case_m4 case_m5 case_m6} {tc1 0.0032 tc2 1.5e-7} {642 tc1_local}}
+
+test layers-resistor-garbled {a coefficient that is not a number names the line} -body {
+  set path [case resistor_scope.spice]
+  lassign [rcwdrv::parse_resistor_models $path] models parameters
+  lassign [dict get $models case_m6] line card
+  failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_scope.spice:14 3.2e-3x
+} -result {642 resistor_scope.spice:14 3.2e-3x}
+
+test layers-resistor-no-model {a kit model missing from the file is named} -body {
+  need_kit sky130A
+  failure { rcwdrv::read_resistor_models [case resistor_models.spice] -kit sky130A } \
+    resistor_models.spice sky130_fd_pr__res_generic_l1 li1
+} -result {641 resistor_models.spice sky130_fd_pr__res_generic_l1 li1}
 
 ################################################################
 # Kit layers
@@ -136,6 +235,28 @@ test layers-sg13g2-sources {ihp-sg13g2 takes R from its ITF and C from Magic's r
     [layer_field ihp-sg13g2 TopMetal2 tc1] [layer_field ihp-sg13g2 TopMetal2 tref]
 } -result {{Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} 0.11 ok ok 9.0 0.135 0.00353 27.0}
 
+test layers-sg13g2-magic-reference {Magic's milliohm values are kept in ohms for the report} -body {
+  layer_kit ihp-sg13g2
+  list [dict get $rcwdrv::layer_reference(ihp-sg13g2) Metal1 magic rsheet] \
+    [dict get $rcwdrv::layer_reference(ihp-sg13g2) Via1 magic cut_resistance] \
+    [dict get $rcwdrv::layer_reference(ihp-sg13g2) TopVia2 magic cut_resistance]
+} -result {0.11 9.0 1.1}
+
+test layers-kit-no-coefficients {a routing layer without a resistor model is named} -setup {
+  layer_kit sky130A
+  set saved_kit $rcwdrv::kits(sky130A)
+  set saved $rcwdrv::layers(sky130A)
+  set saved_reference $rcwdrv::layer_reference(sky130A)
+} -cleanup {
+  set rcwdrv::kits(sky130A) $saved_kit
+  set rcwdrv::layers(sky130A) $saved
+  set rcwdrv::layer_reference(sky130A) $saved_reference
+} -body {
+  dict set rcwdrv::kits(sky130A) resistor_models [case resistor_models.spice]
+  dict set rcwdrv::kits(sky130A) resistor_models_of {li1 case_m1}
+  failure { rcwdrv::read_layers -kit sky130A } tc1 met1 resistor_models.spice
+} -result {607 tc1 met1 resistor_models.spice}
+
 test layers-unknown {an unknown layer is named with the layers that exist} -body {
   layer_kit sky130A
   failure { rcwdrv::report_wire -layer nolayer -length 100 -kit sky130A } nolayer "li1, met1, met2"
@@ -155,6 +276,15 @@ test layers-width-negative {a negative width names the option} -body {
   layer_kit sky130A
   failure { rcwdrv::report_wire -layer met1 -length 10 -width -0.14 -kit sky130A } -width
 } -result {107 -width}
+
+test layers-wire-corner {a corner takes the resistance to its temperature} -body {
+  layer_kit sky130A
+  rcwdrv::define_corner case_wire_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100 -corner case_wire_hot]
+  list [near [dict get $wire resistance] \
+          [expr {0.125 * 100 / 0.14 * (1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95)}] 1e-12] \
+    [near [dict get $wire capacitance] [expr {(25.7784e-18 * 0.14 + 2 * 40.567e-18) * 100}] 1e-9]
+} -result {ok ok}
 
 ################################################################
 # define_layer
@@ -237,6 +367,32 @@ test layers-json {every routing layer with its per-micron values at the corner} 
     [near [dict get $met1 capacitance_ff_per_um] [expr {(25.7784e-3 * 0.14 + 2 * 40.567e-3)}] 1e-5] \
     [dict get $data layers via cut_resistance_ohm]
 } -result {125 ok ok 4.5}
+
+test layers-json-fields {sheet values at the corner, aF units and the reference temperature} -body {
+  package require json
+  layer_kit sky130A
+  rcwdrv::define_corner case_json_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch fields.json] -kit sky130A -corner case_json_hot]
+  set met1 [dict get [json::json2dict [file_text $path]] layers met1]
+  set factor [expr {1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95}]
+  list [near [dict get $met1 rsheet_at_corner_ohm] [expr {0.125 * $factor}] 1e-5] \
+    [near [dict get $met1 temperature_factor] $factor 1e-5] \
+    [dict get $met1 area_cap_af_per_um2] [dict get $met1 edge_cap_af_per_um] \
+    [dict get $met1 tc1] [dict get $met1 tc2] [dict get $met1 tref_c] [dict get $met1 thickness_um]
+} -result {ok ok 25.7784 40.567 0.003179 3.094e-07 30 0.35}
+
+test layers-json-reference {values reported beside the model keep their sources and units} -body {
+  package require json
+  layer_kit ihp-sg13g2
+  rcwdrv::define_corner case_json_hot -kit ihp-sg13g2 -process tt -voltage 1.2 -temperature 125
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch reference.json] -kit ihp-sg13g2 \
+              -corner case_json_hot]
+  set layers [dict get [json::json2dict [file_text $path]] layers]
+  list [dict get $layers Metal1 reported_beside magic] \
+    [dict get $layers Metal1 reported_beside lef area_cap_af] \
+    [dict get $layers Metal1 reported_beside lef edge_cap_af] \
+    [dict get $layers Via1 reported_beside]
+} -result {{rsheet 0.11} 34.9 31.6 {magic {cut_resistance 9} lef {type cut cut_resistance 20}}}
 
 test layers-json-no-layers {a kit whose layers were not read writes nothing} -body {
   need_kit sky130A

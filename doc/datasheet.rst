@@ -135,31 +135,32 @@ of capacitance times voltage squared).
 3.3 Measured Results
 --------------------
 
-The figures below come from the run at commit 50420f9. It was made on two
+The figures below come from the run at commit 3b22de5. It was made on two
 cores of the 8-core machine, from a fresh clone with an empty home folder,
-with ``.ci/run`` (the unit tests, ``make``, ``make signoff`` and ``make
-mapping``) followed by ``make report``. The run report of each kit and
-corner, and the library report, hold the full figures. The grid is the
-number of slews and loads after refinement. The centre share is the largest
-interpolation miss at a grid-cell centre in the last round, as a share of
-the bound. The arc share is signoff's worst arc error over the items it
-simulated at that corner, divided by 5% or 2 ps, whichever is larger.
+with ``.ci/run`` (the unit tests, ``make wires``, ``make``, ``make signoff``
+and ``make mapping``) followed by ``make report``. The run report of each
+kit and corner, and the library report, hold the full figures. The grid is
+the number of slews and loads after refinement. The centre share is the
+largest interpolation miss at a grid-cell centre in the last round, as a
+share of the bound. The arc share is signoff's worst arc error over the
+items it simulated at that corner, divided by 5% or 2 ps, whichever is
+larger.
 
 =========================  ==============  ============  ======  =======  ============  =========
 cell                       corner          grid (S x L)  rounds  CPU (s)  centre share  arc share
 =========================  ==============  ============  ======  =======  ============  =========
-sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       27.1     0.48          0.15
-sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 17       3       47.8     0.49          0.19
-sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       29.5     0.48          0.16
-sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       141.6    0.45          0.09
-sky130_fd_sc_hd__inv_2     tt_125C_1v80    13 x 15       2       18.4     0.46          0.14
-sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       40.3     0.49          0.25
-sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       25.2     0.41          0.07
-sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       88.3     0.50          0.13
-sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       13.2     0.36          0.22
-sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       12.7     0.47          0.30
-sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       14.1     0.35          0.24
-sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       9.6      0.48          0.39
+sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       24.5     0.48          0.15
+sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 16       2       53.9     0.50          0.19
+sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       32.2     0.48          0.16
+sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       140.9    0.45          0.09
+sky130_fd_sc_hd__inv_2     tt_125C_1v80    12 x 15       2       20.6     0.46          0.08
+sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       45.9     0.49          0.25
+sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       30.5     0.41          0.07
+sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       99.8     0.50          0.13
+sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       15.0     0.36          0.23
+sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       12.6     0.47          0.30
+sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       14.0     0.35          0.24
+sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       11.2     0.48          0.39
 =========================  ==============  ============  ======  =======  ============  =========
 
 Every cell met the half-bound margin, and both sign-off configurations
@@ -170,11 +171,12 @@ errors. The largest relative errors lie on falling delays near zero at slow
 input slews, where the output crosses 50% before the input does.
 
 Each cell ran in one ngspice process, so the whole library took 12
-processes and 467.9 s of CPU time, against the budget of 25 core-minutes.
-sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 141.6 s against its own budget
+processes and 501.0 s of CPU time, against the budget of 25 core-minutes.
+sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 140.9 s against its own budget
 of 3 core-minutes, and every other cell stayed under 2 core-minutes. The
-peak memory of a process was 79 MB. On two cores the four make steps took
-328 s together, against the 60-minute limit of CI.
+peak memory of a process was 79 MB. On two cores the five make steps took
+426 s together, against the 60-minute limit of CI. CPU time for the same
+decks varies by about 15% between runs.
 
 The input capacitance of each cell and its delays at one slew and load are
 listed in the table below, which the library report writes.
@@ -192,9 +194,11 @@ A result that uses one of them fails.
 
 Leakage and internal energy are compared by signoff with its own ngspice
 runs. At both corners of both kits the leakage of each input state equals
-signoff's figure over all sources to its four digits. The rise plus fall
+signoff's figure over all sources to four digits, or within one count of
+the fourth (6.924 pW against 6.923 pW for sky130_fd_sc_hd__inv_2 with the
+input low at tt_025C_1v80). The rise plus fall
 energy at signoff's point (10 ps and 0.5 fF on sky130A, 18.6 ps and 1 fF on
-ihp-sg13g2) lies within 0.7% of signoff's, for example 5.496 fJ against
+ihp-sg13g2) lies within 0.7% of signoff's, for example 5.497 fJ against
 5.467 fJ for sky130_fd_sc_hd__inv_2 at tt_025C_1v80. The high-input leakage
 includes the power that the input source delivers into the gate.
 

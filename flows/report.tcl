@@ -24,18 +24,8 @@ set memory_budget_kb    1048576
 set library_budget_s    1500.0
 set ci_limit_s          3600.0
 
-# wire gates, percent
-set magic_limit_pct       2.0
-set temperature_limit_pct 1.0
-set ladder_limit_pct      1.0
-set lumped_limit_pct      1.0
-set hand_bound_pct        15.0
-
 # make steps with a time file
 set steps {unit wires all signoff mapping}
-
-# kits whose tech LEF is read beside the layer values but not used
-set lef_beside_kits {ihp-sg13g2}
 
 # point of the cell table
 set table_slew_ns 0.1
@@ -65,6 +55,18 @@ lappend auto_path [file dirname $flows]
 if { [catch { package require rcwdrv } message] } {
   stop "the rcwdrv package does not load: $message"
 }
+
+# wire gates of the package, percent
+set magic_limit_pct       $rcwdrv::magic_limit_pct
+set temperature_limit_pct $rcwdrv::temperature_limit_pct
+set ladder_limit_pct      $rcwdrv::ladder_limit_pct
+set lumped_limit_pct      $rcwdrv::lumped_limit_pct
+set hand_bound_pct        $rcwdrv::hand_limit_pct
+
+# kits whose tech LEF is read beside the layer values but not used
+set lef_beside_kits [lmap kit [rcwdrv::kit_names] {
+  expr {[dict get $rcwdrv::kit_table $kit layer_source] ne "lef" ? $kit : [continue]}
+}]
 
 cd $root
 source [file join $flows commit.tcl]

@@ -80,11 +80,15 @@ proc rcwdrv::miss_ratio { predicted simulated } {
   return [expr {abs($predicted - $simulated) / $bound}]
 }
 
-proc rcwdrv::worst_miss { misses } {
-  set worst {}
-  foreach miss $misses {
-    if { $worst eq {} || [dict get $miss ratio] > [dict get $worst ratio] } {
-      set worst $miss
+# the row whose field is largest in size, the first of equals
+proc rcwdrv::worst_row { rows field } {
+  if { $rows eq {} } {
+    fail 655 "worst_row: no rows to pick the worst $field from."
+  }
+  set worst [lindex $rows 0]
+  foreach row [lrange $rows 1 end] {
+    if { abs([dict get $row $field]) > abs([dict get $worst $field]) } {
+      set worst $row
     }
   }
   return $worst
@@ -299,7 +303,7 @@ proc rcwdrv::refine_grid { label slews loads measure {rounds ""} {pin {}} } {
     set misses [centre_misses $slews $loads $simulated]
     set failing [misses_over $misses 1.0]
     set over_margin [misses_over $misses $refine_margin]
-    set worst [worst_miss $misses]
+    set worst [worst_row $misses ratio]
     lappend history [dict create round $round slews [llength $slews] loads [llength $loads] \
                        points [llength $wanted] failing [llength $failing] \
                        over_margin [llength $over_margin] worst $worst]

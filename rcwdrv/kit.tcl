@@ -339,6 +339,26 @@ proc rcwdrv::open_kit_file { path what } {
 # Netlist ports
 ################################################################
 
+# statements as {first_line text}, continuation lines joined, blank and
+# comment lines dropped
+proc rcwdrv::spice_statements { text } {
+  set statements {}
+  set number 0
+  foreach line [split $text "\n"] {
+    incr number
+    set line [string trim $line]
+    if { $line eq "" || [string index $line 0] eq "*" } {
+      continue
+    }
+    if { [string index $line 0] eq "+" && $statements ne {} } {
+      lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+    } else {
+      lappend statements [list $number $line]
+    }
+  }
+  return $statements
+}
+
 proc rcwdrv::read_subckt_ports { path cell } {
   set stream [open_kit_file $path "netlist"]
   set number 0

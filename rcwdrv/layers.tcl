@@ -614,22 +614,10 @@ proc rcwdrv::read_resistor_models { args } {
 proc rcwdrv::parse_resistor_models { path } {
   set text [read_text $path "resistor model file"]
 
-  # continuation lines joined, line numbers kept
-  set lines {}
-  set number 0
-  foreach line [split $text "\n"] {
-    incr number
-    if { [regexp {^\s*\+(.*)$} $line -> rest] && $lines ne {} } {
-      lset lines end 1 "[lindex $lines end 1] $rest"
-    } else {
-      lappend lines [list $number $line]
-    }
-  }
-
   set parameters [dict create]
   set models [dict create]
   set subckt ""
-  foreach entry $lines {
+  foreach entry [spice_statements $text] {
     lassign $entry number line
     set line [string trim [regsub {\s\$.*$} $line ""]]
     if { [regexp -nocase {^\.subckt\s+(\S+)} $line -> subckt] } {

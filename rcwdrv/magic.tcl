@@ -550,23 +550,7 @@ proc rcwdrv::magic::read_netlist { path } {
   set state before
   set resistors {}
   set capacitors {}
-  # continuation lines joined, each statement keeps its first line number
-  set statements {}
-  set number 0
-  foreach line [split [rcwdrv::read_text $path "netlist"] "\n"] {
-    incr number
-    set text [string trim $line]
-    if { $text eq "" || [string index $text 0] eq "*" } {
-      continue
-    }
-    if { [string index $text 0] eq "+" && $statements ne {} } {
-      lset statements end 1 "[lindex $statements end 1] [string range $text 1 end]"
-    } else {
-      lappend statements [list $number $text]
-    }
-  }
-
-  foreach statement $statements {
+  foreach statement [rcwdrv::spice_statements [rcwdrv::read_text $path "netlist"]] {
     lassign $statement number text
     set words [regexp -all -inline {\S+} $text]
     set head [string tolower [lindex $words 0]]

@@ -117,20 +117,6 @@ proc rcwdrv::isolated_line_check { kit_name layer_name width } {
 # Magic cross-check
 ################################################################
 
-# the row whose field is largest in size, the first of equals
-proc rcwdrv::worst_row { rows field } {
-  if { $rows eq {} } {
-    fail 655 "worst_row: no rows to pick the worst $field from."
-  }
-  set worst [lindex $rows 0]
-  foreach row [lrange $rows 1 end] {
-    if { abs([dict get $row $field]) > abs([dict get $worst $field]) } {
-      set worst $row
-    }
-  }
-  return $worst
-}
-
 # The extracted wires and the layer model, each behind the same source
 # resistance into the same load, in one batch of the kit. The model is
 # taken at the kit's reference temperature, as Magic's sheet values are.

@@ -72,8 +72,8 @@ test cells-geometric-axis {a geometric axis ends exactly at both limits} -body {
 test cells-worst-miss-order {the larger ratio wins in either order} -body {
   set small [dict create table cell_rise ratio 0.8]
   set large [dict create table cell_fall ratio 1.3]
-  list [dict get [rcwdrv::worst_miss [list $small $large]] table] \
-       [dict get [rcwdrv::worst_miss [list $large $small]] table]
+  list [dict get [rcwdrv::worst_row [list $small $large] ratio] table] \
+       [dict get [rcwdrv::worst_row [list $large $small] ratio] table]
 } -result {cell_fall cell_fall}
 
 # At 100 ps the 5 % share (5 ps) is the bound, at 10 ps the 2 ps floor.

@@ -217,6 +217,64 @@ test magic-case-shape {a case without three fields fails} -body {
   failure { rcwdrv::magic_wires sky130A {{met1 0.14}} $magic_folder } "case 'met1 0.14'"
 } -result {706 {case 'met1 0.14'}}
 
+# 0.005 um grid, so 28 steps is 0.14 um and each offset below is in steps
+test magic-grid-tolerance {half a millionth of a step off the grid passes, five millionths fails} -body {
+  set out {}
+  foreach value {0.1400000025 0.1399999975} {
+    lappend out [rcwdrv::magic::size_text magic_wire width $value 0.005]
+  }
+  foreach value {0.140000025 0.139999975} {
+    lappend out [failure { rcwdrv::magic::size_text magic_wire width $value 0.005 } "width $value um"]
+  }
+  set out
+} -result {0.14 0.14 {705 {width 0.140000025 um}} {705 {width 0.139999975 um}}}
+
+################################################################
+# Magic script
+################################################################
+
+# tap boxes with the label that follows each
+proc tap_lines { script } {
+  return [lmap {all box label} [regexp -all -inline -line {^(box .*)\nlabel (T\d+) } $script] {
+    list $label $box
+  }]
+}
+
+test magic-taps-1000 {a 1000 um wire has nine taps, 100 um to 900 um, in order} -body {
+  need_kit sky130A
+  set setup [rcwdrv::magic::kit_setup magic_wire sky130A]
+  set job [rcwdrv::magic::prepare magic_wire $setup {met1 0.14 1000} $magic_folder]
+  tap_lines [dict get $job script]
+} -result {{T1 {box 100um 0um 100um 0.14um}} {T2 {box 200um 0um 200um 0.14um}}\
+  {T3 {box 300um 0um 300um 0.14um}} {T4 {box 400um 0um 400um 0.14um}} {T5 {box 500um 0um 500um 0.14um}}\
+  {T6 {box 600um 0um 600um 0.14um}} {T7 {box 700um 0um 700um 0.14um}} {T8 {box 800um 0um 800um 0.14um}}\
+  {T9 {box 900um 0um 900um 0.14um}}}
+
+################################################################
+# CPU time
+################################################################
+
+# time(1) puts a status line above the figures when the command fails
+test magic-cpu-seconds-sum {user and system seconds are added from the last line} -body {
+  set folder [file join $rcwtest::scratch magic_time]
+  set single [put_text [file join $folder single.txt] "0.39 0.08\n"]
+  set status [put_text [file join $folder status.txt] "Command exited with non-zero status 1\n0.04 1.25\n"]
+  list [within [rcwdrv::magic::read_cpu_seconds $single] 0.47 1e-9] \
+    [within [rcwdrv::magic::read_cpu_seconds $status] 1.29 1e-9]
+} -result {ok ok}
+
+test magic-cpu-seconds-garbled {a time file that is not two numbers fails naming it} -body {
+  set path [file join $rcwtest::scratch magic_time garbled.txt]
+  set out {}
+  foreach text {"0.39" "0.39 x" "0.39 0.08 5120" "0.39,0.08" "1..2 0.08" ""} {
+    put_text $path "$text\n"
+    lappend out [failure { rcwdrv::magic::read_cpu_seconds $path } garbled.txt]
+  }
+  lappend out [failure { rcwdrv::magic::read_cpu_seconds [file join $rcwtest::scratch magic_time none.txt] } \
+                 none.txt]
+} -result {{727 garbled.txt} {727 garbled.txt} {727 garbled.txt} {727 garbled.txt} {727 garbled.txt}\
+  {727 garbled.txt} {727 none.txt}}
+
 ################################################################
 # Netlist reader
 ################################################################

@@ -140,7 +140,7 @@ proc rcwdrv::magic_comparison { kit_name cases extractions } {
     set capacitance [dict get $model capacitance]
     set tree [ladder_tree $magic_source_resistance $resistance $capacitance $magic_load $magic_sections]
     set time_constant [expr {($magic_source_resistance + $resistance) * ($capacitance + $magic_load)}]
-    set name [string map {- _ . p} "magic_${kit_name}_${layer_name}_w${width}_l$length"]
+    set name [string map {- _ . p} [format "magic_%s_%s_w%g_l%g" $kit_name $layer_name $width $length]]
     set label [format "%s %s %.4g um x %.6g um" $kit_name $layer_name $width $length]
     lappend decks [rc_line_deck ${name}_model "layer model of $label" $tree far $time_constant]
     set wire [magic::distributed_tree $extracted]

@@ -189,6 +189,21 @@ test wires-magic-limit {a 2.01 % error fails and 1.99 % passes} -body {
   set verdicts
 } -result {2.01 0 -1.99 1 1.99 1 -2.01 0}
 
+# 0.14 * 3 is 0.42000000000000004 in Tcl
+test wires-magic-run-names {run folders carry the width and length as %g prints them} -body {
+  need_kit sky130A
+  rcwdrv::read_layers -kit sky130A
+  set width [expr {0.14 * 3}]
+  set model [rcwdrv::wire_values test sky130A met1 $width 1000.0]
+  set extraction [made_extraction [dict get $model resistance] [dict get $model capacitance]]
+  set runs [file join $rcwdrv::spice::build_dir runs]
+  foreach folder [glob -nocomplain -directory $runs magic_sky130A_met1_w0p42*] {
+    file delete -force $folder
+  }
+  rcwdrv::magic_comparison sky130A [list [list met1 $width 1000.0]] [list $extraction]
+  lsort [lmap folder [glob -nocomplain -directory $runs magic_sky130A_met1_w0p42*] {file tail $folder}]
+} -result {magic_sky130A_met1_w0p42_l1000_magic magic_sky130A_met1_w0p42_l1000_model}
+
 test wires-magic-count {cases and extractions of different counts fail} -body {
   need_kit sky130A
   rcwdrv::read_layers -kit sky130A

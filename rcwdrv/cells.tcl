@@ -176,14 +176,19 @@ proc rcwdrv::characterize { cmd argv single } {
   }
   check_count $cmd -rounds [dict get $options rounds]
   check_positive_integer $cmd -jobs [dict get $options jobs]
-  spice::set_job_limit [dict get $options jobs]
 
+  # the limit found comes back, also on failure
+  set hold [spice::hold_job_limit [dict get $options jobs]]
   set start [clock milliseconds]
   set tasks {}
   foreach name $names {
     lappend tasks $name [list rcwdrv::characterize_one $kit $corner $name $options]
   }
-  spice::concurrently $tasks
+  try {
+    spice::concurrently $tasks
+  } finally {
+    spice::release_job_limit $hold
+  }
   set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 
   # wall time of the kit and corner, over every call

@@ -24,6 +24,10 @@ namespace eval rcwdrv::spice {
   array set waiters {}
   variable sessions
   array set sessions {}
+
+  # limits held by running calls, the limit found before the first
+  variable holds [dict create]
+  variable held_from ""
 }
 
 ################################################################
@@ -193,6 +197,38 @@ proc rcwdrv::spice::set_job_limit { count } {
   set pool(peak) $pool(running)
   dispatch
   return $pool(limit)
+}
+
+# Overlapping calls each hold a limit for their own run. The least limit
+# held is in force, so a call that ends never raises the limit under one
+# that is still running, and the last to end puts back the limit found
+# before the first.
+proc rcwdrv::spice::hold_job_limit { count } {
+  variable pool
+  variable holds
+  variable held_from
+  set count [rcwdrv::check_positive_integer "set_job_limit" count $count]
+  if { [dict size $holds] == 0 } {
+    set held_from $pool(limit)
+  }
+  set hold [incr pool(serial)]
+  dict set holds $hold $count
+  set_job_limit [tcl::mathfunc::min {*}[dict values $holds]]
+  return $hold
+}
+
+# without resetting the peak
+proc rcwdrv::spice::release_job_limit { hold } {
+  variable pool
+  variable holds
+  variable held_from
+  dict unset holds $hold
+  if { [dict size $holds] == 0 } {
+    set pool(limit) $held_from
+  } else {
+    set pool(limit) [tcl::mathfunc::min {*}[dict values $holds]]
+  }
+  dispatch
 }
 
 proc rcwdrv::spice::job_limit {} {

@@ -410,6 +410,108 @@ test cells-cells-too-few-slews {a one-slew grid fails} -setup corner_setup -body
   failure { rcwdrv::characterize_cell sky130_fd_sc_hd__inv_2 -corner tt_025C_1v80 -kit sky130A -slews 1 } -slews
 } -result {403 -slews}
 
+################################################################
+# Pool limit
+################################################################
+
+# A stand-in for characterize_one logs the limit in force as a cell
+# starts and ends. A cell with a gate waits for it between the two.
+proc limit_setup { before } {
+  corner_setup
+  set ::limit_saved [array get rcwdrv::stage_runs]
+  rename rcwdrv::characterize_one ::limit_characterize_one
+  proc rcwdrv::characterize_one { kit corner name options } {
+    lappend ::limit_log "$name start [rcwdrv::spice::job_limit]"
+    if { [info exists ::limit_gate($name)] } {
+      rcwdrv::spice::await ::limit_gate($name)
+    }
+    lappend ::limit_log "$name end [rcwdrv::spice::job_limit]"
+    return $name
+  }
+  set ::limit_log {}
+  array unset ::limit_gate
+  array unset ::limit_done
+  rcwdrv::spice::set_job_limit $before
+}
+
+proc limit_cleanup {} {
+  rename rcwdrv::characterize_one {}
+  rename ::limit_characterize_one rcwdrv::characterize_one
+  array unset rcwdrv::stage_runs
+  array set rcwdrv::stage_runs $::limit_saved
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+}
+
+# Call a (-jobs 3) starts before call b (-jobs 5), both cells wait at
+# their gates, and the gates open in the order given, each after the
+# call before it has returned.
+proc overlapping_calls { ending } {
+  set tasks {}
+  foreach call {a b} jobs {3 5} {
+    set ::limit_gate(case_$call) 0
+    set ::limit_done($call) 0
+    lappend tasks $call [string map [list @CALL@ $call @JOBS@ $jobs] {
+      rcwdrv::characterize_cells {case_@CALL@} -corner tt_025C_1v80 -kit sky130A -jobs @JOBS@
+      lappend ::limit_log "@CALL@ returned [rcwdrv::spice::job_limit]"
+      rcwdrv::spice::signal ::limit_done(@CALL@)
+    }]
+  }
+  lappend tasks gates [list apply {{ending} {
+    foreach call $ending {
+      rcwdrv::spice::signal ::limit_gate(case_$call)
+      rcwdrv::spice::await ::limit_done($call)
+    }
+  }} $ending]
+  rcwdrv::concurrently $tasks
+  return [list $::limit_log [rcwdrv::spice::job_limit]]
+}
+
+test cells-jobs-limit-single {a call runs at its -jobs and leaves the limit it found} -setup {
+  limit_setup 3
+} -body {
+  rcwdrv::characterize_cells {case_a} -corner tt_025C_1v80 -kit sky130A -jobs 5
+  set after [rcwdrv::spice::job_limit]
+  set rcwdrv::spice::pool(limit) ""
+  rcwdrv::characterize_cell case_b -corner tt_025C_1v80 -kit sky130A -jobs 4
+  list $::limit_log $after [string equal $rcwdrv::spice::pool(limit) ""]
+} -cleanup limit_cleanup -result {{{case_a start 5} {case_a end 5} {case_b start 4} {case_b end 4}} 3 1}
+
+# The earlier call ends first, which must not put back the 6 it found
+# under the later call.
+test cells-jobs-limit-first-ends {the least limit held is in force and the last call puts back 6} -setup {
+  limit_setup 6
+} -body {
+  overlapping_calls {a b}
+} -cleanup limit_cleanup -result {{{case_a start 3} {case_b start 3} {case_a end 3} {a returned 5}\
+  {case_b end 5} {b returned 6}} 6}
+
+test cells-jobs-limit-last-ends {the later call ends first and the earlier keeps its limit} -setup {
+  limit_setup 6
+} -body {
+  overlapping_calls {b a}
+} -cleanup limit_cleanup -result {{{case_a start 3} {case_b start 3} {case_b end 3} {b returned 3}\
+  {case_a end 3} {a returned 6}} 6}
+
+test cells-jobs-limit-failed-cell {a call whose cell fails leaves the limit it found} -setup {
+  corner_setup
+  rcwdrv::spice::set_job_limit 3
+} -body {
+  list {*}[failure { rcwdrv::characterize_cells {nokit_inv} -corner tt_025C_1v80 -kit sky130A -jobs 5 } \
+             nokit_inv] [rcwdrv::spice::job_limit]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {221 nokit_inv 3}
+
+test cells-jobs-limit-unknown-corner {a call with an unknown corner leaves the limit it found} -setup {
+  corner_setup
+  rcwdrv::spice::set_job_limit 3
+} -body {
+  list {*}[failure { rcwdrv::characterize_cells {sky130_fd_sc_hd__inv_2} -corner nokit_corner -kit sky130A \
+                       -jobs 5 } nokit_corner] [rcwdrv::spice::job_limit]
+} -cleanup {
+  rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
+} -result {207 nokit_corner 3}
+
 test cells-json-no-cells {a corner without results writes no cells file} -setup {
   need_kit sky130A
   rcwdrv::define_corner ss_100C_1v60 -process ss -voltage 1.6 -temperature 100 -kit sky130A

@@ -442,12 +442,12 @@ proc limit_cleanup {} {
   rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
 }
 
-# Call a (-jobs 3) starts before call b (-jobs 5), both cells wait at
-# their gates, and the gates open in the order given, each after the
-# call before it has returned.
+# Calls a, b and c (-jobs 3, 5 and 4) start in that order, every cell
+# waits at its gate, and the gates open in the order given, each after
+# the call before it has returned.
 proc overlapping_calls { ending } {
   set tasks {}
-  foreach call {a b} jobs {3 5} {
+  foreach call {a b c} jobs {3 5 4} {
     set ::limit_gate(case_$call) 0
     set ::limit_done($call) 0
     lappend tasks $call [string map [list @CALL@ $call @JOBS@ $jobs] {
@@ -476,21 +476,21 @@ test cells-jobs-limit-single {a call runs at its -jobs and leaves the limit it f
   list $::limit_log $after [string equal $rcwdrv::spice::pool(limit) ""]
 } -cleanup limit_cleanup -result {{{case_a start 5} {case_a end 5} {case_b start 4} {case_b end 4}} 3 1}
 
-# The earlier call ends first, which must not put back the 6 it found
-# under the later call.
+# The earliest call ends first, which must not put back the 6 it found
+# under the later calls.
 test cells-jobs-limit-first-ends {the least limit held is in force and the last call puts back 6} -setup {
   limit_setup 6
 } -body {
-  overlapping_calls {a b}
-} -cleanup limit_cleanup -result {{{case_a start 3} {case_b start 3} {case_a end 3} {a returned 5}\
-  {case_b end 5} {b returned 6}} 6}
+  overlapping_calls {a b c}
+} -cleanup limit_cleanup -result {{{case_a start 3} {case_b start 3} {case_c start 3} {case_a end 3}\
+  {a returned 4} {case_b end 4} {b returned 4} {case_c end 4} {c returned 6}} 6}
 
-test cells-jobs-limit-last-ends {the later call ends first and the earlier keeps its limit} -setup {
+test cells-jobs-limit-last-ends {the latest call ends first and the earliest keeps its limit} -setup {
   limit_setup 6
 } -body {
-  overlapping_calls {b a}
-} -cleanup limit_cleanup -result {{{case_a start 3} {case_b start 3} {case_b end 3} {b returned 3}\
-  {case_a end 3} {a returned 6}} 6}
+  overlapping_calls {c b a}
+} -cleanup limit_cleanup -result {{{case_a start 3} {case_b start 3} {case_c start 3} {case_c end 3}\
+  {c returned 3} {case_b end 3} {b returned 3} {case_a end 3} {a returned 6}} 6}
 
 test cells-jobs-limit-failed-cell {a call whose cell fails leaves the limit it found} -setup {
   corner_setup

@@ -60,22 +60,22 @@ test power-leakage-negative-high {a supply taking current in with the input high
 # Against the switched inverter
 ################################################################
 
-proc switch_bench {} {
+proc switch_bench { {cell switch_inverter} } {
   need_kit sky130A
-  return [dict create kit sky130A cell switch_inverter ports {A Y VDD VSS} input A output Y \
+  return [dict create kit sky130A cell $cell ports {A Y VDD VSS} input A output Y \
       function "(!A)" sense negative_unate nodes {VDD vdd VSS 0} \
       roles {VDD primary_power VSS primary_ground} vdd 1.8 \
       header [rcwdrv::read_liberty_header $rcwtest::sky130_liberty] model_header "" \
-      netlist [string trim [file_text [case switch_inverter.sp]]]]
+      netlist [string trim [file_text [case $cell.sp]]]]
 }
 
-proc switch_probe {} {
-  if { ![info exists ::switch_probed] } {
-    set ::switch_probed [session_measure [switch_bench] switch_probe {
-      rcwdrv::probe_cell [switch_bench] $session {1e-11 1e-10} {1e-14 5e-14}
+proc switch_probe { {cell switch_inverter} } {
+  if { ![info exists ::switch_probed($cell)] } {
+    set ::switch_probed($cell) [session_measure [switch_bench $cell] ${cell}_probe {
+      rcwdrv::probe_cell [switch_bench $cell] $session {1e-11 1e-10} {1e-14 5e-14}
     }]
   }
-  return $::switch_probed
+  return $::switch_probed($cell)
 }
 
 # 1.8 V over 1 Mohm, and with the input high 1 uA more from the supply
@@ -95,6 +95,19 @@ test power-energy-capacitor {the supply's C*V^2 into a pure capacitor leaves no 
     rcwdrv::measure_points $bench $session $wanted t
   }] [rcwdrv::point_key 1e-11 5e-14]]
   list [within [dict get $values rise_power] 0.0 1.62e-15] [within [dict get $values fall_power] 0.0 1.62e-15]
+} -result {ok ok}
+
+# Node N of the internal inverter takes C1*V^2 = 20 fF * 1.8 V^2 = 64.8 fJ
+# from the supply as the input rises and the output falls. The output
+# rise takes the load's 162 fJ, which is taken off, and 1 % of that is
+# the margin of the near-zero edge.
+test power-energy-internal-node {the falling output's internal energy is C1*V^2 of the charged node} -body {
+  set wanted [list [list 1e-11 5e-14 0]]
+  set bench [switch_probe internal_inverter]
+  set values [dict get [session_measure $bench internal_energy {
+    rcwdrv::measure_points $bench $session $wanted t
+  }] [rcwdrv::point_key 1e-11 5e-14]]
+  list [near [dict get $values fall_power] 64.8e-15 0.01] [within [dict get $values rise_power] 0.0 1.62e-15]
 } -result {ok ok}
 
 cleanupTests

@@ -336,6 +336,57 @@ proc rcwdrv::open_kit_file { path what } {
 }
 
 ################################################################
+# Cell names
+################################################################
+
+# Levenshtein distance, one row at a time
+proc rcwdrv::edit_distance { first second } {
+  set row {}
+  for { set column 0 } { $column <= [string length $second] } { incr column } {
+    lappend row $column
+  }
+  set line 0
+  foreach a [split $first ""] {
+    incr line
+    set next [list $line]
+    set column 0
+    foreach b [split $second ""] {
+      set cost [expr {$a eq $b ? 0 : 1}]
+      lappend next [expr {min([lindex $row $column] + $cost, [lindex $row $column+1] + 1,
+                              [lindex $next $column] + 1)}]
+      incr column
+    }
+    set row $next
+  }
+  return [lindex $row end]
+}
+
+# The count of the known names and the ten nearest to an unknown one.
+# A name is near when its edit distance is at most a third of the
+# unknown name's length (at least 2). The names are sorted before the
+# distances, and lsort is stable, so equal distances go by name.
+proc rcwdrv::nearest_names { name names } {
+  set names [lsort -unique $names]
+  set limit [expr {max(2, [string length $name] / 3)}]
+  set ranked {}
+  foreach known $names {
+    if { abs([string length $known] - [string length $name]) > $limit } {
+      continue
+    }
+    set distance [edit_distance $name $known]
+    if { $distance <= $limit } {
+      lappend ranked [list $distance $known]
+    }
+  }
+  set nearest [lmap entry [lrange [lsort -integer -index 0 $ranked] 0 9] {lindex $entry 1}]
+  set count [expr {[llength $names] == 1 ? "1 cell" : "[llength $names] cells"}]
+  if { $nearest eq {} } {
+    return "$count, none close to $name"
+  }
+  return "$count, closest: [join $nearest {, }]"
+}
+
+################################################################
 # Netlist ports
 ################################################################
 
@@ -395,7 +446,7 @@ proc rcwdrv::read_subckt_ports { path cell } {
   }
   close $stream
   if { !$found } {
-    fail 221 "$path: no .subckt $cell; cells: [join [lsort $names] {, }]."
+    fail 221 "$path: no .subckt $cell; [nearest_names $cell $names]."
   }
   if { [llength $ports] < 2 } {
     fail 222 "$path:$start: .subckt $cell has [llength $ports] ports."
@@ -418,7 +469,7 @@ proc rcwdrv::subckt_text { path cell } {
     }
   }
   if { ![dict exists $blocks $cell] } {
-    fail 221 "$path: no .subckt $cell; cells: [join [lsort [dict keys $blocks]] {, }]."
+    fail 221 "$path: no .subckt $cell; [nearest_names $cell [dict keys $blocks]]."
   }
   set out [reach [list $cell] [list apply {{blocks name} {
     set called {}
@@ -491,7 +542,7 @@ proc rcwdrv::read_lef_area { path cell } {
   }
   close $stream
   if { [lsearch -exact $names $cell] < 0 } {
-    fail 232 "$path: no MACRO $cell; cells: [join [lsort $names] {, }]."
+    fail 232 "$path: no MACRO $cell; [nearest_names $cell $names]."
   }
   if { $area eq "" } {
     fail 233 "$path: MACRO $cell has no SIZE."
@@ -519,7 +570,7 @@ proc rcwdrv::read_verilog_function { path cell } {
   }
   if { $modules eq {} } {
     set names [lmap {all name} [regexp -all -inline {\mmodule\s+(\w+)} $text] {set name}]
-    fail 241 "$path: no module $cell; cells: [join [lsort -unique $names] {, }]."
+    fail 241 "$path: no module $cell; [nearest_names $cell $names]."
   }
   foreach module $modules {
     set module [regsub -all {/\*.*?\*/} $module " "]
@@ -602,7 +653,7 @@ proc rcwdrv::read_liberty_index_range { path cell } {
   set open [liberty_group_open $text "\\mcell\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{" 0 [string length $text]]
   if { $open < 0 } {
     set names [lmap {all name} [regexp -all -inline {\mcell\s*\(\s*"?(\w+)"?\s*\)} $text] {set name}]
-    fail 251 "$path: no cell $cell; cells: [join [lsort -unique $names] {, }]."
+    fail 251 "$path: no cell $cell; [nearest_names $cell $names]."
   }
 
   # The cell ends at its matching brace, not at the next indented cell

@@ -406,6 +406,18 @@ test cells-cells-unknown-cell {an unknown cell fails with the reader's error} -s
   failure { rcwdrv::characterize_cells {nokit_inv} -corner tt_025C_1v80 -kit sky130A } nokit_inv
 } -result {221 nokit_inv}
 
+# inv_1 to inv_8 are one edit from inv_3, inv_12 and inv_16 two, and
+# nine enable inverters three, of which einvn_0 to einvn_2 come first by
+# name.
+test cells-unknown-cell-short {an unknown sky130A cell fails in a short message naming the closest cells} -setup corner_setup -body {
+  catch { rcwdrv::characterize_cell sky130_fd_sc_hd__inv_3 -corner tt_025C_1v80 -kit sky130A } message options
+  list [dict get $options -errorcode] [expr {[string length $message] < 1000}] \
+       [regexp -inline {no \.subckt .*$} $message]
+} -result {{RCWDRV 221} 1 {{no .subckt sky130_fd_sc_hd__inv_3; 437 cells, closest: sky130_fd_sc_hd__inv_1,\
+ sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__inv_6, sky130_fd_sc_hd__inv_8,\
+ sky130_fd_sc_hd__inv_12, sky130_fd_sc_hd__inv_16, sky130_fd_sc_hd__einvn_0, sky130_fd_sc_hd__einvn_1,\
+ sky130_fd_sc_hd__einvn_2.}}}
+
 test cells-cells-too-few-slews {a one-slew grid fails} -setup corner_setup -body {
   failure { rcwdrv::characterize_cell sky130_fd_sc_hd__inv_2 -corner tt_025C_1v80 -kit sky130A -slews 1 } -slews
 } -result {403 -slews}

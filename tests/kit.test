@@ -254,10 +254,20 @@ test kit-ports-differ {the two kits order inverter ports differently} -body {
         ne [rcwdrv::read_subckt_ports $rcwtest::sg13g2_netlist sg13g2_inv_1]}
 } -result 1
 
-test kit-ports-unknown-cell {an unknown cell fails listing the netlist cells} -body {
+test kit-ports-unknown-cell {an unknown cell fails naming the close subcircuit and the count} -body {
+  failure { rcwdrv::read_subckt_ports [case continued_subckt.spice] cont_inx } \
+    "no .subckt cont_inx; 2 cells, closest: cont_inv."
+} -result {221 {no .subckt cont_inx; 2 cells, closest: cont_inv.}}
+
+test kit-ports-unknown-far {a name far from every sky130A cell fails with the count alone} -body {
   failure { rcwdrv::read_subckt_ports $rcwtest::sky130_netlist nokit_inv_2 } \
-    nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16
-} -result {221 nokit_inv_2 cells: sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_16}
+    "no .subckt nokit_inv_2; 437 cells, none close to nokit_inv_2."
+} -result {221 {no .subckt nokit_inv_2; 437 cells, none close to nokit_inv_2.}}
+
+test kit-subckt-text-unknown-cell {the subcircuit text of an unknown cell fails naming the close one} -body {
+  failure { rcwdrv::subckt_text [case continued_subckt.spice] cont_inx } \
+    "no .subckt cont_inx; 2 cells, closest: cont_inv."
+} -result {221 {no .subckt cont_inx; 2 cells, closest: cont_inv.}}
 
 test kit-ports-cut-subckt {a .subckt line with one port fails with file and line} -body {
   failure { rcwdrv::read_subckt_ports [case cut_subckt.spice] cut_inv } cut_subckt.spice:7 "1 ports"
@@ -296,10 +306,10 @@ test kit-lef-garbled-size {a broken SIZE line fails naming file and line} -body 
   failure { rcwdrv::read_lef_area [case garbled.lef] case_inv_garbled } garbled.lef:16: "SIZE 1.380 BY ;"
 } -result {231 garbled.lef:16: {SIZE 1.380 BY ;}}
 
-test kit-lef-unknown-macro {an unknown macro fails listing the macros} -body {
-  failure { rcwdrv::read_lef_area [case garbled.lef] nokit_inv } \
-    nokit_inv "cells: case_inv_garbled, case_inv_good"
-} -result {232 nokit_inv {cells: case_inv_garbled, case_inv_good}}
+test kit-lef-unknown-macro {an unknown macro fails naming the close macro and the count} -body {
+  failure { rcwdrv::read_lef_area [case garbled.lef] case_inv_goad } \
+    "no MACRO case_inv_goad; 2 cells, closest: case_inv_good."
+} -result {232 {no MACRO case_inv_goad; 2 cells, closest: case_inv_good.}}
 
 ################################################################
 # Verilog function
@@ -345,9 +355,12 @@ test kit-verilog-truth-tables {nand and the other gates evaluate to their truth 
   }
 } -result {{nand2 {1 1 1 0}} {and2 {0 0 0 1}} {nor2 {1 0 0 0}} {or2 {0 1 1 1}} {xor2 {0 1 1 0}} {xnor2 {1 0 0 1}} {inv {1 0}} {buf {0 1}}}
 
-test kit-verilog-unknown-module {an unknown module fails listing the modules} -body {
-  failure { rcwdrv::read_verilog_function $rcwtest::sg13g2_verilog nokit_inv } nokit_inv sg13g2_inv_1
-} -result {241 nokit_inv sg13g2_inv_1}
+# case_and2 is one edit further from case_nand3 than case_nand2, though
+# it comes first by name.
+test kit-verilog-unknown-module {an unknown module fails naming the close modules, nearest first} -body {
+  failure { rcwdrv::read_verilog_function [case gates.v] case_nand3 } \
+    "no module case_nand3; 8 cells, closest: case_nand2, case_and2."
+} -result {241 {no module case_nand3; 8 cells, closest: case_nand2, case_and2.}}
 
 ################################################################
 # Kit table range
@@ -378,10 +391,10 @@ test kit-index-range-two-space-second {the next two-space cell gives its own ran
   rcwdrv::read_liberty_index_range [case index_two_space.lib] case_inv
 } -result {0.02 1.6 0.003 0.25}
 
-test kit-index-range-unknown-cell {an unknown cell fails listing the cells} -body {
-  failure { rcwdrv::read_liberty_index_range [case index_two_space.lib] nokit_inv } \
-    nokit_inv "cells: case_inv, case_tie"
-} -result {251 nokit_inv {cells: case_inv, case_tie}}
+test kit-index-range-unknown-cell {an unknown cell fails naming the close cell and the count} -body {
+  failure { rcwdrv::read_liberty_index_range [case index_two_space.lib] case_inx } \
+    "no cell case_inx; 2 cells, closest: case_inv."
+} -result {251 {no cell case_inx; 2 cells, closest: case_inv.}}
 
 test kit-index-range-cut {a cell group left open fails naming file and line} -body {
   failure { rcwdrv::read_liberty_index_range [case index_cut.lib] case_inv } \
@@ -414,5 +427,42 @@ test kit-index-range-missing-file {a missing Liberty file fails naming it} -body
   set path [file join $rcwtest::scratch no_such_cells.lib]
   failure { rcwdrv::read_liberty_index_range $path case_inv } $path
 } -result [list 112 [file join $rcwtest::scratch no_such_cells.lib]]
+
+################################################################
+# Cell names
+################################################################
+
+test kit-edit-distance {edit distances checked by hand} -body {
+  list [rcwdrv::edit_distance kitten sitting] [rcwdrv::edit_distance "" abc] \
+       [rcwdrv::edit_distance case_inv_2 case_aoi_2] [rcwdrv::edit_distance case_inv_2 case_inv_2]
+} -result {3 3 3 0}
+
+test kit-nearest-cap {at most ten names are given, and the count of all} -body {
+  rcwdrv::nearest_names case_inv_2 {case_inv_9 case_inv_8 case_inv_7 case_inv_6 case_inv_5 case_inv_4
+                                    case_inv_3 case_inv_1 case_inv_0 case_inv_20 case_inv_22 case_inv_2a}
+} -result {12 cells, closest: case_inv_0, case_inv_1, case_inv_20, case_inv_22, case_inv_2a, case_inv_3, case_inv_4, case_inv_5, case_inv_6, case_inv_7}
+
+# case_inv_4 is one edit from case_inv_2 and case_aoi_2 three, while
+# case_aoi_2 comes first by name.
+test kit-nearest-order {the nearer name comes first in either order} -body {
+  list [rcwdrv::nearest_names case_inv_2 {case_aoi_2 case_inv_4}] \
+       [rcwdrv::nearest_names case_inv_2 {case_inv_4 case_aoi_2}]
+} -result {{2 cells, closest: case_inv_4, case_aoi_2} {2 cells, closest: case_inv_4, case_aoi_2}}
+
+test kit-nearest-tie {equal distances go by name in either order} -body {
+  list [rcwdrv::nearest_names case_inv_2 {case_inv_8 case_inv_1}] \
+       [rcwdrv::nearest_names case_inv_2 {case_inv_1 case_inv_8}]
+} -result {{2 cells, closest: case_inv_1, case_inv_8} {2 cells, closest: case_inv_1, case_inv_8}}
+
+# A ten-letter name takes names up to three edits away.
+test kit-nearest-limit {three edits are close to a ten-letter name, four are not} -body {
+  list [rcwdrv::nearest_names case_inv_2 {case_aoi_2 case_aoi_3}] \
+       [rcwdrv::nearest_names case_inv_2 {case_inv_2abc case_inv_2abcd}]
+} -result {{2 cells, closest: case_aoi_2} {2 cells, closest: case_inv_2abc}}
+
+test kit-nearest-none {a name with no close match gives the count alone} -body {
+  list [rcwdrv::nearest_names nokit_dff {case_inv_1 case_inv_2 case_inv_1}] \
+       [rcwdrv::nearest_names nokit_dff {case_inv_1}]
+} -result {{2 cells, none close to nokit_dff} {1 cell, none close to nokit_dff}}
 
 cleanupTests

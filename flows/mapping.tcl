@@ -30,19 +30,6 @@ proc mapping::stop { message } {
 # Liberty groups
 ################################################################
 
-# Comments are blanked in place, so that every index still points into
-# the original text.
-proc mapping::blank_comments { text } {
-  set start 0
-  while { [regexp -start $start -indices {/\*.*?\*/} $text range] } {
-    lassign $range first last
-    regsub -all {[^\n]} [string range $text $first $last] " " blank
-    set text [string replace $text $first $last $blank]
-    set start [expr {$last + 1}]
-  }
-  return $text
-}
-
 # The groups directly inside the body from first to last, as a list of
 # kind, name, body start and body end.
 proc mapping::child_groups { text first last path } {
@@ -50,6 +37,11 @@ proc mapping::child_groups { text first last path } {
   set start $first
   while { [regexp -start $start -indices {(\w+)\s*\(([^()]*)\)\s*\{} $text match kind name]
           && [lindex $match 1] <= $last } {
+    set covered [rcwdrv::liberty_covered $text $start [lindex $match 0]]
+    if { $covered >= 0 } {
+      set start [expr {$covered + 1}]
+      continue
+    }
     set open [lindex $match 1]
     set what "group [string range $text {*}$kind]"
     set close [rcwdrv::liberty_group_end $text $open $path $what]
@@ -75,12 +67,13 @@ proc mapping::simple_attribute { body name } {
 # its cells, in file order. Each cell has its area and its pins, each pin
 # its direction and function.
 proc mapping::read_library { text {path library} } {
-  set plain [blank_comments $text]
+  set plain [rcwdrv::liberty_blank_comments $text]
   if { ![regexp -indices {\mlibrary\s*\(([^()]*)\)\s*\{} $plain match name] } {
     error "no library group"
   }
   set open [lindex $match 1]
   set close [rcwdrv::liberty_group_end $plain $open $path "the library group"]
+  rcwdrv::liberty_check_tail $text [expr {$close + 1}] $path "the library group"
   set cells [dict create]
   foreach group [child_groups $plain [expr {$open + 1}] [expr {$close - 1}] $path] {
     lassign $group kind cell first last

@@ -235,6 +235,7 @@ proc rcwdrv::spice_environment { kit_name } {
 
 # library attributes before the cells
 proc rcwdrv::read_liberty_header { path } {
+  variable liberty_quoted
   set stream [open_kit_file $path "Liberty"]
   set attributes [dict create]
   set depth 0
@@ -252,16 +253,21 @@ proc rcwdrv::read_liberty_header { path } {
       set line [string range $line [expr {$end + 2}] end]
       set in_comment 0
     }
-    while { [set start [string first "/*" $line]] >= 0 } {
-      set end [string first "*/" $line [expr {$start + 2}]]
-      if { $end < 0 } {
-        set line [string range $line 0 [expr {$start - 1}]]
-        set in_comment 1
-        break
+    set plain ""
+    set at 0
+    foreach span [regexp -all -indices -inline $liberty_quoted $line] {
+      lassign $span first last
+      if { [string index $line $first] ne "/" } {
+        continue
       }
-      set line [string replace $line $start [expr {$end + 1}] " "]
+      append plain [string range $line $at $first-1] " "
+      set at [expr {$last + 1}]
+      if { $last - $first < 3 || [string range $line $last-1 $last] ne "*/" } {
+        set in_comment 1
+      }
     }
-    set text [string trim $line]
+    append plain [string range $line $at end]
+    set text [string trim $plain]
 
     if { $continued } {
       set continued [string match {*\\} $text]
@@ -333,6 +339,13 @@ proc rcwdrv::open_kit_file { path what } {
     fail 216 "cannot read $what file $path."
   }
   return [open $path r]
+}
+
+proc rcwdrv::read_kit_text { path what } {
+  set stream [open_kit_file $path $what]
+  set text [read $stream]
+  close $stream
+  return $text
 }
 
 ################################################################
@@ -646,14 +659,13 @@ proc rcwdrv::verilog_expression { drivers net inputs depth path cell } {
 
 # cell_rise index span
 proc rcwdrv::read_liberty_index_range { path cell } {
-  set text [read_text $path "Liberty"]
+  set text [read_kit_text $path "Liberty"]
 
   # cell group
   set name [regsub -all {\W} $cell {\\&}]
   set open [liberty_group_open $text "\\mcell\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{" 0 [string length $text]]
   if { $open < 0 } {
-    set names [lmap {all name} [regexp -all -inline {\mcell\s*\(\s*"?(\w+)"?\s*\)} $text] {set name}]
-    fail 251 "$path: no cell $cell; [nearest_names $cell $names]."
+    fail 251 "$path: no cell $cell; [nearest_names $cell [liberty_cell_names $text]]."
   }
 
   # The cell ends at its matching brace, not at the next indented cell
@@ -685,7 +697,26 @@ proc rcwdrv::read_liberty_index_range { path cell } {
   return $range
 }
 
-# first group head outside comments
+# cell group names outside strings and comments
+proc rcwdrv::liberty_cell_names { text } {
+  set names {}
+  set at 0
+  foreach {head name} [regexp -all -indices -inline {\mcell\s*\(\s*"?(\w+)"?\s*\)\s*\{} $text] {
+    if { [lindex $head 0] < $at } {
+      continue
+    }
+    set covered [liberty_covered $text $at [lindex $head 0]]
+    if { $covered >= 0 } {
+      set at [expr {$covered + 1}]
+      continue
+    }
+    lappend names [string range $text {*}$name]
+    set at [lindex $head 0]
+  }
+  return $names
+}
+
+# first group head from first to last outside strings and comments
 proc rcwdrv::liberty_group_open { text pattern first last } {
   set at $first
   while { [regexp -indices -start $at $pattern $text found] } {
@@ -693,12 +724,11 @@ proc rcwdrv::liberty_group_open { text pattern first last } {
     if { $head >= $last } {
       break
     }
-    set comment [string last "/*" $text $head]
-    set comment_end [string first "*/" $text [expr {$comment + 2}]]
-    if { $comment < 0 || ($comment_end >= 0 && $comment_end < $head) } {
+    set covered [liberty_covered $text $at $head]
+    if { $covered < 0 } {
       return $brace
     }
-    set at [expr {$head + 1}]
+    set at [expr {$covered + 1}]
   }
   return -1
 }
@@ -712,32 +742,111 @@ proc rcwdrv::liberty_group_end { text open path what } {
     switch -- [string index $text $at] {
       "\{" {
         incr depth
-        set next [expr {$at + 1}]
       }
       "\}" {
         if { [incr depth -1] == 0 } {
           return $at
         }
-        set next [expr {$at + 1}]
-      }
-      "\"" {
-        set next [string first "\"" $text [expr {$at + 1}]]
-        if { $next < 0 } {
-          fail 255 "$path:[line_number $text $at]: a string in $what is not closed."
-        }
-        incr next
       }
       default {
-        set next [string first "*/" $text [expr {$at + 2}]]
-        if { $next < 0 } {
-          fail 255 "$path:[line_number $text $at]: a comment in $what is not closed."
-        }
-        incr next 2
+        set at [liberty_skip $text $at $path $what]
       }
     }
-    set at $next
+    incr at
   }
   fail 255 "$path:[line_number $text $open]: $what is not closed."
+}
+
+# Only comments may follow a closed group. A closing brace there has no
+# opening and is named at its own line.
+proc rcwdrv::liberty_check_tail { text from path what } {
+  set depth 0
+  set at $from
+  while { [regexp -indices -start $at {[{}"]|/\*} $text token] } {
+    set at [lindex $token 0]
+    switch -- [string index $text $at] {
+      "\{" {
+        incr depth
+      }
+      "\}" {
+        if { [incr depth -1] < 0 } {
+          fail 211 "$path:[line_number $text $at]: '\}' has no opening brace."
+        }
+      }
+      default {
+        set at [liberty_skip $text $at $path "the text after $what"]
+      }
+    }
+    incr at
+  }
+  set tail [liberty_blank_comments [string range $text $from end]]
+  if { [regexp -indices {\S} $tail found] } {
+    set at [expr {$from + [lindex $found 0]}]
+    regexp {^[^\n]*} [string range $text $at end] line
+    fail 217 "$path:[line_number $text $at]: '[string trim $line]' follows $what."
+  }
+}
+
+################################################################
+# Liberty strings and comments
+################################################################
+
+namespace eval rcwdrv {
+  # A backslash in a string escapes the next character, as in the OpenSTA
+  # reader, so \" does not end the string and a backslash at a line end
+  # continues it. A plain line end stops an open string.
+  variable liberty_string {"(?:[^"\\\n]|\\.)*"}
+
+  # a string or comment from its start, closed or not
+  variable liberty_quoted {"(?:[^"\\\n]|\\.)*"?|/\*(?:[^*]|\*+[^*/])*(?:\*+/?)?}
+}
+
+# last index of the string or comment that starts at index
+proc rcwdrv::liberty_skip { text index path what } {
+  variable liberty_string
+  if { [string index $text $index] eq "\"" } {
+    if { ![regexp -indices -start $index "\\A$liberty_string" $text found] } {
+      fail 255 "$path:[line_number $text $index]: a string in $what is not closed."
+    }
+    return [lindex $found 1]
+  }
+  set end [string first "*/" $text [expr {$index + 2}]]
+  if { $end < 0 } {
+    fail 255 "$path:[line_number $text $index]: a comment in $what is not closed."
+  }
+  return [expr {$end + 1}]
+}
+
+# Last index of the string or comment that holds index, or -1 when it is
+# in neither. The scan starts at from, which must be outside both.
+proc rcwdrv::liberty_covered { text from index } {
+  variable liberty_quoted
+  set spans [regexp -all -indices -inline $liberty_quoted [string range $text $from $index]]
+  if { $spans eq {} || [lindex $spans end 1] < $index - $from } {
+    return -1
+  }
+  regexp -indices -start [expr {$from + [lindex $spans end 0]}] "\\A(?:$liberty_quoted)" $text found
+  return [lindex $found 1]
+}
+
+# Comments are blanked in place, so that every index still points into
+# the original text. A comment left open is kept for the group reader to
+# report.
+proc rcwdrv::liberty_blank_comments { text } {
+  variable liberty_quoted
+  set out ""
+  set at 0
+  foreach span [regexp -all -indices -inline $liberty_quoted $text] {
+    lassign $span first last
+    if { [string index $text $first] ne "/" || $last - $first < 3
+         || [string range $text $last-1 $last] ne "*/" } {
+      continue
+    }
+    append out [string range $text $at $first-1] [regsub -all {[^\n]} [string range $text $first $last] " "]
+    set at [expr {$last + 1}]
+  }
+  append out [string range $text $at end]
+  return $out
 }
 
 proc rcwdrv::line_number { text index } {

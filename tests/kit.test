@@ -232,6 +232,19 @@ test kit-header-unbalanced {a stray closing brace in the header fails naming the
   failure { rcwdrv::read_liberty_header $path } unbalanced.lib: "unbalanced '\}'"
 } -result [list 211 unbalanced.lib: "unbalanced '\}'"]
 
+# OpenSTA reads a comment opener inside a string as part of the string.
+test kit-header-comment-in-string {a comment opener in a string with an escaped quote hides no attribute} -body {
+  set path [case_variant header_distinct.lib comment_in_string "  delay_model" \
+                "  comment : \"a \\\" /* b\" ;\n  delay_model"]
+  header_thresholds $path
+} -result {45.0 55.0 40.0 60.0 10.0 15.0 90.0 85.0 0.5}
+
+test kit-header-comment-lines {a comment over two lines, after an attribute, is passed over} -body {
+  set path [case_variant header_distinct.lib comment_lines "  slew_derate_from_library      : 0.5 ;" \
+                "  slew_derate_from_library : 0.5 ; /* two\n  slew_derate_from_library : 0.25 ; */"]
+  dict get [rcwdrv::read_liberty_header $path] slew_derate_from_library
+} -result 0.5
+
 test kit-header-missing-file {a missing Liberty file fails naming it} -body {
   set path [file join $rcwtest::scratch no_such.lib]
   failure { rcwdrv::read_liberty_header $path } $path
@@ -426,7 +439,42 @@ test kit-index-range-zero-index {an index of 0 fails} -body {
 test kit-index-range-missing-file {a missing Liberty file fails naming it} -body {
   set path [file join $rcwtest::scratch no_such_cells.lib]
   failure { rcwdrv::read_liberty_index_range $path case_inv } $path
-} -result [list 112 [file join $rcwtest::scratch no_such_cells.lib]]
+} -result [list 216 [file join $rcwtest::scratch no_such_cells.lib]]
+
+################################################################
+# Liberty strings
+################################################################
+
+# A string holding one escaped quote and then a brace
+test kit-index-range-escaped-one {one escaped quote does not end its string} -body {
+  rcwdrv::read_liberty_index_range [case escaped_quotes.lib] case_one
+} -result {0.01 1.1 0.001 0.11}
+
+# The brace between two escaped quotes is read inside the string, not
+# between a string that ends and one that opens.
+test kit-index-range-escaped-two {a brace between two escaped quotes stays in the string} -body {
+  rcwdrv::read_liberty_index_range [case escaped_quotes.lib] case_two
+} -result {0.02 1.2 0.002 0.12}
+
+test kit-index-range-escaped-backslash {an escaped backslash before the closing quote ends the string} -body {
+  rcwdrv::read_liberty_index_range [case escaped_quotes.lib] case_backslash
+} -result {0.03 1.3 0.003 0.13}
+
+test kit-index-range-head-in-string {a cell head inside a string with escaped quotes is no cell} -body {
+  failure { rcwdrv::read_liberty_index_range [case escaped_quotes.lib] case_ghost } \
+    "no cell case_ghost; 3 cells, none close to case_ghost."
+} -result {251 {no cell case_ghost; 3 cells, none close to case_ghost.}}
+
+test kit-index-range-string-line-end {a string broken by a plain line end is not closed} -body {
+  set path [case_variant escaped_quotes.lib broken_string {"two } "\"two\n"]
+  failure { rcwdrv::read_liberty_index_range $path case_two } \
+    broken_string.lib:36: "string in cell case_two is not closed"
+} -result {255 broken_string.lib:36: {string in cell case_two is not closed}}
+
+test kit-index-range-string-continued {a backslash at the line end continues a string} -body {
+  set path [case_variant escaped_quotes.lib continued_string {"two } "\"two \\\n"]
+  rcwdrv::read_liberty_index_range $path case_two
+} -result {0.02 1.2 0.002 0.12}
 
 ################################################################
 # Cell names

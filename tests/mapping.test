@@ -202,6 +202,64 @@ test mapping-comments {names inside comments are not cells} -body {
 } -result {case_inv_1 case_inv_4 case_buf_2}
 
 ################################################################
+# Liberty strings and stray braces
+################################################################
+
+# library text with one line added after the technology line
+proc mapping_with_line { line } {
+  return [string map [list "technology (cmos) ;\n" "technology (cmos) ;\n$line\n"] $::mapping_good]
+}
+
+proc mapping_cell_names { text } {
+  return [dict keys [dict get [mapping::read_library $text] cells]]
+}
+
+# The brace after the escaped quote would close the library early if
+# the quote ended the string.
+test mapping-escaped-one {one escaped quote in a string keeps every cell} -body {
+  mapping_cell_names [mapping_with_line "  comment : \"one \\\" \} quote\" ;"]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+# Read as a string that ends and one that opens, the pair would leave
+# the brace between them outside both.
+test mapping-escaped-two {a brace between two escaped quotes stays in the string} -body {
+  mapping_cell_names [mapping_with_line "  comment : \"two \\\"\}\\\" quotes\" ;"]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+test mapping-comment-in-string {a comment opener inside a string hides no cell} -body {
+  set text [mapping_with_line {  comment : "a \" /* b" ;}]
+  mapping_cell_names [string map [list "  cell (case_inv_4)" "  /* case_inv_4 */\n  cell (case_inv_4)"] $text]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+test mapping-head-in-string {a group head inside a string is no cell} -body {
+  mapping_cell_names [mapping_with_line "  comment : \"\\\"cell (case_ghost) \{\\\"\" ;"]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+# The file holds 133 lines, so the added brace is on line 134.
+test mapping-stray-brace-end {a brace after the library fails at its own line} -body {
+  dict get [mapping::check_library [mapping_library stray_end "$mapping_good\}\n"] \
+                [file join $mapping_root build stray_end]] reasons
+} -result [list "not a Liberty library: Error 211: stray_end.lib:134: '\}' has no opening brace."]
+
+# The extra brace closes case_inv_4 at line 68, and the brace of that
+# cell then closes the library, so the last brace of the file, line 133,
+# is the one left without an opening.
+test mapping-stray-brace-cell {a brace too many in a cell fails at the brace left over} -body {
+  set text [string map [list "      capacitance : 0.008 ;\n    \}" "      capacitance : 0.008 ;\n    \} \}"] $mapping_good]
+  dict get [mapping::check_library [mapping_library stray_cell $text] [file join $mapping_root build stray_cell]] reasons
+} -result [list "not a Liberty library: Error 211: stray_cell.lib:133: '\}' has no opening brace."]
+
+test mapping-text-after-library {a cell after the closed library fails at its line} -body {
+  set text [string map [list "      capacitance : 0.008 ;\n    \}" "      capacitance : 0.008 ;\n    \} \}"] \
+                [string range $mapping_good 0 [string last "\}" $mapping_good]-1]]
+  dict get [mapping::check_library [mapping_library after_library $text] [file join $mapping_root build after_library]] reasons
+} -result [list "not a Liberty library: Error 217: after_library.lib:98: 'cell (case_buf_2) \{' follows the library group."]
+
+test mapping-comment-after-library {a comment after the library passes the reader} -body {
+  mapping_cell_names "$mapping_good/* end of library */\n"
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+################################################################
 # Command
 ################################################################
 

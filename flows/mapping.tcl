@@ -19,6 +19,9 @@ namespace eval mapping {
 
   # Yosys's spellings and those of the ABC lines it relays
   variable problem_pattern {(?:Warnings?|ERROR|Error):}
+
+  # ABC's own Liberty parser, which reads no escape in a string
+  variable abc_parse_pattern {^ABC: .*(?:Failed to parse|Parsing failed)}
 }
 
 proc mapping::stop { message } {
@@ -287,8 +290,16 @@ proc mapping::mapped_cells { json } {
 # Reasons against the run, the most basic first, and none for a pass.
 # Counts of "unread" stand for a netlist that could not be read.
 proc mapping::verdict { status log_text counts cells expected } {
+  variable abc_parse_pattern
   set reasons {}
   set problems [log_problems $log_text]
+
+  # Once ABC cannot parse the library, the other warnings come from that,
+  # so its parse line is quoted in their place.
+  set parse [lsearch -inline -regexp [split $log_text "\n"] $abc_parse_pattern]
+  if { $parse ne "" } {
+    lappend reasons "ABC cannot read the library ('[string trim $parse]')"
+  }
   if { $status ne "0" } {
     if { ![string is integer -strict $status] } {
       lappend reasons $status
@@ -304,8 +315,12 @@ proc mapping::verdict { status log_text counts cells expected } {
   }
   if { $problems ne {} } {
     set count [llength $problems]
-    lappend reasons [format "%d %s in the log, first '%s'" $count \
-        [expr {$count == 1 ? "warning or error line" : "warning or error lines"}] [lindex $problems 0]]
+    set lines [expr {$count == 1 ? "warning or error line" : "warning or error lines"}]
+    if { $parse ne "" } {
+      lappend reasons "$count $lines in the log"
+    } else {
+      lappend reasons "$count $lines in the log, first '[lindex $problems 0]'"
+    }
   }
   if { $counts eq "unread" } {
     return $reasons

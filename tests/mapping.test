@@ -84,6 +84,17 @@ test mapping-wrong-function {an inverter whose function Yosys reads otherwise fa
   list $verdict $cells [regexp -inline {unproven \$equiv cells in 'equiv_status -assert'} $reasons]
 } -result {FAIL {5 case_buf_2, 10 case_inv_1} {{unproven $equiv cells in 'equiv_status -assert'}}}
 
+# Yosys reads the escaped quote, but ABC's own reader ends the string
+# there, so ABC cannot map onto the library and the check fails.
+test mapping-abc-parse {a library that ABC cannot parse fails quoting ABC's parse line} -body {
+  lassign [mapping_run abc_parse [string map {"technology (cmos) ;\n" "technology (cmos) ;\n  comment : \"made by \\\"rcwdrv\\\"\" ;\n"} \
+      $mapping_good]] verdict cells reasons
+  list $verdict $reasons
+} -result [list FAIL [list \
+    "ABC cannot read the library ('ABC: File \"[file join $mapping_root build abc_parse library.lib]\". Line      6. Failed to parse entry \"comment\".')" \
+    "yosys exited with status 1 (ERROR: ABC script did not complete successfully)" \
+    "8 warning or error lines in the log"]]
+
 ################################################################
 # Checks that stop before Yosys
 ################################################################
@@ -150,6 +161,12 @@ test mapping-netlist-cells {foreign cells, no cell or a lost stage fail the netl
        [mapping::verdict 0 "" {case_inv_1 10} $cells 10]
 } -result {{{cells not in the library: rcwdrv_mapping_pad_nand2}} {{the mapped design has no cell}}\
            {{9 cells mapped for the 10 stages of the design}} {}}
+
+test mapping-netlist-count-over {one cell more than the stages fails the netlist} -body {
+  set cells {case_inv_1 {} case_buf_2 {}}
+  list [mapping::verdict 0 "" {case_inv_1 11} $cells 10] \
+       [mapping::verdict 0 "" {case_inv_1 6 case_buf_2 5} $cells 10]
+} -result {{{11 cells mapped for the 10 stages of the design}} {{11 cells mapped for the 10 stages of the design}}}
 
 test mapping-netlist-file {a missing, garbled or other netlist is reported} -body {
   set json [file join $mapping_root netlist.json]

@@ -144,6 +144,20 @@ test mapping-log-lines {a warning and an error are both found, and nothing else}
            {{yosys exited with status 1 (ERROR: ABC failed with status 6)}\
             {1 warning or error line in the log, first 'Warning: ABC: merged SCL conversion failed, falling back to liberty format'}}}
 
+# Yosys prints the cache warning before it relays ABC's output.
+test mapping-log-abc-parse {ABC's parse line is quoted ahead of the warnings before it} -body {
+  set log "Warning: ABC: failed to rename a.scl.tmp to a.scl, falling back to liberty format\n"
+  append log "ERROR: ABC script did not complete successfully\n"
+  append log "ABC: File \"library.lib\". Line      6. Failed to parse entry \"comment\".\n"
+  append log "ABC: Parsing failed.  Parsing time =     0.00 sec\n"
+  list [mapping::verdict 1 $log unread {} 0] \
+       [mapping::verdict 1 "ABC: Parsing failed.  Parsing time =     0.00 sec\n" unread {} 0]
+} -result {{{ABC cannot read the library ('ABC: File "library.lib". Line      6. Failed to parse entry "comment".')}\
+            {yosys exited with status 1 (ERROR: ABC script did not complete successfully)}\
+            {1 warning or error line in the log}}\
+           {{ABC cannot read the library ('ABC: Parsing failed.  Parsing time =     0.00 sec')}\
+            {yosys exited with status 1}}}
+
 test mapping-log-clean-run {warning or error lines fail a run that exited well} -body {
   set cells {case_inv_1 {} case_buf_2 {}}
   list [mapping::verdict 0 "ABC: Error: Current library is not available.\n" {case_inv_1 2} $cells 2] \

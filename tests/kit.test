@@ -481,9 +481,10 @@ test kit-index-range-string-continued {a backslash at the line end continues a s
 ################################################################
 
 test kit-edit-distance {edit distances checked by hand} -body {
-  list [rcwdrv::edit_distance kitten sitting] [rcwdrv::edit_distance "" abc] \
-       [rcwdrv::edit_distance case_inv_2 case_aoi_2] [rcwdrv::edit_distance case_inv_2 case_inv_2]
-} -result {3 3 3 0}
+  list [rcwdrv::edit_distance kitten sitting] [rcwdrv::edit_distance "" abc] [rcwdrv::edit_distance abc ""] \
+       [rcwdrv::edit_distance xyabc abc] [rcwdrv::edit_distance case_inv_2 case_aoi_2] \
+       [rcwdrv::edit_distance case_inv_2 case_inv_2]
+} -result {3 3 3 2 3 0}
 
 test kit-nearest-cap {at most ten names are given, and the count of all} -body {
   rcwdrv::nearest_names case_inv_2 {case_inv_9 case_inv_8 case_inv_7 case_inv_6 case_inv_5 case_inv_4

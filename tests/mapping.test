@@ -266,11 +266,12 @@ test mapping-head-in-string {a group head inside a string is no cell} -body {
   mapping_cell_names [mapping_with_line "  comment : \"\\\"cell (case_ghost) \{\\\"\" ;"]
 } -result {case_inv_1 case_inv_4 case_buf_2}
 
-# The file holds 133 lines, so the added brace is on line 134.
+# The file holds 133 lines, so the brace after a blank line is on line
+# 135.
 test mapping-stray-brace-end {a brace after the library fails at its own line} -body {
-  dict get [mapping::check_library [mapping_library stray_end "$mapping_good\}\n"] \
+  dict get [mapping::check_library [mapping_library stray_end "$mapping_good\n\}\n"] \
                 [file join $mapping_root build stray_end]] reasons
-} -result [list "not a Liberty library: Error 211: stray_end.lib:134: '\}' has no opening brace."]
+} -result [list "not a Liberty library: Error 211: stray_end.lib:135: '\}' has no opening brace."]
 
 # The extra brace closes case_inv_4 at line 68, and the brace of that
 # cell then closes the library, so the last brace of the file, line 133,
@@ -280,11 +281,14 @@ test mapping-stray-brace-cell {a brace too many in a cell fails at the brace lef
   dict get [mapping::check_library [mapping_library stray_cell $text] [file join $mapping_root build stray_cell]] reasons
 } -result [list "not a Liberty library: Error 211: stray_cell.lib:133: '\}' has no opening brace."]
 
+# The library closes at line 97 as in the test before, and the last
+# brace is cut, so the buffer follows a comment line after the library.
 test mapping-text-after-library {a cell after the closed library fails at its line} -body {
-  set text [string map [list "      capacitance : 0.008 ;\n    \}" "      capacitance : 0.008 ;\n    \} \}"] \
+  set text [string map [list "      capacitance : 0.008 ;\n    \}" "      capacitance : 0.008 ;\n    \} \}" \
+                             "  cell (case_buf_2)" "  /* buffer */\n  cell (case_buf_2)"] \
                 [string range $mapping_good 0 [string last "\}" $mapping_good]-1]]
   dict get [mapping::check_library [mapping_library after_library $text] [file join $mapping_root build after_library]] reasons
-} -result [list "not a Liberty library: Error 217: after_library.lib:98: 'cell (case_buf_2) \{' follows the library group."]
+} -result [list "not a Liberty library: Error 217: after_library.lib:99: 'cell (case_buf_2) \{' follows the library group."]
 
 test mapping-comment-after-library {a comment after the library passes the reader} -body {
   mapping_cell_names "$mapping_good/* end of library */\n"

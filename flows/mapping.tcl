@@ -19,6 +19,9 @@ namespace eval mapping {
 
   # Yosys's spellings and those of the ABC lines it relays
   variable problem_pattern {(?:Warnings?|ERROR|Error):}
+
+  # ABC's own Liberty parser, which reads no escape in a string
+  variable abc_parse_pattern {^ABC: .*(?:Failed to parse|Parsing failed)}
 }
 
 proc mapping::stop { message } {
@@ -30,19 +33,6 @@ proc mapping::stop { message } {
 # Liberty groups
 ################################################################
 
-# Comments are blanked in place, so that every index still points into
-# the original text.
-proc mapping::blank_comments { text } {
-  set start 0
-  while { [regexp -start $start -indices {/\*.*?\*/} $text range] } {
-    lassign $range first last
-    regsub -all {[^\n]} [string range $text $first $last] " " blank
-    set text [string replace $text $first $last $blank]
-    set start [expr {$last + 1}]
-  }
-  return $text
-}
-
 # The groups directly inside the body from first to last, as a list of
 # kind, name, body start and body end.
 proc mapping::child_groups { text first last path } {
@@ -50,6 +40,11 @@ proc mapping::child_groups { text first last path } {
   set start $first
   while { [regexp -start $start -indices {(\w+)\s*\(([^()]*)\)\s*\{} $text match kind name]
           && [lindex $match 1] <= $last } {
+    set covered [rcwdrv::liberty_covered $text $start [lindex $match 0]]
+    if { $covered >= 0 } {
+      set start [expr {$covered + 1}]
+      continue
+    }
     set open [lindex $match 1]
     set what "group [string range $text {*}$kind]"
     set close [rcwdrv::liberty_group_end $text $open $path $what]
@@ -75,12 +70,13 @@ proc mapping::simple_attribute { body name } {
 # its cells, in file order. Each cell has its area and its pins, each pin
 # its direction and function.
 proc mapping::read_library { text {path library} } {
-  set plain [blank_comments $text]
+  set plain [rcwdrv::liberty_blank_comments $text]
   if { ![regexp -indices {\mlibrary\s*\(([^()]*)\)\s*\{} $plain match name] } {
     error "no library group"
   }
   set open [lindex $match 1]
   set close [rcwdrv::liberty_group_end $plain $open $path "the library group"]
+  rcwdrv::liberty_check_tail $text [expr {$close + 1}] $path "the library group"
   set cells [dict create]
   foreach group [child_groups $plain [expr {$open + 1}] [expr {$close - 1}] $path] {
     lassign $group kind cell first last
@@ -294,8 +290,16 @@ proc mapping::mapped_cells { json } {
 # Reasons against the run, the most basic first, and none for a pass.
 # Counts of "unread" stand for a netlist that could not be read.
 proc mapping::verdict { status log_text counts cells expected } {
+  variable abc_parse_pattern
   set reasons {}
   set problems [log_problems $log_text]
+
+  # Once ABC cannot parse the library, the other warnings come from that,
+  # so its parse line is quoted in their place.
+  set parse [lsearch -inline -regexp [split $log_text "\n"] $abc_parse_pattern]
+  if { $parse ne "" } {
+    lappend reasons "ABC cannot read the library ('[string trim $parse]')"
+  }
   if { $status ne "0" } {
     if { ![string is integer -strict $status] } {
       lappend reasons $status
@@ -311,8 +315,12 @@ proc mapping::verdict { status log_text counts cells expected } {
   }
   if { $problems ne {} } {
     set count [llength $problems]
-    lappend reasons [format "%d %s in the log, first '%s'" $count \
-        [expr {$count == 1 ? "warning or error line" : "warning or error lines"}] [lindex $problems 0]]
+    set lines [expr {$count == 1 ? "warning or error line" : "warning or error lines"}]
+    if { $parse ne "" } {
+      lappend reasons "$count $lines in the log"
+    } else {
+      lappend reasons "$count $lines in the log, first '[lindex $problems 0]'"
+    }
   }
   if { $counts eq "unread" } {
     return $reasons

@@ -84,6 +84,17 @@ test mapping-wrong-function {an inverter whose function Yosys reads otherwise fa
   list $verdict $cells [regexp -inline {unproven \$equiv cells in 'equiv_status -assert'} $reasons]
 } -result {FAIL {5 case_buf_2, 10 case_inv_1} {{unproven $equiv cells in 'equiv_status -assert'}}}
 
+# Yosys reads the escaped quote, but ABC's own reader ends the string
+# there, so ABC cannot map onto the library and the check fails.
+test mapping-abc-parse {a library that ABC cannot parse fails quoting ABC's parse line} -body {
+  lassign [mapping_run abc_parse [string map {"technology (cmos) ;\n" "technology (cmos) ;\n  comment : \"made by \\\"rcwdrv\\\"\" ;\n"} \
+      $mapping_good]] verdict cells reasons
+  list $verdict $reasons
+} -result [list FAIL [list \
+    "ABC cannot read the library ('ABC: File \"[file join $mapping_root build abc_parse library.lib]\". Line      6. Failed to parse entry \"comment\".')" \
+    "yosys exited with status 1 (ERROR: ABC script did not complete successfully)" \
+    "8 warning or error lines in the log"]]
+
 ################################################################
 # Checks that stop before Yosys
 ################################################################
@@ -133,6 +144,20 @@ test mapping-log-lines {a warning and an error are both found, and nothing else}
            {{yosys exited with status 1 (ERROR: ABC failed with status 6)}\
             {1 warning or error line in the log, first 'Warning: ABC: merged SCL conversion failed, falling back to liberty format'}}}
 
+# Yosys prints the cache warning before it relays ABC's output.
+test mapping-log-abc-parse {ABC's parse line is quoted ahead of the warnings before it} -body {
+  set log "Warning: ABC: failed to rename a.scl.tmp to a.scl, falling back to liberty format\n"
+  append log "ERROR: ABC script did not complete successfully\n"
+  append log "ABC: File \"library.lib\". Line      6. Failed to parse entry \"comment\".\n"
+  append log "ABC: Parsing failed.  Parsing time =     0.00 sec\n"
+  list [mapping::verdict 1 $log unread {} 0] \
+       [mapping::verdict 1 "ABC: Parsing failed.  Parsing time =     0.00 sec\n" unread {} 0]
+} -result {{{ABC cannot read the library ('ABC: File "library.lib". Line      6. Failed to parse entry "comment".')}\
+            {yosys exited with status 1 (ERROR: ABC script did not complete successfully)}\
+            {1 warning or error line in the log}}\
+           {{ABC cannot read the library ('ABC: Parsing failed.  Parsing time =     0.00 sec')}\
+            {yosys exited with status 1}}}
+
 test mapping-log-clean-run {warning or error lines fail a run that exited well} -body {
   set cells {case_inv_1 {} case_buf_2 {}}
   list [mapping::verdict 0 "ABC: Error: Current library is not available.\n" {case_inv_1 2} $cells 2] \
@@ -150,6 +175,12 @@ test mapping-netlist-cells {foreign cells, no cell or a lost stage fail the netl
        [mapping::verdict 0 "" {case_inv_1 10} $cells 10]
 } -result {{{cells not in the library: rcwdrv_mapping_pad_nand2}} {{the mapped design has no cell}}\
            {{9 cells mapped for the 10 stages of the design}} {}}
+
+test mapping-netlist-count-over {one cell more than the stages fails the netlist} -body {
+  set cells {case_inv_1 {} case_buf_2 {}}
+  list [mapping::verdict 0 "" {case_inv_1 11} $cells 10] \
+       [mapping::verdict 0 "" {case_inv_1 6 case_buf_2 5} $cells 10]
+} -result {{{11 cells mapped for the 10 stages of the design}} {{11 cells mapped for the 10 stages of the design}}}
 
 test mapping-netlist-file {a missing, garbled or other netlist is reported} -body {
   set json [file join $mapping_root netlist.json]
@@ -199,6 +230,68 @@ test mapping-buffer-choice {the buffer for insbuf is the smallest one-input cell
 test mapping-comments {names inside comments are not cells} -body {
   set text [string map [list "  cell (case_inv_4)" "  /* cell (case_old) \{ \} */\n  cell (case_inv_4)"] $mapping_good]
   dict keys [dict get [mapping::read_library $text] cells]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+################################################################
+# Liberty strings and stray braces
+################################################################
+
+# library text with one line added after the technology line
+proc mapping_with_line { line } {
+  return [string map [list "technology (cmos) ;\n" "technology (cmos) ;\n$line\n"] $::mapping_good]
+}
+
+proc mapping_cell_names { text } {
+  return [dict keys [dict get [mapping::read_library $text] cells]]
+}
+
+# The brace after the escaped quote would close the library early if
+# the quote ended the string.
+test mapping-escaped-one {one escaped quote in a string keeps every cell} -body {
+  mapping_cell_names [mapping_with_line "  comment : \"one \\\" \} quote\" ;"]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+# Read as a string that ends and one that opens, the pair would leave
+# the brace between them outside both.
+test mapping-escaped-two {a brace between two escaped quotes stays in the string} -body {
+  mapping_cell_names [mapping_with_line "  comment : \"two \\\"\}\\\" quotes\" ;"]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+test mapping-comment-in-string {a comment opener inside a string hides no cell} -body {
+  set text [mapping_with_line {  comment : "a \" /* b" ;}]
+  mapping_cell_names [string map [list "  cell (case_inv_4)" "  /* case_inv_4 */\n  cell (case_inv_4)"] $text]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+test mapping-head-in-string {a group head inside a string is no cell} -body {
+  mapping_cell_names [mapping_with_line "  comment : \"\\\"cell (case_ghost) \{\\\"\" ;"]
+} -result {case_inv_1 case_inv_4 case_buf_2}
+
+# The file holds 133 lines, so the brace after a blank line is on line
+# 135.
+test mapping-stray-brace-end {a brace after the library fails at its own line} -body {
+  dict get [mapping::check_library [mapping_library stray_end "$mapping_good\n\}\n"] \
+                [file join $mapping_root build stray_end]] reasons
+} -result [list "not a Liberty library: Error 211: stray_end.lib:135: '\}' has no opening brace."]
+
+# The extra brace closes case_inv_4 at line 68, and the brace of that
+# cell then closes the library, so the last brace of the file, line 133,
+# is the one left without an opening.
+test mapping-stray-brace-cell {a brace too many in a cell fails at the brace left over} -body {
+  set text [string map [list "      capacitance : 0.008 ;\n    \}" "      capacitance : 0.008 ;\n    \} \}"] $mapping_good]
+  dict get [mapping::check_library [mapping_library stray_cell $text] [file join $mapping_root build stray_cell]] reasons
+} -result [list "not a Liberty library: Error 211: stray_cell.lib:133: '\}' has no opening brace."]
+
+# The library closes at line 97 as in the test before, and the last
+# brace is cut, so the buffer follows a comment line after the library.
+test mapping-text-after-library {a cell after the closed library fails at its line} -body {
+  set text [string map [list "      capacitance : 0.008 ;\n    \}" "      capacitance : 0.008 ;\n    \} \}" \
+                             "  cell (case_buf_2)" "  /* buffer */\n  cell (case_buf_2)"] \
+                [string range $mapping_good 0 [string last "\}" $mapping_good]-1]]
+  dict get [mapping::check_library [mapping_library after_library $text] [file join $mapping_root build after_library]] reasons
+} -result [list "not a Liberty library: Error 217: after_library.lib:99: 'cell (case_buf_2) \{' follows the library group."]
+
+test mapping-comment-after-library {a comment after the library passes the reader} -body {
+  mapping_cell_names "$mapping_good/* end of library */\n"
 } -result {case_inv_1 case_inv_4 case_buf_2}
 
 ################################################################

@@ -37,10 +37,18 @@ proc rcwdrv::write_liberty { args } {
     fail 502 "write_liberty: every cell missed its bound at $corner_name ([join $left_out {, }]); no library is written."
   }
 
+  # The library name is also the default file name, and a comment is
+  # written inside /* */, so neither may hold what would end it early.
   set library [expr {[info exists keys(-library)] ? $keys(-library) : "rcwdrv_[dict get $kit library]__$corner_name"}]
+  if { ![regexp {^[A-Za-z_][A-Za-z0-9_.-]*$} $library] } {
+    fail 504 "write_liberty -library '$library' must be a name of letters, digits, '_', '.' and '-'."
+  }
   set path [expr {[info exists keys(-file)] ? $keys(-file)
                   : [file join $spice::build_dir $kit_name $corner_name lib $library.lib]}]
   set comment [expr {[info exists keys(-comment)] ? $keys(-comment) : ""}]
+  if { [string first "*/" $comment] >= 0 } {
+    fail 505 "write_liberty -comment holds '*/', which would end the comment in the library."
+  }
   set text [liberty_text $kit $corner $library $comment [lmap name $written {set cells($kit_name,$corner_name,$name)}]]
   write_file_atomic $path $text
   foreach name $left_out {

@@ -173,6 +173,37 @@ test liberty-template-sizes {every table has as many index points as its templat
   hand_setup
 } -output "*wrote*" -match glob -result {19 {} {delay_template_2x2 delay_template_2x3 delay_template_3x2 driver_waveform_template energy_template_2x2 energy_template_2x3 energy_template_3x2}}
 
+test liberty-library-name {a library name that would break its string or path fails and writes nothing} -setup {
+  hand_setup
+  file delete -force $lib_path
+} -body {
+  list [join [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library {a"b} } a\"b] |] \
+    [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library ../up }] \
+    [file exists $lib_path]
+} -result {{504|a"b} 504 0}
+
+test liberty-library-name-plain {a plain library name is written as given} -setup {
+  hand_setup
+} -body {
+  rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library case_lib-1.0
+  regexp -inline {library \("[^"]*"\)} [file_text $lib_path]
+} -output "*wrote*" -match glob -result {{library ("case_lib-1.0")}}
+
+test liberty-comment-end {a comment holding */ fails and writes nothing} -setup {
+  hand_setup
+  file delete -force $lib_path
+} -body {
+  list [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path \
+                    -comment "first line\nruns */ out" } "*/"] [file exists $lib_path]
+} -result {{505 */} 0}
+
+test liberty-comment-lines {each comment line is its own closed comment before the library} -setup {
+  hand_setup
+} -body {
+  rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -comment "one\ntwo / * three"
+  join [lrange [split [file_text $lib_path] "\n"] 0 2] |
+} -output "*wrote*" -match glob -result {/\* one \*/|/\* two / \* three \*/|library ("rcwdrv_sky130_fd_sc_hd__tt_025C_1v80") \{}
+
 test liberty-no-temporary {no temporary file is left beside the library} -body {
   glob -nocomplain -directory $lib_folder *.tmp*
 } -result {}

@@ -177,10 +177,11 @@ test liberty-library-name {a library name that would break its string or path fa
   hand_setup
   file delete -force $lib_path
 } -body {
-  list [join [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library {a"b} } a\"b] |] \
+  list [string equal [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path \
+                                   -library {a"b} } {a"b}] [list 504 {a"b}]] \
     [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library ../up }] \
     [file exists $lib_path]
-} -result {{504|a"b} 504 0}
+} -result {1 504 0}
 
 test liberty-library-name-plain {a plain library name is written as given} -setup {
   hand_setup

@@ -179,7 +179,7 @@ test liberty-library-name {a library name that would break its string or path fa
 } -body {
   list [string equal [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path \
                                    -library {a"b} } {a"b}] [list 504 {a"b}]] \
-    [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library ../up }] \
+    [failure { rcwdrv::write_liberty -corner tt_025C_1v80 -kit sky130A -file $lib_path -library sub/name }] \
     [file exists $lib_path]
 } -result {1 504 0}
 

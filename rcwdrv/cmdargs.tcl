@@ -27,7 +27,10 @@ proc rcwdrv::cmd_usage { cmd } {
 
 proc rcwdrv::help { {pattern *} } {
   variable cmd_args
-  set lines {}
+  set lines [list \
+      "Lengths are in um, resistance in ohm, capacitance in F and times in s." \
+      "The report_* commands print in customary units and return SI values." \
+      ""]
   foreach cmd [lsort [array names cmd_args $pattern]] {
     lappend lines [cmd_usage $cmd]
   }

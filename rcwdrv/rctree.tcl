@@ -48,6 +48,14 @@ proc rcwdrv::check_nonnegative_float { cmd key value } {
 # RC tree
 ################################################################
 
+rcwdrv::define_cmd_args "rc_tree" {root_node}
+rcwdrv::define_cmd_args "rc_tree_nodes" {tree}
+rcwdrv::define_cmd_args "rc_tree_add_resistor" {tree_var from_node to_node ohms}
+rcwdrv::define_cmd_args "rc_tree_add_capacitance" {tree_var node farads}
+rcwdrv::define_cmd_args "rc_tree_add_segment" {tree_var from_node to_node ohms farads sections}
+rcwdrv::define_cmd_args "rc_tree_spice" {tree element_prefix}
+rcwdrv::define_cmd_args "elmore" {tree}
+
 # The order list holds every node after its parent, so one pass from the
 # end sums the capacitance below each node and one pass from the start
 # adds up the delays.

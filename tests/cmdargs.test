@@ -101,6 +101,24 @@ test cmdargs-help-usage {help gives each command with its usage} -body {
        [string match "*write_liberty -corner corner_name*" $text]
 } -result {1 1}
 
+test cmdargs-help-units {help states the units first} -body {
+  lrange [split [rcwdrv::help] "\n"] 0 1
+} -result {{Lengths are in um, resistance in ohm, capacitance in F and times in s.}\
+  {The report_* commands print in customary units and return SI values.}}
+
+test cmdargs-help-rc-tree {help lists the RC tree commands with their usage} -body {
+  set lines [split [rcwdrv::help] "\n"]
+  lmap line {
+    "rc_tree root_node"
+    "rc_tree_nodes tree"
+    "rc_tree_add_resistor tree_var from_node to_node ohms"
+    "rc_tree_add_capacitance tree_var node farads"
+    "rc_tree_add_segment tree_var from_node to_node ohms farads sections"
+    "rc_tree_spice tree element_prefix"
+    "elmore tree"
+  } { expr {$line in $lines} }
+} -result {1 1 1 1 1 1 1}
+
 # The loader runs at global level, so it must leave the caller's own
 # variables as they were.
 test cmdargs-load-keeps-globals {loading the package keeps global variables} -setup {
@@ -130,5 +148,36 @@ test cmdargs-commands-resolve {each listed command resolves to a procedure} -bod
   }
   set broken
 } -result {}
+
+# OpenSTA has a command of its own for none of the package's names, and
+# an RC tree built through the global names inside a procedure reaches
+# the procedure's variable. Two 50 ohm sections of 0.5 fF and 1 fF at the
+# far end give 50 * 1.75 fF + 50 * 1.25 fF = 150 fs.
+set sta_alias_script [string map [list @root@ [list [file dirname $rcwtest::tests]]] {
+set before [info commands ::*]
+lappend auto_path @root@
+package require rcwdrv
+set shadowed {}
+foreach command [lsort [array names rcwdrv::cmd_args]] {
+  if { "::$command" in $before || [interp alias {} ::$command] ne "rcwdrv::$command" } {
+    lappend shadowed $command
+  }
+}
+puts "shadowed: $shadowed"
+proc far_delay {} {
+  set tree [rc_tree in]
+  rc_tree_add_segment tree in far 100 1e-15 2
+  rc_tree_add_capacitance tree far 1e-15
+  return [dict get [elmore $tree] far]
+}
+puts [format "far delay: %.6g" [far_delay]]
+}]
+
+test cmdargs-sta-commands {inside sta every command is the package's and the RC tree commands work} -setup {
+  set script [put_text [file join $rcwtest::scratch sta aliases.tcl] $sta_alias_script]
+} -body {
+  lassign [sta_run $script] status output
+  list $status [regexp -inline -line {^shadowed:.*$} $output] [regexp -inline -line {^far delay:.*$} $output]
+} -result {0 {{shadowed: }} {{far delay: 1.5e-13}}}
 
 cleanupTests

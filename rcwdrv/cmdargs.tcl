@@ -119,9 +119,18 @@ proc rcwdrv::require_keys { cmd keys_var names } {
 # Value checks
 ################################################################
 
+# Tcl reads Inf, NaN and an overflowing 1e999 as doubles, so a value is
+# also converted and checked for a finite result.
+proc rcwdrv::finite_number { value } {
+  if { ![string is double -strict $value] || [catch { expr {double($value)} } number] } {
+    return 0
+  }
+  return [expr {abs($number) < Inf}]
+}
+
 proc rcwdrv::check_float { cmd key value } {
-  if { ![string is double -strict $value] } {
-    fail 106 "$cmd $key must be a number, not '$value'."
+  if { ![finite_number $value] } {
+    fail 106 "$cmd $key must be a finite number, not '$value'."
   }
   return $value
 }

@@ -317,14 +317,14 @@ proc rcwdrv::parse_tech_lef { path } {
         }
       }
       WIDTH {
-        dict set layer width [lef_number $path $number $tokens 1]
+        dict set layer width [lef_number $path $number $tokens 1 positive]
       }
       THICKNESS {
-        dict set layer thickness [lef_number $path $number $tokens 1]
+        dict set layer thickness [lef_number $path $number $tokens 1 positive]
       }
       RESISTANCE {
         if { [lindex $tokens 1] eq "RPERSQ" } {
-          dict set layer rsheet [lef_number $path $number $tokens 2]
+          dict set layer rsheet [lef_number $path $number $tokens 2 positive]
         } else {
           dict set layer cut_resistance [lef_number $path $number $tokens 1]
         }
@@ -358,13 +358,18 @@ proc rcwdrv::parse_tech_lef { path } {
   return $kept
 }
 
-proc rcwdrv::lef_number { path number tokens index } {
+# A width, thickness or sheet resistance of zero is refused, while a cut
+# or a fringe may have none.
+proc rcwdrv::lef_number { path number tokens index {least zero} } {
   set value [lindex $tokens $index]
-  if { ![string is double -strict $value] || [llength $tokens] != $index + 1 } {
-    fail 616 "$path:$number: '[join $tokens { }]' does not end in one number."
+  if { ![finite_number $value] || [llength $tokens] != $index + 1 } {
+    fail 616 "$path:$number: '[join $tokens { }]' does not end in one finite number."
   }
   if { $value < 0 } {
     fail 617 "$path:$number: '[join $tokens { }]' is negative."
+  }
+  if { $least eq "positive" && $value == 0 } {
+    fail 628 "$path:$number: '[join $tokens { }]' must be greater than zero."
   }
   return [expr {double($value)}]
 }
@@ -432,15 +437,15 @@ proc rcwdrv::parse_itf { path } {
     switch -- $kind {
       DIELECTRIC {
         lappend stack [list dielectric $name \
-            [itf_value $path $first $fields THICKNESS] [itf_value $path $first $fields ER]]
+            [itf_value $path $first $fields THICKNESS] [itf_value $path $first $fields ER positive]]
       }
       CONDUCTOR {
-        set thickness [itf_value $path $first $fields THICKNESS]
+        set thickness [itf_value $path $first $fields THICKNESS positive]
         lappend stack [list conductor $name $thickness]
         if { ![dict exists $fields LAYER_TYPE] } {
           dict set conductors $name [dict create \
-              rsheet [itf_value $path $first $fields RPSQ] \
-              width [itf_value $path $first $fields WMIN] \
+              rsheet [itf_value $path $first $fields RPSQ positive] \
+              width [itf_value $path $first $fields WMIN positive] \
               thickness $thickness]
         }
       }
@@ -470,13 +475,18 @@ proc rcwdrv::itf_fields { path number body } {
   return $fields
 }
 
-proc rcwdrv::itf_value { path number fields key } {
+# A via may have no resistance, while a conductor's width, thickness and
+# sheet resistance and a dielectric's permittivity must be positive.
+proc rcwdrv::itf_value { path number fields key {least zero} } {
   if { ![dict exists $fields $key] } {
     fail 625 "$path:$number: $key is missing."
   }
   set value [dict get $fields $key]
-  if { ![string is double -strict $value] || $value < 0 } {
-    fail 626 "$path:$number: $key=$value is not a number of at least zero."
+  if { ![finite_number $value] || $value < 0 } {
+    fail 626 "$path:$number: $key=$value is not a finite number of at least zero."
+  }
+  if { $least eq "positive" && $value == 0 } {
+    fail 627 "$path:$number: $key=$value must be greater than zero."
   }
   return [expr {double($value)}]
 }
@@ -571,8 +581,8 @@ proc rcwdrv::parse_magic_rules { path } {
         continue
       }
     }
-    if { ![string is double -strict $value] } {
-      fail 633 "$path:$number: '$line' has '$value' where a number belongs."
+    if { ![finite_number $value] } {
+      fail 633 "$path:$number: '$line' has '$value' where a finite number belongs."
     }
     # a later rule for the same type replaces the earlier, as in Magic
     foreach type [split $types ","] {
@@ -665,8 +675,8 @@ proc rcwdrv::model_coefficients { path number values parameters } {
     if { ![string is double -strict $value] && [dict exists $parameters $name] } {
       set value [string trim [dict get $parameters $name] "{} "]
     }
-    if { ![string is double -strict $value] } {
-      fail 642 "$path:$number: $key = [dict get $values $key] is not a number."
+    if { ![finite_number $value] } {
+      fail 642 "$path:$number: $key = [dict get $values $key] is not a finite number."
     }
     dict set result $key [expr {double($value)}]
   }

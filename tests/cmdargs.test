@@ -58,6 +58,17 @@ test cmdargs-float-word {a word where a number is wanted fails} -body {
   failure { rcwdrv::check_float case_cmd -voltage high } -voltage 'high'
 } -result {106 -voltage 'high'}
 
+test cmdargs-float-finite {Inf, NaN and numbers past the double range fail, the largest double passes} -body {
+  list {*}[lmap value {Inf -inf NaN 1e999 -1.8e308} {
+    failure { rcwdrv::check_float case_cmd -length $value } -length '$value'
+  }] [rcwdrv::check_float case_cmd -length 1.7e308] [rcwdrv::check_float case_cmd -length -1.7e308]
+} -result {{106 -length 'Inf'} {106 -length '-inf'} {106 -length 'NaN'} {106 -length '1e999'}\
+  {106 -length '-1.8e308'} 1.7e308 -1.7e308}
+
+test cmdargs-positive-infinite {Inf is not a positive number either} -body {
+  failure { rcwdrv::check_positive_float case_cmd -voltage Inf } -voltage 'Inf'
+} -result {106 -voltage 'Inf'}
+
 test cmdargs-positive-zero {zero is not a positive number} -body {
   failure { rcwdrv::check_positive_float case_cmd -voltage 0 } -voltage
 } -result {107 -voltage}

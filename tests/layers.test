@@ -16,6 +16,32 @@ proc layer_field { kit_name layer field } {
   return [dict get [rcwdrv::get_layer "test" $kit_name $layer] $field]
 }
 
+# one text of a case file changed
+proc case_variant { case name from to } {
+  set text [file_text [case $case]]
+  set changed [string map [list $from $to] $text]
+  if { $changed eq $text } {
+    error "case_variant $name: no '$from' in $case"
+  }
+  return [put_text [file join $rcwtest::scratch $name[file extension $case]] $changed]
+}
+
+# names in a folder, hidden ones too
+proc folder_entries { folder } {
+  set names {}
+  foreach name [glob -nocomplain -tails -directory $folder * .*] {
+    if { $name ni {. ..} } {
+      lappend names $name
+    }
+  }
+  return [lsort $names]
+}
+
+# layers and reference values of a kit, whether or not they exist
+proc layer_state { kit_name } {
+  list [array get rcwdrv::layers $kit_name] [array get rcwdrv::layer_reference $kit_name]
+}
+
 ################################################################
 # Technology LEF
 ################################################################
@@ -85,6 +111,25 @@ test layers-lef-misnamed-end {an END under another name names that line} -body {
   failure { rcwdrv::parse_tech_lef [case tech_misnamed.lef] } tech_misnamed.lef:8 "END m2"
 } -result {613 tech_misnamed.lef:8 {END m2}}
 
+test layers-lef-infinite {a width of Inf or an overflowing number names the line} -body {
+  list [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_inf "WIDTH 0.16 ;" "WIDTH Inf ;"] } \
+          tech_inf.lef:20 Inf] \
+    [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_huge "RPERSQ 0.135" "RPERSQ 1e999"] } \
+       tech_huge.lef:27 1e999]
+} -result {{616 tech_inf.lef:20 Inf} {616 tech_huge.lef:27 1e999}}
+
+test layers-lef-zero-width {a routing width, thickness or sheet resistance of zero names the line} -body {
+  list [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_width0 "WIDTH 0.16 ;" "WIDTH 0 ;"] } \
+          tech_width0.lef:20 "WIDTH 0"] \
+    [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_thick0 "THICKNESS 0.4" "THICKNESS 0.0"] } \
+       tech_thick0.lef:26 "THICKNESS 0.0"] \
+    [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_rsheet0 "RPERSQ 0.135" "RPERSQ 0"] } \
+       tech_rsheet0.lef:27 "RPERSQ 0"] \
+    [dict get [rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_width_small "WIDTH 0.16 ;" "WIDTH 1e-6 ;"]] \
+       m1 width]
+} -result {{628 tech_width0.lef:20 {WIDTH 0}} {628 tech_thick0.lef:26 {THICKNESS 0.0}}\
+  {628 tech_rsheet0.lef:27 {RPERSQ 0}} 1e-6}
+
 ################################################################
 # ITF
 ################################################################
@@ -125,6 +170,30 @@ test layers-itf-zero {a via of zero resistance is read} -body {
   dict get $vias V1
 } -result {cut_resistance 0.0}
 
+test layers-itf-wmin-zero {a conductor of zero minimum width names the line} -body {
+  failure { rcwdrv::parse_itf [case stack_wmin_zero.itf] } stack_wmin_zero.itf:5 WMIN=0
+} -result {627 stack_wmin_zero.itf:5 WMIN=0}
+
+test layers-itf-wmin-small {the least positive minimum width is read} -body {
+  lassign [rcwdrv::parse_itf [case_variant stack.itf stack_wmin_small "WMIN=0.16" "WMIN=1e-6"]] conductors
+  dict get $conductors M1 width
+} -result 1e-6
+
+test layers-itf-zero-fields {a conductor's RPSQ or THICKNESS and a dielectric's ER of zero name the line} -body {
+  list [failure { rcwdrv::parse_itf [case_variant stack.itf stack_rpsq0 "RPSQ=0.09" "RPSQ=0"] } \
+          stack_rpsq0.itf:4 RPSQ=0] \
+    [failure { rcwdrv::parse_itf [case_variant stack.itf stack_thick0 "THICKNESS=0.4 " "THICKNESS=0.0 "] } \
+       stack_thick0.itf:6 THICKNESS=0.0] \
+    [failure { rcwdrv::parse_itf [case_variant stack.itf stack_er0 "ER=4.1" "ER=0"] } stack_er0.itf:5 ER=0]
+} -result {{627 stack_rpsq0.itf:4 RPSQ=0} {627 stack_thick0.itf:6 THICKNESS=0.0} {627 stack_er0.itf:5 ER=0}}
+
+test layers-itf-infinite {a sheet resistance of NaN or Inf names the line} -body {
+  list [failure { rcwdrv::parse_itf [case_variant stack.itf stack_nan "RPSQ=0.09" "RPSQ=NaN"] } \
+          stack_nan.itf:4 RPSQ=NaN] \
+    [failure { rcwdrv::parse_itf [case_variant stack.itf stack_inf "RPSQ=0.09" "RPSQ=Inf"] } \
+       stack_inf.itf:4 RPSQ=Inf]
+} -result {{626 stack_nan.itf:4 RPSQ=NaN} {626 stack_inf.itf:4 RPSQ=Inf}}
+
 ################################################################
 # Magic rules
 ################################################################
@@ -144,6 +213,13 @@ test layers-magic-repeated {a later rule replaces the earlier and a rule over an
 test layers-magic-number {a rule value that is not a number names the line} -body {
   failure { rcwdrv::parse_magic_rules [case rules_number.tech] } rules_number.tech:18 39.5x5
 } -result {633 rules_number.tech:18 39.5x5}
+
+test layers-magic-infinite {a rule value of NaN or Inf names the line} -body {
+  list [failure { rcwdrv::parse_magic_rules [case_variant rules.tech rules_nan "metal1 35.015" "metal1 NaN"] } \
+          rules_nan.tech:17 NaN] \
+    [failure { rcwdrv::parse_magic_rules [case_variant rules.tech rules_inf "metal2 88 0.5" "metal2 -Inf 0.5"] } \
+       rules_inf.tech:12 -Inf]
+} -result {{633 rules_nan.tech:17 NaN} {633 rules_inf.tech:12 -Inf}}
 
 # Magic takes a contact's resistance from the last field, ignores the size
 # fields of the older form and passes over a contact without resistance.
@@ -205,6 +281,17 @@ test layers-resistor-garbled {a coefficient that is not a number names the line}
   lassign [dict get $models case_m6] line card
   failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_scope.spice:14 3.2e-3x
 } -result {642 resistor_scope.spice:14 3.2e-3x}
+
+test layers-resistor-infinite {a coefficient of Inf, given or by parameter, names the line} -body {
+  set path [case_variant resistor_models.spice resistor_inf "tc1m1 = 3.179e-3" "tc1m1 = inf"]
+  lassign [rcwdrv::parse_resistor_models $path] models parameters
+  lassign [dict get $models case_m1] line card
+  set by_parameter [failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_inf.spice:4 tc1]
+  set path [case_variant resistor_models.spice resistor_nan "tref = 30\n.model" "tref = NaN\n.model"]
+  lassign [rcwdrv::parse_resistor_models $path] models parameters
+  lassign [dict get $models case_m1] line card
+  list $by_parameter [failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_nan.spice:4 NaN]
+} -result {{642 resistor_inf.spice:4 tc1} {642 resistor_nan.spice:4 NaN}}
 
 test layers-resistor-no-model {a kit model missing from the file is named} -body {
   need_kit sky130A

@@ -169,18 +169,43 @@ proc rcwdrv::check_member { cmd what value known } {
 ################################################################
 
 # Writes under a temporary name and renames, so a reader never sees a
-# file in part.
+# file in part. A failed write removes its temporary file and any folder
+# it made.
 proc rcwdrv::write_file_atomic { path text } {
-  file mkdir [file dirname $path]
+  if { $path eq "" } {
+    fail 113 "cannot write a file without a name."
+  }
+  if { [file isdirectory $path] } {
+    fail 114 "cannot write $path: it is a folder."
+  }
+  set folder [file dirname $path]
+  set made ""
+  for {set parent $folder} {![file exists $parent]} {set parent [file dirname $parent]} {
+    set made $parent
+    if { [file dirname $parent] eq $parent } {
+      break
+    }
+  }
+
   set temporary "$path.tmp[pid]"
-  set stream [open $temporary w]
-  if { [catch { puts -nonewline $stream $text } message] } {
+  set stream ""
+  if { [catch {
+    file mkdir $folder
+    set stream [open $temporary w]
+    puts -nonewline $stream $text
     close $stream
-    file delete -force $temporary
+    set stream ""
+    file rename -force $temporary $path
+  } message] } {
+    if { $stream ne "" } {
+      catch { close $stream }
+    }
+    catch { file delete -force $temporary }
+    if { $made ne "" } {
+      catch { file delete -force $made }
+    }
     fail 111 "cannot write $path: $message"
   }
-  close $stream
-  file rename -force $temporary $path
 }
 
 proc rcwdrv::read_text { path {what file} } {

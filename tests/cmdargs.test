@@ -98,6 +98,51 @@ test cmdargs-atomic-write {an atomic write leaves the file and no temporary} -se
   list [file_text [file join $folder out.txt]] [glob -nocomplain -directory $folder *.tmp*]
 } -result [list "line\n" {}]
 
+test cmdargs-atomic-replace {an atomic write replaces an existing file} -setup {
+  set path [put_text [file join $rcwtest::scratch atomic_replace out.txt] "old\n"]
+} -body {
+  rcwdrv::write_file_atomic $path "new\n"
+  list [file_text $path] [glob -nocomplain -tails -directory [file dirname $path] *]
+} -result [list "new\n" out.txt]
+
+test cmdargs-atomic-folder {a write to a folder fails and leaves the folder empty} -setup {
+  set folder [file join $rcwtest::scratch atomic_folder]
+  file mkdir $folder
+} -body {
+  list [failure { rcwdrv::write_file_atomic $folder "line\n" } atomic_folder folder] \
+    [glob -nocomplain -directory $folder *] [glob -nocomplain -directory $rcwtest::scratch atomic_folder.*]
+} -result {{114 atomic_folder folder} {} {}}
+
+test cmdargs-atomic-empty {a write without a name fails before any file is made} -setup {
+  set folder [file join $rcwtest::scratch atomic_empty]
+  file mkdir $folder
+  set here [pwd]
+  cd $folder
+} -cleanup {
+  cd $here
+} -body {
+  list [failure { rcwdrv::write_file_atomic "" "line\n" } name] \
+    [lsort [glob -nocomplain -tails -directory $folder * .*]]
+} -result {{113 name} {. ..}}
+
+# The folders are made, then the temporary name is too long to open, so
+# the made folders must go again.
+test cmdargs-atomic-made-folders {a failed write removes the folders it made} -setup {
+  set top [file join $rcwtest::scratch atomic_made]
+  file mkdir $top
+} -body {
+  set path [file join $top new inner [string repeat x 300]]
+  list [failure { rcwdrv::write_file_atomic $path "line\n" } "cannot write"] \
+    [glob -nocomplain -tails -directory $top *]
+} -result {{111 {cannot write}} {}}
+
+test cmdargs-atomic-under-file {a write under a regular file fails numbered and leaves the file} -setup {
+  set blocker [put_text [file join $rcwtest::scratch atomic_blocker plain.txt] "text\n"]
+} -body {
+  list [failure { rcwdrv::write_file_atomic [file join $blocker out.txt] "line\n" } plain.txt] \
+    [glob -nocomplain -tails -directory [file dirname $blocker] *] [file_text $blocker]
+} -result [list {111 plain.txt} plain.txt "text\n"]
+
 test cmdargs-read-missing {reading a missing file fails naming it} -body {
   failure { rcwdrv::read_text [file join $rcwtest::scratch no_such.txt] } no_such.txt
 } -result {112 no_such.txt}

@@ -698,11 +698,16 @@ proc rcwdrv::temperature_factor { layer temperature {name "the layer"} } {
   return [expr {1.0 + [dict get $layer tc1] * $delta + [dict get $layer tc2] * $delta * $delta}]
 }
 
-# resistance and capacitance of a straight wire
+# resistance and capacitance of a straight wire no narrower than the
+# layer's minimum width
 proc rcwdrv::wire_values { cmd kit_name layer_name width length {temperature ""} } {
   set layer [routing_layer $cmd $kit_name $layer_name]
   check_positive_float $cmd -width $width
   check_positive_float $cmd -length $length
+  if { $width < [dict get $layer width] } {
+    fail 610 "$cmd: -width $width um is under the minimum width [dict get $layer width] um of layer\
+              $layer_name of kit $kit_name."
+  }
   set per_um [wire_resistance [dict get $layer rsheet] $width 1.0]
   set resistance [expr {$per_um * $length}]
   if { $temperature ne "" } {
@@ -715,8 +720,9 @@ proc rcwdrv::wire_values { cmd kit_name layer_name width length {temperature ""}
 rcwdrv::define_cmd_args "report_wire" {-layer name -length um [-width um] [-kit kit_name] \
                                          [-corner corner_name]}
 
-# Without -width the layer's default width is taken, and without -corner
-# the resistance is the one read from the kit at its reference temperature.
+# Without -width the layer's minimum width is taken, and without -corner
+# the resistance is the one read from the kit at the layer's reference
+# temperature.
 proc rcwdrv::report_wire { args } {
   parse_key_args "report_wire" args keys {-layer -length -width -kit -corner}
   check_argc_eq0 "report_wire" $args
@@ -724,11 +730,18 @@ proc rcwdrv::report_wire { args } {
   set kit_name [dict get [get_kit "report_wire" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
   set layer [routing_layer "report_wire" $kit_name $keys(-layer)]
   set width [expr {[info exists keys(-width)] ? $keys(-width) : [dict get $layer width]}]
-  set temperature ""
   if { [info exists keys(-corner)] } {
     set temperature [dict get [get_corner "report_wire" $kit_name $keys(-corner)] temperature]
+  } elseif { [dict exists $layer tref] } {
+    set temperature [dict get $layer tref]
+  } else {
+    fail 609 "report_wire: layer $keys(-layer) of kit $kit_name has no tref; set it with define_layer."
   }
-  return [wire_values "report_wire" $kit_name $keys(-layer) $width $keys(-length) $temperature]
+  set wire [wire_values "report_wire" $kit_name $keys(-layer) $width $keys(-length) $temperature]
+  puts [format "wire %s %s width %g um length %g um at %g C: R %.4g ohm, C %.4g fF" \
+          $kit_name $keys(-layer) $width $keys(-length) $temperature \
+          [dict get $wire resistance] [expr {[dict get $wire capacitance] * 1e15}]]
+  return $wire
 }
 
 ################################################################

@@ -373,6 +373,41 @@ test layers-wire-corner {a corner takes the resistance to its temperature} -body
     [near [dict get $wire capacitance] [expr {(25.7784e-18 * 0.14 + 2 * 40.567e-18) * 100}] 1e-9]
 } -result {ok ok}
 
+# met1 at its own width by hand: R = rsheet * L / W, C = (area_cap * W + 2 * edge_cap) * L
+test layers-report-wire-line {report_wire prints its line in ohm and fF at the layer's tref and returns SI} -setup {
+  layer_kit sky130A
+} -body {
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100]
+  list [near [dict get $wire resistance] [expr {0.125 * 100 / 0.14}] 1e-12] \
+    [near [dict get $wire capacitance] [expr {(25.7784e-18 * 0.14 + 2 * 40.567e-18) * 100}] 1e-12]
+} -output "wire sky130A met1 width 0.14 um length 100 um at 30 C: R 89.29 ohm, C 8.474 fF\n" -result {ok ok}
+
+test layers-report-wire-corner-line {report_wire at a corner prints the corner's temperature and width given} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_wire_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+} -body {
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100 -width 0.42 -corner case_wire_hot]
+  near [dict get $wire resistance] [expr {0.125 * 100 / 0.42 * (1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95)}] 1e-12
+} -output "wire sky130A met1 width 0.42 um length 100 um at 125 C: R 38.83 ohm, C 9.196 fF\n" -result ok
+
+test layers-width-minimum {a width under the layer's minimum names it, and the minimum itself is taken} -setup {
+  layer_kit sky130A
+} -body {
+  list [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 -width 0.1399 } 0.1399 0.14 met1] \
+    [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 -width 0.01 } 0.01 0.14] \
+    [near [dict get [rcwdrv::report_wire -kit sky130A -layer met1 -length 10 -width 0.14] resistance] \
+       [expr {0.125 * 10 / 0.14}] 1e-12]
+} -output "wire sky130A met1 width 0.14 um length 10 um at 30 C: R 8.929 ohm, C 0.8474 fF\n"\
+  -result {{610 0.1399 0.14 met1} {610 0.01 0.14} ok}
+
+test layers-length-infinite {a length of Inf, NaN or 1e999 names the option} -setup {
+  layer_kit sky130A
+} -body {
+  lmap length {Inf NaN 1e999 -Inf} {
+    failure { rcwdrv::report_wire -kit sky130A -layer met1 -length $length } -length '$length'
+  }
+} -result {{106 -length 'Inf'} {106 -length 'NaN'} {106 -length '1e999'} {106 -length '-Inf'}}
+
 ################################################################
 # define_layer
 ################################################################
@@ -490,6 +525,16 @@ test layers-json-no-layers {a kit whose layers were not read writes nothing} -bo
   set rcwdrv::layers(sky130A) $saved
   list $result [file exists $path]
 } -result {{608 read_layers} 0}
+
+test layers-wire-no-tref {report_wire without a corner needs the layer's reference temperature} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  dict unset rcwdrv::layers(sky130A) met1 tref
+  failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } met1 tref
+} -result {609 met1 tref}
 
 ################################################################
 # Layer model against typed numbers

@@ -81,6 +81,8 @@ rcwdrv::define_cmd_args "read_kit" {kit_name [-pdk_root path]}
 proc rcwdrv::read_kit { args } {
   variable kits
   variable kit_table
+  variable layers
+  variable layer_reference
   parse_key_args "read_kit" args keys {-pdk_root}
   check_argc_eq1 "read_kit" $args
   set name [lindex $args 0]
@@ -126,6 +128,12 @@ proc rcwdrv::read_kit { args } {
   dict set kit root $folder
   dict set kit header [read_liberty_header [dict get $kit liberty]]
   dict set kit corners {}
+
+  # The layers came from the old root's files, so they go with it.
+  if { [info exists kits($name)]
+       && [file normalize [dict get $kits($name) root]] ne [file normalize $folder] } {
+    unset -nocomplain layers($name) layer_reference($name)
+  }
   set kits($name) $kit
   variable current_kit $name
   progress "kit $name from $folder"

@@ -12,7 +12,8 @@ namespace eval rcwdrv {
   # subcircuit model without a reference temperature of its own uses this.
   variable spice_nominal_temperature 27.0
 
-  variable layer_keys {type rsheet area_cap edge_cap width thickness cut_resistance tc1 tc2 tref}
+  variable layer_keys     {type rsheet area_cap edge_cap width thickness cut_resistance tc1 tc2 tref}
+  variable routing_fields {rsheet area_cap edge_cap width tc1 tc2 tref}
 }
 
 ################################################################
@@ -24,10 +25,10 @@ rcwdrv::define_cmd_args "define_layer" {layer_name [-kit kit_name] [-rsheet ohms
                                           [-width um] [-thickness um] [-cut_resistance ohms] \
                                           [-tc1 per_kelvin] [-tc2 per_kelvin2] [-tref celsius]}
 
-# Sets a layer or overrides some of its values. A routing layer needs a
-# sheet resistance, both capacitances and a width before it can be used.
+# Sets a layer or overrides some of its values. A new layer must give
+# every value that write_layers needs.
 proc rcwdrv::define_layer { args } {
-  variable layers
+  variable routing_fields
   parse_key_args "define_layer" args keys {-kit -rsheet -area_cap -edge_cap -width -thickness \
                                              -cut_resistance -tc1 -tc2 -tref}
   check_argc_eq1 "define_layer" $args
@@ -54,17 +55,46 @@ proc rcwdrv::define_layer { args } {
     fail 602 "define_layer $name: no value given (usage: [cmd_usage define_layer])."
   }
   dict set values type [expr {[dict exists $values cut_resistance] ? "cut" : "routing"}]
-  set_layer $kit_name $name $values "define_layer"
+
+  set layer_set [kit_layer_set $kit_name]
+  if { ![dict exists $layer_set layers $name] && [dict get $values type] eq "routing" } {
+    set missing {}
+    foreach field $routing_fields {
+      if { ![dict exists $values $field] } {
+        lappend missing -$field
+      }
+    }
+    if { $missing ne {} } {
+      fail 618 "define_layer $name: kit $kit_name has no layer $name, so a new routing layer needs\
+                [join $missing {, }] as well."
+    }
+  }
+  merge_layer layer_set $kit_name $name $values "define_layer"
+  install_layer_set $kit_name $layer_set
   return $name
 }
 
-# merge into the kit's layer, keeping a record of each value's source
-proc rcwdrv::set_layer { kit_name name values source } {
+# The layers and reference values of a kit travel as one layer set, so a
+# reader builds the new set apart and installs it only when complete.
+proc rcwdrv::kit_layer_set { kit_name } {
   variable layers
-  if { ![info exists layers($kit_name)] } {
-    set layers($kit_name) [dict create]
-  }
-  set layer [expr {[dict exists $layers($kit_name) $name] ? [dict get $layers($kit_name) $name] : [dict create]}]
+  variable layer_reference
+  return [dict create \
+      layers [expr {[info exists layers($kit_name)] ? $layers($kit_name) : {}}] \
+      reference [expr {[info exists layer_reference($kit_name)] ? $layer_reference($kit_name) : {}}]]
+}
+
+proc rcwdrv::install_layer_set { kit_name layer_set } {
+  variable layers
+  variable layer_reference
+  set layers($kit_name) [dict get $layer_set layers]
+  set layer_reference($kit_name) [dict get $layer_set reference]
+}
+
+# merge into a layer of the set, keeping a record of each value's source
+proc rcwdrv::merge_layer { set_var kit_name name values source } {
+  upvar 1 $set_var layer_set
+  set layer [expr {[dict exists $layer_set layers $name] ? [dict get $layer_set layers $name] : [dict create]}]
   if { [dict exists $layer type] && [dict exists $values type]
        && [dict get $layer type] ne [dict get $values type] } {
     fail 603 "$source: layer $name of kit $kit_name is a [dict get $layer type] layer, not a\
@@ -76,16 +106,16 @@ proc rcwdrv::set_layer { kit_name name values source } {
       dict set layer sources $field $source
     }
   }
-  dict set layers($kit_name) $name $layer
+  dict set layer_set layers $name $layer
 }
 
 proc rcwdrv::layer_names { kit_name {type ""} } {
-  variable layers
-  if { ![info exists layers($kit_name)] } {
-    return {}
-  }
+  return [set_layer_names [dict get [kit_layer_set $kit_name] layers] $type]
+}
+
+proc rcwdrv::set_layer_names { kit_layers {type ""} } {
   set names {}
-  dict for {name layer} $layers($kit_name) {
+  dict for {name layer} $kit_layers {
     if { $type eq "" || ([dict exists $layer type] && [dict get $layer type] eq $type) } {
       lappend names $name
     }
@@ -94,20 +124,27 @@ proc rcwdrv::layer_names { kit_name {type ""} } {
 }
 
 proc rcwdrv::get_layer { cmd kit_name name } {
-  variable layers
-  if { ![info exists layers($kit_name)] || ![dict exists $layers($kit_name) $name] } {
-    set known [layer_names $kit_name]
+  return [find_layer $cmd $kit_name [dict get [kit_layer_set $kit_name] layers] $name]
+}
+
+proc rcwdrv::find_layer { cmd kit_name kit_layers name } {
+  if { ![dict exists $kit_layers $name] } {
+    set known [set_layer_names $kit_layers]
     fail 604 "$cmd: unknown layer '$name' of kit $kit_name; layers:\
               [expr {$known eq {} ? {none (read_layers first)} : [join $known {, }]}]."
   }
-  return [dict get $layers($kit_name) $name]
+  return [dict get $kit_layers $name]
 }
 
 proc rcwdrv::routing_layer { cmd kit_name name } {
-  set layer [get_layer $cmd $kit_name $name]
+  return [find_routing_layer $cmd $kit_name [dict get [kit_layer_set $kit_name] layers] $name]
+}
+
+proc rcwdrv::find_routing_layer { cmd kit_name kit_layers name } {
+  set layer [find_layer $cmd $kit_name $kit_layers $name]
   if { [dict get $layer type] ne "routing" } {
     fail 605 "$cmd: layer $name of kit $kit_name is a cut layer; routing layers:\
-              [join [layer_names $kit_name routing] {, }]."
+              [join [set_layer_names $kit_layers routing] {, }]."
   }
   foreach field {rsheet area_cap edge_cap width} {
     if { ![dict exists $layer $field] } {
@@ -125,38 +162,35 @@ rcwdrv::define_cmd_args "read_layers" {[-kit kit_name]}
 
 # Each kit reads its resistance and capacitance from the sources named in
 # its kit table, and its temperature coefficients from its own metal
-# resistor models.
+# resistor models. The layers are built apart and replace the kit's only
+# when every source has been read and checked.
 proc rcwdrv::read_layers { args } {
-  variable layers
-  variable layer_reference
   parse_key_args "read_layers" args keys {-kit}
   check_argc_eq0 "read_layers" $args
   set kit [get_kit "read_layers" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
   set kit_name [dict get $kit name]
-  set layers($kit_name) [dict create]
-  set layer_reference($kit_name) [dict create]
+  set layer_set [dict create layers {} reference {}]
 
   switch -- [dict get $kit layer_source] {
     lef {
-      read_tech_lef [dict get $kit tech_lef] -kit $kit_name
+      add_tech_lef layer_set [dict get $kit tech_lef] $kit_name 0
     }
     itf {
-      read_itf [dict get $kit itf] -kit $kit_name
-      read_magic_rules [dict get $kit magic_rules] -kit $kit_name
-      read_tech_lef [dict get $kit tech_lef] -kit $kit_name -reference
+      add_itf layer_set [dict get $kit itf] $kit_name
+      add_magic_rules layer_set [dict get $kit magic_rules] $kit
+      add_tech_lef layer_set [dict get $kit tech_lef] $kit_name 1
     }
   }
-  read_resistor_models [dict get $kit resistor_models] -kit $kit_name
+  add_resistor_models layer_set [dict get $kit resistor_models] $kit
 
   # only the kit's routing and cut layers
-  set wanted [concat [dict keys [dict get $kit routing_layers]] [dict keys [dict get $kit cut_layers]]]
+  set found [dict get $layer_set layers]
   set kept [dict create]
-  foreach name $wanted {
-    dict set kept $name [get_layer "read_layers" $kit_name $name]
+  foreach name [concat [dict keys [dict get $kit routing_layers]] [dict keys [dict get $kit cut_layers]]] {
+    dict set kept $name [find_layer "read_layers" $kit_name $found $name]
   }
-  set layers($kit_name) $kept
   foreach name [dict keys [dict get $kit routing_layers]] {
-    routing_layer "read_layers" $kit_name $name
+    find_routing_layer "read_layers" $kit_name $kept $name
     foreach field {tc1 tc2 tref} {
       if { ![dict exists $kept $name $field] } {
         fail 607 "read_layers: kit $kit_name has no $field for layer $name in\
@@ -169,6 +203,8 @@ proc rcwdrv::read_layers { args } {
       fail 606 "read_layers: cut layer $name of kit $kit_name has no resistance."
     }
   }
+  dict set layer_set layers $kept
+  install_layer_set $kit_name $layer_set
   progress "layers $kit_name: [join [dict keys [dict get $kit routing_layers]] { }]"
   return [dict keys $kept]
 }
@@ -190,17 +226,23 @@ rcwdrv::define_cmd_args "read_tech_lef" {path [-kit kit_name] [-reference]}
 # UNITS say otherwise, and lengths in microns. With -reference the values
 # are kept for the report only.
 proc rcwdrv::read_tech_lef { args } {
-  variable layer_reference
   parse_key_args "read_tech_lef" args keys {-kit} flags {-reference}
   check_argc_eq1 "read_tech_lef" $args
-  set path [lindex $args 0]
   set kit_name [dict get [get_kit "read_tech_lef" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
+  set layer_set [kit_layer_set $kit_name]
+  set names [add_tech_lef layer_set [lindex $args 0] $kit_name $flags(-reference)]
+  install_layer_set $kit_name $layer_set
+  return $names
+}
+
+proc rcwdrv::add_tech_lef { set_var path kit_name reference } {
+  upvar 1 $set_var layer_set
   set found [parse_tech_lef $path]
   dict for {name values} $found {
-    if { $flags(-reference) } {
-      dict set layer_reference($kit_name) $name lef $values
+    if { $reference } {
+      dict set layer_set reference $name lef $values
     } else {
-      set_layer $kit_name $name $values "tech LEF $path"
+      merge_layer layer_set $kit_name $name $values "tech LEF $path"
     }
   }
   return [dict keys $found]
@@ -384,17 +426,24 @@ rcwdrv::define_cmd_args "read_itf" {path [-kit kit_name]}
 # and the resistance of each via. The dielectric stack is kept for the
 # isolated-line hand calculation.
 proc rcwdrv::read_itf { args } {
-  variable layer_reference
   lassign [reader_arguments "read_itf" $args] path kit
   set kit_name [dict get $kit name]
+  set layer_set [kit_layer_set $kit_name]
+  set names [add_itf layer_set $path $kit_name]
+  install_layer_set $kit_name $layer_set
+  return $names
+}
+
+proc rcwdrv::add_itf { set_var path kit_name } {
+  upvar 1 $set_var layer_set
   lassign [parse_itf $path] conductors vias stack
   dict for {name values} $conductors {
-    set_layer $kit_name $name [dict merge {type routing} $values] "ITF $path"
+    merge_layer layer_set $kit_name $name [dict merge {type routing} $values] "ITF $path"
   }
   dict for {name values} $vias {
-    set_layer $kit_name $name [dict merge {type cut} $values] "ITF $path"
+    merge_layer layer_set $kit_name $name [dict merge {type cut} $values] "ITF $path"
   }
-  dict set layer_reference($kit_name) stack $stack
+  dict set layer_set reference stack $stack
   return [concat [dict keys $conductors] [dict keys $vias]]
 }
 
@@ -502,8 +551,16 @@ rcwdrv::define_cmd_args "read_magic_rules" {path [-kit kit_name]}
 # resistance in milliohms a square and contacts in milliohms. Capacitance
 # is taken into the layers and Magic's resistances are kept for the report.
 proc rcwdrv::read_magic_rules { args } {
-  variable layer_reference
   lassign [reader_arguments "read_magic_rules" $args] path kit
+  set kit_name [dict get $kit name]
+  set layer_set [kit_layer_set $kit_name]
+  set rules [add_magic_rules layer_set $path $kit]
+  install_layer_set $kit_name $layer_set
+  return $rules
+}
+
+proc rcwdrv::add_magic_rules { set_var path kit } {
+  upvar 1 $set_var layer_set
   set kit_name [dict get $kit name]
   set rules [parse_magic_rules $path]
 
@@ -512,16 +569,16 @@ proc rcwdrv::read_magic_rules { args } {
       if { ![dict exists $rules $rule $type] } {
         fail 631 "$path: no default$rule for $type (layer $name) in the typical variant."
       }
-      set_layer $kit_name $name [dict create type routing \
+      merge_layer layer_set $kit_name $name [dict create type routing \
           $field [expr {[dict get $rules $rule $type] * $scale}]] "Magic rules $path"
     }
     if { [dict exists $rules resist $type] } {
-      dict set layer_reference($kit_name) $name magic rsheet [expr {[dict get $rules resist $type] * 1e-3}]
+      dict set layer_set reference $name magic rsheet [expr {[dict get $rules resist $type] * 1e-3}]
     }
   }
   dict for {name type} [dict get $kit cut_layers] {
     if { [dict exists $rules contact $type] } {
-      dict set layer_reference($kit_name) $name magic cut_resistance \
+      dict set layer_set reference $name magic cut_resistance \
           [expr {[dict get $rules contact $type] * 1e-3}]
     }
   }
@@ -602,8 +659,17 @@ rcwdrv::define_cmd_args "read_resistor_models" {path [-kit kit_name]}
 # names; a subcircuit (ihp-sg13g2 Rparasitic) gives TC1 and TC2 on its
 # .param line and has ngspice's nominal temperature as reference.
 proc rcwdrv::read_resistor_models { args } {
-  variable spice_nominal_temperature
   lassign [reader_arguments "read_resistor_models" $args] path kit
+  set kit_name [dict get $kit name]
+  set layer_set [kit_layer_set $kit_name]
+  set names [add_resistor_models layer_set $path $kit]
+  install_layer_set $kit_name $layer_set
+  return $names
+}
+
+proc rcwdrv::add_resistor_models { set_var path kit } {
+  variable spice_nominal_temperature
+  upvar 1 $set_var layer_set
   set kit_name [dict get $kit name]
   lassign [parse_resistor_models $path] models parameters
   dict for {name model} [dict get $kit resistor_models_of] {
@@ -615,7 +681,8 @@ proc rcwdrv::read_resistor_models { args } {
     if { ![dict exists $values tref] } {
       dict set values tref $spice_nominal_temperature
     }
-    set_layer $kit_name $name [dict merge {type routing} $values] "resistor model $model in $path"
+    merge_layer layer_set $kit_name $name [dict merge {type routing} $values] \
+        "resistor model $model in $path"
   }
   return [dict keys $models]
 }
@@ -751,8 +818,6 @@ proc rcwdrv::report_wire { args } {
 rcwdrv::define_cmd_args "write_layers" {path -corner corner_name [-kit kit_name]}
 
 proc rcwdrv::write_layers { args } {
-  variable layers
-  variable layer_reference
   package require json::write
   parse_key_args "write_layers" args keys {-corner -kit}
   check_argc_eq1 "write_layers" $args
@@ -765,9 +830,10 @@ proc rcwdrv::write_layers { args } {
     fail 608 "write_layers: kit $kit_name has no routing layer; run read_layers first."
   }
 
+  set layer_set [kit_layer_set $kit_name]
   set entries {}
   foreach name [layer_names $kit_name] {
-    set layer [dict get $layers($kit_name) $name]
+    set layer [dict get $layer_set layers $name]
     set fields [list type [json::write string [dict get $layer type]]]
     if { [dict get $layer type] eq "routing" } {
       routing_layer "write_layers" $kit_name $name
@@ -795,8 +861,8 @@ proc rcwdrv::write_layers { args } {
       lappend sources $field [json::write string $source]
     }
     lappend fields sources [json::write object {*}$sources]
-    set reference [expr {[dict exists $layer_reference($kit_name) $name] \
-                           ? [dict get $layer_reference($kit_name) $name] : {}}]
+    set reference [expr {[dict exists $layer_set reference $name] \
+                           ? [dict get $layer_set reference $name] : {}}]
     if { $reference ne {} } {
       lappend fields reported_beside [reference_json $reference]
     }

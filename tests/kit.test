@@ -105,6 +105,96 @@ test kit-no-pdk-root {no PDK_ROOT and no -pdk_root fails} -setup {
 } -result {201 PDK_ROOT}
 
 ################################################################
+# Reading a kit again
+################################################################
+
+# A kit folder under root whose files link to the kit's own, except the
+# fields given in replace, which link to case files.
+proc kit_mirror { root name {replace {}} } {
+  set kit [dict get $rcwdrv::kit_table $name]
+  foreach field {netlist lef verilog liberty tech_lef itf magic_rules magic_rc resistor_models models osdi} {
+    foreach path [dict get $kit $field] {
+      set link [file join $root $name $path]
+      set target [expr {[dict exists $replace $field] ? [dict get $replace $field]
+                        : [file join $rcwtest::pdk_root $name $path]}]
+      file mkdir [file dirname $link]
+      file delete $link
+      file link -symbolic $link $target
+    }
+  }
+  return $root
+}
+
+proc kit_layers_read { name } {
+  need_kit $name
+  if { [rcwdrv::layer_names $name routing] eq {} } {
+    rcwdrv::read_layers -kit $name
+  }
+}
+
+# every kit, the current kit and the layers of both kits
+proc kit_state {} {
+  list [array get rcwdrv::kits] $rcwdrv::current_kit \
+    [array get rcwdrv::layers] [array get rcwdrv::layer_reference]
+}
+
+proc restore_kit_state { state } {
+  lassign $state kits current layers reference
+  array unset rcwdrv::kits
+  array set rcwdrv::kits $kits
+  set rcwdrv::current_kit $current
+  array unset rcwdrv::layers
+  array set rcwdrv::layers $layers
+  array unset rcwdrv::layer_reference
+  array set rcwdrv::layer_reference $reference
+}
+
+test kit-reread-other-root {a kit read from another root drops its layers and keeps the other kit's} -setup {
+  kit_layers_read sky130A
+  kit_layers_read ihp-sg13g2
+  set saved [kit_state]
+  set root [kit_mirror [file join $rcwtest::scratch mirror_pdk] sky130A]
+  set other [list [array get rcwdrv::layers ihp-sg13g2] [array get rcwdrv::layer_reference ihp-sg13g2]]
+} -cleanup {
+  restore_kit_state $saved
+} -body {
+  rcwdrv::read_kit sky130A -pdk_root $root
+  list [dict get $rcwdrv::kits(sky130A) root] [rcwdrv::layer_names sky130A] \
+    [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } read_layers] \
+    [expr {[list [array get rcwdrv::layers ihp-sg13g2] [array get rcwdrv::layer_reference ihp-sg13g2]]
+           eq $other}]
+} -output "*kit sky130A*" -match glob \
+  -result [list [file join $rcwtest::scratch mirror_pdk sky130A] {} {604 read_layers} 1]
+
+test kit-reread-same-root {a kit read again from its own root keeps its layers} -setup {
+  kit_layers_read sky130A
+  set saved [kit_state]
+  set layers [array get rcwdrv::layers sky130A]
+} -cleanup {
+  restore_kit_state $saved
+} -body {
+  rcwdrv::read_kit sky130A -pdk_root $rcwtest::pdk_root
+  expr {[array get rcwdrv::layers sky130A] eq $layers}
+} -output "*kit sky130A*" -match glob -result 1
+
+# The Liberty header is read last, after every file has been found.
+test kit-read-failed {a read_kit that fails leaves every kit, corner and layer as it was} -setup {
+  kit_layers_read sky130A
+  kit_layers_read ihp-sg13g2
+  rcwdrv::define_corner case_kept -kit sky130A -process tt -voltage 1.8 -temperature 40
+  set saved [kit_state]
+  set rcwdrv::current_kit ihp-sg13g2
+  set before [kit_state]
+  set root [kit_mirror [file join $rcwtest::scratch garbled_pdk] sky130A \
+              [dict create liberty [case header_garbled.lib]]]
+} -cleanup {
+  restore_kit_state $saved
+} -body {
+  list [failure { rcwdrv::read_kit sky130A -pdk_root $root } garbled_pdk 1v80.lib:9:] \
+    [expr {[kit_state] eq $before}] [dict get [rcwdrv::get_corner test sky130A case_kept] temperature]
+} -result {{212 garbled_pdk 1v80.lib:9:} 1 40.0}
+
+################################################################
 # Corners
 ################################################################
 

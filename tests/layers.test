@@ -427,7 +427,8 @@ test layers-define-override {define_layer changes one value and keeps the others
   set rcwdrv::layers(sky130A) $saved
 } -body {
   need_kit sky130A
-  rcwdrv::define_layer case_override -kit sky130A -rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2
+  rcwdrv::define_layer case_override -kit sky130A -rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2 \
+    -tc1 3e-3 -tc2 0 -tref 25
   rcwdrv::define_layer case_override -kit sky130A -rsheet 0.2
   list [layer_field sky130A case_override rsheet] [layer_field sky130A case_override width] \
     [dict get [rcwdrv::get_layer test sky130A case_override] sources rsheet]
@@ -447,13 +448,77 @@ test layers-define-mixed {a cut resistance with a sheet resistance is refused} -
   failure { rcwdrv::define_layer case_mixed -kit sky130A -rsheet 0.1 -cut_resistance 4 } rsheet
 } -result {601 rsheet}
 
-test layers-define-incomplete {a routing layer without capacitance cannot make a wire} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+# Each routing value left out in turn; the failed define leaves the kit's
+# layers as they were and write_layers still works.
+test layers-define-incomplete {a new routing layer must give every value} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set before [layer_state sky130A]
+} -cleanup {
+  set rcwdrv::layers(sky130A) [lindex $before 0 1]
+} -body {
+  set full {-rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2 -tc1 3e-3 -tc2 0 -tref 25}
+  set results {}
+  foreach {key value} $full {
+    set given [dict remove $full $key]
+    lappend results [failure { rcwdrv::define_layer case_part -kit sky130A {*}$given } case_part $key]
+  }
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch after_define.json] -kit sky130A -corner case_hot]
+  list $results [expr {[layer_state sky130A] eq $before}] [file exists $path]
+} -result {{{618 case_part -rsheet} {618 case_part -area_cap} {618 case_part -edge_cap} {618 case_part -width}\
+  {618 case_part -tc1} {618 case_part -tc2} {618 case_part -tref}} 1 1}
+
+test layers-define-cut {a new cut layer needs only its resistance} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
   set rcwdrv::layers(sky130A) $saved
 } -body {
-  need_kit sky130A
-  rcwdrv::define_layer case_part -kit sky130A -rsheet 0.1 -width 0.2
+  rcwdrv::define_layer case_cut -kit sky130A -cut_resistance 3
+  list [layer_field sky130A case_cut type] [layer_field sky130A case_cut cut_resistance]
+} -result {cut 3.0}
+
+test layers-define-existing {one value of a read layer can be overridden} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  rcwdrv::define_layer met2 -kit sky130A -tc1 4e-3
+  list [layer_field sky130A met2 tc1] [layer_field sky130A met2 rsheet] \
+    [dict get [rcwdrv::get_layer test sky130A met2] sources tc1]
+} -result {0.004 0.125 define_layer}
+
+test layers-define-infinite {Inf, NaN and an overflowing number are refused and change nothing} -setup {
+  layer_kit sky130A
+  set before [layer_state sky130A]
+} -body {
+  list [failure { rcwdrv::define_layer met1 -kit sky130A -tc1 Inf } -tc1 'Inf'] \
+    [failure { rcwdrv::define_layer met1 -kit sky130A -tref NaN } -tref 'NaN'] \
+    [failure { rcwdrv::define_layer met1 -kit sky130A -rsheet 1e999 } -rsheet '1e999'] \
+    [expr {[layer_state sky130A] eq $before}]
+} -result {{106 -tc1 'Inf'} {106 -tref 'NaN'} {106 -rsheet '1e999'} 1}
+
+# A layer set by hand without its capacitance, as no command now makes it
+test layers-wire-incomplete {a routing layer without capacitance cannot make a wire} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  dict set rcwdrv::layers(sky130A) case_part {type routing rsheet 0.1 width 0.2 tc1 0 tc2 0 tref 25}
   failure { rcwdrv::wire_values test sky130A case_part 0.2 10 } area_cap
 } -result {606 area_cap}
+
+test layers-wire-no-tref {report_wire without a corner needs the layer's reference temperature} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  dict unset rcwdrv::layers(sky130A) met1 tref
+  failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } met1 tref
+} -result {609 met1 tref}
 
 ################################################################
 # Temperature
@@ -526,15 +591,115 @@ test layers-json-no-layers {a kit whose layers were not read writes nothing} -bo
   list $result [file exists $path]
 } -result {{608 read_layers} 0}
 
-test layers-wire-no-tref {report_wire without a corner needs the layer's reference temperature} -setup {
+test layers-json-folder {write_layers to an existing folder fails and leaves it as it was} -setup {
   layer_kit sky130A
-  set saved $rcwdrv::layers(sky130A)
-} -cleanup {
-  set rcwdrv::layers(sky130A) $saved
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set folder [file join $rcwtest::scratch json_folder]
+  file mkdir $folder
 } -body {
-  dict unset rcwdrv::layers(sky130A) met1 tref
-  failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } met1 tref
-} -result {609 met1 tref}
+  list [failure { rcwdrv::write_layers $folder -kit sky130A -corner case_hot } json_folder folder] \
+    [file isdirectory $folder] [folder_entries $folder] \
+    [glob -nocomplain -directory $rcwtest::scratch json_folder.tmp*]
+} -result {{114 json_folder folder} 1 {} {}}
+
+test layers-json-empty-name {write_layers to an empty name fails and leaves no temporary file} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set folder [file join $rcwtest::scratch json_empty]
+  file mkdir $folder
+  set here [pwd]
+  cd $folder
+} -cleanup {
+  cd $here
+} -body {
+  list [failure { rcwdrv::write_layers "" -kit sky130A -corner case_hot } name] \
+    [folder_entries $folder]
+} -result {{113 name} {}}
+
+# A regular file cannot hold a folder, which holds even for root.
+test layers-json-unwritable {write_layers under a regular file fails numbered and leaves nothing} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set folder [file join $rcwtest::scratch json_unwritable]
+  set blocker [put_text [file join $folder plain.txt] "text\n"]
+} -body {
+  list [failure { rcwdrv::write_layers [file join $blocker sub layers.json] -kit sky130A -corner case_hot } \
+          "cannot write" plain.txt] \
+    [folder_entries $folder] [file_text $blocker]
+} -result [list {111 {cannot write} plain.txt} plain.txt "text\n"]
+
+################################################################
+# Failed reads
+################################################################
+
+# met1 overridden first, so a read that installed anything would show.
+test layers-read-garbled-lef {a read_layers that fails leaves the layers before it and write_layers working} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set saved_kit $rcwdrv::kits(sky130A)
+  set saved [layer_state sky130A]
+  rcwdrv::define_layer met1 -kit sky130A -rsheet 0.2
+  set before [layer_state sky130A]
+} -cleanup {
+  set rcwdrv::kits(sky130A) $saved_kit
+  set rcwdrv::layers(sky130A) [lindex $saved 0 1]
+  set rcwdrv::layer_reference(sky130A) [lindex $saved 1 1]
+} -body {
+  dict set rcwdrv::kits(sky130A) tech_lef [case garbled.lef]
+  set result [failure { rcwdrv::read_layers -kit sky130A } sky130A]
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100]
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch after_garbled.json] -kit sky130A -corner case_hot]
+  list $result [expr {[layer_state sky130A] eq $before}] \
+    [near [dict get $wire resistance] [expr {0.2 * 100 / 0.14}] 1e-12] [file exists $path]
+} -output "wire sky130A met1 width 0.14 um length 100 um at 30 C: R 142.9 ohm, C 8.474 fF\n" \
+  -result {{604 sky130A} 1 ok 1}
+
+# The ITF is read before Magic's rules, so its Metal2 would be live had
+# the read installed as it went.
+test layers-read-garbled-rules {a read_layers failing after the ITF keeps the earlier Metal2} -setup {
+  layer_kit ihp-sg13g2
+  rcwdrv::define_corner case_hot -kit ihp-sg13g2 -process tt -voltage 1.2 -temperature 125
+  set saved_kit $rcwdrv::kits(ihp-sg13g2)
+  set saved [layer_state ihp-sg13g2]
+  rcwdrv::define_layer Metal2 -kit ihp-sg13g2 -rsheet 0.5
+  set before [layer_state ihp-sg13g2]
+} -cleanup {
+  set rcwdrv::kits(ihp-sg13g2) $saved_kit
+  set rcwdrv::layers(ihp-sg13g2) [lindex $saved 0 1]
+  set rcwdrv::layer_reference(ihp-sg13g2) [lindex $saved 1 1]
+} -body {
+  dict set rcwdrv::kits(ihp-sg13g2) magic_rules [case rules_number.tech]
+  set result [failure { rcwdrv::read_layers -kit ihp-sg13g2 } rules_number.tech]
+  set wire [rcwdrv::wire_values test ihp-sg13g2 Metal2 0.2 100]
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch after_rules.json] -kit ihp-sg13g2 \
+              -corner case_hot]
+  list $result [expr {[layer_state ihp-sg13g2] eq $before}] \
+    [near [dict get $wire resistance] [expr {0.5 * 100 / 0.2}] 1e-12] [file exists $path]
+} -result {{633 rules_number.tech} 1 ok 1}
+
+test layers-read-first-failed {a first read_layers that fails leaves the kit without layers} -setup {
+  layer_kit sky130A
+  set saved_kit $rcwdrv::kits(sky130A)
+  set saved [layer_state sky130A]
+  unset rcwdrv::layers(sky130A) rcwdrv::layer_reference(sky130A)
+} -cleanup {
+  set rcwdrv::kits(sky130A) $saved_kit
+  set rcwdrv::layers(sky130A) [lindex $saved 0 1]
+  set rcwdrv::layer_reference(sky130A) [lindex $saved 1 1]
+} -body {
+  dict set rcwdrv::kits(sky130A) tech_lef [case garbled.lef]
+  list [failure { rcwdrv::read_layers -kit sky130A }] [layer_state sky130A] \
+    [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } read_layers]
+} -result {604 {{} {}} {604 read_layers}}
+
+test layers-reader-failed {a single reader that fails installs nothing} -setup {
+  layer_kit ihp-sg13g2
+  set before [layer_state ihp-sg13g2]
+} -body {
+  list [failure { rcwdrv::read_itf [case stack_wmin_zero.itf] -kit ihp-sg13g2 } WMIN] \
+    [failure { rcwdrv::read_tech_lef [case tech_number.lef] -kit ihp-sg13g2 } tech_number.lef] \
+    [expr {[layer_state ihp-sg13g2] eq $before}]
+} -result {{627 WMIN} {616 tech_number.lef} 1}
 
 ################################################################
 # Layer model against typed numbers

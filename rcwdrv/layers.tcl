@@ -110,10 +110,10 @@ proc rcwdrv::merge_layer { set_var kit_name name values source } {
 }
 
 proc rcwdrv::layer_names { kit_name {type ""} } {
-  return [set_layer_names [dict get [kit_layer_set $kit_name] layers] $type]
+  return [layer_names_in [dict get [kit_layer_set $kit_name] layers] $type]
 }
 
-proc rcwdrv::set_layer_names { kit_layers {type ""} } {
+proc rcwdrv::layer_names_in { kit_layers {type ""} } {
   set names {}
   dict for {name layer} $kit_layers {
     if { $type eq "" || ([dict exists $layer type] && [dict get $layer type] eq $type) } {
@@ -129,7 +129,7 @@ proc rcwdrv::get_layer { cmd kit_name name } {
 
 proc rcwdrv::find_layer { cmd kit_name kit_layers name } {
   if { ![dict exists $kit_layers $name] } {
-    set known [set_layer_names $kit_layers]
+    set known [layer_names_in $kit_layers]
     fail 604 "$cmd: unknown layer '$name' of kit $kit_name; layers:\
               [expr {$known eq {} ? {none (read_layers first)} : [join $known {, }]}]."
   }
@@ -144,7 +144,7 @@ proc rcwdrv::find_routing_layer { cmd kit_name kit_layers name } {
   set layer [find_layer $cmd $kit_name $kit_layers $name]
   if { [dict get $layer type] ne "routing" } {
     fail 605 "$cmd: layer $name of kit $kit_name is a cut layer; routing layers:\
-              [join [set_layer_names $kit_layers routing] {, }]."
+              [join [layer_names_in $kit_layers routing] {, }]."
   }
   foreach field {rsheet area_cap edge_cap width} {
     if { ![dict exists $layer $field] } {

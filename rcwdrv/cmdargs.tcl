@@ -27,7 +27,10 @@ proc rcwdrv::cmd_usage { cmd } {
 
 proc rcwdrv::help { {pattern *} } {
   variable cmd_args
-  set lines {}
+  set lines [list \
+      "Lengths are in um, resistance in ohm, capacitance in F and times in s." \
+      "The report_* commands print in customary units and return SI values." \
+      ""]
   foreach cmd [lsort [array names cmd_args $pattern]] {
     lappend lines [cmd_usage $cmd]
   }
@@ -116,9 +119,18 @@ proc rcwdrv::require_keys { cmd keys_var names } {
 # Value checks
 ################################################################
 
+# Tcl reads Inf, NaN and an overflowing 1e999 as doubles, so a value is
+# also converted and checked for a finite result.
+proc rcwdrv::finite_number { value } {
+  if { ![string is double -strict $value] || [catch { expr {double($value)} } number] } {
+    return 0
+  }
+  return [expr {abs($number) < Inf}]
+}
+
 proc rcwdrv::check_float { cmd key value } {
-  if { ![string is double -strict $value] } {
-    fail 106 "$cmd $key must be a number, not '$value'."
+  if { ![finite_number $value] } {
+    fail 106 "$cmd $key must be a finite number, not '$value'."
   }
   return $value
 }
@@ -157,18 +169,43 @@ proc rcwdrv::check_member { cmd what value known } {
 ################################################################
 
 # Writes under a temporary name and renames, so a reader never sees a
-# file in part.
+# file in part. A failed write removes its temporary file and any folder
+# it made.
 proc rcwdrv::write_file_atomic { path text } {
-  file mkdir [file dirname $path]
+  if { $path eq "" } {
+    fail 113 "cannot write a file without a name."
+  }
+  if { [file isdirectory $path] } {
+    fail 114 "cannot write $path: it is a folder."
+  }
+  set folder [file dirname $path]
+  set made ""
+  for {set parent $folder} {![file exists $parent]} {set parent [file dirname $parent]} {
+    set made $parent
+    if { [file dirname $parent] eq $parent } {
+      break
+    }
+  }
+
   set temporary "$path.tmp[pid]"
-  set stream [open $temporary w]
-  if { [catch { puts -nonewline $stream $text } message] } {
+  set stream ""
+  if { [catch {
+    file mkdir $folder
+    set stream [open $temporary w]
+    puts -nonewline $stream $text
     close $stream
-    file delete -force $temporary
+    set stream ""
+    file rename -force $temporary $path
+  } message] } {
+    if { $stream ne "" } {
+      catch { close $stream }
+    }
+    catch { file delete -force $temporary }
+    if { $made ne "" } {
+      catch { file delete -force $made }
+    }
     fail 111 "cannot write $path: $message"
   }
-  close $stream
-  file rename -force $temporary $path
 }
 
 proc rcwdrv::read_text { path {what file} } {

@@ -16,6 +16,32 @@ proc layer_field { kit_name layer field } {
   return [dict get [rcwdrv::get_layer "test" $kit_name $layer] $field]
 }
 
+# one text of a case file changed
+proc case_variant { case name from to } {
+  set text [file_text [case $case]]
+  set changed [string map [list $from $to] $text]
+  if { $changed eq $text } {
+    error "case_variant $name: no '$from' in $case"
+  }
+  return [put_text [file join $rcwtest::scratch $name[file extension $case]] $changed]
+}
+
+# names in a folder, hidden ones too
+proc folder_entries { folder } {
+  set names {}
+  foreach name [glob -nocomplain -tails -directory $folder * .*] {
+    if { $name ni {. ..} } {
+      lappend names $name
+    }
+  }
+  return [lsort $names]
+}
+
+# layers and reference values of a kit, whether or not they exist
+proc layer_state { kit_name } {
+  list [array get rcwdrv::layers $kit_name] [array get rcwdrv::layer_reference $kit_name]
+}
+
 ################################################################
 # Technology LEF
 ################################################################
@@ -85,6 +111,25 @@ test layers-lef-misnamed-end {an END under another name names that line} -body {
   failure { rcwdrv::parse_tech_lef [case tech_misnamed.lef] } tech_misnamed.lef:8 "END m2"
 } -result {613 tech_misnamed.lef:8 {END m2}}
 
+test layers-lef-infinite {a width of Inf or an overflowing number names the line} -body {
+  list [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_inf "WIDTH 0.16 ;" "WIDTH Inf ;"] } \
+          tech_inf.lef:20 Inf] \
+    [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_huge "RPERSQ 0.135" "RPERSQ 1e999"] } \
+       tech_huge.lef:27 1e999]
+} -result {{616 tech_inf.lef:20 Inf} {616 tech_huge.lef:27 1e999}}
+
+test layers-lef-zero-width {a routing width, thickness or sheet resistance of zero names the line} -body {
+  list [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_width0 "WIDTH 0.16 ;" "WIDTH 0 ;"] } \
+          tech_width0.lef:20 "WIDTH 0"] \
+    [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_thick0 "THICKNESS 0.4" "THICKNESS 0.0"] } \
+       tech_thick0.lef:26 "THICKNESS 0.0"] \
+    [failure { rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_rsheet0 "RPERSQ 0.135" "RPERSQ 0"] } \
+       tech_rsheet0.lef:27 "RPERSQ 0"] \
+    [dict get [rcwdrv::parse_tech_lef [case_variant tech_layers.lef tech_width_small "WIDTH 0.16 ;" "WIDTH 1e-6 ;"]] \
+       m1 width]
+} -result {{628 tech_width0.lef:20 {WIDTH 0}} {628 tech_thick0.lef:26 {THICKNESS 0.0}}\
+  {628 tech_rsheet0.lef:27 {RPERSQ 0}} 1e-6}
+
 ################################################################
 # ITF
 ################################################################
@@ -125,6 +170,30 @@ test layers-itf-zero {a via of zero resistance is read} -body {
   dict get $vias V1
 } -result {cut_resistance 0.0}
 
+test layers-itf-wmin-zero {a conductor of zero minimum width names the line} -body {
+  failure { rcwdrv::parse_itf [case stack_wmin_zero.itf] } stack_wmin_zero.itf:5 WMIN=0
+} -result {627 stack_wmin_zero.itf:5 WMIN=0}
+
+test layers-itf-wmin-small {the least positive minimum width is read} -body {
+  lassign [rcwdrv::parse_itf [case_variant stack.itf stack_wmin_small "WMIN=0.16" "WMIN=1e-6"]] conductors
+  dict get $conductors M1 width
+} -result 1e-6
+
+test layers-itf-zero-fields {a conductor's RPSQ or THICKNESS and a dielectric's ER of zero name the line} -body {
+  list [failure { rcwdrv::parse_itf [case_variant stack.itf stack_rpsq0 "RPSQ=0.09" "RPSQ=0"] } \
+          stack_rpsq0.itf:4 RPSQ=0] \
+    [failure { rcwdrv::parse_itf [case_variant stack.itf stack_thick0 "THICKNESS=0.4 " "THICKNESS=0.0 "] } \
+       stack_thick0.itf:6 THICKNESS=0.0] \
+    [failure { rcwdrv::parse_itf [case_variant stack.itf stack_er0 "ER=4.1" "ER=0"] } stack_er0.itf:5 ER=0]
+} -result {{627 stack_rpsq0.itf:4 RPSQ=0} {627 stack_thick0.itf:6 THICKNESS=0.0} {627 stack_er0.itf:5 ER=0}}
+
+test layers-itf-infinite {a sheet resistance of NaN or Inf names the line} -body {
+  list [failure { rcwdrv::parse_itf [case_variant stack.itf stack_nan "RPSQ=0.09" "RPSQ=NaN"] } \
+          stack_nan.itf:4 RPSQ=NaN] \
+    [failure { rcwdrv::parse_itf [case_variant stack.itf stack_inf "RPSQ=0.09" "RPSQ=Inf"] } \
+       stack_inf.itf:4 RPSQ=Inf]
+} -result {{626 stack_nan.itf:4 RPSQ=NaN} {626 stack_inf.itf:4 RPSQ=Inf}}
+
 ################################################################
 # Magic rules
 ################################################################
@@ -144,6 +213,13 @@ test layers-magic-repeated {a later rule replaces the earlier and a rule over an
 test layers-magic-number {a rule value that is not a number names the line} -body {
   failure { rcwdrv::parse_magic_rules [case rules_number.tech] } rules_number.tech:18 39.5x5
 } -result {633 rules_number.tech:18 39.5x5}
+
+test layers-magic-infinite {a rule value of NaN or Inf names the line} -body {
+  list [failure { rcwdrv::parse_magic_rules [case_variant rules.tech rules_nan "metal1 35.015" "metal1 NaN"] } \
+          rules_nan.tech:17 NaN] \
+    [failure { rcwdrv::parse_magic_rules [case_variant rules.tech rules_inf "metal2 88 0.5" "metal2 -Inf 0.5"] } \
+       rules_inf.tech:12 -Inf]
+} -result {{633 rules_nan.tech:17 NaN} {633 rules_inf.tech:12 -Inf}}
 
 # Magic takes a contact's resistance from the last field, ignores the size
 # fields of the older form and passes over a contact without resistance.
@@ -205,6 +281,17 @@ test layers-resistor-garbled {a coefficient that is not a number names the line}
   lassign [dict get $models case_m6] line card
   failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_scope.spice:14 3.2e-3x
 } -result {642 resistor_scope.spice:14 3.2e-3x}
+
+test layers-resistor-infinite {a coefficient of Inf, given or by parameter, names the line} -body {
+  set path [case_variant resistor_models.spice resistor_inf "tc1m1 = 3.179e-3" "tc1m1 = inf"]
+  lassign [rcwdrv::parse_resistor_models $path] models parameters
+  lassign [dict get $models case_m1] line card
+  set by_parameter [failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_inf.spice:4 tc1]
+  set path [case_variant resistor_models.spice resistor_nan "tref = 30\n.model" "tref = NaN\n.model"]
+  lassign [rcwdrv::parse_resistor_models $path] models parameters
+  lassign [dict get $models case_m1] line card
+  list $by_parameter [failure { rcwdrv::model_coefficients $path $line $card $parameters } resistor_nan.spice:4 NaN]
+} -result {{642 resistor_inf.spice:4 tc1} {642 resistor_nan.spice:4 NaN}}
 
 test layers-resistor-no-model {a kit model missing from the file is named} -body {
   need_kit sky130A
@@ -286,6 +373,41 @@ test layers-wire-corner {a corner takes the resistance to its temperature} -body
     [near [dict get $wire capacitance] [expr {(25.7784e-18 * 0.14 + 2 * 40.567e-18) * 100}] 1e-9]
 } -result {ok ok}
 
+# met1 at its own width by hand: R = rsheet * L / W, C = (area_cap * W + 2 * edge_cap) * L
+test layers-report-wire-line {report_wire prints its line in ohm and fF at the layer's tref and returns SI} -setup {
+  layer_kit sky130A
+} -body {
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100]
+  list [near [dict get $wire resistance] [expr {0.125 * 100 / 0.14}] 1e-12] \
+    [near [dict get $wire capacitance] [expr {(25.7784e-18 * 0.14 + 2 * 40.567e-18) * 100}] 1e-12]
+} -output "wire sky130A met1 width 0.14 um length 100 um at 30 C: R 89.29 ohm, C 8.474 fF\n" -result {ok ok}
+
+test layers-report-wire-corner-line {report_wire at a corner prints the corner's temperature and width given} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_wire_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+} -body {
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100 -width 0.42 -corner case_wire_hot]
+  near [dict get $wire resistance] [expr {0.125 * 100 / 0.42 * (1 + 3.179e-3 * 95 + 3.094e-7 * 95 * 95)}] 1e-12
+} -output "wire sky130A met1 width 0.42 um length 100 um at 125 C: R 38.83 ohm, C 9.196 fF\n" -result ok
+
+test layers-width-minimum {a width under the layer's minimum names it, and the minimum itself is taken} -setup {
+  layer_kit sky130A
+} -body {
+  list [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 -width 0.1399 } 0.1399 0.14 met1] \
+    [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 -width 0.01 } 0.01 0.14] \
+    [near [dict get [rcwdrv::report_wire -kit sky130A -layer met1 -length 10 -width 0.14] resistance] \
+       [expr {0.125 * 10 / 0.14}] 1e-12]
+} -output "wire sky130A met1 width 0.14 um length 10 um at 30 C: R 8.929 ohm, C 0.8474 fF\n"\
+  -result {{610 0.1399 0.14 met1} {610 0.01 0.14} ok}
+
+test layers-length-infinite {a length of Inf, NaN or 1e999 names the option} -setup {
+  layer_kit sky130A
+} -body {
+  lmap length {Inf NaN 1e999 -Inf} {
+    failure { rcwdrv::report_wire -kit sky130A -layer met1 -length $length } -length '$length'
+  }
+} -result {{106 -length 'Inf'} {106 -length 'NaN'} {106 -length '1e999'} {106 -length '-Inf'}}
+
 ################################################################
 # define_layer
 ################################################################
@@ -305,7 +427,8 @@ test layers-define-override {define_layer changes one value and keeps the others
   set rcwdrv::layers(sky130A) $saved
 } -body {
   need_kit sky130A
-  rcwdrv::define_layer case_override -kit sky130A -rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2
+  rcwdrv::define_layer case_override -kit sky130A -rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2 \
+    -tc1 3e-3 -tc2 0 -tref 25
   rcwdrv::define_layer case_override -kit sky130A -rsheet 0.2
   list [layer_field sky130A case_override rsheet] [layer_field sky130A case_override width] \
     [dict get [rcwdrv::get_layer test sky130A case_override] sources rsheet]
@@ -325,13 +448,77 @@ test layers-define-mixed {a cut resistance with a sheet resistance is refused} -
   failure { rcwdrv::define_layer case_mixed -kit sky130A -rsheet 0.1 -cut_resistance 4 } rsheet
 } -result {601 rsheet}
 
-test layers-define-incomplete {a routing layer without capacitance cannot make a wire} -setup { layer_kit sky130A; set saved $rcwdrv::layers(sky130A) } -cleanup {
+# Each routing value left out in turn; the failed define leaves the kit's
+# layers as they were and write_layers still works.
+test layers-define-incomplete {a new routing layer must give every value} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set before [layer_state sky130A]
+} -cleanup {
+  set rcwdrv::layers(sky130A) [lindex $before 0 1]
+} -body {
+  set full {-rsheet 0.1 -area_cap 20e-18 -edge_cap 40e-18 -width 0.2 -tc1 3e-3 -tc2 0 -tref 25}
+  set results {}
+  foreach {key value} $full {
+    set given [dict remove $full $key]
+    lappend results [failure { rcwdrv::define_layer case_part -kit sky130A {*}$given } case_part $key]
+  }
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch after_define.json] -kit sky130A -corner case_hot]
+  list $results [expr {[layer_state sky130A] eq $before}] [file exists $path]
+} -result {{{618 case_part -rsheet} {618 case_part -area_cap} {618 case_part -edge_cap} {618 case_part -width}\
+  {618 case_part -tc1} {618 case_part -tc2} {618 case_part -tref}} 1 1}
+
+test layers-define-cut {a new cut layer needs only its resistance} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
   set rcwdrv::layers(sky130A) $saved
 } -body {
-  need_kit sky130A
-  rcwdrv::define_layer case_part -kit sky130A -rsheet 0.1 -width 0.2
+  rcwdrv::define_layer case_cut -kit sky130A -cut_resistance 3
+  list [layer_field sky130A case_cut type] [layer_field sky130A case_cut cut_resistance]
+} -result {cut 3.0}
+
+test layers-define-existing {one value of a read layer can be overridden} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  rcwdrv::define_layer met2 -kit sky130A -tc1 4e-3
+  list [layer_field sky130A met2 tc1] [layer_field sky130A met2 rsheet] \
+    [dict get [rcwdrv::get_layer test sky130A met2] sources tc1]
+} -result {0.004 0.125 define_layer}
+
+test layers-define-infinite {Inf, NaN and an overflowing number are refused and change nothing} -setup {
+  layer_kit sky130A
+  set before [layer_state sky130A]
+} -body {
+  list [failure { rcwdrv::define_layer met1 -kit sky130A -tc1 Inf } -tc1 'Inf'] \
+    [failure { rcwdrv::define_layer met1 -kit sky130A -tref NaN } -tref 'NaN'] \
+    [failure { rcwdrv::define_layer met1 -kit sky130A -rsheet 1e999 } -rsheet '1e999'] \
+    [expr {[layer_state sky130A] eq $before}]
+} -result {{106 -tc1 'Inf'} {106 -tref 'NaN'} {106 -rsheet '1e999'} 1}
+
+# A layer set by hand without its capacitance, as no command now makes it
+test layers-wire-incomplete {a routing layer without capacitance cannot make a wire} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  dict set rcwdrv::layers(sky130A) case_part {type routing rsheet 0.1 width 0.2 tc1 0 tc2 0 tref 25}
   failure { rcwdrv::wire_values test sky130A case_part 0.2 10 } area_cap
 } -result {606 area_cap}
+
+test layers-wire-no-tref {report_wire without a corner needs the layer's reference temperature} -setup {
+  layer_kit sky130A
+  set saved $rcwdrv::layers(sky130A)
+} -cleanup {
+  set rcwdrv::layers(sky130A) $saved
+} -body {
+  dict unset rcwdrv::layers(sky130A) met1 tref
+  failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } met1 tref
+} -result {609 met1 tref}
 
 ################################################################
 # Temperature
@@ -403,6 +590,116 @@ test layers-json-no-layers {a kit whose layers were not read writes nothing} -bo
   set rcwdrv::layers(sky130A) $saved
   list $result [file exists $path]
 } -result {{608 read_layers} 0}
+
+test layers-json-folder {write_layers to an existing folder fails and leaves it as it was} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set folder [file join $rcwtest::scratch json_folder]
+  file mkdir $folder
+} -body {
+  list [failure { rcwdrv::write_layers $folder -kit sky130A -corner case_hot } json_folder folder] \
+    [file isdirectory $folder] [folder_entries $folder] \
+    [glob -nocomplain -directory $rcwtest::scratch json_folder.tmp*]
+} -result {{114 json_folder folder} 1 {} {}}
+
+test layers-json-empty-name {write_layers to an empty name fails and leaves no temporary file} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set folder [file join $rcwtest::scratch json_empty]
+  file mkdir $folder
+  set here [pwd]
+  cd $folder
+} -cleanup {
+  cd $here
+} -body {
+  list [failure { rcwdrv::write_layers "" -kit sky130A -corner case_hot } name] \
+    [folder_entries $folder]
+} -result {{113 name} {}}
+
+# A regular file cannot hold a folder, which holds even for root.
+test layers-json-unwritable {write_layers under a regular file fails numbered and leaves nothing} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set folder [file join $rcwtest::scratch json_unwritable]
+  set blocker [put_text [file join $folder plain.txt] "text\n"]
+} -body {
+  list [failure { rcwdrv::write_layers [file join $blocker sub layers.json] -kit sky130A -corner case_hot } \
+          "cannot write" plain.txt] \
+    [folder_entries $folder] [file_text $blocker]
+} -result [list {111 {cannot write} plain.txt} plain.txt "text\n"]
+
+################################################################
+# Failed reads
+################################################################
+
+# met1 overridden first, so a read that installed anything would show.
+test layers-read-garbled-lef {a read_layers that fails leaves the layers before it and write_layers working} -setup {
+  layer_kit sky130A
+  rcwdrv::define_corner case_hot -kit sky130A -process tt -voltage 1.8 -temperature 125
+  set saved_kit $rcwdrv::kits(sky130A)
+  set saved [layer_state sky130A]
+  rcwdrv::define_layer met1 -kit sky130A -rsheet 0.2
+  set before [layer_state sky130A]
+} -cleanup {
+  set rcwdrv::kits(sky130A) $saved_kit
+  set rcwdrv::layers(sky130A) [lindex $saved 0 1]
+  set rcwdrv::layer_reference(sky130A) [lindex $saved 1 1]
+} -body {
+  dict set rcwdrv::kits(sky130A) tech_lef [case garbled.lef]
+  set result [failure { rcwdrv::read_layers -kit sky130A } sky130A]
+  set wire [rcwdrv::report_wire -kit sky130A -layer met1 -length 100]
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch after_garbled.json] -kit sky130A -corner case_hot]
+  list $result [expr {[layer_state sky130A] eq $before}] \
+    [near [dict get $wire resistance] [expr {0.2 * 100 / 0.14}] 1e-12] [file exists $path]
+} -output "wire sky130A met1 width 0.14 um length 100 um at 30 C: R 142.9 ohm, C 8.474 fF\n" \
+  -result {{604 sky130A} 1 ok 1}
+
+# The ITF is read before Magic's rules, so its Metal2 would be live had
+# the read installed as it went.
+test layers-read-garbled-rules {a read_layers failing after the ITF keeps the earlier Metal2} -setup {
+  layer_kit ihp-sg13g2
+  rcwdrv::define_corner case_hot -kit ihp-sg13g2 -process tt -voltage 1.2 -temperature 125
+  set saved_kit $rcwdrv::kits(ihp-sg13g2)
+  set saved [layer_state ihp-sg13g2]
+  rcwdrv::define_layer Metal2 -kit ihp-sg13g2 -rsheet 0.5
+  set before [layer_state ihp-sg13g2]
+} -cleanup {
+  set rcwdrv::kits(ihp-sg13g2) $saved_kit
+  set rcwdrv::layers(ihp-sg13g2) [lindex $saved 0 1]
+  set rcwdrv::layer_reference(ihp-sg13g2) [lindex $saved 1 1]
+} -body {
+  dict set rcwdrv::kits(ihp-sg13g2) magic_rules [case rules_number.tech]
+  set result [failure { rcwdrv::read_layers -kit ihp-sg13g2 } rules_number.tech]
+  set wire [rcwdrv::wire_values test ihp-sg13g2 Metal2 0.2 100]
+  set path [rcwdrv::write_layers [file join $rcwtest::scratch after_rules.json] -kit ihp-sg13g2 \
+              -corner case_hot]
+  list $result [expr {[layer_state ihp-sg13g2] eq $before}] \
+    [near [dict get $wire resistance] [expr {0.5 * 100 / 0.2}] 1e-12] [file exists $path]
+} -result {{633 rules_number.tech} 1 ok 1}
+
+test layers-read-first-failed {a first read_layers that fails leaves the kit without layers} -setup {
+  layer_kit sky130A
+  set saved_kit $rcwdrv::kits(sky130A)
+  set saved [layer_state sky130A]
+  unset rcwdrv::layers(sky130A) rcwdrv::layer_reference(sky130A)
+} -cleanup {
+  set rcwdrv::kits(sky130A) $saved_kit
+  set rcwdrv::layers(sky130A) [lindex $saved 0 1]
+  set rcwdrv::layer_reference(sky130A) [lindex $saved 1 1]
+} -body {
+  dict set rcwdrv::kits(sky130A) tech_lef [case garbled.lef]
+  list [failure { rcwdrv::read_layers -kit sky130A }] [layer_state sky130A] \
+    [failure { rcwdrv::report_wire -kit sky130A -layer met1 -length 10 } read_layers]
+} -result {604 {{} {}} {604 read_layers}}
+
+test layers-reader-failed {a single reader that fails installs nothing} -setup {
+  layer_kit ihp-sg13g2
+  set before [layer_state ihp-sg13g2]
+} -body {
+  list [failure { rcwdrv::read_itf [case stack_wmin_zero.itf] -kit ihp-sg13g2 } WMIN] \
+    [failure { rcwdrv::read_tech_lef [case tech_number.lef] -kit ihp-sg13g2 } tech_number.lef] \
+    [expr {[layer_state ihp-sg13g2] eq $before}]
+} -result {{627 WMIN} {616 tech_number.lef} 1}
 
 ################################################################
 # Layer model against typed numbers

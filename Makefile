@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 
-.PHONY: all test unit wires signoff report mapping
+.PHONY: all test unit readme wires signoff report mapping
 
 # Each step that passes leaves its wall time and core count in
 # build/timing/STEP.txt for the run report.
@@ -16,10 +16,15 @@ FINISHED = echo "seconds=$$(( $$(date +%s) - start )) cores=$$(nproc)" > build/t
 all:
 	@$(STARTED); $(TCLSH) flows/run.tcl && $(FINISHED)
 
-test: unit wires all signoff mapping
+test: unit readme wires all signoff mapping
 
 unit:
 	@$(STARTED); $(TCLSH) tests/all.tcl && $(FINISHED)
+
+# Every block of the README's Use section, in a fresh tclsh and a fresh
+# sta, each in its own folder under build/readme/.
+readme:
+	@$(STARTED); $(TCLSH) flows/readme.tcl && $(FINISHED)
 
 # Wire models against Magic's extraction and ngspice; the results go to
 # build/wires/ for the run report.

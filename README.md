@@ -33,10 +33,15 @@ The main job and the full test run are:
 
 `make` characterises the drivers and writes the Liberty files under
 `build/KIT/CORNER/lib/` and the layer values in `build/KIT/CORNER/layers.json`.
-`make test` runs the unit tests, the wire checks (`make wires`), the main
-job, `signoff run` on both sign-off configurations in `signoff/` and the
-Yosys mapping test on every written library. `make report` then writes the
-run reports under `runs/`.
+`make test` runs the unit tests, the session of the Use section below
+(`make readme`), the wire checks (`make wires`), the main job, `signoff run`
+on both sign-off configurations in `signoff/` and the Yosys mapping test on
+every written library. `make report` then writes the run reports under
+`runs/`.
+
+The number of ngspice processes that run at once is set with `make JOBS=N`
+(for example `make JOBS=2 test`). It defaults to the core count, and one
+process runs one cell and corner on one thread.
 
 ## Tools
 
@@ -59,6 +64,12 @@ The package loads in `tclsh` and in OpenSTA's `sta`:
     define_corner tt_025C_1v80 -process tt -voltage 1.8 -temperature 25
     characterize_cell sky130_fd_sc_hd__inv_2 -corner tt_025C_1v80
     write_liberty -corner tt_025C_1v80
+
+Commands typed in a session write under `build/` of the current folder: the
+Liberty file above goes to
+`build/sky130A/tt_025C_1v80/lib/rcwdrv_sky130_fd_sc_hd__tt_025C_1v80.lib`,
+and every ngspice run and its result cache go under `build/runs/` and
+`build/cache/`.
 
 Several cells of one kit and corner can be characterised at once with
 `characterize_cells CELLS -corner NAME`. The cells run concurrently through
@@ -85,12 +96,21 @@ resistance and capacitance, and the closed-form delay of a driver, wire and
 load stage, are:
 
     read_layers -kit sky130A
+    define_corner tt_125C_1v80 -kit sky130A -process tt -voltage 1.8 -temperature 125
     report_wire -kit sky130A -layer met1 -length 1000 -corner tt_125C_1v80
     report_stage_delay -ro 1000 -r 892.9 -c 84.74e-15 -load 10e-15
 
-`define_layer` sets a layer by hand or overrides one of its values, and
-`write_layers` writes a kit's layers at a corner. Nets are held as RC trees
-(`rcwdrv::rc_tree`, `rc_tree_add_segment` for N pi sections, `elmore`).
+Each `report_` command prints one line in customary units (ohm, fF, ps) and
+returns its values in SI units (ohm, F, s). `define_layer` sets a layer by
+hand or overrides one of its values, and `write_layers` writes a kit's
+layers at a corner. Nets are held as RC trees, in which
+`rc_tree_add_segment` places a wire as N pi sections and `elmore` gives the
+Elmore delay of every node in seconds:
+
+    set tree [rcwdrv::rc_tree drv]
+    rcwdrv::rc_tree_add_segment tree drv far 892.9 84.74e-15 10
+    rcwdrv::rc_tree_add_capacitance tree far 10e-15
+    puts [format "far end %.2f ps" [expr {[dict get [rcwdrv::elmore $tree] far] * 1e12}]]
 
 `rcwdrv::help` lists every command with its usage. The rcwdrv Datasheet and
 the Design Review notes are in `doc/`, and run reports are under `runs/`.

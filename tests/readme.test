@@ -102,7 +102,8 @@ test readme-verdict-no-liberty {a session that wrote no Liberty file under build
 # second block fails in the sta session only, where sta's own command
 # of that name is missing.
 test readme-sessions {each interpreter runs the blocks in its own folder and reports its failed block} -body {
-  set script [readme_script {{{lappend auto_path /path/to/rcwdrv} {package require rcwdrv}}
+  set script [readme_script {{{lappend auto_path /path/to/rcwdrv} {package require rcwdrv}
+                              {puts "readme: folder [pwd]"}}
                              {{if { [info commands read_liberty] ne {} } { error "sta session" }}}}]
   set sessions [readme::run_sessions {tclsh sta} $script [file join $::readme_root sessions]]
   lmap name {tclsh sta} {
@@ -110,7 +111,7 @@ test readme-sessions {each interpreter runs the blocks in its own folder and rep
     list $name $status [regexp -all -line {^readme: block \d+$} $output] \
       [regexp -inline -line {^readme: block \d failed: .*$} $output] \
       [expr {[string first $::readme_marker $output] >= 0}] \
-      [file exists [file join $::readme_root sessions $name session.tcl]]
+      [expr {[string first "readme: folder [file join $::readme_root sessions $name]\n" $output] >= 0}]
   }
 } -result {{tclsh 0 2 {} 1 1} {sta 1 2 {{readme: block 2 failed: sta session}} 0 1}}
 

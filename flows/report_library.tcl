@@ -81,6 +81,14 @@ proc read_cells { kit corner } {
       dict set cell_figures $name [table $entry $where [llength $slews] [llength $loads] \
                                           delay_tables_ns $name]
     }
+    set method [dict create]
+    foreach name {start_slews start_loads round_limit} {
+      dict set method $name [count $entry $where method $name]
+    }
+    foreach name {bound_pct bound_ps margin} {
+      dict set method $name [number $entry $where method $name]
+    }
+    dict set cell_figures method $method
     dict set entries $cell $cell_figures
   }
   return [dict create libraries $libraries stage $stage_figures cells $entries]
@@ -271,6 +279,42 @@ proc cell_budget { cell } {
   return $cpu_budget_s
 }
 
+proc plural { count noun } {
+  return "$count $noun[expr {$count == 1 ? "" : "s"}]"
+}
+
+# starting grid, round limit, bound and margin as the report words them
+proc method_words { method } {
+  dict with method {
+    return [list "$start_slews slews by $start_loads loads" $round_limit \
+                [format "%g%% or %g ps" $bound_pct $bound_ps] [format %g $margin]]
+  }
+}
+
+# Settings shared by every cell are stated once, and settings that differ
+# are listed by cell.
+proc method_lines { cells } {
+  set words [dict create]
+  dict for {cell figures} $cells {
+    dict set words $cell [method_words [dict get $figures method]]
+  }
+  if { [llength [lsort -unique [dict values $words]]] == 1 } {
+    lassign [lindex [dict values $words] 0] grid rounds bound margin
+    set lines [paragraph "Each cell started on a geometric grid of $grid over the kit's index range and\
+        was refined for up to [plural $rounds round], until the worst share at every grid-cell centre\
+        was at most $margin, the margin. The gate stays the whole bound ($bound, whichever is larger)."]
+    return [list $lines "a value up to $margin meets the margin"]
+  }
+  set lines [paragraph "Each cell started on a geometric grid over the kit's index range and was refined\
+      until the worst share at every grid-cell centre was at most the cell's margin or its round limit was\
+      reached. The gate stays the cell's whole bound, whichever of its two figures is larger. The cells of\
+      this stage were not characterised alike, and their settings are listed below."]
+  lappend lines ""
+  lappend lines {*}[markdown_table {cell "starting grid" "round limit" bound margin} \
+                        [lmap {cell values} $words {list $cell {*}$values}]]
+  return [list $lines "a value up to the cell's margin meets that margin"]
+}
+
 proc stage_lines { kit corner config reference result signoff median } {
   global commit memory_budget_kb cpu_budget_s cell_cpu_budgets_s
   set rows {}
@@ -297,8 +341,9 @@ proc stage_lines { kit corner config reference result signoff median } {
         lappend notes [format "%s missed the bound, with a worst share of %.2f, and is left out of the library." \
                            $cell $worst_ratio]
       } elseif { !$margin_met } {
-        lappend notes [format "%s met the bound but not the half-bound margin, with a worst share of %.2f,\
-                               and is still written to the library." $cell $worst_ratio]
+        lappend notes [format "%s met the bound but not the margin of %g, with a worst share of %.2f,\
+                               and is still written to the library." $cell [dict get $method margin] \
+                               $worst_ratio]
       }
     }
   }
@@ -328,22 +373,19 @@ proc stage_lines { kit corner config reference result signoff median } {
   lappend lines ""
   lappend lines "## Characterisation"
   lappend lines ""
-  lappend lines "Each cell started on an 8 by 8 geometric grid over the kit's index range and was refined"
-  lappend lines "for up to five rounds, until every grid-cell centre was within half the bound. The gate"
-  lappend lines "stays the whole bound (5% or 2 ps, whichever is larger). The rounds column counts the"
-  lappend lines "refinement rounds after the first grid. The worst share is the largest bilinear"
-  lappend lines "interpolation error at a grid-cell centre in the last round, as a share of the bound, so"
-  lappend lines "a value under 1 passes and a value up to 0.5 meets the margin. CPU time and memory are"
-  lappend lines "summed and peaked over every ngspice process of the cell, against the specification's"
-  lappend lines [format "budget of %.0f core-minutes of CPU a cell and corner and 1 GB a process." \
-                     [expr {$cpu_budget_s / 60.0}]]
-  lappend lines {*}$exceptions
-  lappend lines "A cell's wall time runs from its start to its end, and includes any wait for a place"
-  lappend lines "in the job pool."
-  lappend lines "Leakage is the static power with the input held low and high: the supply's power and,"
-  lappend lines "with the input high, the power that the input source delivers into the gate."
+  lassign [method_lines [dict get $result cells]] method_text meeting
+  lappend lines {*}$method_text
   lappend lines ""
-  lappend lines "| cell | slews | loads | rounds | points | ngspice processes | wall (s) | CPU (s) | peak memory (MB) | worst share | half-bound margin | input C rise / fall (fF) | leakage low / high (nW) |"
+  lappend lines {*}[paragraph "The rounds column counts the refinement rounds after the first grid. The worst\
+      share is the largest bilinear interpolation error at a grid-cell centre in the last round, as a share\
+      of the bound, so a value under 1 passes and $meeting. CPU time and memory are summed and peaked\
+      over every ngspice process of the cell, against the specification's budget of\
+      [format %.0f [expr {$cpu_budget_s / 60.0}]] core-minutes of CPU a cell and corner and 1 GB a process.\
+      [join $exceptions { }] A cell's wall time runs from its start to its end, and includes any wait for a\
+      place in the job pool. Leakage is the static power with the input held low and high: the supply's\
+      power and, with the input high, the power that the input source delivers into the gate."]
+  lappend lines ""
+  lappend lines "| cell | slews | loads | rounds | points | ngspice processes | wall (s) | CPU (s) | peak memory (MB) | worst share | margin | input C rise / fall (fF) | leakage low / high (nW) |"
   lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
   lappend lines {*}$rows
   if { $notes ne {} } {
@@ -373,7 +415,8 @@ proc stage_lines { kit corner config reference result signoff median } {
     lappend lines "The kit ships no typical library at $corner, so there is no kit table to compare with."
   }
   lappend lines "The worst arc error of each cell at $corner over the items that signoff simulated is"
-  lappend lines "listed below, with its share of the bound (5% or 2 ps, whichever is larger)."
+  lappend lines [format "listed below, with its share of the bound (%g%% or %g ps, whichever is larger)." \
+                     $rcwdrv::arc_bound_pct $rcwdrv::arc_bound_ps]
   lappend lines ""
   lappend lines "| cell | worst arc error (ps) | (%) | share of bound | item |"
   lappend lines "|---|---|---|---|---|"

@@ -201,6 +201,9 @@ proc rcwdrv::characterize { cmd argv single } {
 
 proc rcwdrv::characterize_one { kit corner cell_name options } {
   variable cells
+  variable arc_bound_pct
+  variable arc_bound_ps
+  variable refine_margin
   set start [clock milliseconds]
   set kit_name [dict get $kit name]
   set corner_name [dict get $corner name]
@@ -223,6 +226,9 @@ proc rcwdrv::characterize_one { kit corner cell_name options } {
                   [dict get $options rounds] $pin]
   }
   set result [cell_result $bench $corner_name [dict get $corner voltage] $grid $pin]
+  dict set result method [dict create start_slews [dict get $options slews] \
+      start_loads [dict get $options loads] round_limit [dict get $options rounds] \
+      bound_pct $arc_bound_pct bound_ps $arc_bound_ps margin $refine_margin]
   dict set result stats [spice::stage_stats $stage]
   dict set result wall_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
   set cells($kit_name,$corner_name,$cell_name) $result
@@ -729,6 +735,7 @@ proc rcwdrv::write_cells_json { args } {
     }
     set delay_tables [json_tables $result {cell_rise cell_fall rise_transition fall_transition} 1e9]
     set energy_tables [json_tables $result {rise_power fall_power} 1e12]
+    set method [dict get $result method]
     set stats [dict get $result stats]
     foreach figure {processes cached cpu_seconds} {
       dict set totals $figure [expr {[dict get $totals $figure] + [dict get $stats $figure]}]
@@ -738,6 +745,10 @@ proc rcwdrv::write_cells_json { args } {
         passed [json_bool [dict get $result passed]] \
         margin_met [json_bool [dict get $result margin_met]] \
         worst_ratio [dict get $result worst ratio] \
+        method [json::write object start_slews [dict get $method start_slews] \
+                    start_loads [dict get $method start_loads] round_limit [dict get $method round_limit] \
+                    bound_pct [dict get $method bound_pct] bound_ps [dict get $method bound_ps] \
+                    margin [dict get $method margin]] \
         sense [json::write string [dict get $result sense]] \
         function [json::write string [dict get $result function]] \
         area_um2 [dict get $result area] \

@@ -183,6 +183,17 @@ listed in the table below, which the library report writes.
 
 .. include:: ../runs/datasheet_cells.rst
 
+The kit's own libraries put their hot corner at 100 C and the project puts
+its hot corner at 125 C, so only the direction of each delay's change with
+temperature can be compared, not its size. The table below gives the
+cell_rise and cell_fall of each sky130A cell at the same slew and load, from
+the kit's tables at 25 C and 100 C and from the project's at 25 C and 125 C.
+In both, the rise delays of the three inverters fall as the temperature
+rises and their fall delays grow. Only the rise delay of
+sky130_fd_sc_hd__buf_16 moves the other way, by less than 1% in each.
+
+.. include:: ../runs/datasheet_hot_corner.rst
+
 Yosys mapped the test design, a chain and a fanout tree of ten inverter
 and five buffer stages, onto each of the four libraries with no warning or
 error, and the result was proved equivalent to the design. It used ten

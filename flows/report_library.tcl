@@ -20,6 +20,15 @@ set steps {unit wires all signoff mapping}
 set table_slew_ns 0.1
 set table_load_pf 0.01
 
+# kit libraries of the hot corner table under PDK_ROOT, and own corners,
+# by temperature
+set hot_kit           sky130A
+set hot_kit_libraries {
+  25  libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+  100 libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
+}
+set hot_own_corners   {25 tt_025C_1v80 125 tt_125C_1v80}
+
 ################################################################
 # Cell results
 ################################################################
@@ -237,6 +246,23 @@ foreach step $steps {
   dict set step_times $step [read_step $step]
 }
 
+# kit tables of the hot corner table
+if { ![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq "" } {
+  stop "PDK_ROOT is not set, so the kit tables of the hot corner table cannot be read."
+}
+set hot_cells [lsort [dict keys [dict get $results $hot_kit/[lindex $hot_own_corners 1] cells]]]
+set kit_tables [dict create]
+foreach {temperature library} $hot_kit_libraries {
+  set path [file join $::env(PDK_ROOT) $hot_kit $library]
+  if { [catch { rcwdrv::read_liberty_tables $path $hot_cells {cell_rise cell_fall} } tables] } {
+    stop $tables
+  }
+  if { [dict get $tables temperature] != $temperature } {
+    stop "$path has a nom_temperature of [dict get $tables temperature] C, not $temperature C."
+  }
+  dict set kit_tables $temperature [dict get $tables tables]
+}
+
 # cell table point inside every cell's axes
 dict for {stage result} $results {
   dict for {cell figures} [dict get $result cells] {
@@ -440,6 +466,13 @@ foreach {kit corner config reference} $stages {
 # Cell table
 ################################################################
 
+# delay of an own table at the cell table point, ps
+proc table_point_ps { figures name } {
+  global table_slew_ns table_load_pf
+  return [expr {1e3 * [rcwdrv::bilinear [dict get $figures slews] [dict get $figures loads] \
+                           [dict get $figures $name] $table_slew_ns $table_load_pf]}]
+}
+
 # one row a cell and corner, kits in stage order
 set cell_rows {}
 foreach kit $kits {
@@ -447,11 +480,7 @@ foreach kit $kits {
   foreach cell [lsort [dict keys [dict get $results $kit/[lindex $corners 0] cells]]] {
     foreach corner $corners {
       set figures [dict get $results $kit/$corner cells $cell]
-      set delays {}
-      foreach name {cell_rise cell_fall} {
-        lappend delays [expr {1e3 * [rcwdrv::bilinear [dict get $figures slews] [dict get $figures loads] \
-                                          [dict get $figures $name] $table_slew_ns $table_load_pf]}]
-      }
+      set delays [lmap name {cell_rise cell_fall} {table_point_ps $figures $name}]
       lappend cell_rows [list $cell $corner \
           [format %.3f [expr {[dict get $figures rise_capacitance_pf] * 1e3}]] \
           [format %.3f [expr {[dict get $figures fall_capacitance_pf] * 1e3}]] \
@@ -461,6 +490,48 @@ foreach kit $kits {
 }
 set cell_header [list cell corner "C rise (fF)" "C fall (fF)" "cell_rise (ps)" "cell_fall (ps)"]
 set point_text [format "an input slew of %g ns and a load of %g fF" $table_slew_ns [expr {$table_load_pf * 1e3}]]
+
+################################################################
+# Hot corner
+################################################################
+
+proc change_pct { cool hot where } {
+  if { $cool == 0 } {
+    stop "$where is zero at the cool corner, so it has no relative change."
+  }
+  return [expr {100.0 * ($hot - $cool) / abs($cool)}]
+}
+
+proc direction { change } {
+  return [expr {$change > 0 ? 1 : $change < 0 ? -1 : 0}]
+}
+
+# kit and own delays of each cell and table at the cell table point
+lassign [dict keys $hot_kit_libraries] kit_cool kit_hot
+lassign $hot_own_corners own_cool cool_corner own_hot hot_corner
+set hot_rows {}
+foreach cell $hot_cells {
+  foreach name {cell_rise cell_fall} {
+    set kit [lmap temperature [list $kit_cool $kit_hot] {
+      set where "the kit's $name of $cell at $temperature C"
+      if { [catch { rcwdrv::liberty_table_value [dict get $kit_tables $temperature $cell $name] \
+                        $table_slew_ns $table_load_pf $where } value] } {
+        stop $value
+      }
+      expr {1e3 * $value}
+    }]
+    set own [lmap corner [list $cool_corner $hot_corner] {
+      table_point_ps [dict get $results $hot_kit/$corner cells $cell] $name
+    }]
+    set kit_change [change_pct {*}$kit "the kit's $name of $cell"]
+    set own_change [change_pct {*}$own "the own $name of $cell"]
+    lappend hot_rows [list $cell $name {*}[lmap value $kit {format %.2f $value}] [format %+.1f $kit_change] \
+        {*}[lmap value $own {format %.2f $value}] [format %+.1f $own_change] \
+        [expr {[direction $kit_change] == [direction $own_change] ? "yes" : "no"}]]
+  }
+}
+set hot_header [list cell table "kit $kit_cool C (ps)" "kit $kit_hot C (ps)" "kit change (%)" \
+                    "own $own_cool C (ps)" "own $own_hot C (ps)" "own change (%)" "same direction"]
 
 ################################################################
 # Library report
@@ -544,7 +615,7 @@ lappend lines ""
 set library_lines $lines
 
 ################################################################
-# Datasheet table
+# Datasheet tables
 ################################################################
 
 set lines {}
@@ -554,6 +625,16 @@ lappend lines ""
 lappend lines {*}[rst_table $cell_header $cell_rows]
 lappend lines ""
 set datasheet_lines $lines
+
+set lines {}
+lappend lines {*}[paragraph "The delays of the $hot_kit cells at $point_text, from the kit's own\
+    [join [lmap library [dict values $hot_kit_libraries] {file rootname [file tail $library]}] { and }]\
+    tables and from the run at commit $commit at $cool_corner and $hot_corner, are listed below. Each\
+    change is the hot value less the cool one, relative to the cool one."]
+lappend lines ""
+lappend lines {*}[rst_table $hot_header $hot_rows]
+lappend lines ""
+set datasheet_hot_lines $lines
 
 ################################################################
 # Output
@@ -568,3 +649,4 @@ foreach {kit corner config reference} $stages {
 }
 output_file runs/report.md $library_lines
 output_file runs/datasheet_cells.rst $datasheet_lines "report: wrote runs/report.md and runs/datasheet_cells.rst"
+output_file runs/datasheet_hot_corner.rst $datasheet_hot_lines "report: wrote runs/datasheet_hot_corner.rst"

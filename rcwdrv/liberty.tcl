@@ -247,3 +247,162 @@ proc rcwdrv::liberty_table { result name template scale } {
   lappend lines "        \}"
   return $lines
 }
+
+################################################################
+# Kit table values
+################################################################
+
+# Delay tables of a kit's Liberty by cell and table name, each with its
+# slews in ns, loads in pF and rows over the slews. A table is taken from
+# the one timing group of the cell's one output pin.
+proc rcwdrv::read_liberty_tables { path cells names } {
+  if { ![file readable $path] } {
+    fail 270 "cannot read the Liberty file $path."
+  }
+  read_liberty_header $path
+  set text [read_text $path "Liberty"]
+  if { ![regexp {\mnom_temperature\s*:\s*"?([^;"]*)"?\s*;} $text -> temperature]
+       || ![string is double -strict [string trim $temperature]] } {
+    fail 279 "$path: the library has no nom_temperature that is a number."
+  }
+
+  set tables [dict create]
+  foreach cell $cells {
+    set name [regsub -all {\W} $cell {\\&}]
+    set open [liberty_group_open $text "\\mcell\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{" 0 [string length $text]]
+    if { $open < 0 } {
+      fail 271 "$path: no cell $cell."
+    }
+    set close [liberty_group_end $text $open $path "cell $cell"]
+
+    # the output pin
+    set outputs {}
+    set at $open
+    while { [set pin [liberty_group_open $text {\mpin\s*\(\s*"?\w+"?\s*\)\s*\{} $at $close]] >= 0 } {
+      set pin_end [liberty_group_end $text $pin $path "a pin of $cell"]
+      if { [regexp {\mdirection\s*:\s*"?output"?\s*;} [string range $text $pin $pin_end]] } {
+        lappend outputs [list $pin $pin_end]
+      }
+      set at $pin_end
+    }
+    if { [llength $outputs] != 1 } {
+      fail 272 "$path: cell $cell has [llength $outputs] output pins, not one."
+    }
+    lassign [lindex $outputs 0] pin pin_end
+
+    # its timing group
+    set groups {}
+    set at $pin
+    while { [set timing [liberty_group_open $text {\mtiming\s*\(\s*\)\s*\{} $at $pin_end]] >= 0 } {
+      set timing_end [liberty_group_end $text $timing $path "the timing group of $cell"]
+      lappend groups [list $timing $timing_end]
+      set at $timing_end
+    }
+    if { [llength $groups] != 1 } {
+      fail 273 "$path: the output pin of $cell has [llength $groups] timing groups, not one."
+    }
+    lassign [lindex $groups 0] timing timing_end
+
+    foreach table_name $names {
+      set table [liberty_group_open $text "\\m$table_name\\s*\\(\\s*\"?\\w+\"?\\s*\\)\\s*\\\{" $timing $timing_end]
+      if { $table < 0 } {
+        fail 274 "$path: the timing group of $cell has no $table_name table."
+      }
+      set head [string range $text [string last $table_name $text $table] $table]
+      regexp {\(\s*"?(\w+)"?\s*\)} $head -> template
+      set table_end [liberty_group_end $text $table $path "the $table_name table of $cell"]
+      set body [regsub -all {/\*.*?\*/} [string range $text $table $table_end] " "]
+      dict set tables $cell $table_name \
+          [liberty_table_values $text $path $body $template "the $table_name table of $cell"]
+    }
+  }
+  return [dict create temperature [string trim $temperature] tables $tables]
+}
+
+# index and values of one table, slews first whatever the template's order
+proc rcwdrv::liberty_table_values { text path body template what } {
+  set indexes {}
+  foreach index {index_1 index_2} {
+    if { ![regexp "\\m$index\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $body -> list] } {
+      fail 275 "$path: $what has no $index."
+    }
+    lappend indexes [liberty_axis $list $path "$index of $what"]
+  }
+  if { ![regexp {\mvalues\s*\(([^)]*)\)} $body -> list] } {
+    fail 275 "$path: $what has no values."
+  }
+  set rows [lmap {all row} [regexp -all -inline {"([^"]*)"} $list] {
+    liberty_numbers $row $path "values of $what"
+  }]
+  lassign $indexes index_1 index_2
+  if { [llength $rows] != [llength $index_1]
+       || [lsort -unique [lmap row $rows {llength $row}]] ne [llength $index_2] } {
+    fail 276 "$path: $what does not hold [llength $index_1] rows of [llength $index_2] values, one\
+              row an index_1 point."
+  }
+
+  # variable order of the template
+  set group [regsub -all {\W} $template {\\&}]
+  set open [liberty_group_open $text "\\mlu_table_template\\s*\\(\\s*\"?$group\"?\\s*\\)\\s*\\\{" \
+                0 [string length $text]]
+  if { $open < 0 } {
+    fail 277 "$path: $what names the template $template, which the library does not define."
+  }
+  set close [liberty_group_end $text $open $path "the template $template"]
+  set variables {}
+  foreach variable {variable_1 variable_2} {
+    regexp "\\m$variable\\s*:\\s*\"?(\\w+)\"?\\s*;" [string range $text $open $close] -> value
+    lappend variables [expr {[info exists value] ? $value : ""}]
+    unset -nocomplain value
+  }
+  switch -- $variables {
+    {input_net_transition total_output_net_capacitance} {
+      return [dict create slews $index_1 loads $index_2 values $rows]
+    }
+    {total_output_net_capacitance input_net_transition} {
+      set columns [lmap column [lindex $rows 0] {list}]
+      foreach row $rows {
+        set columns [lmap column $columns value $row {linsert $column end $value}]
+      }
+      return [dict create slews $index_2 loads $index_1 values $columns]
+    }
+  }
+  fail 277 "$path: the template $template of $what has the variables '[join $variables {', '}]',\
+            not input_net_transition and total_output_net_capacitance."
+}
+
+proc rcwdrv::liberty_numbers { list path what } {
+  set numbers [lmap value [split $list ","] {string trim $value}]
+  foreach value $numbers {
+    if { ![string is double -strict $value] } {
+      fail 275 "$path: $what holds '$value', not a number."
+    }
+  }
+  return $numbers
+}
+
+proc rcwdrv::liberty_axis { list path what } {
+  set numbers [liberty_numbers $list $path $what]
+  if { [llength $numbers] < 2 } {
+    fail 275 "$path: $what has fewer than two points."
+  }
+  foreach low [lrange $numbers 0 end-1] high [lrange $numbers 1 end] {
+    if { !($high > $low) } {
+      fail 275 "$path: $what is not ascending ($low, then $high)."
+    }
+  }
+  return $numbers
+}
+
+# A point outside the index is refused, because bilinear interpolation
+# would extrapolate from the end intervals.
+proc rcwdrv::liberty_table_value { table slew load what } {
+  set slews [dict get $table slews]
+  set loads [dict get $table loads]
+  if { $slew < [lindex $slews 0] || $slew > [lindex $slews end]
+       || $load < [lindex $loads 0] || $load > [lindex $loads end] } {
+    fail 278 [format "%s: the point (%g ns, %g pF) lies outside its index (slews %g to %g ns, loads %g to %g pF)." \
+                  $what $slew $load [lindex $slews 0] [lindex $slews end] [lindex $loads 0] [lindex $loads end]]
+  }
+  return [bilinear $slews $loads [dict get $table values] $slew $load]
+}

@@ -14,7 +14,7 @@ set library_budget_s    1500.0
 set ci_limit_s          3600.0
 
 # make steps with a time file
-set steps {unit wires all signoff mapping}
+set steps {unit readme wires all signoff mapping}
 
 # point of the cell table
 set table_slew_ns 0.1

@@ -299,11 +299,20 @@ The commands of the wire models are listed below.
 command                 function
 ======================  ==========================================================
 ``read_layers``         reads the layer values and temperature coefficients of a kit
-``define_layer``        sets or overrides values of one layer
-``report_wire``         gives R and C of a straight wire, at a corner if named
+``define_layer``        sets a new layer, or overrides values of one layer
+``report_wire``         prints and returns R and C of a straight wire, at a corner if named
 ``write_layers``        writes the layer values of a kit and corner to JSON
-``report_stage_delay``  gives the stage delay T50 of a driver, wire and load
+``report_stage_delay``  prints and returns the stage delay T50 of a driver, wire and load
 ======================  ==========================================================
+
+The report commands print one line in ohm, fF and ps, and return ohm, F
+and s. A new routing layer must be given every value (sheet resistance,
+both capacitances, width, tc1, tc2 and the reference temperature) and a new
+cut layer its resistance, while an existing layer can take any of them. A
+wire narrower than its layer's minimum width, and a number that is not
+finite, are refused. A read of the layers is built apart and takes the
+place of the kit's layers only when every file has been read, so a read
+that fails leaves the layers as they were.
 
 4.4 Checks
 ----------

@@ -741,10 +741,10 @@ proc rcwdrv::liberty_group_open { text pattern first last } {
   return -1
 }
 
-# matching brace outside strings, comments
-proc rcwdrv::liberty_group_end { text open path what } {
+# Index of the first closing brace from at on that has no opening after
+# at, outside strings and comments, or -1.
+proc rcwdrv::liberty_unopened_brace { text at path what } {
   set depth 0
-  set at $open
   while { [regexp -indices -start $at {[{}"]|/\*} $text token] } {
     set at [lindex $token 0]
     switch -- [string index $text $at] {
@@ -752,7 +752,7 @@ proc rcwdrv::liberty_group_end { text open path what } {
         incr depth
       }
       "\}" {
-        if { [incr depth -1] == 0 } {
+        if { [incr depth -1] < 0 } {
           return $at
         }
       }
@@ -762,30 +762,24 @@ proc rcwdrv::liberty_group_end { text open path what } {
     }
     incr at
   }
-  fail 255 "$path:[line_number $text $open]: $what is not closed."
+  return -1
+}
+
+# matching brace outside strings, comments
+proc rcwdrv::liberty_group_end { text open path what } {
+  set close [liberty_unopened_brace $text [expr {$open + 1}] $path $what]
+  if { $close < 0 } {
+    fail 255 "$path:[line_number $text $open]: $what is not closed."
+  }
+  return $close
 }
 
 # Only comments may follow a closed group. A closing brace there has no
 # opening and is named at its own line.
 proc rcwdrv::liberty_check_tail { text from path what } {
-  set depth 0
-  set at $from
-  while { [regexp -indices -start $at {[{}"]|/\*} $text token] } {
-    set at [lindex $token 0]
-    switch -- [string index $text $at] {
-      "\{" {
-        incr depth
-      }
-      "\}" {
-        if { [incr depth -1] < 0 } {
-          fail 211 "$path:[line_number $text $at]: '\}' has no opening brace."
-        }
-      }
-      default {
-        set at [liberty_skip $text $at $path "the text after $what"]
-      }
-    }
-    incr at
+  set stray [liberty_unopened_brace $text $from $path "the text after $what"]
+  if { $stray >= 0 } {
+    fail 211 "$path:[line_number $text $stray]: '\}' has no opening brace."
   }
   set tail [liberty_blank_comments [string range $text $from end]]
   if { [regexp -indices {\S} $tail found] } {

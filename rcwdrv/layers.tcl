@@ -91,6 +91,14 @@ proc rcwdrv::install_layer_set { kit_name layer_set } {
   set layer_reference($kit_name) [dict get $layer_set reference]
 }
 
+# one reader on a copy of the kit's set, installed once it returns
+proc rcwdrv::read_into_layer_set { kit_name reader args } {
+  set layer_set [kit_layer_set $kit_name]
+  set result [$reader layer_set {*}$args]
+  install_layer_set $kit_name $layer_set
+  return $result
+}
+
 # merge into a layer of the set, keeping a record of each value's source
 proc rcwdrv::merge_layer { set_var kit_name name values source } {
   upvar 1 $set_var layer_set
@@ -229,10 +237,7 @@ proc rcwdrv::read_tech_lef { args } {
   parse_key_args "read_tech_lef" args keys {-kit} flags {-reference}
   check_argc_eq1 "read_tech_lef" $args
   set kit_name [dict get [get_kit "read_tech_lef" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
-  set layer_set [kit_layer_set $kit_name]
-  set names [add_tech_lef layer_set [lindex $args 0] $kit_name $flags(-reference)]
-  install_layer_set $kit_name $layer_set
-  return $names
+  return [read_into_layer_set $kit_name add_tech_lef [lindex $args 0] $kit_name $flags(-reference)]
 }
 
 proc rcwdrv::add_tech_lef { set_var path kit_name reference } {
@@ -427,11 +432,7 @@ rcwdrv::define_cmd_args "read_itf" {path [-kit kit_name]}
 # isolated-line hand calculation.
 proc rcwdrv::read_itf { args } {
   lassign [reader_arguments "read_itf" $args] path kit
-  set kit_name [dict get $kit name]
-  set layer_set [kit_layer_set $kit_name]
-  set names [add_itf layer_set $path $kit_name]
-  install_layer_set $kit_name $layer_set
-  return $names
+  return [read_into_layer_set [dict get $kit name] add_itf $path [dict get $kit name]]
 }
 
 proc rcwdrv::add_itf { set_var path kit_name } {
@@ -552,11 +553,7 @@ rcwdrv::define_cmd_args "read_magic_rules" {path [-kit kit_name]}
 # is taken into the layers and Magic's resistances are kept for the report.
 proc rcwdrv::read_magic_rules { args } {
   lassign [reader_arguments "read_magic_rules" $args] path kit
-  set kit_name [dict get $kit name]
-  set layer_set [kit_layer_set $kit_name]
-  set rules [add_magic_rules layer_set $path $kit]
-  install_layer_set $kit_name $layer_set
-  return $rules
+  return [read_into_layer_set [dict get $kit name] add_magic_rules $path $kit]
 }
 
 proc rcwdrv::add_magic_rules { set_var path kit } {
@@ -660,11 +657,7 @@ rcwdrv::define_cmd_args "read_resistor_models" {path [-kit kit_name]}
 # .param line and has ngspice's nominal temperature as reference.
 proc rcwdrv::read_resistor_models { args } {
   lassign [reader_arguments "read_resistor_models" $args] path kit
-  set kit_name [dict get $kit name]
-  set layer_set [kit_layer_set $kit_name]
-  set names [add_resistor_models layer_set $path $kit]
-  install_layer_set $kit_name $layer_set
-  return $names
+  return [read_into_layer_set [dict get $kit name] add_resistor_models $path $kit]
 }
 
 proc rcwdrv::add_resistor_models { set_var path kit } {

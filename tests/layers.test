@@ -701,6 +701,18 @@ test layers-reader-failed {a single reader that fails installs nothing} -setup {
     [expr {[layer_state ihp-sg13g2] eq $before}]
 } -result {{627 WMIN} {616 tech_number.lef} 1}
 
+# The kit's layers are read again afterwards, because the case layers
+# join them.
+test layers-reader-installs {a single reader that succeeds installs what it read} -setup {
+  layer_kit ihp-sg13g2
+} -body {
+  rcwdrv::read_itf [case stack.itf] -kit ihp-sg13g2
+  list [layer_field ihp-sg13g2 M1 rsheet] [layer_field ihp-sg13g2 V1 cut_resistance] \
+    [lindex [dict get $rcwdrv::layer_reference(ihp-sg13g2) stack] 0]
+} -cleanup {
+  rcwdrv::read_layers -kit ihp-sg13g2
+} -output "*layers ihp-sg13g2*" -match glob -result {0.11 9.0 {dielectric ox2 1.0 4.0}}
+
 ################################################################
 # Layer model against typed numbers
 ################################################################

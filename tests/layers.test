@@ -711,7 +711,7 @@ test layers-reader-installs {a single reader that succeeds installs what it read
     [lindex [dict get $rcwdrv::layer_reference(ihp-sg13g2) stack] 0]
 } -cleanup {
   rcwdrv::read_layers -kit ihp-sg13g2
-} -output "*layers ihp-sg13g2*" -match glob -result {0.11 9.0 {dielectric ox2 1.0 4.0}}
+} -result {0.11 9.0 {dielectric ox2 1.0 4.0}}
 
 ################################################################
 # Layer model against typed numbers

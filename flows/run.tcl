@@ -5,7 +5,7 @@
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require rcwdrv
 
-set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [rcwdrv::spice::core_count]}]
+set jobs [rcwdrv::spice::environment_jobs]
 source [file join [file dirname [info script]] commit.tcl]
 set commit [source_commit [file dirname [file dirname [file normalize [info script]]]]]
 set command "tclsh flows/run.tcl"

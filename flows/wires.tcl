@@ -25,6 +25,7 @@ if { [lindex $argv 0] eq "-check" } {
 }
 
 source [file join [file dirname [info script]] corners.tcl]
+rcwdrv::spice::set_job_limit [rcwdrv::spice::environment_jobs]
 
 ################################################################
 # Cases

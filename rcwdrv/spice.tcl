@@ -250,6 +250,14 @@ proc rcwdrv::spice::running_jobs {} {
   return $pool(running)
 }
 
+# JOBS from make, or the core count when it is unset or empty
+proc rcwdrv::spice::environment_jobs {} {
+  if { [info exists ::env(JOBS)] && $::env(JOBS) ne "" } {
+    return [rcwdrv::check_positive_integer "make" JOBS $::env(JOBS)]
+  }
+  return [core_count]
+}
+
 proc rcwdrv::spice::core_count {} {
   if { [catch { exec nproc } count] || ![string is integer -strict $count] } {
     return 1

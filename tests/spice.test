@@ -798,4 +798,32 @@ test spice-session-stopped {a session queued behind a failed task never starts} 
   rcwdrv::spice::set_job_limit [rcwdrv::spice::core_count]
 } -result {1 {sibling failure} 0}
 
+################################################################
+# Job count from make
+################################################################
+
+proc jobs_with { value } {
+  set saved [array get ::env JOBS]
+  if { $value eq "-unset" } {
+    unset -nocomplain ::env(JOBS)
+  } else {
+    set ::env(JOBS) $value
+  }
+  try {
+    return [rcwdrv::spice::environment_jobs]
+  } finally {
+    unset -nocomplain ::env(JOBS)
+    array set ::env $saved
+  }
+}
+
+test spice-environment-jobs {JOBS sets the count, and unset or empty gives the core count} -body {
+  list [jobs_with 3] [jobs_with 1] [expr {[jobs_with -unset] == [rcwdrv::spice::core_count]}] \
+    [expr {[jobs_with ""] == [rcwdrv::spice::core_count]}]
+} -result {3 1 1 1}
+
+test spice-environment-jobs-bad {a JOBS of zero or not a count fails} -body {
+  list [failure { jobs_with 0 } "make JOBS" "'0'"] [failure { jobs_with two } "'two'"]
+} -result {{108 {make JOBS} '0'} {108 'two'}}
+
 cleanupTests

@@ -39,9 +39,10 @@ on both sign-off configurations in `signoff/` and the Yosys mapping test on
 every written library. `make report` then writes the run reports under
 `runs/`.
 
-The number of ngspice processes that run at once is set with `make JOBS=N`
-(for example `make JOBS=2 test`). It defaults to the core count, and one
-process runs one cell and corner on one thread.
+The number of ngspice processes that run at once in the main job and the
+wire checks is set with `make JOBS=N` (for example `make JOBS=2 test`). It
+defaults to the core count, and one process runs one cell and corner on one
+thread.
 
 ## Tools
 

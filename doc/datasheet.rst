@@ -87,13 +87,15 @@ step would spend most of its points on the input ramp and on the settled
 output. Each transient ends with a check that the output has settled within
 2% of its rail, so a window that is too short is an error.
 
-The grid starts at eight slews and eight loads, spaced geometrically over
-the kit's own index range. The centre of every grid cell is simulated as
+By default the grid starts at eight slews and eight loads (``-slews`` and
+``-loads``), spaced geometrically over the kit's own index range. The centre of every grid cell is simulated as
 well. Where bilinear interpolation misses ngspice at a centre by more than
 half the bound, that is 2.5% or 1 ps, whichever is larger, the interval is
 split on the axis whose estimated curvature error is larger. Refinement
-stops when every centre is within half the bound, or after five rounds. The
-half bound leaves a margin for sign-off points that fall near a centre.
+stops when every centre is within half the bound, or after five rounds
+(``-rounds``). The half bound leaves a margin for sign-off points that fall
+near a centre. Each cell's starting grid, round limit, bound and margin are
+written to ``cells.json``, and the run report states them from there.
 
 The specification's bound of 5% or 2 ps, whichever is larger, remains the
 gate. A cell whose centres are all within the bound, but not all within half

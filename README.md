@@ -98,8 +98,8 @@ load stage, are:
 
     read_layers -kit sky130A
     define_corner tt_125C_1v80 -kit sky130A -process tt -voltage 1.8 -temperature 125
-    report_wire -kit sky130A -layer met1 -length 1000 -corner tt_125C_1v80
-    report_stage_delay -ro 1000 -r 892.9 -c 84.74e-15 -load 10e-15
+    set wire [report_wire -kit sky130A -layer met1 -length 1000 -corner tt_125C_1v80]
+    report_stage_delay -ro 1000 -r [dict get $wire resistance] -c [dict get $wire capacitance] -load 10e-15
 
 Each `report_` command prints one line in customary units (ohm, fF, ps) and
 returns its values in SI units (ohm, F, s). `define_layer` sets a layer by
@@ -109,7 +109,7 @@ layers at a corner. Nets are held as RC trees, in which
 Elmore delay of every node in seconds:
 
     set tree [rcwdrv::rc_tree drv]
-    rcwdrv::rc_tree_add_segment tree drv far 892.9 84.74e-15 10
+    rcwdrv::rc_tree_add_segment tree drv far [dict get $wire resistance] [dict get $wire capacitance] 10
     rcwdrv::rc_tree_add_capacitance tree far 10e-15
     puts [format "far end %.2f ps" [expr {[dict get [rcwdrv::elmore $tree] far] * 1e12}]]
 

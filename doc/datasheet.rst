@@ -137,32 +137,32 @@ of capacitance times voltage squared).
 3.3 Measured Results
 --------------------
 
-The figures below come from the run at commit 3b22de5. It was made on two
+The figures below come from the run at commit 17532af. It was made on two
 cores of the 8-core machine, from a fresh clone with an empty home folder,
-with ``.ci/run`` (the unit tests, ``make wires``, ``make``, ``make signoff``
-and ``make mapping``) followed by ``make report``. The run report of each
-kit and corner, and the library report, hold the full figures. The grid is
-the number of slews and loads after refinement. The centre share is the
-largest interpolation miss at a grid-cell centre in the last round, as a
-share of the bound. The arc share is signoff's worst arc error over the
-items it simulated at that corner, divided by 5% or 2 ps, whichever is
-larger.
+with ``.ci/run`` (the unit tests, ``make readme``, ``make wires``, ``make``,
+``make signoff`` and ``make mapping``) followed by ``make report``. The run
+report of each kit and corner, and the library report, hold the full
+figures. The grid is the number of slews and loads after refinement. The
+centre share is the largest interpolation miss at a grid-cell centre in the
+last round, as a share of the bound. The arc share is signoff's worst arc
+error over the items it simulated at that corner, divided by 5% or 2 ps,
+whichever is larger.
 
 =========================  ==============  ============  ======  =======  ============  =========
 cell                       corner          grid (S x L)  rounds  CPU (s)  centre share  arc share
 =========================  ==============  ============  ======  =======  ============  =========
-sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       24.5     0.48          0.15
-sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 16       2       53.9     0.50          0.19
-sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       32.2     0.48          0.16
-sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       140.9    0.45          0.09
-sky130_fd_sc_hd__inv_2     tt_125C_1v80    12 x 15       2       20.6     0.46          0.08
-sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       45.9     0.49          0.25
-sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       30.5     0.41          0.07
-sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       99.8     0.50          0.13
-sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       15.0     0.36          0.23
-sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       12.6     0.47          0.30
-sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       14.0     0.35          0.24
-sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       11.2     0.48          0.39
+sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       17.6     0.48          0.15
+sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 16       2       33.0     0.50          0.19
+sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       22.2     0.48          0.16
+sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       94.1     0.45          0.09
+sky130_fd_sc_hd__inv_2     tt_125C_1v80    12 x 15       2       15.5     0.46          0.08
+sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       30.5     0.49          0.25
+sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       19.7     0.41          0.07
+sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       68.9     0.50          0.13
+sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       11.0     0.36          0.23
+sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       10.7     0.47          0.30
+sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       10.2     0.35          0.24
+sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       6.9      0.48          0.39
 =========================  ==============  ============  ======  =======  ============  =========
 
 Every cell met the half-bound margin, and both sign-off configurations
@@ -173,12 +173,13 @@ errors. The largest relative errors lie on falling delays near zero at slow
 input slews, where the output crosses 50% before the input does.
 
 Each cell ran in one ngspice process, so the whole library took 12
-processes and 501.0 s of CPU time, against the budget of 25 core-minutes.
-sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 140.9 s against its own budget
+processes and 340.2 s of CPU time, against the budget of 25 core-minutes.
+sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 94.1 s against its own budget
 of 3 core-minutes, and every other cell stayed under 2 core-minutes. The
-peak memory of a process was 79 MB. On two cores the five make steps took
-426 s together, against the 60-minute limit of CI. CPU time for the same
-decks varies by about 15% between runs.
+peak memory of a process was 79 MB. On two cores the six make steps took
+410 s together, against the 60-minute limit of CI, of which the README
+session took 112 s. CPU time for the same decks varies between runs and
+machines. The run at 3b22de5 made the same tables and grids in 501.0 s.
 
 The input capacitance of each cell and its delays at one slew and load are
 listed in the table below, which the library report writes.

@@ -264,11 +264,8 @@ proc rcwdrv::liberty_table { result name template scale } {
 # slews in ns, loads in pF and rows over the slews. A table is taken from
 # the one timing group of the cell's one output pin.
 proc rcwdrv::read_liberty_tables { path cells names } {
-  if { ![file readable $path] } {
-    fail 270 "cannot read the Liberty file $path."
-  }
   read_liberty_header $path
-  set text [read_text $path "Liberty"]
+  set text [read_kit_text $path "Liberty"]
   if { ![regexp {\mnom_temperature\s*:\s*"?([^;"]*)"?\s*;} $text -> temperature]
        || ![string is double -strict [string trim $temperature]] } {
     fail 279 "$path: the library has no nom_temperature that is a number."
@@ -382,8 +379,8 @@ proc rcwdrv::liberty_table_values { text path body template what } {
 proc rcwdrv::liberty_numbers { list path what } {
   set numbers [lmap value [split $list ","] {string trim $value}]
   foreach value $numbers {
-    if { ![string is double -strict $value] } {
-      fail 275 "$path: $what holds '$value', not a number."
+    if { ![finite_number $value] } {
+      fail 275 "$path: $what holds '$value', not a finite number."
     }
   }
   return $numbers

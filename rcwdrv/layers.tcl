@@ -12,7 +12,6 @@ namespace eval rcwdrv {
   # subcircuit model without a reference temperature of its own uses this.
   variable spice_nominal_temperature 27.0
 
-  variable layer_keys     {type rsheet area_cap edge_cap width thickness cut_resistance tc1 tc2 tref}
   variable routing_fields {rsheet area_cap edge_cap width tc1 tc2 tref}
 }
 

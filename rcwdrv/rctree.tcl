@@ -181,6 +181,8 @@ proc rcwdrv::elmore { tree } {
   return $delays
 }
 
+rcwdrv::define_cmd_args "worst_sink" {delays sink_nodes}
+
 proc rcwdrv::worst_sink { delays sinks } {
   if { $sinks eq {} } {
     fail 806 "worst_sink: no sink given."

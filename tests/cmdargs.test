@@ -172,8 +172,9 @@ test cmdargs-help-rc-tree {help lists the RC tree commands with their usage} -bo
     "rc_tree_add_segment tree_var from_node to_node ohms farads sections"
     "rc_tree_spice tree element_prefix"
     "elmore tree"
+    "worst_sink delays sink_nodes"
   } { expr {$line in $lines} }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # The loader runs at global level, so it must leave the caller's own
 # variables as they were.

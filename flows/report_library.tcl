@@ -20,14 +20,14 @@ set steps {unit readme wires all signoff mapping}
 set table_slew_ns 0.1
 set table_load_pf 0.01
 
-# kit libraries of the hot corner table under PDK_ROOT, and own corners,
-# by temperature
+# kit libraries of the hot corner table under PDK_ROOT by temperature,
+# and own corners, cool first
 set hot_kit           sky130A
 set hot_kit_libraries {
   25  libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
   100 libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
 }
-set hot_own_corners   {25 tt_025C_1v80 125 tt_125C_1v80}
+set hot_own_corners   {tt_025C_1v80 tt_125C_1v80}
 
 ################################################################
 # Cell results
@@ -56,7 +56,7 @@ proc read_cells { kit corner } {
     stop "$path lists no cell."
   }
   set stage_figures [dict create cells [dict size $cells]]
-  foreach name {wall_seconds cpu_seconds peak_kb} {
+  foreach name {temperature_c wall_seconds cpu_seconds peak_kb} {
     dict set stage_figures $name [number $stage $where $name]
   }
   foreach name {processes cached_decks jobs cores} {
@@ -508,7 +508,13 @@ proc direction { change } {
 
 # kit and own delays of each cell and table at the cell table point
 lassign [dict keys $hot_kit_libraries] kit_cool kit_hot
-lassign $hot_own_corners own_cool cool_corner own_hot hot_corner
+lassign $hot_own_corners cool_corner hot_corner
+lassign [lmap corner $hot_own_corners {
+  format %g [dict get $results $hot_kit/$corner stage temperature_c]
+}] own_cool own_hot
+if { !($own_cool < $own_hot) } {
+  stop "the own corners $cool_corner ($own_cool C) and $hot_corner ($own_hot C) are not cool and hot."
+}
 set hot_rows {}
 foreach cell $hot_cells {
   foreach name {cell_rise cell_fall} {

@@ -712,7 +712,8 @@ proc rcwdrv::write_cells_json { args } {
   check_argc_eq0 "write_cells_json" $args
   require_keys "write_cells_json" keys {-corner}
   set kit_name [dict get [get_kit "write_cells_json" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
-  set corner_name [dict get [get_corner "write_cells_json" $kit_name $keys(-corner)] name]
+  set corner [get_corner "write_cells_json" $kit_name $keys(-corner)]
+  set corner_name [dict get $corner name]
   set path [expr {[info exists keys(-file)] ? $keys(-file)
                   : [file join $spice::build_dir $kit_name $corner_name cells.json]}]
   set names [lsort [array names cells "$kit_name,$corner_name,*"]]
@@ -773,7 +774,7 @@ proc rcwdrv::write_cells_json { args } {
 
   # stage figures of the kit and corner
   set stage [json::write object kit [json::write string $kit_name] corner [json::write string $corner_name] \
-      cells [llength $names] wall_seconds [dict get $run wall_seconds] \
+      temperature_c [dict get $corner temperature] cells [llength $names] wall_seconds [dict get $run wall_seconds] \
       cpu_seconds [dict get $totals cpu_seconds] processes [dict get $totals processes] \
       cached_decks [dict get $totals cached] peak_kb [dict get $totals peak_kb] \
       jobs [dict get $run jobs] cores [spice::core_count]]

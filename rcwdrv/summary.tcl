@@ -91,7 +91,11 @@ proc rcwdrv::linear_summary { result qd_table } {
     set resistances {}
     set intercepts {}
     foreach slew $slews row $rows {
-      set fit [load_regression $loads $row]
+      try {
+        set fit [load_regression $loads $row]
+      } trap {RCWDRV} {message options} {
+        return -options $options "$message (cell_$edge of $where)"
+      }
       set resistance [expr {[dict get $fit slope] / $lumped_50}]
       if { !($resistance > 0.0) } {
         fail 947 "linear_summary: cell_$edge of $where does not grow with load at slew\

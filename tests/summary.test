@@ -270,8 +270,10 @@ test summary-cp-garbled {a garbled drain charge table fails} -body {
             "4 rows for 5"] \
        [failure { rcwdrv::linear_summary [cell_result] [dict replace $table rows [lreplace [dict get $table rows] 2 2 {1 2 3}]] } \
             "row 2"] \
+       [failure { rcwdrv::linear_summary [cell_result] [dict replace $table rows [lreplace [dict get $table rows] 1 1 {1 2 3 4 5}]] } \
+            "row 1"] \
        [failure { rcwdrv::linear_summary [cell_result] [dict replace $table rows [lset rows 4 3 NaN]] } "row 4"]
-} -result {{950 {xs, ys and rows}} {950 {xs of}} {950 {ys of}} {950 {1 values}} {950 {4 rows for 5}} {950 {row 2}} {950 {row 4}}}
+} -result {{950 {xs, ys and rows}} {950 {xs of}} {950 {ys of}} {950 {1 values}} {950 {4 rows for 5}} {950 {row 2}} {950 {row 1}} {950 {row 4}}}
 
 # The rails must lie inside both axes. An axis from exactly 0 V to
 # exactly vdd is enough.
@@ -301,15 +303,17 @@ test summary-result-fields {a result without a field, or with a bad one, fails} 
        [failure { summary_of vdd 0.0 } vdd] \
        [failure { summary_of slews {20e-12} loads $loads } slews] \
        [failure { summary_of slews {20e-12 80e-12 NaN 1280e-12} } slews] \
-       [failure { summary_of loads {2e-15 10e-15} } "row 0"]
-} -result {{945 tables} {945 non_unate} {945 vdd} {945 slews} {945 slews} {946 {row 0}}}
+       [failure { summary_of loads {2e-15 10e-15} } "row 0"] \
+       [failure { summary_of loads {5e-15 5e-15 5e-15} } "every load" "cell_rise of case_cell"]
+} -result {{945 tables} {945 non_unate} {945 vdd} {945 slews} {945 slews} {946 {row 0}} {944 {every load} {cell_rise of case_cell}}}
 
 test summary-result-tables {a delay table of the wrong size or with a bad value fails} -body {
   set rows [delay_rows 2000.0 30e-12]
   list [failure { summary_of tables [dict create cell_rise $rows] } "no cell_fall"] \
        [failure { summary_of tables [dict create cell_rise [lrange $rows 0 2] cell_fall $rows] } "3 rows for 4"] \
+       [failure { summary_of tables [dict create cell_rise $rows cell_fall [concat $rows [lrange $rows 0 0]]] } "5 rows for 4"] \
        [failure { summary_of tables [dict create cell_rise $rows cell_fall [lset rows 3 1 inf]] } "row 3 of cell_fall"]
-} -result {{946 {no cell_fall}} {946 {3 rows for 4}} {946 {row 3 of cell_fall}}}
+} -result {{946 {no cell_fall}} {946 {3 rows for 4}} {946 {5 rows for 4}} {946 {row 3 of cell_fall}}}
 
 test summary-result-names-cell {errors name the cell, kit and corner} -body {
   failure { summary_of isat_low 0.0 } "case_cell of sky130A at tt_025C_1v80"
@@ -348,10 +352,10 @@ proc with_drivers { corners files script {voltage 1.8} } {
 
 set small [file_text [case drivers_small.json]]
 set small_output {drivers of sky130A at tt_025C_1v80, 25 C, vdd 1.8 V (slews and b in ps)
-          Ro rise  Ro fall guess rise  ratio guess fall  ratio     Co     Cp    slew    slew    slew  b rise  b rise  b rise  b fall  b fall  b fall
-cell        (ohm)    (ohm)      (ohm)             (ohm)          (fF)   (fF)   first  middle    last   first  middle    last   first  middle    last
-case_inv   2000.0   1000.0     1250.0  0.625      600.0  0.600   2.50   4.00    10.0    40.0   640.0    20.0    25.0    90.0    15.0    18.0    70.0
-case_buf    680.0    340.0      425.0  0.625      204.0  0.600  12.00  20.00    20.0   125.0   781.2   120.0   140.0   260.0   100.0   116.0   220.0
+             Ro rise  Ro fall guess rise  ratio guess fall  ratio     Co     Cp    slew    slew    slew  b rise  b rise  b rise  b fall  b fall  b fall
+cell           (ohm)    (ohm)      (ohm)             (ohm)          (fF)   (fF)   first  middle    last   first  middle    last   first  middle    last
+case_inv      2000.0   1000.0     1250.0  0.625      600.0  0.600   2.50   4.00    10.0    40.0   640.0    20.0    25.0    90.0    15.0    18.0    70.0
+case_buffer    680.0    340.0      425.0  0.625      204.0  0.600  12.00  20.00    20.0   125.0   781.2   120.0   140.0   260.0   100.0   116.0   220.0
 case_weak left out: worst 1.20 of the bound (hand-made case)
 }
 
@@ -386,7 +390,7 @@ test summary-report-every-corner {without options every defined corner is report
   }]
   lmap row $rows {list [dict get $row corner] [dict get $row cell]}
 } -output "*25 C*125 C*" -match glob \
-  -result {{tt_025C_1v80 case_inv} {tt_025C_1v80 case_buf} {tt_125C_1v80 case_inv} {tt_125C_1v80 case_buf}}
+  -result {{tt_025C_1v80 case_inv} {tt_025C_1v80 case_buffer} {tt_125C_1v80 case_inv} {tt_125C_1v80 case_buffer}}
 
 test summary-report-missing {a defined corner without drivers.json fails naming the file} -body {
   with_drivers {tt_025C_1v80 25 tt_125C_1v80 125} [list tt_025C_1v80 $small] {

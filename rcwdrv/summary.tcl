@@ -307,8 +307,8 @@ proc rcwdrv::report_drivers { args } {
     }
   }
   if { $pairs eq {} } {
-    set wanted [expr {[info exists keys(-corner)] ? "corner $keys(-corner)" : "corner"}]
-    fail 953 "report_drivers: no kit read ([join $kit_names {, }]) defines a $wanted."
+    set wanted [expr {[info exists keys(-corner)] ? "corner $keys(-corner)" : "any corner"}]
+    fail 953 "report_drivers: no kit read ([join $kit_names {, }]) defines $wanted."
   }
 
   set rows {}

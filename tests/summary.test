@@ -469,9 +469,9 @@ test summary-report-unknown-corner {an unknown kit or corner fails} -body {
 
 test summary-report-no-corner {a kit without corners fails} -body {
   with_drivers {} {} {
-    failure { report_drivers } "defines a corner"
+    failure { report_drivers } "defines any corner"
   }
-} -result {953 {defines a corner}}
+} -result {953 {defines any corner}}
 
 # What linear_summary gives, written as drivers.json writes its summary,
 # comes back unchanged from report_drivers.

@@ -102,7 +102,8 @@ proc rcwdrv::spice::log_errors { text } {
     }
     if { [regexp {^\s*(Error|ERROR|Fatal|FATAL)\M} $line]
          || [regexp {^\s*error:} $line]
-         || [regexp {simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line|Unable to open|singular matrix|Too (few|many) parameters} $line] } {
+         || [regexp {simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line|Unable to open|singular matrix|Too (few|many) parameters} $line]
+         || [regexp {exceeds table limits|Message: cannot open file|(Not enough|Too many) numbers in|Not enough data in file} $line] } {
       lappend errors [string trim $line]
     }
   }
@@ -306,11 +307,12 @@ proc rcwdrv::spice::run { decks args } {
     lappend names $name
   }
 
-  # cached results
+  # cached results, tables checked before any run or cache hit
   set results [dict create]
   set waiting {}
   foreach deck $decks {
     set name [dict get $deck name]
+    rcwdrv::check_deck_tables [dict get $deck text] "deck $name"
     set digest [deck_digest [dict get $deck text] $init]
     set cached [file join $build_dir cache $digest.log]
     if { [file exists $cached] } {
@@ -524,6 +526,7 @@ proc rcwdrv::spice::session_open { name circuit kit stage } {
   if { [info exists sessions($name,state)] || [info exists busy($name)] } {
     rcwdrv::fail 334 "session $name is already open, or a deck of that name is in the job pool."
   }
+  rcwdrv::check_deck_tables $circuit "session $name"
   array set sessions [list \
       $name,state       closed \
       $name,circuit     $circuit \
@@ -544,6 +547,13 @@ proc rcwdrv::spice::session_open { name circuit kit stage } {
 
 # measures of one block, from the cache or the session's process
 proc rcwdrv::spice::session_run { name block text measures } {
+  lassign [session_log $name $block $text] log where
+  return [read_measures $log $measures $where]
+}
+
+# Log of one block and the place it came from, for blocks whose results
+# are not .measure lines. A cached log was free of errors when it was run.
+proc rcwdrv::spice::session_log { name block text } {
   variable sessions
   variable build_dir
   check_session $name
@@ -552,7 +562,7 @@ proc rcwdrv::spice::session_run { name block text measures } {
   set cached [file join $build_dir cache $digest.log]
   if { [file exists $cached] } {
     add_stats $sessions($name,stage) cached 1
-    return [read_measures [rcwdrv::read_text $cached] $measures "session $name block $block (cached $cached)"]
+    return [list [rcwdrv::read_text $cached] "session $name block $block (cached $cached)"]
   }
 
   if { $sessions($name,state) eq "closed" } {
@@ -567,9 +577,8 @@ proc rcwdrv::spice::session_run { name block text measures } {
     rcwdrv::fail 331 "$where failed ([lindex $errors 0]); deck [file join $folder deck.sp],\
                       log [file join $folder $block.log]"
   }
-  set found [read_measures $log $measures $where]
   rcwdrv::write_file_atomic $cached $log
-  return $found
+  return [list $log $where]
 }
 
 proc rcwdrv::spice::check_session { name } {

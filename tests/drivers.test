@@ -141,7 +141,7 @@ set bad_tables {
   long_row     7 916 {{0 1 3} {0 2 3 7} {{1 4 9} {2 7 20} {5 8 30 31} {6 13 50}}}
   one_x        1 912 {{0} {0 2 3 7} {{1} {2} {5} {6}}}
   few_rows     7 917 {{0 1 3} {0 2 3 7} {{1 4 9} {2 7 20} {5 8 30}}}
-  extra_row    9 917 {{0 1 3} {0 2 3 7} {{1 4 9} {2 7 20} {5 8 30} {6 13 50} {7 14 51}}}
+  extra_row    9 917 {{0 1 3} {0 2 3 7} {{1 4 9} {2 7 20} {5 8 30} {6 13 50} {7 14 51} {8 15 52}}}
 }
 
 foreach {name line number memory} $bad_tables {
@@ -248,6 +248,104 @@ test drivers-log-errors-table {table2d messages void a log} -body {
   } "\n"]
 } -result {{Instance: a.x1.ai1   Message: y value 2.15 exceeds table limits,}\
  {Instance: a.x1.ai1   Message: cannot open file /tmp/none.tbl} {Not enough numbers in y row no. 3.}}
+
+################################################################
+# Printed tables
+################################################################
+
+set small_grid {low -0.3 high 0.3 step 0.3 count 3}
+
+# A current log of one stage on the small grid, with edits as pairs of
+# a line to find and its replacement.
+proc current_log { {edits {}} } {
+  set lines {
+    "current_points 9" "current_gates -0.3 0 0.3"
+    "current_row 0 -0.3" "current1 1e-4 2e-4 3e-4"
+    "current_row 1 0" "current1 4e-4 5e-4 6e-4"
+    "current_row 2 0.3" "current1 7e-4 8e-4 9e-4"
+  }
+  return [string map $edits [join $lines "\n"]]
+}
+
+test drivers-read-currents {a printed sweep reads as one table a stage} -body {
+  rcwdrv::read_currents [current_log] "case log" 1 $small_grid
+} -result {{xs {-0.3 0 0.3} ys {-0.3 0 0.3} rows {{1e-4 2e-4 3e-4} {4e-4 5e-4 6e-4} {7e-4 8e-4 9e-4}}}}
+
+test drivers-read-currents-points {a sweep of another size fails} -body {
+  failure { rcwdrv::read_currents [current_log {"points 9" "points 8"}] "case log" 1 $small_grid } \
+    "case log" "'8' points"
+} -result {922 {case log} {'8' points}}
+
+test drivers-read-currents-short-row {a printed row one value short fails} -body {
+  failure { rcwdrv::read_currents [current_log {" 5e-4 6e-4" " 5e-4"}] "case log" 1 $small_grid } \
+    "row 2 of the current of stage 1 holds 2 values"
+} -result {922 {row 2 of the current of stage 1 holds 2 values}}
+
+test drivers-read-currents-row-missing {a printed row that is missing fails} -body {
+  failure { rcwdrv::read_currents [current_log {"current1 7e-4 8e-4 9e-4" ""}] "case log" 1 $small_grid } \
+    "2 rows of the current of stage 1"
+} -result {922 {2 rows of the current of stage 1}}
+
+test drivers-read-currents-not-finite {a printed value that is not a number fails} -body {
+  failure { rcwdrv::read_currents [current_log {8e-4 nan}] "case log" 1 $small_grid } "'nan'"
+} -result {923 'nan'}
+
+test drivers-read-currents-drain-off {a drain voltage off the grid fails} -body {
+  failure { rcwdrv::read_currents [current_log {"current_row 2 0.3" "current_row 2 0.30002"}] \
+              "case log" 1 $small_grid } "drain voltages" "0.30002"
+} -result {922 {drain voltages} 0.30002}
+
+test drivers-read-currents-second-stage {a stage that prints nothing fails} -body {
+  failure { rcwdrv::read_currents [current_log] "case log" 2 $small_grid } "0 rows of the current of stage 2"
+} -result {922 {0 rows of the current of stage 2}}
+
+# An AC log of one stage on the small grid: imag(i) = omega * C with
+# C = 1, 2, 3 and 4 fF for gg, dg, gd and dd.
+proc capacitance_log { {edits {}} } {
+  set omega [expr {2.0 * acos(-1.0) * $rcwdrv::driver_ac_frequency}]
+  set lines {}
+  foreach drain {-0.3 0 0.3} row {0 1 2} {
+    lappend lines "charge_row $row $drain"
+    foreach gate {-0.3 0 0.3} {
+      foreach name {vsg1a vsd1a vsg1b vsd1b} farads {1e-15 2e-15 3e-15 4e-15} {
+        lappend lines "imag(i($name)) = [format %.7g [expr {$omega * $farads}]]"
+      }
+    }
+  }
+  set text [join $lines "\n"]
+  foreach {line replacement} $edits {
+    set text [regsub -line "^[string map {( \\( ) \\)} $line].*$" $text $replacement]
+  }
+  return $text
+}
+
+test drivers-read-capacitances {printed AC currents read as four capacitance tables} -body {
+  set tables [lindex [rcwdrv::read_capacitances [capacitance_log] "case log" 1 $small_grid] 0]
+  lmap key {gg dg gd dd} {
+    set rows [dict get $tables $key rows]
+    list $key [llength $rows] [format %.4g [lindex $rows 2 2]]
+  }
+} -result {{gg 3 1e-15} {dg 3 2e-15} {gd 3 3e-15} {dd 3 4e-15}}
+
+test drivers-read-capacitances-order {a current printed out of order fails} -body {
+  failure { rcwdrv::read_capacitances [capacitance_log {imag(i(vsd1a)) "imag(i(vsd1b)) = 1e-8"}] \
+              "case log" 1 $small_grid } "case log" "out of order"
+} -result {923 {case log} {out of order}}
+
+test drivers-read-capacitances-cut {a last point cut short fails} -body {
+  set log [join [lrange [split [capacitance_log] "\n"] 0 end-1] "\n"]
+  failure { rcwdrv::read_capacitances $log "case log" 1 $small_grid } "last grid point prints 3 of 4"
+} -result {923 {last grid point prints 3 of 4}}
+
+test drivers-read-capacitances-not-finite {a current that is not a number fails} -body {
+  failure { rcwdrv::read_capacitances [capacitance_log {imag(i(vsg1b)) "imag(i(vsg1b)) = -nan"}] \
+              "case log" 1 $small_grid } "'-nan'"
+} -result {923 '-nan'}
+
+test drivers-read-capacitances-row-missing {a missing row fails} -body {
+  set log [join [lrange [split [capacitance_log] "\n"] 0 end-13] "\n"]
+  failure { rcwdrv::read_capacitances $log "case log" 1 $small_grid } "2 drain voltages"
+} -result {922 {2 drain voltages}}
 
 ################################################################
 # Charge integration
@@ -407,15 +505,14 @@ test drivers-signs-mutual-negative {a negative mutual capacitance passes} -body 
 ################################################################
 
 # I = (1.8 - Vg - Vd) / 1 kohm is a 1 kohm resistor from an inverted
-# input, and the charge tables are near zero.
-proc resistor_driver { name } {
+# input, and the charge tables are near zero unless given.
+proc resistor_driver { name {gate_charge {1e-21 * ($x + $y)}} {drain_charge {1e-21 * ($x - $y)}} } {
   set folder [file join $rcwtest::scratch drivers $name]
   set grid [rcwdrv::driver_grid 1.8 0.3]
   set axis [rcwdrv::grid_axis $grid]
   set tables [dict create]
-  foreach key {current gate_charge drain_charge} expression {
-    {(1.8 - $x - $y) / 1000.0} {1e-21 * ($x + $y)} {1e-21 * ($x - $y)}
-  } {
+  foreach key {current gate_charge drain_charge} expression \
+      [list {(1.8 - $x - $y) / 1000.0} $gate_charge $drain_charge] {
     set rows [lmap y $axis {lmap x $axis {expr $expression}}]
     set path [rcwdrv::write_table2d [file join $folder $name.$key.tbl] $axis $axis $rows]
     dict set tables $key [dict create file $path table [dict create xs $axis ys $axis rows $rows] grid $grid]
@@ -464,6 +561,62 @@ test drivers-csm-resistor-delay {the model of a resistor table gives 0.69 RC wit
   set plain [dict get $results drivers_plain_step tdelay]
   list [near $model 69e-12 0.01] [near $model $plain 0.01]
 } -result {ok ok}
+
+# Gate charge 50f*Vg + 20f*(Vg - Vd) and drain charge 100f*Vd +
+# 20f*(Vd - Vg) are the capacitors of the plain circuit, so the input
+# edge behind 1 kohm and the output edge match only when both tables
+# are read with the right axes, gain and sign.
+test drivers-csm-charge-delay {the charge tables act as the gate, Miller and drain capacitors} -body {
+  need_kit sky130A
+  set driver [resistor_driver case_charge {50e-15 * $x + 20e-15 * ($x - $y)} {100e-15 * $y + 20e-15 * ($y - $x)}]
+  set path [file join $rcwtest::scratch drivers case_charge.sp]
+  rcwdrv::write_file_atomic $path [rcwdrv::csm_text $driver]
+  set decks {}
+  foreach {name circuit} [list \
+      drivers_csm_charge ".include \"$path\"\nXdut in 0 vdd out case_charge_csm" \
+      drivers_plain_charge "Esource drive vdd in 0 -1\nRplain drive out 1k\nCgate in 0 50f\nCmiller in out 20f\nCdrain out 0 100f"] {
+    lappend decks [dict create name $name measures {tinput tdelay} text [rcwdrv::spice::fill \
+        [file_text [case driver_charge_step.sp]] [dict create title $name circuit $circuit]]]
+  }
+  set results [rcwdrv::run_decks $decks -kit sky130A]
+  list [near [dict get $results drivers_csm_charge tinput] [dict get $results drivers_plain_charge tinput] 0.01] \
+       [near [dict get $results drivers_csm_charge tdelay] [dict get $results drivers_plain_charge tdelay] 0.01]
+} -result {ok ok}
+
+################################################################
+# Extraction of a kit cell on a coarse grid
+################################################################
+
+# The ihp-sg13g2 models load in a fraction of a second, and 0.3 V steps
+# give 7 x 7 tables, so the whole extraction of sg13g2_inv_1 stays short.
+# The model is then played back into 20 fF.
+test drivers-extract-coarse {sg13g2_inv_1 on a coarse grid: tables, model and playback} -setup {
+  need_kit ihp-sg13g2
+  rcwdrv::define_corner typ_1p20V_25C -process tt -voltage 1.2 -temperature 25 -kit ihp-sg13g2
+  set kept_steps $rcwdrv::driver_current_steps
+  set kept_charge $rcwdrv::driver_charge_step
+  set rcwdrv::driver_current_steps {ihp-sg13g2 0.3}
+  set rcwdrv::driver_charge_step 0.3
+} -body {
+  rcwdrv::extract_driver sg13g2_inv_1 -corner typ_1p20V_25C -kit ihp-sg13g2
+  set driver $rcwdrv::drivers(ihp-sg13g2,typ_1p20V_25C,sg13g2_inv_1)
+  set stage [lindex [dict get $driver stages] 0]
+  set current [rcwdrv::read_table2d [dict get $stage current file]]
+  set text "* coarse playback\n.include \"[dict get $driver file]\"\nVsupply vdd 0 1.2\n"
+  append text "Vin in 0 PWL(0 0 100p 0 150p 1.2)\nXdut out in vdd 0 sg13g2_inv_1_csm\nCload out 0 20f\n"
+  append text ".tran 1p 1n\n.measure tran tdelay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1\n.end\n"
+  set delay [dict get [rcwdrv::run_decks [list [dict create name drivers_coarse_playback text $text \
+                                                  measures {tdelay}]] -kit ihp-sg13g2] \
+               drivers_coarse_playback tdelay]
+  list [dict get $driver ports] [dict get $driver subckt] [dict get $stage gate] [dict get $stage drain] \
+       [dict get $current xs] [expr {[lindex [dict get $current rows] 0 0] > 0}] \
+       [llength [dict get $stage gate_charge table rows]] [dict get $driver stats processes] \
+       [expr {$delay > 0 && $delay < 1e-10}]
+} -cleanup {
+  set rcwdrv::driver_current_steps $kept_steps
+  set rcwdrv::driver_charge_step $kept_charge
+  array unset rcwdrv::drivers
+} -result {{Y A VDD VSS} sg13g2_inv_1_csm A Y {-0.3 0 0.3 0.6 0.9 1.2 1.5} 1 7 1 1}
 
 ################################################################
 # Pending rows

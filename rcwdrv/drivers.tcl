@@ -35,7 +35,7 @@ namespace eval rcwdrv {
 # supply port to its node, vdd or 0.
 proc rcwdrv::split_stages { path cell input output supplies kit_name } {
   variable transistor_models
-  set statements [lindex [cell_statements $path $cell] 1]
+  set statements [cell_statements $path $cell]
   set patterns [dict get $transistor_models $kit_name]
 
   # one transistor a statement
@@ -144,7 +144,7 @@ proc rcwdrv::model_matches { model patterns } {
   return 0
 }
 
-# ports and body statements of one subcircuit, with their line numbers
+# body statements of one subcircuit, with their line numbers
 proc rcwdrv::cell_statements { path cell } {
   set statements [spice_statements [read_text $path "netlist"]]
   set names {}
@@ -152,14 +152,14 @@ proc rcwdrv::cell_statements { path cell } {
   set inside 0
   foreach statement $statements {
     lassign $statement line text
-    if { [regexp -nocase {^\.subckt\s+(\S+)(.*)$} $text -> name rest] } {
+    if { [regexp -nocase {^\.subckt\s+(\S+)} $text -> name] } {
+      if { $inside } {
+        fail 901 "$path:$start: .subckt $cell has no .ends before .subckt $name at line $line."
+      }
       lappend names $name
       if { $name eq $cell } {
         set inside 1
         set start $line
-        set ports [lmap word [regexp -all -inline {\S+} $rest] {
-          if { [string first "=" $word] >= 0 } { break } else { set word }
-        }]
       }
       continue
     }
@@ -167,7 +167,7 @@ proc rcwdrv::cell_statements { path cell } {
       continue
     }
     if { [regexp -nocase {^\.ends} $text] } {
-      return [list $ports $body]
+      return $body
     }
     lappend body $statement
   }
@@ -293,7 +293,6 @@ proc rcwdrv::sweep_tables { session stage_count current_grid charge_grid } {
 # voltage. Gives one table {xs ys rows} a stage.
 proc rcwdrv::read_currents { log where stage_count grid } {
   set count [dict get $grid count]
-
   set axis [grid_axis $grid]
   set points ""
   set gates {}
@@ -717,24 +716,24 @@ proc rcwdrv::extract_one { kit corner cell } {
     lassign [sweep_tables $session [llength $stages] $current_grid $charge_grid] currents capacitances
   }
 
-  # tables and subcircuit
+  # Every stage is checked and every table text read back before the
+  # first file is written, so a failure leaves the files of the last
+  # good run as they were.
   set folder [file normalize [file join $spice::build_dir $kit_name $corner_name drivers]]
-  set where "$cell at $corner_name"
+  set axes "x gate voltage (V), y drain voltage (V)"
   set records {}
+  set files {}
   set index 0
   foreach stage $stages current $currents capacitance $capacitances {
     incr index
-    check_stage_signs $current $capacitance $vdd "$where, stage $index"
+    check_stage_signs $current $capacitance $vdd "$cell at $corner_name, stage $index"
     set gate [dict get $stage gate]
     set drain [dict get $stage drain]
     set about "$cell stage $index (gate $gate, drain $drain) at $corner_name"
-    set axes "x gate voltage (V), y drain voltage (V)"
     set record [dict create gate $gate drain $drain transistors [llength [dict get $stage transistors]]]
-    set xs [dict get $current xs]
-    set ys [dict get $current ys]
     set path [file join $folder $cell.i$index.tbl]
-    write_table2d $path $xs $ys [dict get $current rows] \
-      [list "$about: current delivered into the drain net (A)" $axes "from an ngspice DC sweep"]
+    lappend files $path [table2d_text [dict get $current xs] [dict get $current ys] [dict get $current rows] \
+        [list "$about: current delivered into the drain net (A)" $axes "from an ngspice DC sweep"]]
     dict set record current [dict create file $path table $current grid $current_grid]
 
     set xs [dict get $capacitance gg xs]
@@ -743,11 +742,18 @@ proc rcwdrv::extract_one { kit corner cell } {
       lassign $along along_x along_y
       set rows [integrate_charge $xs $ys [dict get $capacitance $along_x rows] [dict get $capacitance $along_y rows]]
       set path [file join $folder $cell.$suffix$index.tbl]
-      write_table2d $path $xs $ys $rows [list "$about: charge on net $net (C), zero at the first corner" \
-          $axes "from ngspice AC capacitances, trapezoid rule along both path orders"]
+      lappend files $path [table2d_text $xs $ys $rows \
+          [list "$about: charge on net $net (C), zero at the first corner" $axes \
+             "from ngspice AC capacitances, trapezoid rule along both path orders"]]
       dict set record $key [dict create file $path table [dict create xs $xs ys $ys rows $rows] grid $charge_grid]
     }
     lappend records $record
+  }
+  foreach {path text} $files {
+    parse_table2d $text $path
+  }
+  foreach {path text} $files {
+    write_file_atomic $path $text
   }
 
   set driver [dict create cell $cell kit $kit_name corner $corner_name vdd $vdd \

@@ -105,8 +105,32 @@ test drivers-split-resistor {an element that is not a transistor fails} -body {
 } -result {902 driver_stages.spice:56: {R0 Y VGND 1e9}}
 
 test drivers-split-unended {a subcircuit without .ends fails} -body {
-  failure { split_case case_unended } "driver_stages.spice:66:" "no .ends"
-} -result {901 driver_stages.spice:66: {no .ends}}
+  failure { split_case case_unended } "driver_stages.spice:91:" "no .ends"
+} -result {901 driver_stages.spice:91: {no .ends}}
+
+test drivers-split-unended-before {a subcircuit that runs into the next one fails} -body {
+  set path [put_text [file join $rcwtest::scratch netlists unended.spice] \
+      ".subckt case_open A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1\n\
+       .subckt case_next A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1\n.ends\n"]
+  failure { rcwdrv::split_stages $path case_open A Y $sky130_supplies sky130A } "unended.spice:1:" \
+    "before .subckt case_next at line 3"
+} -result {901 unended.spice:1: {before .subckt case_next at line 3}}
+
+test drivers-split-bulk {a bulk on a signal net fails} -body {
+  failure { split_case case_bulk } "driver_stages.spice:67:" "bulk on Y"
+} -result {903 driver_stages.spice:67: {bulk on Y}}
+
+test drivers-split-rails {a transistor from rail to rail fails} -body {
+  failure { split_case case_rails } "driver_stages.spice:75:" "two supplies (VPWR and VGND)"
+} -result {904 driver_stages.spice:75: {two supplies (VPWR and VGND)}}
+
+test drivers-split-beyond-output {a stage driven by the output fails} -body {
+  failure { split_case case_beyond } "reaches its output Y after 1 of 2 stages"
+} -result {907 {reaches its output Y after 1 of 2 stages}}
+
+test drivers-split-empty {a cell without transistors fails} -body {
+  failure { split_case case_empty } "case_empty holds no transistors"
+} -result {909 {case_empty holds no transistors}}
 
 test drivers-split-unknown-cell {an unknown cell fails naming the nearest} -body {
   failure { split_case case_bufer A X } "no .subckt case_bufer" "case_buffer"
@@ -341,6 +365,12 @@ test drivers-read-capacitances-not-finite {a current that is not a number fails}
   failure { rcwdrv::read_capacitances [capacitance_log {imag(i(vsg1b)) "imag(i(vsg1b)) = -nan"}] \
               "case log" 1 $small_grid } "'-nan'"
 } -result {923 '-nan'}
+
+test drivers-read-capacitances-point-cut {a point cut short before the next row fails} -body {
+  set lines [split [capacitance_log] "\n"]
+  set log [join [lreplace $lines 12 12] "\n"]
+  failure { rcwdrv::read_capacitances $log "case log" 1 $small_grid } "before row 1 prints 3 of 4"
+} -result {923 {before row 1 prints 3 of 4}}
 
 test drivers-read-capacitances-row-missing {a missing row fails} -body {
   set log [join [lrange [split [capacitance_log] "\n"] 0 end-13] "\n"]

@@ -62,6 +62,31 @@ X0 mid A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 mid A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 
+* a bulk on a signal net
+.subckt case_bulk A VGND VNB VPB VPWR Y
+X0 Y A VGND Y sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+* a transistor from rail to rail
+.subckt case_rails A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 VPWR A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+* a stage hung on the output
+.subckt case_beyond A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 fb Y VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X3 fb Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+.ends
+
+* no transistor at all
+.subckt case_empty A VGND VNB VPB VPWR Y
+.ends
+
 * a subcircuit left open
 .subckt case_unended A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u

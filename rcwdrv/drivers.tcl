@@ -16,6 +16,12 @@ namespace eval rcwdrv {
   # above the rounding of the conductive part.
   variable driver_ac_frequency  1e6
 
+  # The sky130 capacitances jump where drain and source change roles, at
+  # a drain voltage equal to a rail. Rows on a rail are therefore run
+  # this far either side and averaged, which the trapezoid rule needs and
+  # which keeps rounding from picking a side.
+  variable driver_rail_offset   1e-4
+
   variable driver_rail_resistance 1e9
   variable driver_table_order     2
 
@@ -269,8 +275,9 @@ proc rcwdrv::grid_axis { grid } {
 # The current sweep and the AC points run as one block, so that the
 # model files are hashed once for its digest. Gives the current tables
 # and the capacitance tables of every stage.
-proc rcwdrv::sweep_tables { session stage_count current_grid charge_grid } {
+proc rcwdrv::sweep_tables { session stage_count current_grid charge_grid vdd } {
   variable driver_ac_frequency
+  variable driver_rail_offset
   set vectors {}
   set rows {}
   set names {}
@@ -281,9 +288,22 @@ proc rcwdrv::sweep_tables { session stage_count current_grid charge_grid } {
   }
   set text [spice::fill [spice::template driver_dc.ctl] [dict merge $current_grid \
       [dict create vectors [join $vectors "\n"] rows [join $rows "\n"]]] "driver_dc.ctl"]
-  append text "\n" [spice::fill [spice::template driver_ac.ctl] [dict merge $charge_grid \
-      [dict create frequency $driver_ac_frequency \
-         currents [join [lmap name $names {set name "imag(i($name))"}] " "]]] "driver_ac.ctl"]
+
+  # capacitance rows, those on a rail twice
+  set row_text [spice::template driver_ac_row.ctl]
+  set currents [join [lmap name $names {set name "imag(i($name))"}] " "]
+  set rows {}
+  set index 0
+  foreach drain [grid_axis $charge_grid] {
+    set offsets [expr {abs($drain) < 1e-9 || abs($drain - $vdd) < 1e-9 ? [list -$driver_rail_offset $driver_rail_offset] : 0}]
+    foreach offset $offsets {
+      lappend rows [spice::fill $row_text [dict merge $charge_grid [dict create row $index \
+          drain [format %.6g [expr {$drain + $offset}]] frequency $driver_ac_frequency currents $currents]] \
+          "driver_ac_row.ctl"]
+    }
+    incr index
+  }
+  append text "\n" [spice::fill [spice::template driver_ac.ctl] [dict create rows [join $rows ""]] "driver_ac.ctl"]
   lassign [spice::session_log $session tables $text] log where
   return [list [read_currents $log $where $stage_count $current_grid] \
                [read_capacitances $log $where $stage_count $charge_grid]]
@@ -342,15 +362,17 @@ proc rcwdrv::read_capacitances { log where stage_count grid } {
 
   # printed rows, each a list of points in print order
   set axis [grid_axis $grid]
+  set indices {}
   set drains {}
   set rows {}
   set point {}
   foreach line [split $log "\n"] {
-    if { [regexp {^charge_row\s+\S+\s+(\S+)} $line -> drain] } {
+    if { [regexp {^charge_row\s+(\S+)\s+(\S+)} $line -> index drain] } {
       if { $point ne {} } {
-        fail 923 "$where: a grid point before row [llength $drains] prints [llength $point] of\
+        fail 923 "$where: a grid point before row $index prints [llength $point] of\
                   [llength $names] currents."
       }
+      lappend indices $index
       lappend drains $drain
       lappend rows {}
     } elseif { [regexp {^imag\(i\((\w+)\)\)\s*=\s*(\S+)\s*$} $line -> name value] } {
@@ -367,6 +389,7 @@ proc rcwdrv::read_capacitances { log where stage_count grid } {
   if { $point ne {} } {
     fail 923 "$where: the last grid point prints [llength $point] of [llength $names] currents."
   }
+  lassign [merge_rail_rows $indices $drains $rows $where] drains rows
   check_axis $axis $drains "drain voltages of the AC points" $where
   set omega [expr {2.0 * acos(-1.0) * $driver_ac_frequency}]
   set out {}
@@ -391,6 +414,49 @@ proc rcwdrv::read_capacitances { log where stage_count grid } {
     lappend out $tables
   }
   return $out
+}
+
+# A row printed twice, either side of a rail, is the mean of both. Gives
+# the drain voltages and rows in grid order.
+proc rcwdrv::merge_rail_rows { indices drains rows where } {
+  variable driver_rail_offset
+  set merged_drains {}
+  set merged_rows {}
+  set at 0
+  set expected 0
+  while { $at < [llength $indices] } {
+    set index [lindex $indices $at]
+    if { $index ne $expected } {
+      fail 922 "$where: AC row $index is printed where row $expected is due."
+    }
+    if { [lindex $indices $at+1] ne $index } {
+      lappend merged_drains [lindex $drains $at]
+      lappend merged_rows [lindex $rows $at]
+      incr at
+    } else {
+      lassign [lrange $drains $at $at+1] below above
+      if { ![finite_number $below] || ![finite_number $above]
+           || abs($above - $below - 2.0 * $driver_rail_offset) > 1e-6 } {
+        fail 922 "$where: AC row $index is printed at '$below' V and '$above' V, not either side of one voltage."
+      }
+      if { [llength [lindex $rows $at]] != [llength [lindex $rows $at+1]] } {
+        fail 922 "$where: the two halves of AC row $index hold [llength [lindex $rows $at]] and\
+                  [llength [lindex $rows $at+1]] points."
+      }
+      lappend merged_drains [expr {0.5 * ($below + $above)}]
+      lappend merged_rows [lmap first [lindex $rows $at] second [lindex $rows $at+1] {
+        lmap a $first b $second {
+          if { ![finite_number $a] || ![finite_number $b] } {
+            fail 923 "$where: AC row $index holds '$a' and '$b', not finite numbers."
+          }
+          expr {0.5 * ($a + $b)}
+        }
+      }]
+      incr at 2
+    }
+    incr expected
+  }
+  return [list $merged_drains $merged_rows]
 }
 
 proc rcwdrv::check_axis { axis printed what where } {
@@ -713,7 +779,7 @@ proc rcwdrv::extract_one { kit corner cell } {
   set run "drivers/$kit_name/$corner_name/$cell"
   set session "${kit_name}_${cell}_${corner_name}_drivers"
   spice::with_session $session $circuit $kit_name $run {
-    lassign [sweep_tables $session [llength $stages] $current_grid $charge_grid] currents capacitances
+    lassign [sweep_tables $session [llength $stages] $current_grid $charge_grid $vdd] currents capacitances
   }
 
   # Every stage is checked and every table text read back before the

@@ -1,3 +1,7 @@
+****************************************************************
+* driver_csm_stage.sp  tables and rail resistors of one stage
+****************************************************************
+
 * stage {stage}: gate {gate}, drain {drain}
 Ai{stage}  %vd({gate} 0) %vd({drain} 0) %id(0 {drain}) {prefix}_i{stage}
 .model {prefix}_i{stage} table2d (offset=0 gain=1 order={order} verbose=1 file="{current}")

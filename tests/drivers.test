@@ -377,6 +377,47 @@ test drivers-read-capacitances-row-missing {a missing row fails} -body {
   failure { rcwdrv::read_capacitances $log "case log" 1 $small_grid } "2 drain voltages"
 } -result {922 {2 drain voltages}}
 
+# a row on a rail, printed 0.1 mV either side of it
+test drivers-rail-rows-mean {a row printed either side of a rail is the mean of both} -body {
+  rcwdrv::merge_rail_rows {0 1 1 2} {-0.3 -0.0001 0.0001 0.3} {{{1 2}} {{3 4}} {{5 8}} {{9 9}}} "case log"
+} -result {{-0.3 0.0 0.3} {{{1 2}} {{4.0 6.0}} {{9 9}}}}
+
+test drivers-rail-rows-thrice {a row printed three times fails} -body {
+  failure { rcwdrv::merge_rail_rows {0 1 1 1} {-0.3 -0.0001 0.0001 0.0001} {{{1}} {{3}} {{5}} {{7}}} "case log" } \
+    "AC row 1 is printed where row 2 is due"
+} -result {922 {AC row 1 is printed where row 2 is due}}
+
+test drivers-rail-rows-skipped {a row left out fails} -body {
+  failure { rcwdrv::merge_rail_rows {0 2} {-0.3 0.3} {{{1}} {{3}}} "case log" } "row 2 is printed where row 1"
+} -result {922 {row 2 is printed where row 1}}
+
+test drivers-rail-rows-lopsided {halves that are not either side of one voltage fail} -body {
+  failure { rcwdrv::merge_rail_rows {0 0} {-0.0001 0.0003} {{{1}} {{3}}} "case log" } "'-0.0001' V and '0.0003' V"
+} -result {922 {'-0.0001' V and '0.0003' V}}
+
+test drivers-rail-rows-uneven {halves of different lengths fail} -body {
+  failure { rcwdrv::merge_rail_rows {0 0} {-0.0001 0.0001} {{{1} {2}} {{3}}} "case log" } "hold 2 and 1 points"
+} -result {922 {hold 2 and 1 points}}
+
+# The block is caught on its way to ngspice by a stand-in for the
+# session, which stops the sweep there.
+test drivers-rail-rows-block {the AC block runs the rows on both rails twice and no other} -setup {
+  rename rcwdrv::spice::session_log rcwdrv::spice::session_log_kept
+  proc rcwdrv::spice::session_log { name block text } {
+    set ::captured_block $text
+    return -code error "stopped before ngspice"
+  }
+} -body {
+  set grid [rcwdrv::driver_grid 1.2 0.3]
+  catch { rcwdrv::sweep_tables drivers_rows_case 1 $grid $grid 1.2 }
+  lmap line [split $::captured_block "\n"] {
+    if { [regexp {^alter vda dc = (\S+)} $line -> drain] } { set drain } else { continue }
+  }
+} -cleanup {
+  rename rcwdrv::spice::session_log {}
+  rename rcwdrv::spice::session_log_kept rcwdrv::spice::session_log
+} -result {-0.3 -0.0001 0.0001 0.3 0.6 0.9 1.1999 1.2001 1.5 0}
+
 ################################################################
 # Charge integration
 ################################################################
@@ -422,7 +463,7 @@ proc linear_tables {} {
     set circuit [rcwdrv::stage_circuit "linear stage" "" [list $subckt] {linear_stage} {} 1.8]
     set grid [rcwdrv::driver_grid 1.8 0.3]
     rcwdrv::spice::with_session drivers_linear $circuit sky130A tests/drivers_linear {
-      set ::linear_tables [rcwdrv::sweep_tables drivers_linear 1 $grid $grid]
+      set ::linear_tables [rcwdrv::sweep_tables drivers_linear 1 $grid $grid 1.8]
     }
   }
   return $::linear_tables

@@ -23,6 +23,10 @@ namespace eval rcwdrv {
   variable driver_rail_offset   1e-4
 
   variable driver_rail_resistance 1e9
+
+  # table2d interpolates its value bilinearly at any order. The order
+  # sets only the derivatives that Newton steps use, and the least order
+  # took the fewest iterations in playback.
   variable driver_table_order     2
 
   # transistor models of each kit, as glob patterns

@@ -618,6 +618,20 @@ test drivers-csm-internal-node {a buffer's internal net becomes a node of its ow
 } -result {{Ai1  %vd(A 0) %vd(a_109_47_ 0) %id(0 a_109_47_) case_internal_i1}\
  {Ai2  %vd(a_109_47_ 0) %vd(Y 0) %id(0 Y) case_internal_i2} {* stage 2: gate a_109_47_, drain Y}}
 
+test drivers-csm-no-ground {a model without a primary ground port fails} -body {
+  set driver [resistor_driver case_no_ground]
+  dict set driver roles {VGND pwell VPWR primary_power}
+  failure { rcwdrv::csm_text $driver } case_no_ground "no primary power and ground"
+} -result {926 case_no_ground {no primary power and ground}}
+
+test drivers-csm-node-meets-port {an internal net whose node name is a port fails} -body {
+  set driver [resistor_driver case_meet]
+  set stage [lindex [dict get $driver stages] 0]
+  dict set driver ports {A VGND VPWR Y mid_}
+  dict set driver stages [list [dict merge $stage {drain mid#}] [dict merge $stage {gate mid#}]]
+  failure { rcwdrv::csm_text $driver } "internal net mid# would be named mid_"
+} -result {926 {internal net mid# would be named mid_}}
+
 # The plain circuit drives the load from 1.8 V less the input through
 # 1 kohm, so both fall with 1 kohm and 100 fF after the input step.
 test drivers-csm-resistor-delay {the model of a resistor table gives 0.69 RC within 1%, as the plain RC does} -body {

@@ -661,17 +661,35 @@ proc rcwdrv::check_table_numbers { words path number } {
 
 rcwdrv::define_cmd_args "check_deck_tables" {deck_text [where]}
 
-# Every table2d model of a deck: verbose=1, so that an input beyond the
-# table is reported, and a file that reads as a good table. Gives the
+# Every table2d model of a deck and of the files it includes: verbose=1,
+# so that an input beyond the table is reported, and a file that reads
+# as a good table. Model libraries (.lib) are not read. Gives the table
 # files checked.
 proc rcwdrv::check_deck_tables { text {where "deck"} } {
-  if { [string first table2d [string tolower $text]] < 0 } {
+  return [deck_tables $text $where {}]
+}
+
+proc rcwdrv::deck_tables { text where seen } {
+  set lower [string tolower $text]
+  if { [string first table2d $lower] < 0 && [string first .inc $lower] < 0 } {
     return {}
   }
   set paths {}
   foreach statement [spice_statements $text] {
-    lassign $statement line model
-    if { ![regexp -nocase {^\.model\s+(\S+)\s+table2d\M(.*)$} $model -> name rest] } {
+    lassign $statement line body
+    if { [regexp -nocase {^\.inc(?:lude)?\s+["']?([^"'\s]+)} $body -> include] } {
+      set include [file normalize $include]
+      if { $include in $seen } {
+        continue
+      }
+      lappend seen $include
+      if { ![file isfile $include] || ![file readable $include] } {
+        fail 918 "$where, line $line: the included file $include cannot be read."
+      }
+      lappend paths {*}[deck_tables [read_text $include "included file"] $include $seen]
+      continue
+    }
+    if { ![regexp -nocase {^\.model\s+(\S+)\s+table2d\M(.*)$} $body -> name rest] } {
       continue
     }
     if { ![regexp -nocase {\mverbose\s*=\s*1\M} $rest] } {

@@ -224,6 +224,33 @@ test drivers-deck-tables-bad-file {a table2d on a bad file fails naming the file
     "table_long_row.tbl:7:"
 } -result {916 table_long_row.tbl:7:}
 
+test drivers-deck-tables-included {tables of included files are checked, their own includes too} -body {
+  set folder [file join $rcwtest::scratch included]
+  set inner [put_text [file join $folder inner.sp] \
+      "* inner\n.model t2 table2d (verbose=1 file=\"[case table_short_row.tbl]\")\n"]
+  put_text [file join $folder outer.sp] \
+      "* outer\n.model t1 table2d (verbose=1 file=\"[case table_good.tbl]\")\n.include \"$inner\"\n"
+  failure { rcwdrv::check_deck_tables "* deck\n.include \"[file join $folder outer.sp]\"\n.end\n" } \
+    "table_short_row.tbl:6:"
+} -result {916 table_short_row.tbl:6:}
+
+test drivers-deck-tables-include-quiet {a quiet table2d in an included file fails naming that file} -body {
+  set path [put_text [file join $rcwtest::scratch included quiet.sp] \
+      "* quiet\n.model t1 table2d (order=2 file=\"[case table_good.tbl]\")\n"]
+  failure { rcwdrv::check_deck_tables ".include $path\n" } "quiet.sp, line 2" "not verbose=1"
+} -result {918 {quiet.sp, line 2} {not verbose=1}}
+
+test drivers-deck-tables-include-missing {an included file that cannot be read fails} -body {
+  failure { rcwdrv::check_deck_tables "* deck\n.inc \"[file join $rcwtest::scratch included none.sp]\"\n" \
+              "deck case" } "deck case, line 2" "none.sp cannot be read"
+} -result {918 {deck case, line 2} {none.sp cannot be read}}
+
+test drivers-deck-tables-lib-not-read {a model library section is not read} -body {
+  set path [case table_good.tbl]
+  rcwdrv::check_deck_tables "* deck\n.lib \"[file join $rcwtest::scratch included none.lib]\" tt\n\
+      .model t1 table2d (verbose=1 file=\"$path\")\n"
+} -result [list [case table_good.tbl]]
+
 test drivers-deck-tables-checked-before-run {run_decks checks a deck's tables before ngspice} -body {
   need_kit sky130A
   set path [case table_nan.tbl]

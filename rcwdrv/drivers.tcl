@@ -666,10 +666,11 @@ rcwdrv::define_cmd_args "check_deck_tables" {deck_text [where]}
 # as a good table. Model libraries (.lib) are not read. Gives the table
 # files checked.
 proc rcwdrv::check_deck_tables { text {where "deck"} } {
-  return [deck_tables $text $where {}]
+  return [deck_tables $text $where [pwd] {}]
 }
 
-proc rcwdrv::deck_tables { text where seen } {
+# An include is found from the folder of the file that names it.
+proc rcwdrv::deck_tables { text where folder seen } {
   set lower [string tolower $text]
   if { [string first table2d $lower] < 0 && [string first .inc $lower] < 0 } {
     return {}
@@ -678,15 +679,14 @@ proc rcwdrv::deck_tables { text where seen } {
   foreach statement [spice_statements $text] {
     lassign $statement line body
     if { [regexp -nocase {^\.inc(?:lude)?\s+["']?([^"'\s]+)} $body -> include] } {
-      set include [file normalize $include]
+      set include [file normalize [file join $folder $include]]
       if { $include in $seen } {
         continue
       }
       lappend seen $include
-      if { ![file isfile $include] || ![file readable $include] } {
-        fail 918 "$where, line $line: the included file $include cannot be read."
-      }
-      lappend paths {*}[deck_tables [read_text $include "included file"] $include $seen]
+      spice::check_deck_file $include
+      lappend paths {*}[deck_tables [read_text $include "included file"] $include \
+                          [file dirname $include] $seen]
       continue
     }
     if { ![regexp -nocase {^\.model\s+(\S+)\s+table2d\M(.*)$} $body -> name rest] } {

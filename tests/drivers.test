@@ -241,9 +241,16 @@ test drivers-deck-tables-include-quiet {a quiet table2d in an included file fail
 } -result {918 {quiet.sp, line 2} {not verbose=1}}
 
 test drivers-deck-tables-include-missing {an included file that cannot be read fails} -body {
-  failure { rcwdrv::check_deck_tables "* deck\n.inc \"[file join $rcwtest::scratch included none.sp]\"\n" \
-              "deck case" } "deck case, line 2" "none.sp cannot be read"
-} -result {918 {deck case, line 2} {none.sp cannot be read}}
+  failure { rcwdrv::check_deck_tables "* deck\n.inc \"[file join $rcwtest::scratch included none.sp]\"\n" } \
+    "none.sp, which does not exist"
+} -result {321 {none.sp, which does not exist}}
+
+test drivers-deck-tables-include-relative {an include is found from the folder of the file that names it} -body {
+  set folder [file join $rcwtest::scratch relative]
+  put_text [file join $folder parts bad.sp] "* bad\n.model t1 table2d (verbose=1 file=\"[case table_nan.tbl]\")\n"
+  put_text [file join $folder parts outer.sp] "* outer\n.include bad.sp\n"
+  failure { rcwdrv::check_deck_tables ".include \"[file join $folder parts outer.sp]\"\n" } "table_nan.tbl:7:"
+} -result {914 table_nan.tbl:7:}
 
 test drivers-deck-tables-lib-not-read {a model library section is not read} -body {
   set path [case table_good.tbl]

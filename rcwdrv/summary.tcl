@@ -253,26 +253,6 @@ proc rcwdrv::check_charge_table { table where } {
 }
 
 ################################################################
-# drivers.json summary
-################################################################
-
-# the summary object of a drivers.json cell
-proc rcwdrv::summary_json { summary } {
-  package require json::write
-  set fields {}
-  foreach {name key scale} {slews_ps slews 1e12 ro_rise_ohm ro_rise 1.0 ro_fall_ohm ro_fall 1.0
-                            b_rise_ps b_rise 1e12 b_fall_ps b_fall 1e12} {
-    lappend fields $name [json::write array {*}[lmap value [dict get $summary $key] {expr {$value * $scale}}]]
-  }
-  foreach {name key scale} {ro_rise_mid_ohm ro_rise_mid 1.0 ro_fall_mid_ohm ro_fall_mid 1.0
-                            guess_rise_ohm guess_rise 1.0 guess_fall_ohm guess_fall 1.0
-                            co_ff co 1e15 cp_rise_ff cp_rise 1e15 cp_fall_ff cp_fall 1e15 cp_ff cp 1e15} {
-    lappend fields $name [expr {[dict get $summary $key] * $scale}]
-  }
-  return [json::write object {*}$fields]
-}
-
-################################################################
 # Report
 ################################################################
 

@@ -793,8 +793,10 @@ test drivers-pending-missing {a missing pending list fails} -body {
 # Results files
 ################################################################
 
-# A stand-in for the linear summary, which is written elsewhere. It
-# gives each figure a value of its own, so a scale slip shows.
+# A stand-in for the linear summary, which has tests of its own. It
+# gives each figure a value of its own, so a scale slip shows. The
+# package's own proc is put back after the results tests.
+rename rcwdrv::linear_summary rcwdrv::linear_summary_package
 proc rcwdrv::linear_summary { result qd_table } {
   if { [dict exists $result broken] } {
     return [dict create slews {1e-11 NaN}]
@@ -893,6 +895,9 @@ test drivers-write-none-extracted {write_drivers without an extracted driver fai
   failure { rcwdrv::write_drivers -kit sky130A -corner tt_025C_1v80 } "no driver" tt_025C_1v80
 } -cleanup results_cleanup -result {932 {no driver} tt_025C_1v80}
 
+rename rcwdrv::linear_summary {}
+rename rcwdrv::linear_summary_package rcwdrv::linear_summary
+
 ################################################################
 # Command arguments
 ################################################################
@@ -930,6 +935,7 @@ test drivers-help {the driver commands are listed with their usage} -body {
   lsearch -all -inline [split [rcwdrv::help *driver*] "\n"] *driver*
 } -result {{extract_driver cell_name -corner corner_name [-kit kit_name]}\
  {extract_drivers cell_names -corner corner_name [-kit kit_name] [-jobs count]}\
+ {report_drivers [-kit kit_name] [-corner corner_name]}\
  {write_drivers -corner corner_name [-kit kit_name] [-pending path]}}
 
 cleanupTests

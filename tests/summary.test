@@ -473,14 +473,14 @@ test summary-report-no-corner {a kit without corners fails} -body {
   }
 } -result {953 {defines any corner}}
 
-# What linear_summary gives, written as drivers.json writes its summary,
+# What linear_summary gives, written by write_drivers' own summary writer,
 # comes back unchanged from report_drivers.
 test summary-json-round-trip {summary_json and report_drivers agree} -body {
   package require json::write
   set summary [rcwdrv::linear_summary [cell_result] [charge_table 2e-15 0.5e-15 0.4e-15 1e-15]]
   set text [json::write object kit [json::write string sky130A] corner [json::write string tt_025C_1v80] \
       temperature_c 25 vdd_v 1.2 left_out [json::write object] \
-      cells [json::write object case_cell [json::write object summary [rcwdrv::summary_json $summary]]]]
+      cells [json::write object case_cell [json::write object summary [rcwdrv::summary_json case_cell $summary]]]]
   set row [lindex [with_drivers {tt_025C_1v80 25} [list tt_025C_1v80 $text] { report_drivers } 1.2] 0]
   set middle [rcwdrv::middle_index [llength $slews]]
   list [near [dict get $row ro_rise] [dict get $summary ro_rise_mid] 1e-12] \

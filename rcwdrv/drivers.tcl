@@ -781,7 +781,7 @@ proc rcwdrv::extract_one { kit corner cell } {
                 [dict get $bench output] $supplies $kit_name]
   set current_grid [driver_grid $vdd [dict get $driver_current_steps $kit_name]]
   set charge_grid [driver_grid $vdd $driver_charge_step]
-  progress "extracting $cell at $corner_name: [llength $stages] stages,\
+  progress "extracting $cell at $corner_name: [llength $stages] stage[expr {[llength $stages] == 1 ? "" : "s"}],\
             [dict get $current_grid count] x [dict get $current_grid count] current and\
             [dict get $charge_grid count] x [dict get $charge_grid count] charge points"
 

@@ -12,17 +12,22 @@ corners: sky130_fd_sc_hd__inv_2, __inv_8, __clkinv_4 and __buf_16 at
 tt_025C_1v80 and tt_125C_1v80, and sg13g2_inv_1 and sg13g2_buf_8 at
 typ_1p20V_25C and typ_1p20V_125C. It writes one Liberty library for each kit
 and corner, with delay, slew, pin capacitance, leakage and internal energy,
-and a `cells.json` of the run's figures. The unit tests, `signoff run` and a
-Yosys mapping test check these files.
+and a `cells.json` of the run's figures. For every cell and corner it also
+writes a current-source driver model (CSM): the current and charge tables of
+each inverting stage, played back in ngspice through XSPICE `table2d`, with
+a linear summary (`Ro`, `Co`, `Cp` and the intrinsic delay `b`) beside the
+`Vdd/(2 Isat)` guess. The unit tests, `signoff run` and a Yosys mapping test
+check these files, and an unseen-point bench under `signoff run` scores every
+driver model against its transistor-level cell behind long wires.
 
 Each kit's routing layers are read from its own technology files: the tech
 LEF on sky130A, and the typical ITF with Magic's typical extraction rules on
 ihp-sg13g2. The main job writes a `layers.json` for every kit and corner,
 with the resistance scaled by the kit's metal resistor models. `make wires`
 checks the layer model against Magic's extraction of a 1000 um wire on
-every layer and against ngspice. Driver models, repeaters, net reduction,
-SPEF, timed paths and the reliability figures are not built yet. Each of
-these parts stands as a row of `signoff/pending`, the list of open items.
+every layer and against ngspice. Repeaters, net reduction, SPEF, timed
+paths and the reliability figures are not built yet. Each of these parts
+stands as a row of `signoff/pending`, the list of open items.
 
 ## Set-up
 
@@ -32,7 +37,9 @@ The main job and the full test run are:
     make test
 
 `make` characterises the drivers and writes the Liberty files under
-`build/KIT/CORNER/lib/` and the layer values in `build/KIT/CORNER/layers.json`.
+`build/KIT/CORNER/lib/`, the driver models in `build/KIT/CORNER/drivers.sp`
+and `drivers.json` (their tables under `build/KIT/CORNER/drivers/`), and the
+layer values in `build/KIT/CORNER/layers.json`.
 `make test` runs the unit tests, the session of the Use section below
 (`make readme`), the wire checks (`make wires`), the main job, `signoff run`
 on both sign-off configurations in `signoff/` and the Yosys mapping test on
@@ -91,6 +98,21 @@ kit and corner:
 
 The main job prints progress lines (beginning with `rcwdrv:`) as each cell's
 grid and refinement rounds run.
+
+A characterised cell gets its driver model at the same corner.
+`extract_driver` splits the cell into inverting stages and measures each
+stage's current and charge tables in one ngspice session, `write_drivers`
+writes the SPICE subcircuits (`CELL_csm`, with the cell's own ports) and
+`drivers.json`, and `report_drivers` prints the linear summary of every
+written cell:
+
+    extract_driver sky130_fd_sc_hd__inv_2 -kit sky130A -corner tt_025C_1v80
+    write_drivers -kit sky130A -corner tt_025C_1v80
+    report_drivers -kit sky130A -corner tt_025C_1v80
+
+A deck includes `build/sky130A/tt_025C_1v80/drivers.sp` and instantiates
+`sky130_fd_sc_hd__inv_2_csm` where it would place the cell. The table files
+are named by absolute path, so a build folder cannot be moved.
 
 Wires are built from the layers of a kit that has been read. A wire's
 resistance and capacitance, and the closed-form delay of a driver, wire and

@@ -203,6 +203,8 @@ proc json_row { row } {
       load_ff [expr {[dict get $row load] * 1e15}] \
       delay_reference_ps [ps [dict get $row delay_reference]] delay_model_ps [ps [dict get $row delay_model]] \
       slew_reference_ps [ps [dict get $row slew_reference]] slew_model_ps [ps [dict get $row slew_model]] \
+      delay_error_pct [rcwdrv::error_pct [dict get $row delay_model] [dict get $row delay_reference]] \
+      slew_error_pct [rcwdrv::error_pct [dict get $row slew_model] [dict get $row slew_reference]] \
       delay_share [dict get $row delay_share] slew_share [dict get $row slew_share] share [dict get $row share] \
       {*}[thevenin_json $row]]
 }
@@ -273,6 +275,11 @@ proc unseen { argv } {
   # characterised cells and written models
   set characterised [dict get [read_json_file [file join $folder cells.json] "cells.json"] cells]
   set drivers [read_json_file [file join $folder drivers.json] "drivers.json"]
+  foreach key {left_out cells} {
+    if { ![dict exists $drivers $key] } {
+      rcwdrv::fail 972 "unseen.tcl: $folder/drivers.json has no $key."
+    }
+  }
   set left_out [lsort [dict keys [dict get $drivers left_out]]]
   rcwdrv::check_left_out $left_out $pending_rows $corner_name $cells $folder/drivers.json
 
@@ -297,7 +304,7 @@ proc unseen { argv } {
       rcwdrv::fail 972 "unseen.tcl: no model of $cell at $path; run 'make' first."
     }
     rcwdrv::check_model_ports $bench $path ${cell}_csm "driver model"
-    dict set models $cell $path
+    dict set models $cell [rcwdrv::read_text $path "driver model"]
   }
 
   ################################################################
@@ -319,7 +326,6 @@ proc unseen { argv } {
     set blocks [rcwdrv::slew_blocks $cell_points]
     set tree [dict get [lindex $cell_points 0] tree]
     set ladder [rcwdrv::rc_tree_spice $tree w]
-    set include ".include \"[dict get $models $cell]\""
 
     # transistor level, split over the pool
     set circuit [rcwdrv::wire_circuit $bench "$cell at $corner_name behind $layer, transistor level" \
@@ -333,9 +339,9 @@ proc unseen { argv } {
 
     # driver model
     set circuit [rcwdrv::wire_circuit $bench "$cell at $corner_name behind $layer, driver model" \
-                   "* no device models" $include \
+                   "* no device models" [dict get $models $cell] \
                    "[rcwdrv::cell_instance $bench Xdut in near ${cell}_csm]\n$ladder"]
-    rcwdrv::check_deck_tables $circuit
+    rcwdrv::check_deck_tables $circuit "the model circuit of $cell"
     lappend model_tasks csm/$cell [session_task unseen_${tag}_${cell}_csm $circuit \
                                       $kit_name $model_stage $bench $blocks]
 
@@ -384,9 +390,9 @@ proc unseen { argv } {
   lappend tasks receiver/reference [session_task unseen_${tag}_receiver_ref $circuit \
                                       $kit_name $reference_stage $chain_bench [list r [list $receiver_point]]]
   set circuit [rcwdrv::wire_circuit $chain_bench "$title, buffer model" $header \
-                 "$netlist\n.include \"[dict get $models $buffer]\"" \
+                 "$netlist\n[dict get $models $buffer]" \
                  "$chain\n[rcwdrv::cell_instance $buffer_bench Xbuf mid out ${buffer}_csm]"]
-  rcwdrv::check_deck_tables $circuit
+  rcwdrv::check_deck_tables $circuit "the receiver circuit of $buffer"
   lappend tasks receiver/model [session_task unseen_${tag}_receiver_csm $circuit \
                                   $kit_name $reference_stage $chain_bench [list r [list $receiver_point]]]
 
@@ -396,9 +402,9 @@ proc unseen { argv } {
   set rail_points [list [lindex [dict get $points $rail] 0] [lindex [dict get $points $rail] end]]
   foreach value $rail_values {
     set circuit [rcwdrv::wire_circuit $rail_bench "$rail at $corner_name behind $layer, rrail $value" \
-                   "* no device models" ".include \"[dict get $models $rail]\"" \
+                   "* no device models" [dict get $models $rail] \
                    "[rcwdrv::cell_instance $rail_bench Xdut in near ${rail}_csm rrail=$value]\n[rcwdrv::rc_tree_spice [dict get [lindex $rail_points 0] tree] w]"]
-    rcwdrv::check_deck_tables $circuit
+    rcwdrv::check_deck_tables $circuit "the rail circuit of $rail"
     lappend model_tasks rail/$value [session_task unseen_${tag}_rail_$value $circuit $kit_name \
                                        $model_stage $rail_bench [list r $rail_points]]
   }
@@ -439,9 +445,9 @@ proc unseen { argv } {
         }
       }
       set circuit [rcwdrv::wire_circuit $bench "$cell at $corner_name into the kit's loads, driver model" \
-                     "* no device models" ".include \"[dict get $models $cell]\"" \
+                     "* no device models" [dict get $models $cell] \
                      [rcwdrv::cell_instance $bench Xdut in out ${cell}_csm]]
-      rcwdrv::check_deck_tables $circuit
+      rcwdrv::check_deck_tables $circuit "the kit-load circuit of $cell"
       lappend model_tasks kit/$cell [session_task unseen_${tag}_${cell}_kit $circuit $kit_name \
                                        $model_stage $bench $blocks]
     }
@@ -603,7 +609,7 @@ proc unseen { argv } {
       driver_only [expr {$driver_only ? [json::write object median_pct $driver_median \
                                             rows [json::write array {*}$kit_rows]] : "null"}] \
       runs [json::write object reference [json_stats [list $reference_stage] $reference_wall] \
-              model [json_stats [list $model_stage $linear_stage] $model_wall] \
+              model [json_stats [list $model_stage] $model_wall] linear [json_stats [list $linear_stage] $model_wall] \
               jobs $jobs wall_seconds [expr {([clock milliseconds] - $start) / 1000.0}]]]\n"
 
   # figures

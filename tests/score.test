@@ -154,6 +154,10 @@ test score-pending-reason {a reason without its worst share fails} -body {
     pending:1 {worst N.NN of the bound}
 } -result {966 pending:1 {worst N.NN of the bound}}
 
+test score-pending-bound {a worst share without "of the bound" fails} -body {
+  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.2 at 5 mm\n" } 1.2
+} -result {966 1.2}
+
 test score-pending-share {a worst share that is no number fails} -body {
   failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst high of the bound\n" } high
 } -result {966 high}
@@ -244,37 +248,58 @@ test score-thevenin-times {the input starts late enough for an early ramp} -body
 # Benches without kit models
 ################################################################
 
-# A ramp behind 1 ohm into a short wire follows the ramp, so the delay
-# is the shift b - 0.69 R Cp and the slew is the input's.
-proc rcwtest::thevenin_run { sense shift } {
+# A ramp behind R into Cp and a short wire lags the ramp by R Cp once
+# it runs straight, so the delay is the shift b - 0.69 R Cp plus R Cp,
+# and the slew is the input's. Gives delay and slew of each edge.
+proc rcwtest::thevenin_run { name sense shift {thresholds {}} } {
   set bench [dict replace [ideal_bench] sense $sense]
+  dict set bench header [dict merge [dict get $bench header] $thresholds]
   set tree [rcwdrv::wire_tree near out 0.1 1e-18 5]
   set point [dict create slew 100e-12 load 1e-18 tree $tree wire_r 0.1 wire_c 1e-18]
-  set model [dict create resistance 1.0 cp 1e-15 co 5e-15 b [expr {$shift + $rcwdrv::lumped_50 * 1e-15}]]
-  set name thevenin_$sense[expr {$shift < 0 ? "_early" : ""}]
+  set model [dict create resistance 1000.0 cp 10e-15 co 5e-15 \
+               b [expr {$shift + $rcwdrv::lumped_50 * 1000.0 * 10e-15}]]
   set out {}
   rcwdrv::spice::with_session $name [rcwdrv::thevenin_circuit $bench $name $tree] sky130A tests/$name {
     foreach edge {rise fall} {
       lassign [rcwdrv::thevenin_block $bench t_$edge $point $edge $model] text measures
       set measured [rcwdrv::spice::session_run $name $edge $text $measures]
-      set figures [rcwdrv::thevenin_figures $bench $measured t_$edge $edge $name]
-      lappend out [within [dict get $figures delay] $shift 0.05e-12] [near [dict get $figures slew] 100e-12 1e-3]
+      lappend out [rcwdrv::thevenin_figures $bench $measured t_$edge $edge $name]
     }
   }
   return $out
 }
 
+proc rcwtest::thevenin_check { figures delays } {
+  set out {}
+  foreach figure $figures delay $delays {
+    lappend out [within [dict get $figure delay] $delay 0.05e-12] [near [dict get $figure slew] 100e-12 5e-3]
+  }
+  return $out
+}
+
 test score-thevenin-inverting {the ramp's 50% point follows the input's by the shift} -body {
-  rcwtest::thevenin_run negative_unate 30e-12
+  rcwtest::thevenin_check [rcwtest::thevenin_run thevenin_inverting negative_unate 30e-12] {40e-12 40e-12}
 } -result {ok ok ok ok}
 
 test score-thevenin-positive {a buffer's ramp follows its input's edge} -body {
-  rcwtest::thevenin_run positive_unate 30e-12
+  rcwtest::thevenin_check [rcwtest::thevenin_run thevenin_positive positive_unate 30e-12] {40e-12 40e-12}
 } -result {ok ok ok ok}
 
 test score-thevenin-early {a ramp that leads its input} -body {
-  rcwtest::thevenin_run negative_unate -20e-12
+  rcwtest::thevenin_check [rcwtest::thevenin_run thevenin_early negative_unate -20e-12] {-10e-12 -10e-12}
 } -result {ok ok ok ok}
+
+# At 40% on both input edges, a falling input crosses a tenth of its
+# ramp (16.7 ps) later than the 50% point and a rising one as much
+# earlier, so the delay tells which input edge was taken.
+test score-thevenin-input-edge {an output edge is timed from the input edge that causes it} -body {
+  set thresholds {input_threshold_pct_rise 40 input_threshold_pct_fall 40}
+  set ramp [expr {100e-12 / 0.6}]
+  list [rcwtest::thevenin_check [rcwtest::thevenin_run thevenin_edge_inverting negative_unate 30e-12 $thresholds] \
+          [list [expr {40e-12 - 0.1 * $ramp}] [expr {40e-12 + 0.1 * $ramp}]]] \
+       [rcwtest::thevenin_check [rcwtest::thevenin_run thevenin_edge_positive positive_unate 30e-12 $thresholds] \
+          [list [expr {40e-12 + 0.1 * $ramp}] [expr {40e-12 - 0.1 * $ramp}]]]
+} -result {{ok ok ok ok} {ok ok ok ok}}
 
 test score-thevenin-unsettled {an output short of its rail fails} -body {
   set measured [dict create d_t 1e-11 s_t 1e-11 e_t [expr {1.8 * 0.979}]]

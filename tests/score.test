@@ -396,8 +396,8 @@ test score-corner-mismatch {a supply or temperature just past the corner's fails
 test score-corner-unknown {a corner that the project does not define fails} -body {
   need_kit sky130A
   failure { rcwdrv::signoff_corner sky130A [rcwdrv::signoff_environment \
-                                              [rcwtest::environment SIGNOFF_CORNER ss_100C_1v60]] } ss_100C_1v60
-} -result {207 ss_100C_1v60}
+                                              [rcwtest::environment SIGNOFF_CORNER nocorner]] } nocorner
+} -result {207 nocorner}
 
 test score-model-ports {a model must have the kit's ports in the kit's order} -body {
   set bench [ideal_bench]

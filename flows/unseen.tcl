@@ -364,7 +364,7 @@ proc unseen { argv } {
   set buffer_entry [dict get $characterised $buffer]
   set driver_slews [ns_list [dict get $driver_entry slews_ns]]
   set receiver_slew [lindex $driver_slews [expr {([llength $driver_slews] - 1) / 2}]]
-  set buffer_loads [ns_list [dict get $buffer_entry loads_pf]]
+  set buffer_loads [lmap value [dict get $buffer_entry loads_pf] {expr {$value * 1e-12}}]
   set receiver_load [rcwdrv::geometric_middle [lindex $buffer_loads 0] [lindex $buffer_loads end]]
   set wire [wire_of $kit_name [dict get $case layer] [dict get $case length] $temperature]
   set receiver_tree [rcwdrv::wire_tree near mid [dict get $wire resistance] [dict get $wire capacitance] \
@@ -399,7 +399,9 @@ proc unseen { argv } {
   # rail resistors on the lightest and the heaviest point
   set rail [dict get $rail_cell $kit_name]
   set rail_bench [dict get $benches $rail]
-  set rail_points [list [lindex [dict get $points $rail] 0] [lindex [dict get $points $rail] end]]
+  set rail_points [lmap point [list [lindex [dict get $points $rail] 0] [lindex [dict get $points $rail] end]] {
+    rcwdrv::fine_step $rail_bench $point $::rcwdrv::rail_steps_per_run
+  }]
   foreach value $rail_values {
     set circuit [rcwdrv::wire_circuit $rail_bench "$rail at $corner_name behind $layer, rrail $value" \
                    "* no device models" [dict get $models $rail] \

@@ -14,6 +14,15 @@ namespace eval rcwdrv {
 
   # upper ends of the share histogram's bins, the last bin open
   variable share_bins {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+
+  # The rail check compares two runs to 0.01%, below the step noise of
+  # the characterisation's step limit (0.06% on a 3 ns edge), so its
+  # runs take at most a 5000th of the run a step.
+  variable rail_steps_per_run 5000
+
+  # Each block costs a walk and a digest of the model files it reaches,
+  # about 1 s on sky130A, so a block holds the points of three slews.
+  variable slews_per_block 3
 }
 
 ################################################################
@@ -336,6 +345,13 @@ proc rcwdrv::edge_figures { bench measured name where } {
   return $figures
 }
 
+# the point with its largest step a given share of its run
+proc rcwdrv::fine_step { bench point steps } {
+  set window [dict get $point window]
+  dict set window max_step [expr {[dict get [arc_times $bench [dict get $point slew] $window] stop] / $steps}]
+  return [dict replace $point window $window]
+}
+
 # Runs the points in one block of the session, and gives the edge
 # figures of each point by name.
 proc rcwdrv::run_wire_block { bench session tag points } {
@@ -511,11 +527,12 @@ proc rcwdrv::check_left_out { left_out rows corner cells where } {
 # Sessions
 ################################################################
 
-# tag and point list pairs, one block a slew group
+# tag and point list pairs, the slew groups taken in order
 proc rcwdrv::slew_blocks { points } {
+  variable slews_per_block
   set blocks [dict create]
   foreach point $points {
-    dict lappend blocks s[dict get $point group] $point
+    dict lappend blocks s[expr {[dict get $point group] / $slews_per_block}] $point
   }
   return $blocks
 }

@@ -333,6 +333,13 @@ test score-wire-block {points behind the ladder, the wire set only where it chan
        }]
 } -result {2 1 ok {1 1}}
 
+test score-fine-step {the largest step a given share of the run} -body {
+  set bench [ideal_bench]
+  set point [dict create slew 60e-12 window [rcwdrv::wire_window $bench 60e-12 10e-12]]
+  set stop [dict get [rcwdrv::arc_times $bench 60e-12 [dict get $point window]] stop]
+  near [dict get [rcwdrv::fine_step $bench $point 5000] window max_step] [expr {$stop / 5000.0}] 1e-12
+} -result ok
+
 test score-wire-alters {each ladder element set to the tree's value} -body {
   set lines [split [rcwdrv::tree_alters [rcwdrv::wire_tree near out 100.0 2e-15 2]] "\n"]
   list [llength $lines] [lindex $lines 0] [lindex $lines end]
@@ -417,8 +424,8 @@ test score-split-count {a count under one fails} -body {
   failure { rcwdrv::split_blocks {s0 a} 0 } count
 } -result {108 count}
 
-test score-slew-blocks {one block a slew group, in order} -body {
-  rcwdrv::slew_blocks [list [dict create group 0 name a] [dict create group 1 name b] [dict create group 0 name c]]
-} -result {s0 {{group 0 name a} {group 0 name c}} s1 {{group 1 name b}}}
+test score-slew-blocks {three slew groups a block, in order} -body {
+  rcwdrv::slew_blocks [lmap group {0 3 2 1 4 0} {dict create group $group}]
+} -result {s0 {{group 0} {group 2} {group 1} {group 0}} s1 {{group 3} {group 4}}}
 
 cleanupTests

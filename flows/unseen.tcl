@@ -506,8 +506,11 @@ proc unseen { argv } {
     }
   }
 
-  # Thevenin ramps against the transistor level, on every written cell
+  # Thevenin ramps against the transistor level, on every written cell.
+  # The ramp keeps the input's ramp time, so its slew error mostly shows
+  # the edge that a cell sharpens, and the delay error is kept apart.
   set thevenin [dict create fit 0.0 guess 0.0]
+  set thevenin_delay [dict create fit 0.0 guess 0.0]
   set scored {}
   foreach row $rows {
     set cell [dict get $row cell]
@@ -519,6 +522,9 @@ proc unseen { argv } {
           dict set row thevenin_$kind $figure [dict get $figures $figure]
           dict set row thevenin_$kind ${figure}_error_pct $error
           dict set thevenin $kind [expr {max([dict get $thevenin $kind], abs($error))}]
+          if { $figure eq "delay" } {
+            dict set thevenin_delay $kind [expr {max([dict get $thevenin_delay $kind], abs($error))}]
+          }
         }
       }
     }
@@ -607,6 +613,8 @@ proc unseen { argv } {
               high_ohm [lindex $rail_values 1] shift_pct $rail_shift rows [json::write array {*}$rail_rows]] \
       thevenin [json::write object fit_worst_pct [dict get $thevenin fit] \
                   guess_worst_pct [dict get $thevenin guess] \
+                  fit_delay_worst_pct [dict get $thevenin_delay fit] \
+                  guess_delay_worst_pct [dict get $thevenin_delay guess] \
                   not_modelled [json_strings $left_out] cells [json::write object {*}$thevenin_json]] \
       driver_only [expr {$driver_only ? [json::write object median_pct $driver_median \
                                             rows [json::write array {*}$kit_rows]] : "null"}] \
@@ -631,6 +639,8 @@ proc unseen { argv } {
   figure_line rail_shift_pct $rail_shift
   figure_line thevenin_fit_worst_pct [dict get $thevenin fit]
   figure_line thevenin_guess_worst_pct [dict get $thevenin guess]
+  figure_line thevenin_fit_delay_worst_pct [dict get $thevenin_delay fit]
+  figure_line thevenin_guess_delay_worst_pct [dict get $thevenin_delay guess]
   if { $driver_only } {
     figure_line driver_median_pct $driver_median
   }

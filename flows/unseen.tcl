@@ -114,7 +114,6 @@ proc run_phase { tasks jobs } {
 
 # Thevenin ramps of every point, fitted Ro and guess, both edges
 proc thevenin_session { name circuit kit_name stage bench blocks summary } {
-  set models [thevenin_models $summary]
   set figures [dict create]
   rcwdrv::spice::with_session $name $circuit $kit_name $stage {
     foreach {tag points} $blocks {
@@ -130,8 +129,7 @@ proc thevenin_session { name circuit kit_name stage bench blocks summary } {
         foreach kind {fit guess} {
           foreach edge {rise fall} {
             set member [dict get $point name]_${kind}_$edge
-            set model [dict get $models $kind $edge]
-            dict set model b [intercept_at $summary $edge [dict get $point slew]]
+            set model [rcwdrv::thevenin_model $summary $kind $edge [dict get $point slew]]
             lassign [rcwdrv::thevenin_block $bench $member $point $edge $model] block_text block_measures
             append text $block_text "\n"
             lappend measures {*}$block_measures
@@ -147,25 +145,6 @@ proc thevenin_session { name circuit kit_name stage bench blocks summary } {
     }
   }
   return $figures
-}
-
-# summary values of each kind and edge in SI units
-proc thevenin_models { summary } {
-  set models [dict create]
-  foreach edge {rise fall} {
-    dict set models fit $edge [dict create resistance [dict get $summary ro_${edge}_mid_ohm]]
-    dict set models guess $edge [dict create resistance [dict get $summary guess_${edge}_ohm]]
-    foreach kind {fit guess} {
-      dict set models $kind $edge cp [expr {[dict get $summary cp_${edge}_ff] * 1e-15}]
-      dict set models $kind $edge co [expr {[dict get $summary co_ff] * 1e-15}]
-    }
-  }
-  return $models
-}
-
-proc intercept_at { summary edge slew } {
-  return [expr {1e-12 * [rcwdrv::interpolate_linear [dict get $summary slews_ps] \
-                             [dict get $summary b_${edge}_ps] [expr {$slew * 1e12}]]}]
 }
 
 ################################################################
@@ -489,21 +468,18 @@ proc unseen { argv } {
   set receiver_share [dict get [rcwdrv::worst_share_row $receiver_rows] share]
 
   # rail resistors
+  set rail [rcwdrv::rail_shifts [dict get $results rail/[lindex $rail_values 0]] \
+              [dict get $results rail/[lindex $rail_values 1]]]
+  set rail_shift [dict get $rail worst]
   set rail_rows {}
-  set rail_shift 0.0
-  foreach point $rail_points {
-    set name [dict get $point name]
-    foreach edge {rise fall} {
-      set low [dict get $results rail/[lindex $rail_values 0] $name $edge]
-      set high [dict get $results rail/[lindex $rail_values 1] $name $edge]
-      set shift [expr {abs([rcwdrv::error_pct [dict get $high delay] [dict get $low delay]])}]
-      set rail_shift [expr {max($rail_shift, $shift)}]
-      lappend rail_rows [json::write object point [json::write string $name] edge [json::write string $edge] \
-          slew_ps [ps [dict get $point slew]] length_um [dict get $point length] \
-          load_ff [expr {[dict get $point load] * 1e15}] \
-          delay_low_ps [ps [dict get $low delay]] delay_high_ps [ps [dict get $high delay]] \
-          slew_low_ps [ps [dict get $low slew]] slew_high_ps [ps [dict get $high slew]] delay_shift_pct $shift]
-    }
+  foreach row [dict get $rail rows] {
+    set point [lindex $rail_points [lsearch -exact -index 1 $rail_points [dict get $row point]]]
+    lappend rail_rows [json::write object point [json::write string [dict get $row point]] \
+        edge [json::write string [dict get $row edge]] slew_ps [ps [dict get $point slew]] \
+        length_um [dict get $point length] load_ff [expr {[dict get $point load] * 1e15}] \
+        delay_low_ps [ps [dict get $row low delay]] delay_high_ps [ps [dict get $row high delay]] \
+        slew_low_ps [ps [dict get $row low slew]] slew_high_ps [ps [dict get $row high slew]] \
+        delay_shift_pct [dict get $row shift_pct]]
   }
 
   # Thevenin ramps against the transistor level, on every written cell.
@@ -511,63 +487,35 @@ proc unseen { argv } {
   # the edge that a cell sharpens, and the delay error is kept apart.
   set thevenin [dict create fit 0.0 guess 0.0]
   set thevenin_delay [dict create fit 0.0 guess 0.0]
+  set thevenin_json {}
   set scored {}
-  foreach row $rows {
-    set cell [dict get $row cell]
+  foreach cell $cells {
+    set cell_rows [lmap row $rows {expr {[dict get $row cell] eq $cell ? $row : [continue]}}]
     if { $cell ni $left_out } {
+      set scores [rcwdrv::thevenin_scores $cell_rows [dict get $results lin/$cell]]
+      set cell_rows [dict get $scores rows]
       foreach kind {fit guess} {
-        set figures [dict get $results lin/$cell [dict get $row point] $kind [dict get $row edge]]
-        foreach figure {delay slew} {
-          set error [rcwdrv::error_pct [dict get $figures $figure] [dict get $row ${figure}_reference]]
-          dict set row thevenin_$kind $figure [dict get $figures $figure]
-          dict set row thevenin_$kind ${figure}_error_pct $error
-          dict set thevenin $kind [expr {max([dict get $thevenin $kind], abs($error))}]
-          if { $figure eq "delay" } {
-            dict set thevenin_delay $kind [expr {max([dict get $thevenin_delay $kind], abs($error))}]
-          }
-        }
+        dict set thevenin $kind [expr {max([dict get $thevenin $kind], [dict get $scores worst $kind])}]
+        dict set thevenin_delay $kind [expr {max([dict get $thevenin_delay $kind], \
+                                                  [dict get $scores worst_delay $kind])}]
       }
+      lappend thevenin_json $cell [json::write object \
+          fit_worst_pct [dict get $scores worst fit] guess_worst_pct [dict get $scores worst guess] \
+          fit_delay_worst_pct [dict get $scores worst_delay fit] \
+          guess_delay_worst_pct [dict get $scores worst_delay guess]]
     }
-    lappend scored $row
+    lappend scored {*}$cell_rows
   }
   set rows $scored
-  set thevenin_json {}
-  foreach cell $cells {
-    if { $cell ni $left_out } {
-      set worst {}
-      foreach kind {fit guess} {
-        foreach figure {delay slew} {
-          lappend worst ${kind}_${figure}_worst_pct [tcl::mathfunc::max {*}[lmap row $rows {
-            expr {[dict get $row cell] eq $cell ? abs([dict get $row thevenin_$kind ${figure}_error_pct]) : [continue]}
-          }]]
-        }
-      }
-      lappend thevenin_json $cell [json::write object {*}$worst]
-    }
-  }
 
   # driver-only median
   set kit_rows {}
   if { $driver_only } {
-    set errors {}
     foreach cell $cells {
-      set tables [dict get $kit_liberty tables $cell]
-      set figures [dict get $results kit/$cell]
-      foreach point [dict get $kit_points $cell] {
-        set measured [dict get $figures [dict get $point name]]
-        foreach {table edge figure} {cell_rise rise delay cell_fall fall delay
-                                     rise_transition rise slew fall_transition fall slew} {
-          set kit_value [expr {1e-9 * [rcwdrv::liberty_table_value [dict get $tables $table] \
-                                         [dict get $point kit_slew] [dict get $point kit_load] "$cell $table"]}]
-          set error [rcwdrv::error_pct [dict get $measured $edge $figure] $kit_value]
-          lappend errors [expr {abs($error)}]
-          lappend kit_rows [json::write object cell [json::write string $cell] table [json::write string $table] \
-              slew_ns [dict get $point kit_slew] load_pf [dict get $point kit_load] \
-              kit_ps [ps $kit_value] model_ps [ps [dict get $measured $edge $figure]] error_pct $error]
-        }
-      }
+      lappend kit_rows {*}[rcwdrv::kit_table_errors $cell [dict get $kit_liberty tables $cell] \
+                             [dict get $kit_points $cell] [dict get $results kit/$cell]]
     }
-    set driver_median [rcwdrv::median $errors]
+    set driver_median [rcwdrv::median [lmap row $kit_rows {expr {abs([dict get $row error_pct])}}]]
   }
 
   ################################################################
@@ -617,7 +565,13 @@ proc unseen { argv } {
                   guess_delay_worst_pct [dict get $thevenin_delay guess] \
                   not_modelled [json_strings $left_out] cells [json::write object {*}$thevenin_json]] \
       driver_only [expr {$driver_only ? [json::write object median_pct $driver_median \
-                                            rows [json::write array {*}$kit_rows]] : "null"}] \
+                                            rows [json::write array {*}[lmap row $kit_rows {
+                                              json::write object cell [json::write string [dict get $row cell]] \
+                                                table [json::write string [dict get $row table]] \
+                                                slew_ns [dict get $row slew] load_pf [dict get $row load] \
+                                                kit_ps [ps [dict get $row kit]] model_ps [ps [dict get $row model]] \
+                                                error_pct [dict get $row error_pct]
+                                            }]]] : "null"}] \
       runs [json::write object reference [json_stats [list $reference_stage] $reference_wall] \
               model [json_stats [list $model_stage] $model_wall] linear [json_stats [list $linear_stage] $model_wall] \
               jobs $jobs wall_seconds [expr {([clock milliseconds] - $start) / 1000.0}]]]\n"

@@ -246,7 +246,9 @@ proc rcwdrv::pending_verdict { shares rows corner } {
 # Linear interpolation
 ################################################################
 
-# Within the axis only. The axis must rise.
+# Within the axis only, which must rise. A point within a billionth of
+# the span beyond an end is taken as that end, because a slew converted
+# between ns, ps and s can land a rounding step outside.
 proc rcwdrv::interpolate_linear { xs ys x } {
   if { [llength $xs] < 2 || [llength $xs] != [llength $ys] } {
     fail 967 "linear interpolation needs two points or more and as many values ([llength $xs] and [llength $ys])."
@@ -256,9 +258,13 @@ proc rcwdrv::interpolate_linear { xs ys x } {
       fail 967 "linear interpolation: the axis is not rising ($low, then $high)."
     }
   }
-  if { !($x >= [lindex $xs 0]) || !($x <= [lindex $xs end]) } {
-    fail 967 "linear interpolation: $x lies outside the axis ([lindex $xs 0] to [lindex $xs end])."
+  set first [lindex $xs 0]
+  set last [lindex $xs end]
+  set slack [expr {1e-9 * ($last - $first)}]
+  if { !($x >= $first - $slack) || !($x <= $last + $slack) } {
+    fail 967 "linear interpolation: $x lies outside the axis ($first to $last)."
   }
+  set x [expr {min(max($x, $first), $last)}]
   set index [axis_interval $xs $x]
   set x0 [lindex $xs $index]
   set x1 [lindex $xs $index+1]
@@ -554,4 +560,91 @@ proc rcwdrv::split_blocks { blocks count } {
     set first [expr {$last + 1}]
   }
   return $parts
+}
+
+################################################################
+# Linear models, rail resistors and kit tables
+################################################################
+
+# Thevenin values of one kind (fit or guess) and output edge in SI
+# units, from a summary in the units of drivers.json, with b(s) at the
+# slew.
+proc rcwdrv::thevenin_model { summary kind edge slew } {
+  set resistance_key [dict get {fit ro_%s_mid_ohm guess guess_%s_ohm} $kind]
+  set fields [list [format $resistance_key $edge] cp_${edge}_ff co_ff]
+  foreach field [concat $fields slews_ps b_${edge}_ps] {
+    if { ![dict exists $summary $field] } {
+      fail 977 "the driver summary has no $field."
+    }
+  }
+  lassign [lmap field $fields {dict get $summary $field}] resistance cp co
+  foreach field $fields value [list $resistance $cp $co] {
+    if { ![finite_number $value] || $value < 0.0 || ($field eq [lindex $fields 0] && $value == 0.0) } {
+      fail 977 "the driver summary's $field is '$value'."
+    }
+  }
+  set b [interpolate_linear [dict get $summary slews_ps] [dict get $summary b_${edge}_ps] [expr {$slew * 1e12}]]
+  return [dict create resistance [expr {double($resistance)}] cp [expr {$cp * 1e-15}] \
+            co [expr {$co * 1e-15}] b [expr {$b * 1e-12}]]
+}
+
+# Each row gets the Thevenin figures of both kinds, with their errors
+# in percent against the row's reference. Gives the rows and the worst
+# error of each kind over delays and slews, and over delays alone.
+proc rcwdrv::thevenin_scores { rows linear } {
+  set worst [dict create fit 0.0 guess 0.0]
+  set worst_delay [dict create fit 0.0 guess 0.0]
+  set scored {}
+  foreach row $rows {
+    foreach kind {fit guess} {
+      set figures [dict get $linear [dict get $row point] $kind [dict get $row edge]]
+      foreach figure {delay slew} {
+        set error [error_pct [dict get $figures $figure] [dict get $row ${figure}_reference]]
+        dict set row thevenin_$kind $figure [dict get $figures $figure]
+        dict set row thevenin_$kind ${figure}_error_pct $error
+        dict set worst $kind [expr {max([dict get $worst $kind], abs($error))}]
+        if { $figure eq "delay" } {
+          dict set worst_delay $kind [expr {max([dict get $worst_delay $kind], abs($error))}]
+        }
+      }
+    }
+    lappend scored $row
+  }
+  return [dict create rows $scored worst $worst worst_delay $worst_delay]
+}
+
+# Delay change of each point and edge in percent, from the run at the
+# lower rail resistance to the one at the higher, and the largest.
+proc rcwdrv::rail_shifts { low high } {
+  set rows {}
+  set worst 0.0
+  dict for {point edges} $low {
+    foreach edge {rise fall} {
+      set before [dict get $edges $edge delay]
+      set after [dict get $high $point $edge delay]
+      set shift [expr {abs([error_pct $after $before])}]
+      set worst [expr {max($worst, $shift)}]
+      lappend rows [dict create point $point edge $edge low [dict get $edges $edge] \
+                      high [dict get $high $point $edge] shift_pct $shift]
+    }
+  }
+  return [dict create worst $worst rows $rows]
+}
+
+# Driver-only figures against the kit's tables at each kit point, the
+# kit's values in ns, the errors in percent.
+proc rcwdrv::kit_table_errors { cell tables points figures } {
+  set rows {}
+  foreach point $points {
+    set measured [dict get $figures [dict get $point name]]
+    foreach {table edge figure} {cell_rise rise delay cell_fall fall delay
+                                 rise_transition rise slew fall_transition fall slew} {
+      set kit [expr {1e-9 * [liberty_table_value [dict get $tables $table] [dict get $point kit_slew] \
+                               [dict get $point kit_load] "$cell $table"]}]
+      set model [dict get $measured $edge $figure]
+      lappend rows [dict create cell $cell table $table slew [dict get $point kit_slew] \
+                      load [dict get $point kit_load] kit $kit model $model error_pct [error_pct $model $kit]]
+    }
+  }
+  return $rows
 }

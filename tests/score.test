@@ -228,6 +228,12 @@ test score-linear-off-grid {off the grid in the first and in the last interval} 
        [rcwdrv::interpolate_linear $xs $ys 40.0] [rcwdrv::interpolate_linear $xs $ys 10.0]
 } -result {2.0 3.5 4.0 1.0}
 
+test score-linear-rounding {a rounding step beyond an end is the end} -body {
+  list [rcwdrv::interpolate_linear {10.0 1000.0} {1.0 2.0} 1000.0000000000001] \
+       [rcwdrv::interpolate_linear {10.0 1000.0} {1.0 2.0} 9.9999999999999] \
+       [failure { rcwdrv::interpolate_linear {10.0 1000.0} {1.0 2.0} 1000.000001 } 1000.000001]
+} -result {2.0 1.0 {967 1000.000001}}
+
 test score-linear-outside {a point outside the axis fails} -body {
   list [failure { rcwdrv::interpolate_linear {1.0 2.0} {1.0 2.0} 2.01 } 2.01] \
        [failure { rcwdrv::interpolate_linear {1.0 2.0} {1.0 2.0} 0.99 } 0.99]
@@ -364,6 +370,81 @@ test score-estimate-no-current {a cell without output current fails} -body {
       delay_tables_ns {cell_rise {{0.02 0.2} {0.04 0.4}} cell_fall {{0.03 0.3} {0.01 0.1}}}]
   failure { rcwdrv::unseen_estimate $entry 1.8 0.05e-9 0.0 0.0 1e-13 } isat
 } -result {968 isat}
+
+################################################################
+# Linear models, rail resistors and kit tables
+################################################################
+
+namespace eval rcwtest {
+  variable summary [dict create slews_ps {10.0 100.0 1000.0} b_rise_ps {20.0 30.0 70.0} \
+      b_fall_ps {25.0 45.0 85.0} ro_rise_mid_ohm 3000.0 ro_fall_mid_ohm 2000.0 guess_rise_ohm 2500.0 \
+      guess_fall_ohm 1500.0 co_ff 4.0 cp_rise_ff 1.5 cp_fall_ff 2.5 cp_ff 2.0]
+}
+
+test score-thevenin-model {fitted Ro and guess of each edge in SI units, b off the grid} -body {
+  lmap {kind edge slew} {fit rise 55e-12 guess fall 550e-12 fit fall 1000e-12} {
+    dict map {key value} [rcwdrv::thevenin_model $rcwtest::summary $kind $edge $slew] {format %.4g $value}
+  }
+} -result {{resistance 3000 cp 1.5e-15 co 4e-15 b 2.5e-11}\
+  {resistance 1500 cp 2.5e-15 co 4e-15 b 6.5e-11}\
+  {resistance 2000 cp 2.5e-15 co 4e-15 b 8.5e-11}}
+
+test score-thevenin-model-missing {a summary without a field, or with a zero resistance, fails} -body {
+  list [failure { rcwdrv::thevenin_model [dict remove $rcwtest::summary cp_fall_ff] fit fall 50e-12 } cp_fall_ff] \
+       [failure { rcwdrv::thevenin_model [dict replace $rcwtest::summary guess_rise_ohm 0.0] guess rise 50e-12 } \
+          guess_rise_ohm] \
+       [failure { rcwdrv::thevenin_model $rcwtest::summary fit rise 2e-9 } 2000]
+} -result {{977 cp_fall_ff} {977 guess_rise_ohm} {967 2000}}
+
+proc rcwtest::edges { rise_delay rise_slew fall_delay fall_slew } {
+  return [dict create rise [dict create delay $rise_delay slew $rise_slew] \
+                      fall [dict create delay $fall_delay slew $fall_slew]]
+}
+
+test score-thevenin-worst {the largest error of each kind, delays alone beside it, in either order} -body {
+  set rows [list [dict create point a edge rise delay_reference 100e-12 slew_reference 100e-12] \
+                 [dict create point b edge fall delay_reference 100e-12 slew_reference 100e-12]]
+  set linear [dict create \
+      a [dict create fit [rcwtest::edges 110e-12 100e-12 0 0] guess [rcwtest::edges 100e-12 150e-12 0 0]] \
+      b [dict create fit [rcwtest::edges 0 0 80e-12 130e-12] guess [rcwtest::edges 0 0 95e-12 100e-12]]]
+  set forward [rcwdrv::thevenin_scores $rows $linear]
+  set backward [rcwdrv::thevenin_scores [lreverse $rows] $linear]
+  list [dict map {key value} [dict get $forward worst] {format %.4g $value}] \
+       [dict map {key value} [dict get $forward worst_delay] {format %.4g $value}] \
+       [expr {[dict get $forward worst] eq [dict get $backward worst]}] \
+       [format %.4g [dict get [lindex [dict get $forward rows] 1] thevenin_fit delay_error_pct]]
+} -result {{fit 30 guess 50} {fit 20 guess 5} 1 -20}
+
+test score-rail-shift {the largest delay change of any point and edge, in either order} -body {
+  set low [dict create p0 [rcwtest::edges 100e-12 1 200e-12 1] p1 [rcwtest::edges 1e-9 1 2e-9 1]]
+  set high [dict create p0 [rcwtest::edges 100.02e-12 1 199.99e-12 1] p1 [rcwtest::edges 1e-9 1 2.0001e-9 1]]
+  list [format %.4g [dict get [rcwdrv::rail_shifts $low $high] worst]] \
+       [format %.4g [dict get [rcwdrv::rail_shifts $high $low] worst]] \
+       [lmap row [dict get [rcwdrv::rail_shifts $low $high] rows] {format %.3g [dict get $row shift_pct]}]
+} -result {0.02 0.02 {0.02 0.005 0 0.005}}
+
+# corners all differ, so a swapped axis or table shows
+test score-kit-errors {each table against its own edge and figure at every kit point} -body {
+  set tables [dict create \
+      cell_rise       [dict create slews {0.01 0.1} loads {0.001 0.1} values {{0.02 0.2} {0.04 0.4}}] \
+      cell_fall       [dict create slews {0.01 0.1} loads {0.001 0.1} values {{0.03 0.3} {0.05 0.5}}] \
+      rise_transition [dict create slews {0.01 0.1} loads {0.001 0.1} values {{0.06 0.6} {0.07 0.7}}] \
+      fall_transition [dict create slews {0.01 0.1} loads {0.001 0.1} values {{0.08 0.8} {0.09 0.9}}]]
+  set points [list [dict create name k1 kit_slew 0.01 kit_load 0.1] [dict create name k2 kit_slew 0.1 kit_load 0.001]]
+  set figures [dict create k1 [rcwtest::edges 0.22e-9 0.78e-9 0.36e-9 1.12e-9] \
+                           k2 [rcwtest::edges 0.036e-9 0.049e-9 0.04e-9 0.054e-9]]
+  lmap row [rcwdrv::kit_table_errors cell $tables $points $figures] {
+    list [dict get $row table] [format %.2f [dict get $row error_pct]]
+  }
+} -result {{cell_rise 10.00} {cell_fall 20.00} {rise_transition 30.00} {fall_transition 40.00}\
+  {cell_rise -10.00} {cell_fall -20.00} {rise_transition -30.00} {fall_transition -40.00}}
+
+test score-kit-errors-outside {a point outside the kit's index fails} -body {
+  set table [dict create slews {0.01 0.1} loads {0.001 0.1} values {{1 2} {3 4}}]
+  set tables [dict create cell_rise $table cell_fall $table rise_transition $table fall_transition $table]
+  failure { rcwdrv::kit_table_errors cell $tables [list [dict create name k kit_slew 0.2 kit_load 0.01]] \
+              [dict create k [rcwtest::edges 1 1 1 1]] } cell_rise
+} -result {278 cell_rise}
 
 ################################################################
 # Sign-off inputs and sessions

@@ -167,6 +167,13 @@ proc edge_rows { cell points reference model } {
   return [rcwdrv::share_rows $rows]
 }
 
+# where a row's worst figure lies, in the words of a pending row
+proc worst_place { row } {
+  set figure [expr {[dict get $row delay_share] >= [dict get $row slew_share] ? "delay" : "slew"}]
+  return [format "%s %s at slew %.4g ps, %.4g um, %.4g fF" [dict get $row edge] $figure \
+            [ps [dict get $row slew]] [dict get $row length] [expr {[dict get $row load] * 1e15}]]
+}
+
 proc figure_line { name value } {
   puts [format "%s = %.6g" $name $value]
 }
@@ -320,7 +327,6 @@ proc unseen { argv } {
     set circuit [rcwdrv::wire_circuit $bench "$cell at $corner_name behind $layer, driver model" \
                    "* no device models" [dict get $models $cell] \
                    "[rcwdrv::cell_instance $bench Xdut in near ${cell}_csm]\n$ladder"]
-    rcwdrv::check_deck_tables $circuit "the model circuit of $cell"
     lappend model_tasks csm/$cell [session_task unseen_${tag}_${cell}_csm $circuit \
                                       $kit_name $model_stage $bench $blocks]
 
@@ -371,7 +377,6 @@ proc unseen { argv } {
   set circuit [rcwdrv::wire_circuit $chain_bench "$title, buffer model" $header \
                  "$netlist\n[dict get $models $buffer]" \
                  "$chain\n[rcwdrv::cell_instance $buffer_bench Xbuf mid out ${buffer}_csm]"]
-  rcwdrv::check_deck_tables $circuit "the receiver circuit of $buffer"
   lappend tasks receiver/model [session_task unseen_${tag}_receiver_csm $circuit \
                                   $kit_name $reference_stage $chain_bench [list r [list $receiver_point]]]
 
@@ -385,7 +390,6 @@ proc unseen { argv } {
     set circuit [rcwdrv::wire_circuit $rail_bench "$rail at $corner_name behind $layer, rrail $value" \
                    "* no device models" [dict get $models $rail] \
                    "[rcwdrv::cell_instance $rail_bench Xdut in near ${rail}_csm rrail=$value]\n[rcwdrv::rc_tree_spice [dict get [lindex $rail_points 0] tree] w]"]
-    rcwdrv::check_deck_tables $circuit "the rail circuit of $rail"
     lappend model_tasks rail/$value [session_task unseen_${tag}_rail_$value $circuit $kit_name \
                                        $model_stage $rail_bench [list r $rail_points]]
   }
@@ -428,7 +432,6 @@ proc unseen { argv } {
       set circuit [rcwdrv::wire_circuit $bench "$cell at $corner_name into the kit's loads, driver model" \
                      "* no device models" [dict get $models $cell] \
                      [rcwdrv::cell_instance $bench Xdut in out ${cell}_csm]]
-      rcwdrv::check_deck_tables $circuit "the kit-load circuit of $cell"
       lappend model_tasks kit/$cell [session_task unseen_${tag}_${cell}_kit $circuit $kit_name \
                                        $model_stage $bench $blocks]
     }
@@ -459,7 +462,8 @@ proc unseen { argv } {
     dict set cell_worst $cell $worst
     lappend rows {*}$cell_rows
   }
-  set verdict [rcwdrv::pending_verdict $shares $pending_rows $corner_name]
+  set places [dict map {cell worst} $cell_worst {worst_place $worst}]
+  set verdict [rcwdrv::pending_verdict $shares $places $pending_rows $corner_name]
   set histogram [rcwdrv::share_histogram [lmap row $rows {dict get $row share}]]
 
   # receiver
@@ -529,10 +533,8 @@ proc unseen { argv } {
   }
   foreach cell $cells {
     set worst [dict get $cell_worst $cell]
-    rcwdrv::progress [format "%s: worst %.3f of the bound (%s %s, slew %.4g ps, %.4g um, %.4g fF)%s" \
-        $cell [dict get $worst share] [dict get $worst point] [dict get $worst edge] \
-        [ps [dict get $worst slew]] [dict get $worst length] [expr {[dict get $worst load] * 1e15}] \
-        [expr {$cell in [dict get $verdict pending] ? ", pending" : ""}]]
+    rcwdrv::progress [format "%s: worst %.3f of the bound (%s)%s" $cell [dict get $worst share] \
+        [dict get $places $cell] [expr {$cell in [dict get $verdict pending] ? ", pending" : ""}]]
   }
   set stats [rcwdrv::spice::stage_stats $reference_stage]
   rcwdrv::progress [format "references: %.1f CPU s in %d processes, %.1f s wall" \

@@ -160,43 +160,20 @@ proc rcwdrv::median { values } {
 # Pending rows
 ################################################################
 
-# Rows rcwdrv:drivers:CELL/CORNER with their reasons. A drivers row with
-# a slash, or one that names a known cell, must be a whole cell row.
+# Rows rcwdrv:drivers:CELL/CORNER as the drivers' reader takes them,
+# each with its cell, corner, worst share, reason and line. A row must
+# name a cell that some kit scores.
 proc rcwdrv::read_pending_drivers { path cells corners } {
   set rows {}
-  set seen {}
-  set number 0
-  foreach line [split [read_text $path "pending list"] "\n"] {
-    incr number
-    set text [string trim $line]
-    if { $text eq "" || [string index $text 0] eq "#" } {
-      continue
-    }
-    regexp {^(\S+)\s*(.*)$} $text -> key reason
-    if { ![regexp {^rcwdrv:drivers:(.*)$} $key -> item] } {
-      continue
-    }
-    set named [lmap cell $cells {expr {[string match $cell* $item] ? $cell : [continue]}}]
-    if { [string first "/" $item] < 0 && $named eq {} } {
-      continue
-    }
-    if { ![regexp {^([A-Za-z0-9_]+)/([A-Za-z0-9_.]+)$} $item -> cell corner] } {
-      fail 966 "$path:$number: '$key' is not rcwdrv:drivers:CELL/CORNER."
-    }
+  dict for {key row} [read_driver_pending $path $cells $corners] {
+    lassign $key cell corner
+    set number [dict get $row line]
     if { $cell ni $cells } {
-      fail 966 "$path:$number: '$key' names cell $cell, which no kit scores; [nearest_names $cell $cells]."
+      fail 966 "$path:$number: the pending row of $cell/$corner names a cell that no kit scores;\
+                [nearest_names $cell $cells]."
     }
-    if { $corner ni $corners } {
-      fail 966 "$path:$number: '$key' names corner $corner; known: [join $corners {, }]."
-    }
-    if { ![regexp {^worst\s+(\S+)\s+of the bound\M} $reason -> share] || ![finite_number $share]
-         || $share < 0.0 } {
-      fail 966 "$path:$number: the reason of '$key' does not begin 'worst N.NN of the bound': '$reason'."
-    }
-    if { "$cell/$corner" in $seen } {
-      fail 966 "$path:$number: '$key' is listed twice."
-    }
-    lappend seen $cell/$corner
+    set reason [dict get $row reason]
+    regexp {^worst (\S+)} $reason -> share
     lappend rows [dict create cell $cell corner $corner share $share reason $reason line $number]
   }
   return $rows
@@ -204,8 +181,9 @@ proc rcwdrv::read_pending_drivers { path cells corners } {
 
 # The gated worst share leaves out every cell with a pending row. A
 # row on a cell within the bound, and a cell over the bound with no row,
-# are each a problem, and a missing row is given as it must be written.
-proc rcwdrv::pending_verdict { shares rows corner } {
+# are each a problem, and a missing row is given as it must be written,
+# with the place of the cell's worst point.
+proc rcwdrv::pending_verdict { shares places rows corner } {
   set pending [dict create]
   foreach row $rows {
     if { [dict get $row corner] eq $corner } {
@@ -225,7 +203,8 @@ proc rcwdrv::pending_verdict { shares rows corner } {
       continue
     }
     if { $share > 1.0 } {
-      lappend missing [format "rcwdrv:drivers:%s/%s   worst %.2f of the bound" $cell $corner $share]
+      lappend missing [format "rcwdrv:drivers:%s/%s   worst %.2f of the bound (%s)" $cell $corner $share \
+                         [dict get $places $cell]]
       lappend problems [format "%s at %s misses the bound (worst %.2f) and has no pending row." \
                           $cell $corner $share]
     }

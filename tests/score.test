@@ -125,86 +125,91 @@ namespace eval rcwtest {
 proc rcwtest::pending { text } {
   variable pending_cells
   variable pending_corners
-  set path [put_text [file join $rcwtest::scratch pending] $text]
+  set path [put_text [file join $rcwtest::scratch score_pending] $text]
   return [rcwdrv::read_pending_drivers $path $pending_cells $pending_corners]
 }
 
 test score-pending-rows {cell rows with their shares, other drivers rows skipped} -body {
   set rows [rcwtest::pending "# open items\n\nrcwdrv:drivers:csm   not built yet\n\
 rcwdrv:repeaters:bench  not built\n\
-rcwdrv:drivers:sky130_fd_sc_hd__inv_8/tt_125C_1v80   worst 1.37 of the bound (slew, 5 mm)\n"]
+rcwdrv:drivers:sky130_fd_sc_hd__inv_8/tt_125C_1v80   worst 1.37 of the bound (slew 1.3 ns, 5 mm)\n"]
   lmap row $rows {list [dict get $row cell] [dict get $row corner] [dict get $row share] [dict get $row line]}
 } -result {{sky130_fd_sc_hd__inv_8 tt_125C_1v80 1.37 5}}
 
 test score-pending-no-corner {a row on a known cell without its corner fails} -body {
-  failure { rcwtest::pending "rcwdrv:drivers:sky130_fd_sc_hd__inv_2   worst 1.2 of the bound\n" } pending:1 CELL/CORNER
-} -result {966 pending:1 CELL/CORNER}
+  failure { rcwtest::pending "rcwdrv:drivers:sky130_fd_sc_hd__inv_2   worst 1.20 of the bound (x)\n" } pending:1 CELL/CORNER
+} -result {934 pending:1 CELL/CORNER}
 
 test score-pending-unknown-cell {a row on a cell that no kit scores fails} -body {
-  failure { rcwtest::pending "\nrcwdrv:drivers:sky130_fd_sc_hd__inv_4/tt_025C_1v80   worst 1.2 of the bound\n" } \
+  failure { rcwtest::pending "\nrcwdrv:drivers:sky130_fd_sc_hd__inv_4/tt_025C_1v80   worst 1.20 of the bound (x)\n" } \
     pending:2 sky130_fd_sc_hd__inv_4
 } -result {966 pending:2 sky130_fd_sc_hd__inv_4}
 
 test score-pending-unknown-corner {a row on an unknown corner fails} -body {
-  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/nocorner   worst 1.2 of the bound\n" } nocorner
-} -result {966 nocorner}
+  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/nocorner   worst 1.20 of the bound (x)\n" } nocorner
+} -result {936 nocorner}
 
 test score-pending-reason {a reason without its worst share fails} -body {
   failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   misses at 5 mm\n" } \
     pending:1 {worst N.NN of the bound}
-} -result {966 pending:1 {worst N.NN of the bound}}
+} -result {934 pending:1 {worst N.NN of the bound}}
 
 test score-pending-bound {a worst share without "of the bound" fails} -body {
-  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.2 at 5 mm\n" } 1.2
-} -result {966 1.2}
+  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.20 at 5 mm (x)\n" } 1.20
+} -result {934 1.20}
 
 test score-pending-share {a worst share that is no number fails} -body {
-  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst high of the bound\n" } high
-} -result {966 high}
+  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst high of the bound (x)\n" } high
+} -result {934 high}
 
 test score-pending-twice {a cell and corner listed twice fails} -body {
-  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.1 of the bound\n\
-rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.2 of the bound\n" } pending:2 twice
-} -result {966 pending:2 twice}
+  failure { rcwtest::pending "rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.10 of the bound (x)\n\
+rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.20 of the bound (x)\n" } pending:2 twice
+} -result {935 pending:2 twice}
 
 test score-pending-missing {a missing pending list fails} -body {
   failure { rcwdrv::read_pending_drivers [file join $rcwtest::scratch no_pending] {} {} } no_pending
-} -result {112 no_pending}
+} -result {937 no_pending}
+
+proc rcwtest::places { args } {
+  return [concat {*}[lmap cell $args {list $cell "at $cell"}]]
+}
 
 proc rcwtest::row { cell corner share } {
   return [dict create cell $cell corner $corner share $share reason "worst $share of the bound" line 1]
 }
 
 test score-verdict-miss {a cell just past the bound without a row is missing one} -body {
-  set verdict [rcwdrv::pending_verdict [dict create a 1.0001 b 0.4] {} c1]
+  set verdict [rcwdrv::pending_verdict [dict create a 1.0001 b 0.4] [rcwtest::places a b] {} c1]
   list [dict get $verdict worst] [dict get $verdict missing] [llength [dict get $verdict problems]]
-} -result {1.0001 {{rcwdrv:drivers:a/c1   worst 1.00 of the bound}} 1}
+} -result {1.0001 {{rcwdrv:drivers:a/c1   worst 1.00 of the bound (at a)}} 1}
 
 test score-verdict-within {a cell at the bound needs no row} -body {
-  set verdict [rcwdrv::pending_verdict [dict create a 1.0 b 0.4] {} c1]
+  set verdict [rcwdrv::pending_verdict [dict create a 1.0 b 0.4] [rcwtest::places a b] {} c1]
   list [dict get $verdict worst] [dict get $verdict problems]
 } -result {1.0 {}}
 
 test score-verdict-stale {a row on a cell within the bound is a problem} -body {
-  set verdict [rcwdrv::pending_verdict [dict create a 1.0 b 1.5] \
+  set verdict [rcwdrv::pending_verdict [dict create a 1.0 b 1.5] [rcwtest::places a b] \
                  [list [rcwtest::row a c1 1.2] [rcwtest::row b c1 1.5]] c1]
   list [dict get $verdict worst] [llength [dict get $verdict problems]] [dict get $verdict pending]
 } -result {{} 1 {a b}}
 
 test score-verdict-gated {pending cells stay out of the worst, in either order} -body {
   set rows [list [rcwtest::row b c1 3.0]]
-  list [dict get [rcwdrv::pending_verdict [dict create a 0.2 b 3.0 c 0.7] $rows c1] worst] \
-       [dict get [rcwdrv::pending_verdict [dict create c 0.7 b 3.0 a 0.2] $rows c1] worst] \
-       [dict get [rcwdrv::pending_verdict [dict create a 0.7 b 3.0 c 0.2] $rows c1] problems]
+  set places [rcwtest::places a b c]
+  list [dict get [rcwdrv::pending_verdict [dict create a 0.2 b 3.0 c 0.7] $places $rows c1] worst] \
+       [dict get [rcwdrv::pending_verdict [dict create c 0.7 b 3.0 a 0.2] $places $rows c1] worst] \
+       [dict get [rcwdrv::pending_verdict [dict create a 0.7 b 3.0 c 0.2] $places $rows c1] problems]
 } -result {0.7 0.7 {}}
 
 test score-verdict-corner {a row of another corner does not count} -body {
-  set verdict [rcwdrv::pending_verdict [dict create a 1.5] [list [rcwtest::row a c2 1.5]] c1]
+  set verdict [rcwdrv::pending_verdict [dict create a 1.5] [rcwtest::places a] [list [rcwtest::row a c2 1.5]] c1]
   list [dict get $verdict worst] [dict get $verdict pending] [llength [dict get $verdict missing]]
 } -result {1.5 {} 1}
 
 test score-verdict-unscored {a row on a cell that the kit does not score is a problem} -body {
-  set verdict [rcwdrv::pending_verdict [dict create a 0.5] [list [rcwtest::row z c1 1.5]] c1]
+  set verdict [rcwdrv::pending_verdict [dict create a 0.5] [rcwtest::places a] [list [rcwtest::row z c1 1.5]] c1]
   dict get $verdict problems
 } -result {{the pending row of z/c1 names a cell that this kit does not score.}}
 

@@ -278,10 +278,7 @@ proc receiver_tasks { run } {
                       + [rcwdrv::unseen_estimate $buffer_entry [dict get $buffer_bench vdd] \
                            [lindex $buffer_slews end] 0.0 0.0 $load]}]
 
-  # The chain's function is the buffer's of the driver's.
-  set chain_bench [dict replace $driver_bench function \
-      [regsub -all "\\m[dict get $buffer_bench input]\\M" [dict get $buffer_bench function] \
-         "([dict get $driver_bench function])"]]
+  set chain_bench [dict replace $driver_bench function [rcwdrv::chain_function $driver_bench $buffer_bench]]
   set point [dict create name r0 slew $slew length $length load $load tree "" \
                window [rcwdrv::wire_window $chain_bench $slew $estimate]]
   set chain "[rcwdrv::cell_instance $driver_bench Xdrv in near]\n[rcwdrv::rc_tree_spice $tree w]"
@@ -322,8 +319,7 @@ proc rail_tasks { run points } {
 }
 
 # Driver models into the kit's own table loads at the kit's own table
-# slews, where the kit's Liberty is at this corner's temperature. The
-# kit's delays set the windows.
+# slews, where the kit's Liberty is at this corner's temperature.
 proc kit_tasks { run } {
   global kit_tables
   dict with run {}
@@ -336,33 +332,9 @@ proc kit_tasks { run } {
   foreach cell $cells {
     set bench [dict get $benches $cell]
     set tables [dict get $liberty tables $cell]
-    set rise [dict get $tables cell_rise]
-    foreach name $kit_tables {
-      foreach axis {slews loads} {
-        if { [dict get $tables $name $axis] ne [dict get $rise $axis] } {
-          rcwdrv::fail 975 "unseen.tcl: the $name table of $cell in [dict get $kit liberty] has other\
-                            $axis than its cell_rise table."
-        }
-      }
-    }
-    set blocks [dict create]
-    set points {}
-    set index 0
-    foreach slew [dict get $rise slews] row_rise [dict get $rise values] \
-            row_fall [dict get $tables cell_fall values] {
-      foreach load [dict get $rise loads] rise_delay $row_rise fall_delay $row_fall {
-        set estimate [expr {1e-9 * max($rise_delay, $fall_delay)}]
-        if { !($estimate > 0.0) } {
-          rcwdrv::fail 975 "unseen.tcl: the kit's delay of $cell at $slew ns and $load pF is not positive."
-        }
-        set point [dict create name k$index slew [expr {$slew * 1e-9}] load [expr {$load * 1e-12}] \
-                     tree "" window [rcwdrv::wire_window $bench [expr {$slew * 1e-9}] $estimate] \
-                     kit_slew $slew kit_load $load]
-        dict lappend blocks k[expr {$index / [llength [dict get $rise loads]]}] $point
-        lappend points $point
-        incr index
-      }
-    }
+    set kit_points [rcwdrv::kit_points $bench $tables "the kit's tables of $cell in [dict get $kit liberty]"]
+    set blocks [dict get $kit_points blocks]
+    set points [dict get $kit_points points]
     dict set plan points $cell $points
     set circuit [rcwdrv::wire_circuit $bench "$cell at $corner_name into the kit's loads, driver model" \
                    "* no device models" [dict get $models $cell] \

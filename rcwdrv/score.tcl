@@ -627,3 +627,41 @@ proc rcwdrv::kit_table_errors { cell tables points figures } {
   }
   return $rows
 }
+
+# Points of every slew and load of a cell's kit tables, one block a
+# slew row. The kit's slower delay at each point sets its window.
+proc rcwdrv::kit_points { bench tables where } {
+  set rise [dict get $tables cell_rise]
+  dict for {name table} $tables {
+    foreach axis {slews loads} {
+      if { [dict get $table $axis] ne [dict get $rise $axis] } {
+        fail 975 "$where: the $name table has other $axis than the cell_rise table."
+      }
+    }
+  }
+  set points {}
+  set blocks [dict create]
+  set index 0
+  foreach slew [dict get $rise slews] row_rise [dict get $rise values] \
+          row_fall [dict get $tables cell_fall values] {
+    foreach load [dict get $rise loads] rise_delay $row_rise fall_delay $row_fall {
+      set estimate [expr {1e-9 * max($rise_delay, $fall_delay)}]
+      if { !($estimate > 0.0) } {
+        fail 975 "$where: the delay at $slew ns and $load pF is not positive."
+      }
+      set point [dict create name k$index slew [expr {$slew * 1e-9}] load [expr {$load * 1e-12}] \
+                   tree "" window [wire_window $bench [expr {$slew * 1e-9}] $estimate] \
+                   kit_slew $slew kit_load $load]
+      dict lappend blocks k[expr {$index / [llength [dict get $rise loads]]}] $point
+      lappend points $point
+      incr index
+    }
+  }
+  return [dict create points $points blocks $blocks]
+}
+
+# function of a driver followed by a buffer, in the driver's input
+proc rcwdrv::chain_function { driver buffer } {
+  set inner [string map {\\ \\\\ & \\&} "([dict get $driver function])"]
+  return [regsub -all "\\m[dict get $buffer input]\\M" [dict get $buffer function] $inner]
+}

@@ -451,6 +451,51 @@ test score-kit-errors-outside {a point outside the kit's index fails} -body {
               [dict create k [rcwtest::edges 1 1 1 1]] } cell_rise
 } -result {278 cell_rise}
 
+proc rcwtest::kit_tables { args } {
+  set table [dict create slews {0.01 0.1} loads {0.001 0.01 0.1} values {{0.02 0.03 0.2} {0.04 0.05 0.4}}]
+  set tables [dict create cell_rise $table cell_fall $table rise_transition $table fall_transition $table]
+  foreach {path value} $args {
+    dict set tables {*}$path $value
+  }
+  return $tables
+}
+
+test score-kit-points {every kit slew and load, one block a slew row, the slower delay's window} -body {
+  set bench [ideal_bench]
+  set tables [rcwtest::kit_tables {cell_fall values} {{0.02 0.06 0.2} {0.04 0.05 0.4}}]
+  set plan [rcwdrv::kit_points $bench $tables kit]
+  set second [lindex [dict get $plan points] 1]
+  list [lmap point [dict get $plan points] {dict get $point name}] [dict keys [dict get $plan blocks]] \
+       [llength [dict get $plan blocks k1]] [dict get $second kit_slew] [dict get $second kit_load] \
+       [near [dict get $second window settle] [expr {$rcwdrv::settle_factor * 0.06e-9}] 1e-9]
+} -result {{k0 k1 k2 k3 k4 k5} {k0 k1} 3 0.01 0.01 ok}
+
+test score-kit-points-axes {a table with other slews or loads than cell_rise fails} -body {
+  list [failure { rcwdrv::kit_points [ideal_bench] [rcwtest::kit_tables {fall_transition slews} {0.01 0.2}] kit } \
+          fall_transition slews] \
+       [failure { rcwdrv::kit_points [ideal_bench] [rcwtest::kit_tables {cell_fall loads} {0.001 0.02 0.1}] kit } \
+          cell_fall loads]
+} -result {{975 fall_transition slews} {975 cell_fall loads}}
+
+test score-kit-points-delay {a point whose delays are not positive fails} -body {
+  failure { rcwdrv::kit_points [ideal_bench] \
+              [rcwtest::kit_tables {cell_rise values} {{0.02 0.0 0.2} {0.04 0.05 0.4}} \
+                                   {cell_fall values} {{0.02 -0.01 0.2} {0.04 0.05 0.4}}] kit } 0.01
+} -result {975 0.01}
+
+test score-chain-function {an inverter into a buffer inverts, a buffer into an inverter too} -body {
+  set inverter [dict create input A function "(!A)"]
+  set buffer [dict create input A function "A"]
+  set chain [rcwdrv::chain_function $inverter $buffer]
+  set reverse [rcwdrv::chain_function $buffer $inverter]
+  list $chain [rcwdrv::logic_value $chain A 1] [rcwdrv::logic_value $chain A 0] \
+       $reverse [rcwdrv::logic_value $reverse A 1]
+} -result {((!A)) 0 1 (!(A)) 0}
+
+test score-chain-names {only the buffer's input name is replaced} -body {
+  rcwdrv::chain_function [dict create input A function "(!A)"] [dict create input IN function "(IN&IN_N)"]
+} -result {(((!A))&IN_N)}
+
 ################################################################
 # Sign-off inputs and sessions
 ################################################################

@@ -9,7 +9,7 @@ namespace eval rcwdrv {
   # current table step by kit, charge table step, pad beyond each rail
   variable driver_current_steps {sky130A 0.02 ihp-sg13g2 0.015}
   variable driver_charge_step   0.05
-  variable driver_pad           0.3
+  variable driver_pad           0.5
 
   # Any frequency gives the same capacitances on both kits' models,
   # which are quasi-static. This one keeps the capacitive current well
@@ -251,16 +251,20 @@ proc rcwdrv::stage_circuit { title header subckts names supply_nodes vdd } {
 # Grids
 ################################################################
 
-# low, high, step and count of a grid padded beyond both rails
+# Low, high, step and count of a grid that holds 0 V and vdd and reaches
+# at least the pad beyond each rail. A fast edge into a light load lifts
+# the output about 0.4 V beyond a sky130 rail, and table2d leaves its
+# output unset past the last entry, so the pad is 0.5 V.
 proc rcwdrv::driver_grid { vdd step } {
   variable driver_pad
-  set low [expr {-$driver_pad}]
-  set high [expr {$vdd + $driver_pad}]
-  set intervals [expr {($high - $low) / $step}]
-  if { abs($intervals - round($intervals)) > 1e-6 } {
-    fail 921 "a table grid from $low V to $high V does not hold a whole number of $step V steps."
+  set rail_steps [expr {$vdd / $step}]
+  if { abs($rail_steps - round($rail_steps)) > 1e-6 } {
+    fail 921 "a table grid from 0 V to $vdd V does not hold a whole number of $step V steps."
   }
-  return [dict create low $low high $high step $step count [expr {round($intervals) + 1}]]
+  set pad_steps [expr {int(ceil($driver_pad / $step - 1e-9))}]
+  set low [expr {-$pad_steps * $step}]
+  set high [expr {$vdd + $pad_steps * $step}]
+  return [dict create low $low high $high step $step count [expr {round($rail_steps) + 2 * $pad_steps + 1}]]
 }
 
 proc rcwdrv::grid_axis { grid } {

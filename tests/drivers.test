@@ -450,7 +450,7 @@ test drivers-rail-rows-block {the AC block runs the rows on both rails twice and
 } -cleanup {
   rename rcwdrv::spice::session_log {}
   rename rcwdrv::spice::session_log_kept rcwdrv::spice::session_log
-} -result {-0.3 -0.0001 0.0001 0.3 0.6 0.9 1.1999 1.2001 1.5 0}
+} -result {-0.6 -0.3 -0.0001 0.0001 0.3 0.6 0.9 1.1999 1.2001 1.5 1.8 0}
 
 ################################################################
 # Charge integration
@@ -517,9 +517,17 @@ proc table_misses { table expression tolerance } {
   return $misses
 }
 
-test drivers-linear-grid {the case grid has nine points from -0.3 V to 2.1 V} -body {
+test drivers-linear-grid {a 0.3 V grid holds both rails and reaches 0.5 V beyond each} -body {
   rcwdrv::grid_axis [rcwdrv::driver_grid 1.8 0.3]
-} -result {-0.3 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1}
+} -result {-0.6 -0.3 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4}
+
+test drivers-grid-kit-steps {the kits' table grids reach 0.5 V beyond each rail} -body {
+  lmap {vdd step} {1.8 0.02 1.2 0.015 1.8 0.05 1.2 0.05} {
+    set grid [rcwdrv::driver_grid $vdd $step]
+    dict with grid {}
+    list [format %.3f $low] [format %.3f $high] $count
+  }
+} -result {{-0.500 2.300 141} {-0.510 1.710 149} {-0.500 2.300 57} {-0.500 1.700 45}}
 
 test drivers-grid-whole-steps {a grid without a whole number of steps fails} -body {
   failure { rcwdrv::driver_grid 1.8 0.07 } "0.07 V steps"
@@ -544,11 +552,12 @@ test drivers-linear-charges {integrated charges are C*V from the first corner wi
   set ys [dict get $table ys]
   set gate [rcwdrv::integrate_charge $xs $ys [dict get $tables gg rows] [dict get $tables gd rows]]
   set drain [rcwdrv::integrate_charge $xs $ys [dict get $tables dg rows] [dict get $tables dd rows]]
+  set first [lindex $xs 0]
   set misses {}
   foreach vd $ys gate_row $gate drain_row $drain {
     foreach vg $xs qg $gate_row qd $drain_row {
-      set expected_gate [expr {3e-15 * ($vg + 0.3) - 1e-15 * ($vd + 0.3)}]
-      set expected_drain [expr {-3e-15 * ($vg + 0.3) + 6e-15 * ($vd + 0.3)}]
+      set expected_gate [expr {3e-15 * ($vg - $first) - 1e-15 * ($vd - $first)}]
+      set expected_drain [expr {-3e-15 * ($vg - $first) + 6e-15 * ($vd - $first)}]
       foreach value [list $qg $qd] expected [list $expected_gate $expected_drain] {
         if { abs($value - $expected) > 0.01 * max(abs($expected), 0.3e-15) } {
           lappend misses "$vg $vd: $value, expected $expected"
@@ -707,7 +716,7 @@ test drivers-csm-charge-delay {the charge tables act as the gate, Miller and dra
 ################################################################
 
 # The ihp-sg13g2 models load in a fraction of a second, and 0.3 V steps
-# give 7 x 7 tables, so the whole extraction of sg13g2_inv_1 stays short.
+# give 9 x 9 tables, so the whole extraction of sg13g2_inv_1 stays short.
 # The model is then played back into 20 fF.
 test drivers-extract-coarse {sg13g2_inv_1 on a coarse grid: tables, model and playback} -setup {
   need_kit ihp-sg13g2
@@ -735,7 +744,7 @@ test drivers-extract-coarse {sg13g2_inv_1 on a coarse grid: tables, model and pl
   set rcwdrv::driver_current_steps $kept_steps
   set rcwdrv::driver_charge_step $kept_charge
   array unset rcwdrv::drivers
-} -result {{Y A VDD VSS} sg13g2_inv_1_csm A Y {-0.3 0 0.3 0.6 0.9 1.2 1.5} 1 7 1 1}
+} -result {{Y A VDD VSS} sg13g2_inv_1_csm A Y {-0.6 -0.3 0 0.3 0.6 0.9 1.2 1.5 1.8} 1 9 1 1}
 
 ################################################################
 # Pending rows
@@ -847,7 +856,7 @@ test drivers-write-results {drivers.sp and drivers.json hold the kept cell, the 
        [dict get $cell summary slews_ps] [dict get $cell summary b_fall_ps] [dict get $cell summary co_ff] \
        [dict get $cell summary cp_ff] [regexp {\.subckt case_kept_csm} $spice] [regexp {case_left} $spice]
 } -cleanup results_cleanup -result {{case_left {worst 1.35 of the bound (rise, 4 mm met1)}} case_kept 1.8\
- {A VGND VPWR Y} 1e9 12.5 9 0.3 {10.0 20.0} {5.0 6.0} 2.0 2.1 1 0}
+ {A VGND VPWR Y} 1e9 12.5 11 0.3 {10.0 20.0} {5.0 6.0} 2.0 2.4 1 0}
 
 test drivers-write-not-characterised {a written cell without a characterisation fails} -setup {
   results_setup

@@ -5,12 +5,15 @@ Design Review
 The plan of rcwdrv was reviewed before design work began, and a second review
 of the changed plan followed. Both looked for inputs on which the design would
 fail. Each failing case is listed here with the change that answers it and its
-status. The project is at its first stage, the characterisation spine, which
-holds the sky130A Liberty of inv_2 and inv_8 at tt_025C_1v80, the ngspice job
-pool with its result cache, and the unit tests. A case whose part is built
-names the test or report that covers it. A case whose part is not built yet
+status. The project holds the Liberty of both kits at both corners, the
+wire models with their checks, and the current-source driver models with
+their unseen-point bench. Repeaters, nets, SPEF, timed paths and the
+reliability figures are not built yet. A case whose part is built names the
+test, bench or report that covers it. A case whose part is not built yet
 stands open, and its row stays in the list of open items (``signoff/pending``)
-until the part and its gate exist.
+until the part and its gate exist. Figures of the project's own runs name
+the run that made them, and the run at commit @RUN@ is the one made for the
+driver models.
 
 
 1. Review of the Plan
@@ -40,9 +43,14 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
      - Score each cell and corner of section 2. A model is left out only where
        a committed pending row names it with its error, and the run does not
        edit that list (sections 8.4 and 12.1).
-     - Stands open until the unseen-point bench and the Ro and Co swap
-       fault are built (rows ``rcwdrv:drivers:unseen_points`` and
-       ``rcwdrv:faults:ro_co_swap``).
+     - Built for the gate. The unseen-point bench scores every cell and
+       corner on every run, and its sign-off row holds the worst share over
+       every cell without a pending row. A pending row that names a passing
+       model fails the bench. In the run at commit @RUN@ the worst share
+       was @WORST@, with no pending row. The Ro and Co swap stands open until
+       the repeater bench is built (row ``rcwdrv:faults:ro_co_swap``),
+       because playback uses the tables and no unseen point moves when
+       ``Ro`` and ``Co`` are swapped (case 15).
    * - 2
      - The Bakoglu and Meindl delay omits each repeater's intrinsic delay and
        output capacitance, so it cannot meet a 10% gate. ihp inv_1 on 10 mm of
@@ -77,8 +85,13 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        typical rules, and report the LEF beside them. ihp capacitance is
        checked at one point by an isolated-line hand calculation. A
        commented-out ``RESISTANCE`` line is a reader test case (section 6.1).
-     - Stands open until the layer readers are built (row
-       ``rcwdrv:wires:layers``).
+     - Built. ihp-sg13g2 resistances come from the typical ITF and
+       capacitances from Magic's typical rules, and the tech LEF is reported
+       beside them. Test ``layers-lef-commented-resistance`` in
+       ``tests/layers.test`` reads the commented-out line. In the wire report
+       of the run at commit 17532af the hand calculation for Metal1 at three
+       times minimum width gave 105.69 aF/um against 95.98 aF/um from the
+       layer model (-9.19%, within its 15% bound).
    * - 5
      - Sensitivity was taken at the net's far end, but slack is spent at the
        receiver output, which slows further with the far-end slew. For sky130
@@ -109,10 +122,12 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        buffers' ``t0`` and ``dt`` are fitted. Results are cached under a deck
        digest, so benches and fault copies rerun only what a patch changes
        (sections 5.2, 8.2 and 13).
-     - The result cache is built. Test ``spice-pool-cached`` in
-       ``tests/spice.test`` checks that an unchanged deck is taken from the
-       cache the second time. The CSM stands open until it is built (row
-       ``rcwdrv:drivers:csm``).
+     - Built. Test ``spice-pool-cached`` in ``tests/spice.test`` checks
+       that an unchanged deck is taken from the cache the second time. The
+       CSM is built from DC sweeps and AC charges with no search, and its
+       buffers are two stages, so no ``t0`` or ``dt`` is fitted (section 3).
+       In the run at commit @RUN@ the tables of one cell and corner took
+       @TABLES@.
    * - 8
      - The Magic check compared only a delay behind 1 kohm, which hides
        resistance errors on thick layers, and R at 125 C was not checked. met5
@@ -122,8 +137,11 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
      - Compare Magic's R and C each with the layer model at 2%, and check
        R(T) by one ngspice run of the kit's metal resistor model at 125 C. The
        delay comparison stays for unit faults (section 6.2).
-     - Stands open until the Magic check and the R(T) check are built
-       (rows ``rcwdrv:wires:magic`` and ``rcwdrv:wires:r_of_t``).
+     - Built. ``make wires`` compares Magic's R, C and delay each at 2%,
+       and one ngspice run of each kit's metal resistor model checks R(T) at
+       1%. In the wire report of the run at commit 17532af the largest gated
+       Magic error was -1.81% (met5 resistance), and R(T) of sky130A met1 at
+       125 C was +0.208% off the kit's resistor model.
    * - 9
      - Two planned fault catches could not work. ``reduce_net`` converges back
        to the detailed net, so far-end lumping does not reach the timed paths.
@@ -133,8 +151,9 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
      - Far-end lumping is caught by the ladder test and the dropped factor by
        the 0.69 test, which missed by 3% to 44% in the review's probe runs
        (section 12.2).
-     - Stands open until the ladder test and the 0.69 test are built
-       (rows ``rcwdrv:faults:pi_far_end`` and ``rcwdrv:faults:drop_069``).
+     - Built. The faults ``pi_far_end`` and ``drop_069`` are planted by
+       both sign-off configurations and caught by ``make wires -check
+       ladder`` and ``-check lumped``.
    * - 10
      - A constant-Ro Thevenin driver cannot meet the unseen-point bound,
        because the saturated transistor is a current source. Fitted for the
@@ -148,7 +167,11 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        internal ramp for buffers. Ro and Co remain its linear summary. The
        review's probe of this form on inv_2 matched within 0.4%, and within
        4.5% (3.1 ps) at the lightest point (section 8).
-     - Stands open until the CSM is built (row ``rcwdrv:drivers:csm``).
+     - Built. The CSM uses charge tables in place of fixed Miller and
+       output capacitances, and two stages for buffers (section 3). In the
+       run at commit @RUN@ no unseen point of any cell and corner missed by
+       more than @WORST@ of the bound, while the Thevenin ramps behind the
+       fitted ``Ro`` missed delays by up to @THEVENIN@.
    * - 11
      - The constant-Ro model overstates the resistance sensitivity. For inv_2
        at 2 mm and 50 fF the transistor delay moves 20.9 ps between 90% and
@@ -184,12 +207,12 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
      - Stands open until the timed-path bench is built (row
        ``rcwdrv:paths:timed``).
 
-The review also confirmed three bounds of the plan. These are the review's
-figures, and no project run has checked them yet. In the review's probe runs
-a ladder of 10 sections lay within 1% of one of 200 sections, and the
-project's ladder test stands open (row ``rcwdrv:wires:ladder``). The review
-found the constant 0.69 to be 0.45% below ln 2, and the project's 0.69 test
-stands open (row ``rcwdrv:wires:scaling_069``). The review also found that
+The review also confirmed three bounds of the plan. In the review's probe
+runs a ladder of 10 sections lay within 1% of one of 200 sections, and in
+the wire report of the run at commit 17532af the project's ladder test gave
+-0.018% at 10 sections. The review found the constant 0.69 to be 0.45%
+below ln 2. The project's 0.69 test uses ln 2 itself and gave +0.0003%
+against ngspice in the same run. The review also found that
 the parts of the lecture's worked example, 78 fF of area and 760 fF of fringe
 capacitance, sum to 838 fF per cm, although the slide prints 848 fF per cm
 (ECE 124a/256c VLSI RC(L) Interconnect Models, slide "How to use fringe
@@ -199,11 +222,11 @@ capacitance tables"). The plan uses 838 fF per cm.
 2. Second Review
 ================
 
-A second review of the changed plan found five more cases. Cases 1, 2, 3
-and 5 concern parts that are not built yet, and the project has run nothing
-for them. Their figures are the second review's, not the project's, and the
-fix column gives the rule that the part must follow when it is built. Case 4
-concerns the result cache, which is built, and its fix is in place. Severity
+A second review of the changed plan found five more cases. Cases 1 and 2
+concern parts that are not built yet, and the fix column gives the rule that
+each part must follow when it is built. Cases 3 and 5 concern the driver
+models and case 4 the result cache, which are built. The failing cases are
+the second review's figures, not the project's. Severity
 is graded on the scale of section 1, and section numbers again refer to
 rcwdrv Architecture. The five cases are listed below.
 
@@ -259,8 +282,13 @@ rcwdrv Architecture. The five cases are listed below.
      - The buffer's first stage must also be a current table, driven by the
        actual input waveform. The gated net cases of each kit must include a
        buffer receiver.
-     - Stands open until the staged buffer models are built (row
-       ``rcwdrv:drivers:buffer_receiver``).
+     - Built. Both stages of a buffer are current and charge tables, and
+       the first is driven by the real waveform at the end of the wire. The
+       bench's ``buffer_receiver`` row times sky130_fd_sc_hd__inv_2 behind
+       3 mm of met1 into sky130_fd_sc_hd__buf_16, and sg13g2_inv_1 behind
+       3 mm of Metal2 into sg13g2_buf_8. In the run at commit @RUN@ its
+       worst share was @RECEIVER@. The gated net cases of the timed-path
+       bench stand open with it (row ``rcwdrv:paths:timed``).
    * - 4
      - The result cache could return old passes after a file behind a deck
        changed (section 5.2). The digest covered only the filled deck text,
@@ -292,5 +320,123 @@ rcwdrv Architecture. The five cases are listed below.
      - Each cell, edge and corner must be scored at the midpoint of each slew
        interval, the last included, with at least the shortest and the longest
        wire at each.
-     - Stands open until the unseen-point bench is built (row
-       ``rcwdrv:drivers:every_slew_interval``).
+     - Built. The bench scores the midpoint of every slew interval of each
+       cell's refined grid, the last included, with wires of 0.1 mm, 0.71 mm
+       and 5 mm into 2 fF, 20 fF and 200 fF at each slew. In the run at
+       commit @RUN@ that was @POINTS@.
+
+
+3. Review of the Staged Driver Models
+=====================================
+
+A probe of buffers changed section 8 of rcwdrv Architecture. A single current
+table behind a fitted internal ramp could not serve a buffer as a receiver,
+and its fit was scored at one input slew. Buffers are now two stages, each
+with a current table and gate and drain charge tables, joined through the
+real internal net. The probe compared constant capacitances with charge
+tables at the typical corner, 25 C, on 72 wire points a cell (0.1 mm to
+5 mm into 2 fF to 200 fF, slews 20 ps to 600 ps). Its worst errors against
+the transistor-level cells are listed below. These are the probe's figures,
+not the project's.
+
+=============  ==============  ==================  ==================
+cell           capacitances    worst delay error   worst slew error
+=============  ==============  ==================  ==================
+sky130 inv_2   constant        1.83% (1.79 ps)     4.99% (2.46 ps)
+sky130 buf_16  constant        -5.06% (-4.41 ps)   +48.9% (+14.6 ps)
+sg13g2_buf_8   constant        -1.60% (-0.93 ps)   +12.95% (+5.0 ps)
+sky130 inv_2   charge tables   0.06%               0.14%
+sky130 buf_16  charge tables   0.10%               0.32%
+sg13g2_buf_8   charge tables   0.23%               0.52%
+=============  ==============  ==================  ==================
+
+The changed plan was then reviewed once more, and two probes of the repeater
+expression followed. Their six findings are listed below, numbered on from
+the first review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case (review's probe runs)
+     - severity
+     - fix
+     - status
+   * - 14
+     - The repeater expression needs an intrinsic delay and ``Cp``, which the
+       staged model no longer fits. ``report_repeaters`` for sky130 inv_2 at
+       25 C would have neither, and with no default allowed the gate would
+       fail on every run.
+     - serious
+     - The linear summary is a regression ``delay = b(s) + 0.69 Ro CL`` at
+       each slew of the grid. ``b(s)`` holds ``tint + 0.69 Ro Cp``, so the
+       expression needs no separate ``Cp`` (sections 8.2 and 9).
+     - Built in part. The regression of ``report_drivers`` gives ``b(s)``
+       and ``Ro(s)`` at every slew of the grid (test
+       ``summary-ro-each-slew`` in ``tests/summary.test``). The repeater
+       expression that uses them stands open (row
+       ``rcwdrv:repeaters:bench``).
+   * - 15
+     - Only the unit inverter's ``Ro`` and ``Co`` reach a gate, so a swap
+       between two other drive strengths passes. Swapping them between inv_8
+       and buf_16 moves no unseen point, because playback uses the tables,
+       and not the repeater gate, which times the unit inverter only.
+     - serious
+     - The repeater bench also runs a chain of every cell at its own size,
+       with ``k`` chosen by the expression. The probe put the swapped values
+       72% to 138% off (sections 9 and 12.2).
+     - Stands open until the repeater bench is built (rows
+       ``rcwdrv:repeaters:bench`` and ``rcwdrv:faults:ro_co_swap``).
+   * - 16
+     - The sizing check fails for any ``h`` not near an integer. ``h = 10.6``
+       is built as 11 copies, which draw 1.038 times ``h`` units of current,
+       against a 1% bound.
+     - moderate
+     - Compare ``round(h)`` copies with ``round(h)`` times the unit cell, and
+       evaluate the expression at ``round(h)`` (section 9).
+     - Stands open until the sizing test is built (row
+       ``rcwdrv:repeaters:sizing``).
+   * - 17
+     - The scoring references overrun the per-driver budget and share no
+       cache entry with the main job. References of 72 points cost 34 s
+       (inv_2) to 229 s (buf_16) a corner, about 12 core-minutes over both
+       kits and corners, and the sign-off header changes every digest.
+     - moderate
+     - The scoring runs once, under ``signoff run``, with its own budget of
+       15 core-minutes. The per-cell budget covers the tables and Liberty
+       only (section 13).
+     - Built. The references run once, under ``signoff run``. In the run at
+       commit @RUN@ they took @REFERENCES@ over both kits and corners, and
+       the run report gives the figures of each corner.
+   * - 18
+     - A garbled or out-of-range ``table2d`` input passes silently. A
+       non-numeric entry is read as 0 with exit status 0, and an input beyond
+       the grid holds the output at its last value, with no message at the
+       default verbosity.
+     - moderate
+     - Tables are checked for size, rising axes and finite numbers when
+       written and before each run. Every ``table2d`` has ``verbose=1``, and
+       "exceeds table limits" fails the run (section 14).
+     - Built. Tests ``drivers-table-*`` in ``tests/drivers.test`` refuse a
+       garbled, short, falling or non-finite table on writing and on
+       reading, ``drivers-deck-tables-checked-before-run`` checks the tables
+       of a deck before ngspice starts, and ``drivers-table2d-beyond`` and
+       ``drivers-log-errors-table`` fail a run whose input leaves its
+       table.
+   * - 19
+     - The repeater expression over-predicts the simulated chain beyond the
+       10% bound. sky130 inv_2 on 3 mm of met1 gives 432 ps against a 345 ps
+       chain (+25%), ihp inv_1 on 3 mm of Metal2 +34%, and 6 of 8 cases miss.
+       The chain was driven by an ideal ramp and ended on one unit cell, a
+       slew of ln 4 times the time constant is 20% to 25% too slow for a line,
+       and ``Ro`` at one slew misses cells whose chains run far from it.
+     - serious
+     - Simulate the chain in the form that the expression assumes, with an
+       extra stage of size ``h`` before and after. The slew is ``kappa``
+       times the Elmore constant, ``kappa`` fitted per cell on single stages
+       at lengths that no chain uses, and ``b(s)`` and ``Ro(s)`` are taken at
+       each stage's slew. The probe found all 65 chains within 7.4% and the
+       chosen chain within 1.5% of its best neighbour (section 9).
+     - Stands open until the repeater bench is built (row
+       ``rcwdrv:repeaters:bench``).

@@ -146,18 +146,24 @@ proc rcwdrv::characterize_cells { args } {
   return [characterize "characterize_cells" $args 0]
 }
 
+# the cell or cells that a command names, each once
+proc rcwdrv::cell_names_argument { cmd argv single empty_id twice_id } {
+  check_argc_eq1 $cmd $argv
+  set names [expr {$single ? [list [lindex $argv 0]] : [lindex $argv 0]}]
+  if { $names eq {} } {
+    fail $empty_id "$cmd needs at least one cell name."
+  }
+  if { [llength [lsort -unique $names]] != [llength $names] } {
+    fail $twice_id "$cmd names a cell twice ([join $names {, }])."
+  }
+  return $names
+}
+
 # one coroutine a cell, one job pool
 proc rcwdrv::characterize { cmd argv single } {
   variable stage_runs
   parse_key_args $cmd argv keys {-corner -kit -slews -loads -rounds -jobs}
-  check_argc_eq1 $cmd $argv
-  set names [expr {$single ? [list [lindex $argv 0]] : [lindex $argv 0]}]
-  if { $names eq {} } {
-    fail 412 "$cmd needs at least one cell name."
-  }
-  if { [llength [lsort -unique $names]] != [llength $names] } {
-    fail 413 "$cmd names a cell twice ([join $names {, }])."
-  }
+  set names [cell_names_argument $cmd $argv $single 412 413]
   require_keys $cmd keys {-corner}
   set kit [get_kit $cmd [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
   set kit_name [dict get $kit name]

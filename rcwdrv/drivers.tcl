@@ -729,14 +729,7 @@ proc rcwdrv::extract_drivers { args } {
 proc rcwdrv::extract { cmd argv single } {
   set keys_known [expr {$single ? {-corner -kit} : {-corner -kit -jobs}}]
   parse_key_args $cmd argv keys $keys_known
-  check_argc_eq1 $cmd $argv
-  set names [expr {$single ? [list [lindex $argv 0]] : [lindex $argv 0]}]
-  if { $names eq {} } {
-    fail 931 "$cmd needs at least one cell name."
-  }
-  if { [llength [lsort -unique $names]] != [llength $names] } {
-    fail 931 "$cmd names a cell twice ([join $names {, }])."
-  }
+  set names [cell_names_argument $cmd $argv $single 931 931]
   require_keys $cmd keys {-corner}
   set kit [get_kit $cmd [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]]
   set corner [get_corner $cmd [dict get $kit name] $keys(-corner)]

@@ -154,22 +154,27 @@ proc rcwdrv::summary_delays { result name where } {
     fail 946 "linear_summary: the result of $where has no $name table."
   }
   set rows [dict get $result tables $name]
-  if { [llength $rows] != $slew_count } {
-    fail 946 "linear_summary: $name of $where has [llength $rows] rows for $slew_count slews."
+  check_summary_rows 946 $rows $slew_count slews $load_count loads "$name of $where" delay
+  return $rows
+}
+
+# a table of rows, each of the same count of finite numbers
+proc rcwdrv::check_summary_rows { id rows row_count row_words column_count column_words what value_words } {
+  if { [llength $rows] != $row_count } {
+    fail $id "linear_summary: $what has [llength $rows] rows for $row_count $row_words."
   }
   set index 0
   foreach row $rows {
-    if { [llength $row] != $load_count } {
-      fail 946 "linear_summary: row $index of $name of $where has [llength $row] values for $load_count loads."
+    if { [llength $row] != $column_count } {
+      fail $id "linear_summary: row $index of $what has [llength $row] values for $column_count $column_words."
     }
     foreach value $row {
       if { ![finite_number $value] } {
-        fail 946 "linear_summary: row $index of $name of $where holds '$value', not a finite delay."
+        fail $id "linear_summary: row $index of $what holds '$value', not a finite $value_words."
       }
     }
     incr index
   }
-  return $rows
 }
 
 # The probe gives isat_high with the input high and isat_low with it
@@ -232,24 +237,8 @@ proc rcwdrv::check_charge_table { table where } {
       set previous $value
     }
   }
-  set rows [dict get $table rows]
-  set x_count [llength [dict get $table xs]]
-  set y_count [llength [dict get $table ys]]
-  if { [llength $rows] != $y_count } {
-    fail 950 "linear_summary: $what has [llength $rows] rows for $y_count drain voltages."
-  }
-  set index 0
-  foreach row $rows {
-    if { [llength $row] != $x_count } {
-      fail 950 "linear_summary: row $index of $what has [llength $row] values for $x_count gate voltages."
-    }
-    foreach value $row {
-      if { ![finite_number $value] } {
-        fail 950 "linear_summary: row $index of $what holds '$value', not a finite charge."
-      }
-    }
-    incr index
-  }
+  check_summary_rows 950 [dict get $table rows] [llength [dict get $table ys]] "drain voltages" \
+      [llength [dict get $table xs]] "gate voltages" $what charge
 }
 
 ################################################################

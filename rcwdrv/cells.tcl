@@ -716,9 +716,7 @@ proc rcwdrv::write_cells_json { args } {
   package require json::write
   parse_key_args "write_cells_json" args keys {-corner -kit -file}
   check_argc_eq0 "write_cells_json" $args
-  require_keys "write_cells_json" keys {-corner}
-  set kit_name [dict get [get_kit "write_cells_json" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
-  set corner [get_corner "write_cells_json" $kit_name $keys(-corner)]
+  lassign [keyed_kit_corner "write_cells_json" keys] kit_name corner
   set corner_name [dict get $corner name]
   set path [expr {[info exists keys(-file)] ? $keys(-file)
                   : [file join $spice::build_dir $kit_name $corner_name cells.json]}]

@@ -993,9 +993,7 @@ proc rcwdrv::write_drivers { args } {
   package require json::write
   parse_key_args "write_drivers" args keys {-corner -kit -pending}
   check_argc_eq0 "write_drivers" $args
-  require_keys "write_drivers" keys {-corner}
-  set kit_name [dict get [get_kit "write_drivers" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
-  set corner [get_corner "write_drivers" $kit_name $keys(-corner)]
+  lassign [keyed_kit_corner "write_drivers" keys] kit_name corner
   set corner_name [dict get $corner name]
   set pending [expr {[info exists keys(-pending)] ? $keys(-pending)
                      : [file join [file dirname $home] signoff pending]}]

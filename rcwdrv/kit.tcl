@@ -193,6 +193,14 @@ proc rcwdrv::define_corner { args } {
   return $name
 }
 
+# kit name and corner of a command's -kit and -corner keys
+proc rcwdrv::keyed_kit_corner { cmd keys_var } {
+  upvar 1 $keys_var keys
+  require_keys $cmd keys {-corner}
+  set kit_name [dict get [get_kit $cmd [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
+  return [list $kit_name [get_corner $cmd $kit_name $keys(-corner)]]
+}
+
 proc rcwdrv::get_corner { cmd kit_name corner_name } {
   variable kits
   set corners [dict get $kits($kit_name) corners]

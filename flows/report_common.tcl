@@ -2,9 +2,16 @@
 # report_common.tcl  readers, fields, tables and prose of the report
 ################################################################
 
-# error histogram
-set bin_width_pct 5
-set bin_limit_pct 50
+# error histograms, library against the kit and drivers in % of the bound
+set bin_width_pct       5
+set bin_limit_pct       50
+set share_bin_width_pct 10
+set share_bin_limit_pct 100
+
+# budgets of the specification, a cell and corner and a process
+set cpu_budget_s        120.0
+set cell_cpu_budgets_s  {sky130_fd_sc_hd__buf_16 180.0}
+set memory_budget_kb    1048576
 
 ################################################################
 # Stop
@@ -230,31 +237,41 @@ proc rst_table { header rows } {
 
 # Bins hold errors from their lower edge up to but not including the upper
 # one. The first and last bins take everything beyond the range.
-proc histogram { errors } {
-  global bin_width_pct bin_limit_pct
-  set last [expr {2 * $bin_limit_pct / $bin_width_pct + 1}]
+proc histogram { errors width limit } {
+  set last [expr {2 * $limit / $width + 1}]
   set bins [lrepeat [expr {$last + 1}] 0]
   foreach error $errors {
-    if { $error < -$bin_limit_pct } {
+    if { $error < -$limit } {
       set bin 0
-    } elseif { $error >= $bin_limit_pct } {
+    } elseif { $error >= $limit } {
       set bin $last
     } else {
-      set bin [expr {1 + int(floor(($error + $bin_limit_pct) / double($bin_width_pct)))}]
+      set bin [expr {1 + int(floor(($error + $limit) / double($width)))}]
     }
     lset bins $bin [expr {[lindex $bins $bin] + 1}]
   }
   return $bins
 }
 
-proc bin_labels {} {
-  global bin_width_pct bin_limit_pct
-  set labels [list "below -$bin_limit_pct"]
-  for { set low -$bin_limit_pct } { $low < $bin_limit_pct } { incr low $bin_width_pct } {
-    lappend labels "$low to [expr {$low + $bin_width_pct}]"
+proc bin_labels { width limit } {
+  set labels [list "below -$limit"]
+  for { set low -$limit } { $low < $limit } { incr low $width } {
+    lappend labels "$low to [expr {$low + $width}]"
   }
-  lappend labels "$bin_limit_pct and above"
+  lappend labels "$limit and above"
   return $labels
+}
+
+################################################################
+# Budgets
+################################################################
+
+proc cell_budget { cell } {
+  global cpu_budget_s cell_cpu_budgets_s
+  if { [dict exists $cell_cpu_budgets_s $cell] } {
+    return [dict get $cell_cpu_budgets_s $cell]
+  }
+  return $cpu_budget_s
 }
 
 ################################################################

@@ -7,9 +7,6 @@ set gated_kinds  {delay slew}
 set passed_kinds {capacitance energy leakage}
 
 # budgets and limits of the specification
-set cpu_budget_s        120.0
-set cell_cpu_budgets_s  {sky130_fd_sc_hd__buf_16 180.0}
-set memory_budget_kb    1048576
 set library_budget_s    1500.0
 set ci_limit_s          3600.0
 
@@ -296,14 +293,6 @@ foreach kit $kits {
 ################################################################
 # Run report of each kit and corner
 ################################################################
-
-proc cell_budget { cell } {
-  global cpu_budget_s cell_cpu_budgets_s
-  if { [dict exists $cell_cpu_budgets_s $cell] } {
-    return [dict get $cell_cpu_budgets_s $cell]
-  }
-  return $cpu_budget_s
-}
 
 proc plural { count noun } {
   return "$count $noun[expr {$count == 1 ? "" : "s"}]"
@@ -600,9 +589,9 @@ lappend lines "absolute error is computed here from the same entries."
 lappend lines ""
 lappend lines "| error (%) | [join $kits { | }] |"
 lappend lines "|---|[string repeat ---| [llength $kits]]"
-set counts [lmap kit $kits {histogram [dict get $errors $kit]}]
+set counts [lmap kit $kits {histogram [dict get $errors $kit] $bin_width_pct $bin_limit_pct}]
 set bin 0
-foreach label [bin_labels] {
+foreach label [bin_labels $bin_width_pct $bin_limit_pct] {
   lappend lines "| $label | [join [lmap bins $counts {lindex $bins $bin}] { | }] |"
   incr bin
 }

@@ -43,7 +43,7 @@ proc and_list { words } {
 }
 
 proc close_to { value reference tolerance } {
-  return [expr {abs($value - $reference) <= $tolerance * max(abs($value), abs($reference)) + 1e-300}]
+  return [expr {abs($value - $reference) <= $tolerance * max(abs($value), abs($reference))}]
 }
 
 # one table grid of a stage, with its count checked against its span
@@ -116,7 +116,7 @@ proc read_drivers { kit corner } {
   foreach cell [lsort [dict keys $entries_of_cells]] {
     set entry [dict get $entries_of_cells $cell]
     set where "$path cell $cell"
-    set figures_of_cell [read_numbers $entry $where {cpu_seconds wall_seconds peak_kb rail_resistance_ohm}]
+    set figures_of_cell [read_numbers $entry $where {cpu_seconds wall_seconds peak_kb}]
     foreach name {processes cached_decks} {
       dict set figures_of_cell $name [count $entry $where $name]
     }
@@ -136,7 +136,6 @@ proc read_drivers { kit corner } {
         stop "$stage_where: gate is '$gate', not '[lindex $nets end]', the drain of the stage before it\
               or the cell's input."
       }
-      count $stage $stage_where transistors
       lappend nets [field $stage $stage_where drain]
       foreach name {current gate_charge drain_charge} {
         dict lappend grids $name [read_grid [field $stage $stage_where $name] "$stage_where $name"]
@@ -304,21 +303,20 @@ proc read_unseen { kit corner reference } {
   # Thevenin ramps of the written cells
   set where "$path thevenin"
   set thevenin [field $values $path thevenin]
-  set names {fit_worst_pct guess_worst_pct fit_delay_worst_pct guess_delay_worst_pct}
-  set figures_of_thevenin [read_numbers $thevenin $where $names]
+  set fields {fit_worst_pct guess_worst_pct fit_delay_worst_pct guess_delay_worst_pct}
+  set figures_of_thevenin [read_numbers $thevenin $where $fields]
   dict set figures_of_thevenin not_modelled [names $thevenin $where not_modelled]
   set modelled [field $thevenin $where cells]
   if { [catch { dict size $modelled }] } {
     stop "$where: cells is not a set of named entries."
   }
   dict for {cell entry} $modelled {
-    dict set figures_of_thevenin cells $cell [read_numbers $entry "$where cell $cell" $names]
+    dict set figures_of_thevenin cells $cell [read_numbers $entry "$where cell $cell" $fields]
   }
   dict set figures thevenin $figures_of_thevenin
 
   # driver-only median where the kit ships a library
   if { $reference } {
-    set where "$path driver_only"
     dict set figures driver_median_pct [number $values $path driver_only median_pct]
     dict set figures driver_entries [llength [entries $values $path driver_only rows]]
   }
@@ -410,7 +408,7 @@ foreach config $bench_configs {
     }
     lassign [dict get $items $row] status text
     if { ![dict exists $signoff figures spec.$row] } {
-      stop "$path has no figures.spec.$row, because the bench gave no value: $text"
+      stop "$path has no figures.spec.$row; its item says: $text"
     }
     set figure [number $signoff $path figures spec.$row]
     set results {}
@@ -452,7 +450,7 @@ proc grids_text { grids } {
   return [join [lsort -unique [lmap grid $grids {grid_text $grid}]] "; "]
 }
 
-proc table_lines { kit corner drivers characterisation } {
+proc table_lines { drivers characterisation } {
   global memory_budget_kb cpu_budget_s cell_cpu_budgets_s
   set rows {}
   set notes {}
@@ -506,6 +504,11 @@ proc table_lines { kit corner drivers characterisation } {
                                     "Liberty and model CPU (s)" "budget (s)"} $rows]
   if { $notes ne {} } {
     lappend lines "" {*}$notes
+  }
+  set left_out [dict keys [dict get $drivers left_out]]
+  if { $left_out ne {} } {
+    lappend lines "" {*}[paragraph "[and_list $left_out] [expr {[llength $left_out] == 1 ? "has" : "have"}]\
+        a pending row, so drivers.json holds no tables of [expr {[llength $left_out] == 1 ? "it" : "them"}]."]
   }
   if { $cached ne {} } {
     lappend lines "" {*}[paragraph "[and_list $cached] took decks from the cache, so the CPU time leaves those\
@@ -568,7 +571,7 @@ proc worst_errors { rows } {
   return [list $delay $both]
 }
 
-proc unseen_lines { kit corner reference drivers unseen } {
+proc unseen_lines { corner reference drivers unseen } {
   global unseen_bound_pct unseen_bound_ps rail_limit_pct driver_median_bound_pct
   set left_out [dict get $drivers left_out]
   set all_rows [concat {*}[dict values [dict get $unseen rows]]]
@@ -699,11 +702,11 @@ foreach {kit corner config reference} $stages {
   lappend lines [format "The models were written at %g C and %g V." [dict get $drivers temperature_c] \
                      [dict get $drivers vdd_v]]
   lappend lines ""
-  lappend lines {*}[table_lines $kit $corner $drivers [dict get $characterised $kit/$corner]]
+  lappend lines {*}[table_lines $drivers [dict get $characterised $kit/$corner]]
   lappend lines ""
   lappend lines {*}[summary_lines $drivers]
   lappend lines ""
-  lappend lines {*}[unseen_lines $kit $corner $reference $drivers [dict get $unseen_results $kit/$corner]]
+  lappend lines {*}[unseen_lines $corner $reference $drivers [dict get $unseen_results $kit/$corner]]
 }
 
 # signed errors of each kit over both corners

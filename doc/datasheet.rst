@@ -7,7 +7,9 @@ rcwdrv Datasheet
 
 rcwdrv is a Tcl package that characterises standard-cell drivers on the
 sky130A and ihp-sg13g2 kits with ngspice 45 and writes Liberty libraries
-that OpenSTA and Yosys read. It runs in plain ``tclsh`` and inside OpenSTA's
+that OpenSTA and Yosys read, wire models of every routing layer, and
+current-source driver models that ngspice plays back in place of the
+cells' transistors. It runs in plain ``tclsh`` and inside OpenSTA's
 ``sta``. Every table value comes from the project's own ngspice runs of the
 kit's plain transistor netlist and device models. The kit's Liberty file is
 read for its header thresholds and for the first and last index of each
@@ -392,3 +394,187 @@ comparison stays within 0.35%. The tables below are written by the run
 report, and the figures quoted in this section come from the same run.
 
 .. include:: ../runs/datasheet_wires.rst
+
+5. Driver Models
+================
+
+Every cell of section 2 has a current-source driver model (CSM) at each
+corner. The model is the cell's own transistors reduced to tables, played
+back in ngspice through the XSPICE ``table2d`` model, so a net can be timed
+with the driver and the receiver in place of their transistors. ``Ro``,
+``Co``, ``Cp`` and the intrinsic delay ``b`` form its linear summary, which
+serves hand analysis and the repeater expressions and never times a net.
+
+The driver commands are listed below.
+
+======================  ==========================================================
+command                 function
+======================  ==========================================================
+``extract_driver``      measures the current and charge tables of one cell
+``extract_drivers``     extracts several cells of one kit and corner at once
+``write_drivers``       writes ``drivers.sp``, the tables and ``drivers.json``
+``report_drivers``      prints the linear summary of every written cell
+======================  ==========================================================
+
+5.1 Form
+--------
+
+A cell is split into inverting stages by the gate net of its transistors.
+Each transistor of a stage joins the stage's drain net to a supply, the
+first stage's gate is the cell input, each later stage's gate is the drain
+of the one before, and the last drain is the cell output. An inverter has
+one stage, and a buffer two, joined by its internal net (``a_109_47#`` in
+sky130_fd_sc_hd__buf_16, ``net1`` in sg13g2_buf_8). A cell that is not such
+a chain, for example a NAND gate or a transmission gate, is refused with the
+netlist file and line. Each stage is simulated as a copy of the cell's
+subcircuit that holds only that stage's transistors, with its gate and drain
+nets as ports, so the internal net of a buffer becomes a port of both copies.
+
+Each stage is described by three tables over its gate and drain voltages,
+which are listed below.
+
+==========  ==================================================  ====================================
+table       meaning                                             source
+==========  ==================================================  ====================================
+I(Vg, Vd)   current that the stage delivers into its drain net  nested DC sweep of both voltages
+Qg(Vg, Vd)  charge on the gate net                              AC capacitances, integrated
+Qd(Vg, Vd)  charge on the drain net                             AC capacitances, integrated
+==========  ==================================================  ====================================
+
+The current tables have steps of 20 mV on sky130A and 15 mV on ihp-sg13g2,
+and the charge tables steps of 50 mV. Every grid holds 0 V and the supply
+and reaches at least 0.5 V beyond each rail, from -0.5 V to 2.3 V on sky130A,
+which gives 141 by 141 currents and 57 by 57 charges. A fast input edge
+into the kit's lightest table load (10 ps and 0.5 fF) lifts the
+transistor-level output of sky130_fd_sc_hd__inv_8 0.42 V above the supply,
+and ``table2d`` leaves its output unset beyond the last entry, so 0.3 V was
+too little.
+
+At each point of the charge grid one AC analysis at 1 MHz gives the four
+small-signal capacitances of the stage, because the deck holds two copies of
+it, one driven at the gate and one at the drain. The charges are integrated
+by the trapezoid rule along both path orders, which are averaged, with zero
+charge at the grid's first corner. The sky130 capacitances jump where drain
+and source change roles, at a drain voltage on a rail, so the rows on a rail
+are run 0.1 mV to either side and averaged. Parallel transistors with the
+same model, size, orientation and supplies are simulated once and their
+currents multiplied, because the sky130 models ignore the instance
+multiplier. A stage must pull up with its gate low and down with its gate
+high, and its own gate and drain capacitances must be positive, or the
+extraction stops.
+
+The stages are played back in cascade with the internal net as a real node.
+Each current table drives its stage's drain net. Each charge table sets the
+voltage of a node in femtocoulombs, and the current through 1 fF on that
+node, which is the charge's time derivative, is drawn from the gate or drain
+net by a current-controlled source. A 1 Gohm resistor from each drain net to
+each rail keeps the matrix regular, because the flat end of a current table
+leaves the drain without a DC path. Every ``drivers.sp`` sets
+``.option noopiter``, so that each operating point of a deck that includes
+it starts with gmin stepping, because plain Newton steps carried a buffer's
+output beyond its tables. The ``table2d`` order is 2. The tables are written
+with six significant digits and checked for their size, rising axes and
+finite entries when they are written and again before every run that reads
+them. Every ``table2d`` is written with ``verbose=1``, and its "exceeds
+table limits" message fails the run.
+
+The files of one kit and corner are listed below. Table files are named by
+absolute path, so a build folder cannot be moved.
+
+========================================  =====================================================
+file                                      content
+========================================  =====================================================
+``build/KIT/CORNER/drivers/CELL.sp``      subcircuit ``CELL_csm`` with the cell's own ports
+``build/KIT/CORNER/drivers/CELL.i1.tbl``  current table of stage 1 (``.qg1``, ``.qd1``: charges)
+``build/KIT/CORNER/drivers.sp``           the subcircuits of every cell that is written
+``build/KIT/CORNER/drivers.json``         stages, grids, linear summary and run figures
+========================================  =====================================================
+
+5.2 Linear Summary
+------------------
+
+For each output edge and each slew of the cell's Liberty grid, the
+characterised delays are fitted by least squares over the load axis as
+
+::
+
+   delay(s, CL) = b(s) + 0.69 * Ro(s) * CL
+
+``Ro`` is ``Ro(s)`` at the middle slew of the grid, the slew at index
+(n - 1) / 2 of the n slews after refinement, so the slew differs between
+cells. The guess beside it is ``Vdd / (2 * Isat)``, with ``Isat`` the output
+current of the cell's probe (section 3.1), with the input at the active rail
+and the output held at the opposite rail. ``Co`` is the mean of the rise and
+fall pin capacitances. ``Cp`` is the charge that the last stage's drain
+table moves over the full swing with its gate held at the rail of each
+edge's final state, divided by the supply, averaged over both edges.
+
+The linear summary of every cell at both corners is listed below, from the
+run named in its introduction.
+
+.. include:: ../runs/datasheet_drivers.rst
+   :end-before: .. worst shares
+
+The guess lies at 0.59 to 0.65 times the fitted ``Ro`` on every cell, edge
+and corner of both kits. It takes the saturation current over the whole half
+swing, while the transistors carry less once they leave saturation near the
+end of the edge.
+
+5.3 Scoring
+-----------
+
+Every cell of section 2 is scored at every corner by a bench that
+``signoff run`` runs, the unseen-point bench (``flows/unseen.tcl``). It
+compares the transistor-level cell, simulated with signoff's model header
+and netlist, with its CSM in the same circuit. The cell drives a 50-section
+ladder of a middle routing layer at minimum width (met3 on sky130A, Metal4
+on ihp-sg13g2), with the layer's resistance and capacitance at the corner's
+temperature, into a lumped load. The input slews are the midpoint of every
+slew interval of the cell's refined Liberty grid, the last included. At
+each slew the wire is 0.1 mm, 0.71 mm and 5 mm long and the load 2 fF, 20 fF
+and 200 fF, which gives nine points. Each point is timed on both edges, with
+the delay from the input to the far end and the slew at the far end, by the
+Liberty thresholds of section 2. No fit has seen these points.
+
+The bound is the specification's, 5% or 2 ps, whichever is larger, and each
+figure is scored as its error over the bound. The bench prints the worst
+share of each cell and corner, and the worst over all cells, which its
+sign-off row ``unseen_points`` holds to at most 1. A model that misses is
+left out of ``drivers.sp`` and ``drivers.json`` only where a committed row
+of the open items names it with its measured error, the run never edits
+that list, and a row that names a passing model fails the bench.
+
+The bench also runs the cases below, each with its own sign-off row.
+
+=================  ========================================================  ======================
+row                case                                                      bound
+=================  ========================================================  ======================
+buffer_receiver    inverter behind 3 mm of met1 (Metal2) into the buffer,    5% or 2 ps
+                   the buffer's transistors against its CSM, at the buffer
+                   output
+rail_resistor      CSM with 1 Gohm rail resistors against 1 Tohm, at the     0.01%
+                   lightest and heaviest point of the buffer
+driver_only        CSM into the kit's table loads at the kit's table slews,  median 25%
+median             against the kit's 25 C tables
+=================  ========================================================  ======================
+
+The buffer receiver case uses sky130_fd_sc_hd__inv_2 into
+sky130_fd_sc_hd__buf_16 and sg13g2_inv_1 into sg13g2_buf_8, at the middle
+slew of the inverter's grid, with the buffer driving the geometric middle of
+its own characterised loads (50 fF and 49 fF). The driver-only median is
+taken at the 25 C corners only, because the kits ship no 125 C library.
+
+A Thevenin ramp behind the fitted ``Ro`` and one behind the guess, each with
+``Co`` and ``Cp``, are timed at the same points and printed beside the CSM.
+Their ramp is rail to rail over the input's full ramp time, with its 50%
+point at the input's plus ``b(s) - 0.69 * R * Cp``. They are not gated,
+because no constant resistance meets the bound over this range of wires and
+loads.
+
+5.4 Measured Results
+--------------------
+
+@RESULTS@
+
+.. include:: ../runs/datasheet_drivers.rst
+   :start-after: .. worst shares

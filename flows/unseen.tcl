@@ -609,7 +609,7 @@ proc unseen { argv } {
     figure_line driver_median_pct $driver_median
   }
   if { [dict get $verdict problems] ne {} } {
-    rcwdrv::fail 976 "unseen.tcl: [llength [dict get $verdict problems]] pending rows are wrong or missing; see above."
+    rcwdrv::fail 976 "unseen.tcl: [llength [dict get $verdict problems]] pending rows are wrong; see above."
   }
   if { [dict get $verdict worst] eq "" } {
     rcwdrv::fail 976 "unseen.tcl: every cell of $kit_name at $corner_name has a pending row, so no worst share\

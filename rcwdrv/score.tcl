@@ -179,10 +179,11 @@ proc rcwdrv::read_pending_drivers { path cells corners } {
   return $rows
 }
 
-# The gated worst share leaves out every cell with a pending row. A
-# row on a cell within the bound, and a cell over the bound with no row,
-# are each a problem, and a missing row is given as it must be written,
-# with the place of the cell's worst point.
+# The gated worst share leaves out every cell with a pending row, so a
+# cell over the bound with no row fails the sign-off row through that
+# figure, and the row it lacks is given as it must be written, with the
+# place of the cell's worst point. A row on a cell within the bound is a
+# problem, which stops the bench.
 proc rcwdrv::pending_verdict { shares places rows corner } {
   set pending [dict create]
   foreach row $rows {
@@ -205,8 +206,6 @@ proc rcwdrv::pending_verdict { shares places rows corner } {
     if { $share > 1.0 } {
       lappend missing [format "rcwdrv:drivers:%s/%s   worst %.2f of the bound (%s)" $cell $corner $share \
                          [dict get $places $cell]]
-      lappend problems [format "%s at %s misses the bound (worst %.2f) and has no pending row." \
-                          $cell $corner $share]
     }
     if { $worst eq "" || $share > $worst } {
       set worst $share

@@ -179,10 +179,10 @@ proc rcwtest::row { cell corner share } {
   return [dict create cell $cell corner $corner share $share reason "worst $share of the bound" line 1]
 }
 
-test score-verdict-miss {a cell just past the bound without a row is missing one} -body {
+test score-verdict-miss {a cell just past the bound without a row is gated and given the row it lacks} -body {
   set verdict [rcwdrv::pending_verdict [dict create a 1.0001 b 0.4] [rcwtest::places a b] {} c1]
   list [dict get $verdict worst] [dict get $verdict missing] [llength [dict get $verdict problems]]
-} -result {1.0001 {{rcwdrv:drivers:a/c1   worst 1.00 of the bound (at a)}} 1}
+} -result {1.0001 {{rcwdrv:drivers:a/c1   worst 1.00 of the bound (at a)}} 0}
 
 test score-verdict-within {a cell at the bound needs no row} -body {
   set verdict [rcwdrv::pending_verdict [dict create a 1.0 b 0.4] [rcwtest::places a b] {} c1]

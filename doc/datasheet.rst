@@ -513,7 +513,6 @@ The linear summary of every cell at both corners is listed below, from the
 run named in its introduction.
 
 .. include:: ../runs/datasheet_drivers.rst
-   :end-before: .. worst shares
 
 The guess lies at 0.59 to 0.65 times the fitted ``Ro`` on every cell, edge
 and corner of both kits. It takes the saturation current over the whole half
@@ -576,5 +575,4 @@ loads.
 
 @RESULTS@
 
-.. include:: ../runs/datasheet_drivers.rst
-   :start-after: .. worst shares
+.. include:: ../runs/datasheet_unseen.rst

@@ -848,18 +848,22 @@ if { $left_out_words ne {} } {
   lappend lines {*}[paragraph "A pending row leaves out the model of [join $left_out_words {, }]."]
 }
 lappend lines ""
+set datasheet_driver_lines $lines
+
+set lines {}
 lappend lines {*}[paragraph "The worst unseen-point error of every cell and corner, as a share of the bound\
     ([format "%g%% or %g ps" $unseen_bound_pct $unseen_bound_ps], whichever is larger), from the run at\
     commit $commit, is listed below with the buffer as the receiver of an inverter."]
 lappend lines ""
 lappend lines {*}[rst_table {cell corner "worst share" at gate} $share_rows]
 lappend lines ""
-set datasheet_driver_lines $lines
+set datasheet_unseen_lines $lines
 
 ################################################################
 # Output
 ################################################################
 
 output_file runs/drivers.md $driver_lines
-output_file runs/datasheet_drivers.rst $datasheet_driver_lines \
-    "report: wrote runs/drivers.md and runs/datasheet_drivers.rst"
+output_file runs/datasheet_drivers.rst $datasheet_driver_lines
+output_file runs/datasheet_unseen.rst $datasheet_unseen_lines \
+    "report: wrote runs/drivers.md, runs/datasheet_drivers.rst and runs/datasheet_unseen.rst"

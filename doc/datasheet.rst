@@ -139,7 +139,7 @@ of capacitance times voltage squared).
 3.3 Measured Results
 --------------------
 
-The figures below come from the run at commit 17532af. It was made on two
+The figures below come from the run at commit 78ce98a. It was made on two
 cores of the 8-core machine, from a fresh clone with an empty home folder,
 with ``.ci/run`` (the unit tests, ``make readme``, ``make wires``, ``make``,
 ``make signoff`` and ``make mapping``) followed by ``make report``. The run
@@ -153,18 +153,18 @@ whichever is larger.
 =========================  ==============  ============  ======  =======  ============  =========
 cell                       corner          grid (S x L)  rounds  CPU (s)  centre share  arc share
 =========================  ==============  ============  ======  =======  ============  =========
-sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       17.6     0.48          0.15
-sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 16       2       33.0     0.50          0.19
-sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       22.2     0.48          0.16
-sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       94.1     0.45          0.09
-sky130_fd_sc_hd__inv_2     tt_125C_1v80    12 x 15       2       15.5     0.46          0.08
-sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       30.5     0.49          0.25
-sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       19.7     0.41          0.07
-sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       68.9     0.50          0.13
-sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       11.0     0.36          0.23
-sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       10.7     0.47          0.30
-sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       10.2     0.35          0.24
-sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       6.9      0.48          0.39
+sky130_fd_sc_hd__inv_2     tt_025C_1v80    14 x 16       3       23.4     0.48          0.15
+sky130_fd_sc_hd__inv_8     tt_025C_1v80    14 x 16       2       51.7     0.50          0.19
+sky130_fd_sc_hd__clkinv_4  tt_025C_1v80    13 x 15       2       31.8     0.48          0.16
+sky130_fd_sc_hd__buf_16    tt_025C_1v80    14 x 14       3       148.7    0.45          0.09
+sky130_fd_sc_hd__inv_2     tt_125C_1v80    12 x 15       2       18.2     0.46          0.08
+sky130_fd_sc_hd__inv_8     tt_125C_1v80    13 x 15       2       41.3     0.49          0.25
+sky130_fd_sc_hd__clkinv_4  tt_125C_1v80    13 x 13       2       23.9     0.41          0.07
+sky130_fd_sc_hd__buf_16    tt_125C_1v80    12 x 12       2       89.0     0.50          0.13
+sg13g2_inv_1               typ_1p20V_25C   14 x 13       1       11.8     0.36          0.23
+sg13g2_buf_8               typ_1p20V_25C   8 x 9         1       11.9     0.47          0.30
+sg13g2_inv_1               typ_1p20V_125C  14 x 13       1       13.7     0.35          0.24
+sg13g2_buf_8               typ_1p20V_125C  8 x 8         0       9.1      0.48          0.39
 =========================  ==============  ============  ======  =======  ============  =========
 
 Every cell met the half-bound margin, and both sign-off configurations
@@ -175,13 +175,15 @@ errors. The largest relative errors lie on falling delays near zero at slow
 input slews, where the output crosses 50% before the input does.
 
 Each cell ran in one ngspice process, so the whole library took 12
-processes and 340.2 s of CPU time, against the budget of 25 core-minutes.
-sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 94.1 s against its own budget
+processes and 474.5 s of CPU time, against the budget of 25 core-minutes.
+sky130_fd_sc_hd__buf_16 at tt_025C_1v80 took 148.7 s against its own budget
 of 3 core-minutes, and every other cell stayed under 2 core-minutes. The
 peak memory of a process was 79 MB. On two cores the six make steps took
-410 s together, against the 60-minute limit of CI, of which the README
-session took 112 s. CPU time for the same decks varies between runs and
-machines. The run at 3b22de5 made the same tables and grids in 501.0 s.
+1243 s together, against the 60-minute limit of CI, of which the README
+session took 174 s and ``make signoff``, with the driver bench of section
+5.3, 579 s. CPU time for the same decks varies between runs and machines.
+The runs at 3b22de5 and 17532af made the same tables and grids in 501.0 s
+and 340.2 s.
 
 The input capacitance of each cell and its delays at one slew and load are
 listed in the table below, which the library report writes.
@@ -514,7 +516,7 @@ run named in its introduction.
 
 .. include:: ../runs/datasheet_drivers.rst
 
-The guess lies at 0.59 to 0.65 times the fitted ``Ro`` on every cell, edge
+The guess lies at 0.59 to 0.64 times the fitted ``Ro`` on every cell, edge
 and corner of both kits. It takes the saturation current over the whole half
 swing, while the transistors carry less once they leave saturation near the
 end of the edge.
@@ -573,6 +575,36 @@ loads.
 5.4 Measured Results
 --------------------
 
-@RESULTS@
+The figures below come from the run at commit 78ce98a, the run of section
+3.3, and the driver-model report under ``runs/`` gives each of them. The
+tables of one cell and corner took 4.5 s to 19.9 s of CPU time in one
+ngspice process, against the specification's 2 core-minutes, and peaked at
+101 MB. With its characterisation, sky130_fd_sc_hd__buf_16 at tt_025C_1v80
+took 168.5 s, the most of any cell, against its budget of 3 core-minutes
+for the Liberty and driver model together.
+
+Every model met the bound at every point, so no pending row leaves one out.
+The worst share was 0.18, on sky130_fd_sc_hd__buf_16 at tt_025C_1v80, where
+a rise delay of 15.99 ps at an input slew of 4.6 ns, behind 0.1 mm into
+2 fF, came out at 15.63 ps. The worst point of every cell and corner lies
+on the shortest wire into the lightest load, where the 2 ps floor of the
+bound applies. The worst delay error of the CSM was 0.10% to 2.26% a cell
+and corner, while the Thevenin ramp behind the fitted ``Ro`` missed delays
+by 27% to 731%, and the one behind the guess by 22% to 685%. The buffer
+receiver case gave 0.062 of the bound on sky130A and 0.088 on ihp-sg13g2.
+The rail resistors moved no delay by more than 0.0016%. Into the kit's own
+table points, the models' median error against the kit's 25 C tables was
+14.3% on sky130A and 4.8% on ihp-sg13g2, within the 25% that the
+specification allows for plain netlists.
+
+The transistor-level references of every cell and corner took 138.0 s of
+CPU time, against their budget of 15 core-minutes, and ``make signoff``
+took 579 s on two cores with the bench, its fault and the other sign-off
+checks. The planted fault ``drain_charge_units`` plays the drain charge
+tables back a thousand times too small, and in the same run's sign-off the
+bench caught it at 24.2 times the bound on sky130A and 5.8 times on
+ihp-sg13g2.
+
+The worst share of every cell and corner is listed below.
 
 .. include:: ../runs/datasheet_unseen.rst

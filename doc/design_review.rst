@@ -12,7 +12,7 @@ reliability figures are not built yet. A case whose part is built names the
 test, bench or report that covers it. A case whose part is not built yet
 stands open, and its row stays in the list of open items (``signoff/pending``)
 until the part and its gate exist. Figures of the project's own runs name
-the run that made them, and the run at commit @RUN@ is the one made for the
+the run that made them, and the run at commit 78ce98a is the one made for the
 driver models.
 
 
@@ -46,8 +46,8 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
      - Built for the gate. The unseen-point bench scores every cell and
        corner on every run, and its sign-off row holds the worst share over
        every cell without a pending row. A pending row that names a passing
-       model fails the bench. In the run at commit @RUN@ the worst share
-       was @WORST@, with no pending row. The Ro and Co swap stands open until
+       model fails the bench. In the run at commit 78ce98a the worst share
+       was 0.18, with no pending row. The Ro and Co swap stands open until
        the repeater bench is built (row ``rcwdrv:faults:ro_co_swap``),
        because playback uses the tables and no unseen point moves when
        ``Ro`` and ``Co`` are swapped (case 15).
@@ -89,7 +89,7 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        capacitances from Magic's typical rules, and the tech LEF is reported
        beside them. Test ``layers-lef-commented-resistance`` in
        ``tests/layers.test`` reads the commented-out line. In the wire report
-       of the run at commit 17532af the hand calculation for Metal1 at three
+       of the run at commit 78ce98a the hand calculation for Metal1 at three
        times minimum width gave 105.69 aF/um against 95.98 aF/um from the
        layer model (-9.19%, within its 15% bound).
    * - 5
@@ -126,8 +126,8 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        that an unchanged deck is taken from the cache the second time. The
        CSM is built from DC sweeps and AC charges with no search, and its
        buffers are two stages, so no ``t0`` or ``dt`` is fitted (section 3).
-       In the run at commit @RUN@ the tables of one cell and corner took
-       @TABLES@.
+       In the run at commit 78ce98a the tables of one cell and corner took
+       4.5 s to 19.9 s of CPU time, against the specification's 2 core-minutes.
    * - 8
      - The Magic check compared only a delay behind 1 kohm, which hides
        resistance errors on thick layers, and R at 125 C was not checked. met5
@@ -139,7 +139,7 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        delay comparison stays for unit faults (section 6.2).
      - Built. ``make wires`` compares Magic's R, C and delay each at 2%,
        and one ngspice run of each kit's metal resistor model checks R(T) at
-       1%. In the wire report of the run at commit 17532af the largest gated
+       1%. In the wire report of the run at commit 78ce98a the largest gated
        Magic error was -1.81% (met5 resistance), and R(T) of sky130A met1 at
        125 C was +0.208% off the kit's resistor model.
    * - 9
@@ -169,9 +169,9 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        4.5% (3.1 ps) at the lightest point (section 8).
      - Built. The CSM uses charge tables in place of fixed Miller and
        output capacitances, and two stages for buffers (section 3). In the
-       run at commit @RUN@ no unseen point of any cell and corner missed by
-       more than @WORST@ of the bound, while the Thevenin ramps behind the
-       fitted ``Ro`` missed delays by up to @THEVENIN@.
+       run at commit 78ce98a no unseen point of any cell and corner missed by
+       more than 0.18 of the bound, while the Thevenin ramps behind the
+       fitted ``Ro`` missed delays by up to 27% to 731% on the worst point of each cell and corner, and the CSM by 0.10% to 2.26%.
    * - 11
      - The constant-Ro model overstates the resistance sensitivity. For inv_2
        at 2 mm and 50 fF the transistor delay moves 20.9 ps between 90% and
@@ -209,7 +209,7 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
 
 The review also confirmed three bounds of the plan. In the review's probe
 runs a ladder of 10 sections lay within 1% of one of 200 sections, and in
-the wire report of the run at commit 17532af the project's ladder test gave
+the wire report of the run at commit 78ce98a the project's ladder test gave
 -0.018% at 10 sections. The review found the constant 0.69 to be 0.45%
 below ln 2. The project's 0.69 test uses ln 2 itself and gave +0.0003%
 against ngspice in the same run. The review also found that
@@ -286,8 +286,8 @@ rcwdrv Architecture. The five cases are listed below.
        the first is driven by the real waveform at the end of the wire. The
        bench's ``buffer_receiver`` row times sky130_fd_sc_hd__inv_2 behind
        3 mm of met1 into sky130_fd_sc_hd__buf_16, and sg13g2_inv_1 behind
-       3 mm of Metal2 into sg13g2_buf_8. In the run at commit @RUN@ its
-       worst share was @RECEIVER@. The gated net cases of the timed-path
+       3 mm of Metal2 into sg13g2_buf_8. In the run at commit 78ce98a its
+       worst share was 0.088 (sg13g2_buf_8 at typ_1p20V_25C), and 0.062 on sky130A. The gated net cases of the timed-path
        bench stand open with it (row ``rcwdrv:paths:timed``).
    * - 4
      - The result cache could return old passes after a file behind a deck
@@ -323,7 +323,7 @@ rcwdrv Architecture. The five cases are listed below.
      - Built. The bench scores the midpoint of every slew interval of each
        cell's refined grid, the last included, with wires of 0.1 mm, 0.71 mm
        and 5 mm into 2 fF, 20 fF and 200 fF at each slew. In the run at
-       commit @RUN@ that was @POINTS@.
+       commit 78ce98a that was 459 points at tt_025C_1v80, 414 at tt_125C_1v80 and 180 at each ihp-sg13g2 corner, each timed on both edges.
 
 
 3. Review of the Staged Driver Models
@@ -407,7 +407,7 @@ the first review's.
        15 core-minutes. The per-cell budget covers the tables and Liberty
        only (section 13).
      - Built. The references run once, under ``signoff run``. In the run at
-       commit @RUN@ they took @REFERENCES@ over both kits and corners, and
+       commit 78ce98a they took 138.0 s of CPU time over both kits and corners, and
        the run report gives the figures of each corner.
    * - 18
      - A garbled or out-of-range ``table2d`` input passes silently. A

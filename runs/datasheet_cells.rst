@@ -1,5 +1,5 @@
 The input capacitance of each cell and its delays at an input slew of 0.1 ns and a load of 10 fF,
-from the run at commit 17532af, are listed below.
+from the run at commit 78ce98a, are listed below.
 
 =========================  ==============  ===========  ===========  ==============  ==============
 cell                       corner          C rise (fF)  C fall (fF)  cell_rise (ps)  cell_fall (ps)

@@ -1,6 +1,6 @@
 The delays of the sky130A cells at an input slew of 0.1 ns and a load of 10 fF, from the
 kit's own sky130_fd_sc_hd__tt_025C_1v80 and sky130_fd_sc_hd__tt_100C_1v80 tables and from
-the run at commit 17532af at tt_025C_1v80 and tt_125C_1v80, are listed below. Each change
+the run at commit 78ce98a at tt_025C_1v80 and tt_125C_1v80, are listed below. Each change
 is the hot value less the cool one, relative to the cool one.
 
 =========================  =========  =============  ==============  ==============  =============  ==============  ==============  ==============

@@ -1,4 +1,4 @@
-The routing layers of sky130A at both corners, from the run at commit 17532af, are listed
+The routing layers of sky130A at both corners, from the run at commit 78ce98a, are listed
 below. Rsq is the sheet resistance at the corner, and R and C are those of one micron of
 wire at the minimum width W.
 
@@ -19,7 +19,7 @@ met5   tt_025C_1v80  1.6     0.028         6.321        38.85       0.0175      
 met5   tt_125C_1v80  1.6     0.03778       6.321        38.85       0.02361     0.08782
 =====  ============  ======  ============  ===========  ==========  ==========  =========
 
-The routing layers of ihp-sg13g2 at both corners, from the run at commit 17532af, are
+The routing layers of ihp-sg13g2 at both corners, from the run at commit 78ce98a, are
 listed below. Rsq is the sheet resistance at the corner, and R and C are those of one
 micron of wire at the minimum width W.
 
@@ -42,7 +42,7 @@ TopMetal2  typ_1p20V_25C   2       0.01092       3.233        31.18       0.0054
 TopMetal2  typ_1p20V_125C  2       0.01481       3.233        31.18       0.007403    0.06882
 =========  ==============  ======  ============  ===========  ==========  ==========  =========
 
-The comparison with Magic, from the wire checks at commit 17532af, is listed below. Each
+The comparison with Magic, from the wire checks at commit 78ce98a, is listed below. Each
 error is (model - Magic) / Magic. The gated rows are held to the limit, and the others are
 reported only.
 

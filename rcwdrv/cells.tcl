@@ -72,11 +72,15 @@ proc rcwdrv::bilinear { axis_1 axis_2 table x y } {
                 + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
-# miss as a share of the bound
-proc rcwdrv::miss_ratio { predicted simulated } {
+# miss as a share of a bound, the arc bound unless another is given
+proc rcwdrv::miss_ratio { predicted simulated {bound_pct ""} {bound_ps ""} } {
   variable arc_bound_pct
   variable arc_bound_ps
-  set bound [expr {max($arc_bound_pct / 100.0 * abs($simulated), $arc_bound_ps * 1e-12)}]
+  if { $bound_pct eq "" } {
+    set bound_pct $arc_bound_pct
+    set bound_ps $arc_bound_ps
+  }
+  set bound [expr {max($bound_pct / 100.0 * abs($simulated), $bound_ps * 1e-12)}]
   return [expr {abs($predicted - $simulated) / $bound}]
 }
 

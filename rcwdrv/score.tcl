@@ -84,8 +84,7 @@ proc rcwdrv::error_share { model reference } {
       fail 962 "error share of '$model' against '$reference': not a finite number."
     }
   }
-  set bound [expr {max($unseen_bound_pct / 100.0 * abs($reference), $unseen_bound_ps * 1e-12)}]
-  return [expr {abs($model - $reference) / $bound}]
+  return [miss_ratio $model $reference $unseen_bound_pct $unseen_bound_ps]
 }
 
 # Each row gets the share of its delay and of its slew, and the larger

@@ -92,6 +92,13 @@ test cells-miss-ratio-percent {at 100 ps a miss just past 5 ps is over the bound
        [ratio_band [rcwdrv::miss_ratio 94.98e-12 100e-12]]
 } -result {{just above} {just below} {just above}}
 
+test cells-miss-ratio-given-bound {a bound given by value replaces the arc bound in both its figures} -body {
+  list [ratio_band [rcwdrv::miss_ratio 110.02e-12 100e-12 10.0 4.0]] \
+       [ratio_band [rcwdrv::miss_ratio 109.98e-12 100e-12 10.0 4.0]] \
+       [ratio_band [rcwdrv::miss_ratio 14.01e-12 10e-12 10.0 4.0]] \
+       [ratio_band [rcwdrv::miss_ratio 13.99e-12 10e-12 10.0 4.0]]
+} -result {{just above} {just below} {just above} {just below}}
+
 test cells-miss-ratio-floor {at 10 ps a miss just past 2 ps is over the bound} -body {
   list [ratio_band [rcwdrv::miss_ratio 12.01e-12 10e-12]] \
        [ratio_band [rcwdrv::miss_ratio 11.99e-12 10e-12]] \

@@ -446,11 +446,13 @@ Qd(Vg, Vd)  charge on the drain net                             AC capacitances,
 The current tables have steps of 20 mV on sky130A and 15 mV on ihp-sg13g2,
 and the charge tables steps of 50 mV. Every grid holds 0 V and the supply
 and reaches at least 0.5 V beyond each rail, from -0.5 V to 2.3 V on sky130A,
-which gives 141 by 141 currents and 57 by 57 charges. A fast input edge
-into the kit's lightest table load (10 ps and 0.5 fF) lifts the
-transistor-level output of sky130_fd_sc_hd__inv_8 0.42 V above the supply,
-and ``table2d`` leaves its output unset beyond the last entry, so 0.3 V was
-too little.
+which gives 141 by 141 currents and 57 by 57 charges. The pad was 0.3 V
+until the driver-only run of section 5.3 failed with tables of that span.
+There, at the kit's lightest table point (10 ps and 0.5 fF), the model of
+sky130_fd_sc_hd__inv_8 drove its output to 2.1027 V, past the 2.1 V top of
+its tables, and ``table2d`` leaves its output unset beyond the last entry.
+A transistor-level run of the cell at the same point, made while the pad
+was chosen and not repeated by CI, reached 2.218 V and -0.338 V.
 
 At each point of the charge grid one AC analysis at 1 MHz gives the four
 small-signal capacitances of the stage, because the deck holds two copies of

@@ -8,6 +8,8 @@ package require rcwdrv
 package require json
 package require json::write
 cd $root
+set bench_name unseen.tcl
+source [file join $root flows bench_common.tcl]
 
 ################################################################
 # Cells and cases of each kit
@@ -48,16 +50,6 @@ proc arguments { argv } {
   rcwdrv::check_argc_eq0 "unseen.tcl" $argv
   rcwdrv::require_keys "unseen.tcl" keys {-kit}
   return $keys(-kit)
-}
-
-proc read_json_file { path what } {
-  if { ![file readable $path] } {
-    rcwdrv::fail 972 "unseen.tcl: no $what at $path; run 'make' first."
-  }
-  if { [catch { json::json2dict [rcwdrv::read_text $path $what] } parsed] } {
-    rcwdrv::fail 972 "unseen.tcl: $what $path is not JSON: $parsed"
-  }
-  return $parsed
 }
 
 # Every input of the kit and corner, checked, as one dict.
@@ -164,18 +156,6 @@ proc cell_points { run bench entry } {
 
 proc session_task { name circuit kit_name stage bench blocks } {
   return [list rcwdrv::run_wire_session $name $circuit $kit_name $stage $bench $blocks]
-}
-
-# Runs the tasks in one pool and gives their results and wall time.
-proc run_phase { tasks jobs } {
-  set start [clock milliseconds]
-  set hold [rcwdrv::spice::hold_job_limit $jobs]
-  try {
-    set results [rcwdrv::concurrently $tasks]
-  } finally {
-    rcwdrv::spice::release_job_limit $hold
-  }
-  return [list $results [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 # Transistor-level references split over the pool, and for each cell
@@ -427,10 +407,6 @@ proc thevenin_totals { run rows results } {
 # Results file and figures
 ################################################################
 
-proc ps { seconds } {
-  return [expr {$seconds * 1e12}]
-}
-
 proc json_row { row } {
   return [json::write object cell [json::write string [dict get $row cell]] \
       point [json::write string [dict get $row point]] edge [json::write string [dict get $row edge]] \
@@ -471,24 +447,6 @@ proc kit_json { row } {
       table [json::write string [dict get $row table]] slew_ns [dict get $row slew] \
       load_pf [dict get $row load] kit_ps [ps [dict get $row kit]] model_ps [ps [dict get $row model]] \
       error_pct [dict get $row error_pct]]
-}
-
-proc json_stats { stage wall } {
-  set stats [rcwdrv::spice::stage_stats $stage]
-  return [json::write object cpu_seconds [dict get $stats cpu_seconds] processes [dict get $stats processes] \
-            cached_blocks [dict get $stats cached] peak_kb [dict get $stats peak_kb] wall_seconds $wall]
-}
-
-proc json_strings { values } {
-  return [json::write array {*}[lmap value $values {json::write string $value}]]
-}
-
-proc json_number { value } {
-  return [expr {$value eq "" ? "null" : $value}]
-}
-
-proc figure_line { name value } {
-  puts [format "%s = %.6g" $name $value]
 }
 
 ################################################################

@@ -941,9 +941,24 @@ proc rcwdrv::csm_node { driver net } {
 # Pending rows
 ################################################################
 
-# Rows rcwdrv:drivers:CELL/CORNER of the pending file as a dict from
-# {cell corner} to the row's reason. Other rows pass unread.
+# Rows rcwdrv:PART:ITEM/CORNER of the pending file as a dict from
+# {item corner} to the row's reason. Other rows pass unread, and so does
+# a plan row of the part, whose item is one word that names no known item.
 proc rcwdrv::read_driver_pending { path known_cells known_corners } {
+  return [read_pending_items $path drivers $known_cells $known_corners]
+}
+
+# row noun, item word and item noun of each part with pending rows
+namespace eval rcwdrv {
+  variable pending_parts {
+    drivers   {driver   CELL cell}
+    repeaters {repeater CASE case}
+  }
+}
+
+proc rcwdrv::read_pending_items { path part known_items known_corners } {
+  variable pending_parts
+  lassign [dict get $pending_parts $part] noun word
   if { ![file isfile $path] || ![file readable $path] } {
     fail 937 "cannot read the pending list $path."
   }
@@ -952,28 +967,28 @@ proc rcwdrv::read_driver_pending { path known_cells known_corners } {
   foreach line [split [read_text $path "pending list"] "\n"] {
     incr number
     set text [string trim $line]
-    if { ![regexp {^rcwdrv:drivers:(\S*)\s*(.*)$} $text -> item reason] } {
+    if { ![regexp "^rcwdrv:$part:(\\S*)\\s*(.*)\$" $text -> item reason] } {
       continue
     }
     set parts [split $item /]
-    if { [llength $parts] == 1 && [lsearch -exact $known_cells $item] < 0 } {
+    if { [llength $parts] == 1 && [lsearch -exact $known_items $item] < 0 } {
       continue
     }
     if { [llength $parts] != 2 || [lindex $parts 0] eq "" || [lindex $parts 1] eq "" } {
-      fail 934 "$path:$number: driver row '$text' does not name one CELL/CORNER."
+      fail 934 "$path:$number: $noun row '$text' does not name one $word/CORNER."
     }
     if { ![regexp {^worst [0-9]+\.[0-9][0-9] of the bound \(.+\)$} $reason] } {
-      fail 934 "$path:$number: driver row $item gives '$reason', not 'worst N.NN of the bound (...)'."
+      fail 934 "$path:$number: $noun row $item gives '$reason', not 'worst N.NN of the bound (...)'."
     }
-    lassign $parts cell corner
+    lassign $parts name corner
     if { [lsearch -exact $known_corners $corner] < 0 } {
-      fail 936 "$path:$number: driver row $item names corner $corner, which no kit defines\
+      fail 936 "$path:$number: $noun row $item names corner $corner, which no kit defines\
                 ([join $known_corners {, }])."
     }
-    if { [dict exists $rows [list $cell $corner]] } {
-      fail 935 "$path:$number: driver row $item is given twice."
+    if { [dict exists $rows [list $name $corner]] } {
+      fail 935 "$path:$number: $noun row $item is given twice."
     }
-    dict set rows [list $cell $corner] [dict create reason $reason line $number]
+    dict set rows [list $name $corner] [dict create reason $reason line $number]
   }
   return $rows
 }

@@ -159,16 +159,18 @@ proc rcwdrv::median { values } {
 # Pending rows
 ################################################################
 
-# Rows rcwdrv:drivers:CELL/CORNER as the drivers' reader takes them,
-# each with its cell, corner, worst share, reason and line. A row must
-# name a cell that some kit scores.
-proc rcwdrv::read_pending_drivers { path cells corners } {
+# Rows rcwdrv:PART:ITEM/CORNER as the part's reader takes them, each
+# with its item (as cell), corner, worst share, reason and line. A row
+# must name an item that some kit scores.
+proc rcwdrv::read_pending_drivers { path cells corners {part drivers} } {
+  variable pending_parts
+  set noun [lindex [dict get $pending_parts $part] 2]
   set rows {}
-  dict for {key row} [read_driver_pending $path $cells $corners] {
+  dict for {key row} [read_pending_items $path $part $cells $corners] {
     lassign $key cell corner
     set number [dict get $row line]
     if { $cell ni $cells } {
-      fail 966 "$path:$number: the pending row of $cell/$corner names a cell that no kit scores;\
+      fail 966 "$path:$number: the pending row of $cell/$corner names a $noun that no kit scores;\
                 [nearest_names $cell $cells]."
     }
     set reason [dict get $row reason]
@@ -183,7 +185,9 @@ proc rcwdrv::read_pending_drivers { path cells corners } {
 # figure, and the row it lacks is given as it must be written, with the
 # place of the cell's worst point. A row on a cell within the bound is a
 # problem, which stops the bench.
-proc rcwdrv::pending_verdict { shares places rows corner } {
+proc rcwdrv::pending_verdict { shares places rows corner {part drivers} } {
+  variable pending_parts
+  set noun [lindex [dict get $pending_parts $part] 2]
   set pending [dict create]
   foreach row $rows {
     if { [dict get $row corner] eq $corner } {
@@ -197,13 +201,13 @@ proc rcwdrv::pending_verdict { shares places rows corner } {
     set share [dict get $shares $cell]
     if { [dict exists $pending $cell] } {
       if { $share <= 1.0 } {
-        lappend problems [format "the pending row of %s/%s stands, but the cell is within the bound (worst %.2f)." \
-                            $cell $corner $share]
+        lappend problems [format "the pending row of %s/%s stands, but the %s is within the bound (worst %.2f)." \
+                            $cell $corner $noun $share]
       }
       continue
     }
     if { $share > 1.0 } {
-      lappend missing [format "rcwdrv:drivers:%s/%s   worst %.2f of the bound (%s)" $cell $corner $share \
+      lappend missing [format "rcwdrv:%s:%s/%s   worst %.2f of the bound (%s)" $part $cell $corner $share \
                          [dict get $places $cell]]
     }
     if { $worst eq "" || $share > $worst } {
@@ -212,7 +216,7 @@ proc rcwdrv::pending_verdict { shares places rows corner } {
   }
   foreach cell [dict keys $pending] {
     if { ![dict exists $shares $cell] } {
-      lappend problems "the pending row of $cell/$corner names a cell that this kit does not score."
+      lappend problems "the pending row of $cell/$corner names a $noun that this kit does not score."
     }
   }
   return [dict create worst $worst problems $problems missing $missing \

@@ -560,3 +560,24 @@ test score-slew-blocks {three slew groups a block, in order} -body {
 } -result {s0 {{group 0} {group 2} {group 1} {group 0}} s1 {{group 3} {group 4}}}
 
 cleanupTests
+
+# repeater cases through the same readers
+test score-pending-repeaters {repeater case rows are read apart from driver rows} -body {
+  set path [put_text [file join $rcwtest::scratch repeater_pending] "rcwdrv:repeaters:bench   not built\n\
+rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.10 of the bound (x)\n\
+rcwdrv:repeaters:sg13g2_buf_8_10mm/typ_1p20V_25C   worst 1.30 of the bound (expression 1.30)\n"]
+  set rows [rcwdrv::read_pending_drivers $path {sg13g2_buf_8_10mm} $rcwtest::pending_corners repeaters]
+  lmap row $rows {list [dict get $row cell] [dict get $row corner] [dict get $row share] [dict get $row line]}
+} -result {{sg13g2_buf_8_10mm typ_1p20V_25C 1.30 3}}
+
+test score-pending-repeater-words {a repeater row names its case, not a cell} -body {
+  set path [put_text [file join $rcwtest::scratch repeater_bare] \
+              "rcwdrv:repeaters:sg13g2_buf_8_10mm   worst 1.30 of the bound (x)\n"]
+  failure { rcwdrv::read_pending_drivers $path {sg13g2_buf_8_10mm} {} repeaters } "repeater row" CASE/CORNER
+} -result {934 {repeater row} CASE/CORNER}
+
+test score-verdict-repeaters {a repeater case past the bound is given a repeaters row} -body {
+  set verdict [rcwdrv::pending_verdict [dict create a 1.2 b 0.3] [rcwtest::places a b] \
+                 [list [rcwtest::row b c1 1.5]] c1 repeaters]
+  list [dict get $verdict missing] [dict get $verdict problems]
+} -result {{{rcwdrv:repeaters:a/c1   worst 1.20 of the bound (at a)}} {{the pending row of b/c1 stands, but the case is within the bound (worst 0.30).}}}

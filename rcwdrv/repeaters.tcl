@@ -1,0 +1,599 @@
+################################################################
+# repeaters.tcl  repeater count and size from driver summaries
+################################################################
+
+namespace eval rcwdrv {
+  variable repeater_unit [dict create \
+      sky130A    sky130_fd_sc_hd__inv_2 \
+      ihp-sg13g2 sg13g2_inv_1]
+
+  # chain benches
+  variable repeater_sections       20
+  variable repeater_bound_pct      10.0
+  variable repeater_neighbour_pct  5.0
+  variable repeater_kappa_lengths  {350.0 700.0 1300.0 2200.0}
+
+  # search limits, all counts
+  variable repeater_max_stages     64
+  variable repeater_max_size       256
+  variable repeater_coarse_points  33
+  variable repeater_golden_steps   20
+  variable repeater_worse_stages   3
+  variable repeater_settle_stages  100
+  variable repeater_settle_ratio   1e-6
+
+  # error number of a slew outside the grid, trapped by the search
+  variable repeater_off_grid       1009
+
+  variable repeater_model_keys {cell inverting slews ro_rise ro_fall b_rise b_fall co kappa}
+  variable repeater_senses     [dict create negative_unate 1 positive_unate 0]
+}
+
+################################################################
+# Model from drivers.json
+################################################################
+
+# The entry is one cells.CELL object of drivers.json as tcllib json
+# reads it. Every value is converted to SI.
+proc rcwdrv::repeater_model { cell entry {kappa ""} } {
+  variable repeater_senses
+  set cmd "repeater_model"
+  if { [catch { dict size $entry }] } {
+    fail 1001 "$cmd: the entry of cell $cell is not a JSON object."
+  }
+  foreach key {sense summary} {
+    if { ![dict exists $entry $key] } {
+      fail 1001 "$cmd: the entry of cell $cell has no $key."
+    }
+  }
+  set summary [dict get $entry summary]
+  if { [catch { dict size $summary }] } {
+    fail 1001 "$cmd: the summary of cell $cell is not a JSON object."
+  }
+  foreach key {slews_ps ro_rise_ohm ro_fall_ohm b_rise_ps b_fall_ps co_ff} {
+    if { ![dict exists $summary $key] } {
+      fail 1001 "$cmd: the summary of cell $cell has no $key."
+    }
+  }
+
+  set sense [dict get $entry sense]
+  if { ![dict exists $repeater_senses $sense] } {
+    fail 1007 "$cmd: cell $cell has sense '$sense', not [join [dict keys $repeater_senses] { or }]."
+  }
+
+  # finite numbers of one length
+  set lists {}
+  foreach key {slews_ps ro_rise_ohm ro_fall_ohm b_rise_ps b_fall_ps} {
+    set values [dict get $summary $key]
+    if { [catch { llength $values }] } {
+      fail 1002 "$cmd: $key of cell $cell is not a list."
+    }
+    foreach value $values {
+      if { ![finite_number $value] } {
+        fail 1002 "$cmd: $key of cell $cell holds '$value', not a finite number."
+      }
+    }
+    dict set lists $key $values
+  }
+  set count [llength [dict get $lists slews_ps]]
+  if { $count < 2 } {
+    fail 1003 "$cmd: cell $cell has $count slews, and interpolation needs two or more."
+  }
+  foreach key {ro_rise_ohm ro_fall_ohm b_rise_ps b_fall_ps} {
+    set length [llength [dict get $lists $key]]
+    if { $length != $count } {
+      fail 1003 "$cmd: cell $cell has $count slews but $length values of $key."
+    }
+  }
+  set co [dict get $summary co_ff]
+  if { ![finite_number $co] } {
+    fail 1002 "$cmd: co_ff of cell $cell is '$co', not a finite number."
+  }
+
+  set previous 0.0
+  foreach slew [dict get $lists slews_ps] {
+    if { !($slew > $previous) } {
+      fail 1004 "$cmd: slews_ps of cell $cell must be positive and rising, but $slew ps follows $previous ps."
+    }
+    set previous $slew
+  }
+  foreach key {ro_rise_ohm ro_fall_ohm} {
+    foreach value [dict get $lists $key] {
+      if { !($value > 0.0) } {
+        fail 1005 "$cmd: $key of cell $cell holds $value, not a positive resistance."
+      }
+    }
+  }
+  if { !($co > 0.0) } {
+    fail 1005 "$cmd: co_ff of cell $cell is $co, not a positive capacitance."
+  }
+  if { $kappa ne "" && (![finite_number $kappa] || !($kappa > 0.0)) } {
+    fail 1006 "$cmd: kappa of cell $cell is '$kappa', not a positive finite number or empty."
+  }
+
+  set scaled [lmap slew [dict get $lists slews_ps] {expr {$slew * 1e-12}}]
+  return [dict create \
+      cell      $cell \
+      inverting [dict get $repeater_senses $sense] \
+      slews     $scaled \
+      ro_rise   [lmap value [dict get $lists ro_rise_ohm] {expr {double($value)}}] \
+      ro_fall   [lmap value [dict get $lists ro_fall_ohm] {expr {double($value)}}] \
+      b_rise    [lmap value [dict get $lists b_rise_ps] {expr {$value * 1e-12}}] \
+      b_fall    [lmap value [dict get $lists b_fall_ps] {expr {$value * 1e-12}}] \
+      co        [expr {$co * 1e-15}] \
+      kappa     [expr {$kappa eq "" ? "" : double($kappa)}]]
+}
+
+################################################################
+# Argument checks
+################################################################
+
+proc rcwdrv::check_repeater_model { cmd model } {
+  variable repeater_model_keys
+  if { [catch { dict size $model }] } {
+    fail 1014 "$cmd: '[string range $model 0 40]' is not a repeater model."
+  }
+  foreach key $repeater_model_keys {
+    if { ![dict exists $model $key] } {
+      fail 1014 "$cmd: the repeater model has no $key; repeater_model makes one."
+    }
+  }
+}
+
+proc rcwdrv::check_repeater_edge { cmd edge } {
+  if { $edge ni {rise fall} } {
+    fail 1008 "$cmd: edge '$edge' is neither rise nor fall."
+  }
+}
+
+proc rcwdrv::check_repeater_positive { cmd name value } {
+  if { ![finite_number $value] || !($value > 0.0) } {
+    fail 1011 "$cmd: $name '$value' is not a positive finite number."
+  }
+}
+
+proc rcwdrv::check_repeater_count { cmd name value } {
+  if { ![string is integer -strict $value] || $value < 1 } {
+    fail 1012 "$cmd: $name '$value' is not a whole number of at least 1."
+  }
+}
+
+proc rcwdrv::check_repeater_stage { cmd model edge slew h rw cw } {
+  check_repeater_model $cmd $model
+  check_repeater_edge $cmd $edge
+  foreach name {slew h rw cw} {
+    check_repeater_positive $cmd $name [set $name]
+  }
+}
+
+proc rcwdrv::opposite_edge { edge } {
+  return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+################################################################
+# Summary at a slew
+################################################################
+
+proc rcwdrv::summary_at { model edge slew } {
+  check_repeater_model "summary_at" $model
+  check_repeater_edge "summary_at" $edge
+  check_repeater_positive "summary_at" slew $slew
+  lassign [summary_values $model $edge $slew] ro b
+  return [dict create ro $ro b $b]
+}
+
+# Linear in slew between grid points. A slew off the grid is an error,
+# never extrapolated or clamped, and the search traps its number.
+proc rcwdrv::summary_values { model edge slew } {
+  variable repeater_off_grid
+  set slews [dict get $model slews]
+  set count [llength $slews]
+  if { !($slew >= [lindex $slews 0] && $slew <= [lindex $slews end]) } {
+    fail $repeater_off_grid "summary_at: input slew [format %.4g [expr {$slew * 1e12}]] ps of cell\
+        [dict get $model cell] (output $edge) is outside its grid of\
+        [format %.4g [expr {[lindex $slews 0] * 1e12}]] to [format %.4g [expr {[lindex $slews end] * 1e12}]] ps."
+  }
+  set lower [expr {min([lsearch -sorted -real -bisect $slews $slew], $count - 2)}]
+  set upper [expr {$lower + 1}]
+  set low [lindex $slews $lower]
+  set weight [expr {($slew - $low) / ([lindex $slews $upper] - $low)}]
+  set ros [dict get $model ro_$edge]
+  set intercepts [dict get $model b_$edge]
+  set ro [lindex $ros $lower]
+  set b [lindex $intercepts $lower]
+  return [list [expr {$ro + $weight * ([lindex $ros $upper] - $ro)}] \
+               [expr {$b + $weight * ([lindex $intercepts $upper] - $b)}]]
+}
+
+################################################################
+# One stage
+################################################################
+
+# The edge of a stage is its output edge, as for Liberty's cell_rise and
+# cell_fall. The stage is h copies driving one segment into the next
+# stage's h copies.
+proc rcwdrv::stage_tau { model edge slew h rw cw } {
+  check_repeater_stage "stage_tau" $model $edge $slew $h $rw $cw
+  lassign [summary_values $model $edge $slew] ro
+  return [stage_time_constant $ro [dict get $model co] $h $rw $cw]
+}
+
+proc rcwdrv::repeater_stage_delay { model edge slew h rw cw } {
+  check_repeater_stage "repeater_stage_delay" $model $edge $slew $h $rw $cw
+  lassign [summary_values $model $edge $slew] ro b
+  return [expr {$b + [stage_delay [expr {$ro / $h}] 0.0 $rw $cw [expr {$h * [dict get $model co]}]]}]
+}
+
+proc rcwdrv::repeater_stage { model edge slew h rw cw } {
+  set cmd "repeater_stage"
+  check_repeater_stage $cmd $model $edge $slew $h $rw $cw
+  check_repeater_kappa $cmd $model
+  lassign [summary_values $model $edge $slew] ro b
+  set co [dict get $model co]
+  set tau [stage_time_constant $ro $co $h $rw $cw]
+  set delay [expr {$b + [stage_delay [expr {$ro / $h}] 0.0 $rw $cw [expr {$h * $co}]]}]
+  return [dict create delay $delay slew [expr {[dict get $model kappa] * $tau}] tau $tau ro $ro b $b]
+}
+
+proc rcwdrv::check_repeater_kappa { cmd model } {
+  if { [dict get $model kappa] eq "" } {
+    fail 1010 "$cmd: cell [dict get $model cell] has no kappa yet, so a stage's output slew is unknown."
+  }
+}
+
+proc rcwdrv::stage_time_constant { ro co h rw cw } {
+  return [expr {($ro / $h) * ($cw + $h * $co) + $rw * ($cw / 2.0 + $h * $co)}]
+}
+
+# input edge and slew to output edge, delay and slew
+proc rcwdrv::stage_step { model input_edge slew h rw cw } {
+  set edge [expr {[dict get $model inverting] ? [opposite_edge $input_edge] : $input_edge}]
+  lassign [summary_values $model $edge $slew] ro b
+  set co [dict get $model co]
+  set delay [expr {$b + [stage_delay [expr {$ro / $h}] 0.0 $rw $cw [expr {$h * $co}]]}]
+  set tau [stage_time_constant $ro $co $h $rw $cw]
+  return [list $edge $delay [expr {[dict get $model kappa] * $tau}]]
+}
+
+################################################################
+# Classic optimum
+################################################################
+
+# Bakoglu and Meindl's constants, kept apart from the project's 0.69
+# and 0.38 because this optimum is reported as theirs.
+proc rcwdrv::classic_repeaters { ro co rint cint } {
+  foreach name {ro co rint cint} {
+    check_repeater_positive "classic_repeaters" $name [set $name]
+  }
+  return [dict create \
+      k   [expr {sqrt(0.4 * $rint * $cint / (0.7 * $ro * $co))}] \
+      h   [expr {sqrt($ro * $cint / ($rint * $co))}] \
+      t50 [expr {2.5 * sqrt($ro * $co * $rint * $cint)}]]
+}
+
+proc rcwdrv::classic_resistance { model } {
+  check_repeater_model "classic_resistance" $model
+  set middle [middle_index [llength [dict get $model slews]]]
+  return [expr {([lindex [dict get $model ro_rise] $middle] + [lindex [dict get $model ro_fall] $middle]) / 2.0}]
+}
+
+################################################################
+# Chain of stages
+################################################################
+
+# The ramp into the extra first stage is given the slew that a long
+# chain settles to, so the measured stages see no start-up transient.
+proc rcwdrv::ramp_slew { model h rw cw edge } {
+  set cmd "ramp_slew"
+  check_repeater_model $cmd $model
+  check_repeater_edge $cmd $edge
+  foreach name {h rw cw} {
+    check_repeater_positive $cmd $name [set $name]
+  }
+  check_repeater_kappa $cmd $model
+  return [settled_slew $model $h $rw $cw $edge]
+}
+
+proc rcwdrv::settled_slew { model h rw cw edge } {
+  variable repeater_settle_stages
+  variable repeater_settle_ratio
+  set slews [dict get $model slews]
+  set slew [lindex $slews [middle_index [llength $slews]]]
+  set previous $slew
+  set input_edge $edge
+  for {set stage 1} {$stage <= $repeater_settle_stages} {incr stage} {
+    lassign [stage_step $model $input_edge $slew $h $rw $cw] input_edge delay slew
+    if { $input_edge ne $edge } {
+      continue
+    }
+    if { abs($slew - $previous) <= $repeater_settle_ratio * $slew } {
+      return $slew
+    }
+    set previous $slew
+  }
+  fail 1013 "ramp_slew: the $edge slew of cell [dict get $model cell] at h [format %.4g $h],\
+      Rw [format %.4g $rw] ohm, Cw [format %.4g [expr {$cw * 1e15}]] fF did not settle in\
+      $repeater_settle_stages stages (last [format %.6g [expr {$slew * 1e12}]] ps,\
+      before [format %.6g [expr {$previous * 1e12}]] ps)."
+}
+
+proc rcwdrv::repeater_chain { model k h rint cint edge } {
+  set cmd "repeater_chain"
+  check_repeater_model $cmd $model
+  check_repeater_count $cmd k $k
+  foreach name {h rint cint} {
+    check_repeater_positive $cmd $name [set $name]
+  }
+  check_repeater_edge $cmd $edge
+  check_repeater_kappa $cmd $model
+  return [chain_values $model $k $h $rint $cint $edge]
+}
+
+# The search asks for the delay alone and skips the stage list.
+proc rcwdrv::chain_values { model k h rint cint edge {collect 1} } {
+  set rw [expr {double($rint) / $k}]
+  set cw [expr {double($cint) / $k}]
+  set ramp_edge [expr {[dict get $model inverting] ? [opposite_edge $edge] : $edge}]
+  set ramp [settled_slew $model $h $rw $cw $ramp_edge]
+
+  # extra stage, then the k measured ones
+  set stages {}
+  set delay 0.0
+  set estimate 0.0
+  set input_edge $ramp_edge
+  set slew $ramp
+  for {set stage 0} {$stage <= $k} {incr stage} {
+    lassign [stage_step $model $input_edge $slew $h $rw $cw] output_edge stage_delay output_slew
+    if { $collect } {
+      lappend stages [dict create input_edge $input_edge input_slew $slew output_edge $output_edge \
+                        delay $stage_delay output_slew $output_slew extra [expr {$stage == 0}]]
+    }
+    set estimate [expr {$estimate + $stage_delay}]
+    if { $stage > 0 } {
+      set delay [expr {$delay + $stage_delay}]
+    }
+    set input_edge $output_edge
+    set slew $output_slew
+  }
+
+  # end stage, for the run window only
+  lassign [stage_step $model $input_edge $slew $h $rw $cw] - end_delay
+  return [dict create edge $edge k $k h $h rw $rw cw $cw ramp $ramp ramp_edge $ramp_edge \
+            delay $delay end_edge $input_edge estimate [expr {$estimate + $end_delay}] stages $stages]
+}
+
+proc rcwdrv::repeater_delay { model k h rint cint } {
+  set cmd "repeater_delay"
+  check_repeater_model $cmd $model
+  check_repeater_count $cmd k $k
+  foreach name {h rint cint} {
+    check_repeater_positive $cmd $name [set $name]
+  }
+  check_repeater_kappa $cmd $model
+  return [both_chains $model $k $h $rint $cint]
+}
+
+proc rcwdrv::both_chains { model k h rint cint {collect 1} } {
+  set rise [chain_values $model $k $h $rint $cint rise $collect]
+  set fall [chain_values $model $k $h $rint $cint fall $collect]
+  return [dict create rise $rise fall $fall \
+            delay [expr {([dict get $rise delay] + [dict get $fall delay]) / 2.0}]]
+}
+
+################################################################
+# Search
+################################################################
+
+# k runs upward until three counts in a row past the best are no
+# better. For each k the size is bracketed on a coarse log grid and
+# refined by golden section, because the delay need not be unimodal in
+# h where small sizes leave the slew grid.
+proc rcwdrv::repeater_search { model rint cint {size ""} } {
+  variable repeater_max_stages
+  variable repeater_worse_stages
+  variable repeater_off_grid
+  set cmd "repeater_search"
+  check_repeater_model $cmd $model
+  foreach name {rint cint} {
+    check_repeater_positive $cmd $name [set $name]
+  }
+  if { $size ne "" } {
+    check_repeater_positive $cmd size $size
+  }
+  check_repeater_kappa $cmd $model
+
+  set skipped 0
+  set curve {}
+  set best ""
+  set stopped 0
+  for {set k 1} {$k <= $repeater_max_stages} {incr k} {
+    set found [best_size $model $k $rint $cint $size skipped]
+    lappend curve [dict create k $k {*}$found]
+    if { [dict get $found delay] ne "" && ($best eq "" || [dict get $found delay] < [dict get $best delay]) } {
+      set best [dict create k $k {*}$found]
+    } elseif { $best ne "" && $k - [dict get $best k] >= $repeater_worse_stages } {
+      set stopped 1
+      break
+    }
+  }
+  if { $best eq "" } {
+    fail 1015 "$cmd: no count from 1 to $repeater_max_stages and no size of cell [dict get $model cell]\
+        keeps every slew on the grid for Rint [format %.4g $rint] ohm, Cint [format %.4g [expr {$cint * 1e15}]] fF\
+        ($skipped candidates off the grid)."
+  }
+  if { !$stopped } {
+    fail 1017 "$cmd: the delay of cell [dict get $model cell] for Rint [format %.4g $rint] ohm,\
+        Cint [format %.4g [expr {$cint * 1e15}]] fF was still falling near $repeater_max_stages stages\
+        (best k [dict get $best k])."
+  }
+
+  # whole copies
+  set k [dict get $best k]
+  set h [dict get $best h]
+  set n [expr {max(1, round($h))}]
+  try {
+    set chains [both_chains $model $k $n $rint $cint]
+  } trap [list RCWDRV $repeater_off_grid] {message} {
+    fail 1016 "$cmd: cell [dict get $model cell] at k $k and h [format %.4g $h] stays on the slew grid,\
+        but not with $n whole copies: $message"
+  }
+  return [dict create k $k h $h n $n delay_real [dict get $best delay] delay [dict get $chains delay] \
+            chains $chains skipped $skipped curve $curve]
+}
+
+# dict h delay, both empty where no size keeps the slews on the grid
+proc rcwdrv::best_size { model k rint cint size skipped_var } {
+  variable repeater_max_size
+  variable repeater_coarse_points
+  variable repeater_golden_steps
+  upvar 1 $skipped_var skipped
+  if { $size ne "" } {
+    set delay [candidate_delay $model $k [expr {double($size)}] $rint $cint skipped]
+    return [dict create h [expr {$delay eq "" ? "" : double($size)}] delay $delay]
+  }
+
+  # coarse log grid
+  set top [expr {log($repeater_max_size)}]
+  set last [expr {$repeater_coarse_points - 1}]
+  set best_index -1
+  set best_delay Inf
+  for {set index 0} {$index <= $last} {incr index} {
+    set delay [candidate_delay $model $k [expr {exp($top * $index / $last)}] $rint $cint skipped]
+    if { $delay ne "" && $delay < $best_delay } {
+      set best_index $index
+      set best_delay $delay
+    }
+  }
+  if { $best_index < 0 } {
+    return [dict create h "" delay ""]
+  }
+  set best_h [expr {exp($top * $best_index / $last)}]
+
+  # golden section on log h between the coarse neighbours
+  set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+  set low [expr {$top * max(0, $best_index - 1) / $last}]
+  set high [expr {$top * min($last, $best_index + 1) / $last}]
+  set left [expr {$high - $ratio * ($high - $low)}]
+  set right [expr {$low + $ratio * ($high - $low)}]
+  set left_delay [search_delay $model $k $left $rint $cint skipped]
+  set right_delay [search_delay $model $k $right $rint $cint skipped]
+  for {set step 0} {$step < $repeater_golden_steps} {incr step} {
+    if { $left_delay < $best_delay } {
+      set best_delay $left_delay
+      set best_h [expr {exp($left)}]
+    }
+    if { $right_delay < $best_delay } {
+      set best_delay $right_delay
+      set best_h [expr {exp($right)}]
+    }
+    if { $left_delay <= $right_delay } {
+      set high $right
+      set right $left
+      set right_delay $left_delay
+      set left [expr {$high - $ratio * ($high - $low)}]
+      set left_delay [search_delay $model $k $left $rint $cint skipped]
+    } else {
+      set low $left
+      set left $right
+      set left_delay $right_delay
+      set right [expr {$low + $ratio * ($high - $low)}]
+      set right_delay [search_delay $model $k $right $rint $cint skipped]
+    }
+  }
+  foreach {x delay} [list $left $left_delay $right $right_delay] {
+    if { $delay < $best_delay } {
+      set best_delay $delay
+      set best_h [expr {exp($x)}]
+    }
+  }
+  return [dict create h $best_h delay $best_delay]
+}
+
+# Inf off the grid, for the golden section's comparisons
+proc rcwdrv::search_delay { model k log_h rint cint skipped_var } {
+  upvar 1 $skipped_var skipped
+  set delay [candidate_delay $model $k [expr {exp($log_h)}] $rint $cint skipped]
+  return [expr {$delay eq "" ? Inf : $delay}]
+}
+
+# mean delay of both chains, empty off the grid
+proc rcwdrv::candidate_delay { model k h rint cint skipped_var } {
+  variable repeater_off_grid
+  upvar 1 $skipped_var skipped
+  try {
+    return [dict get [both_chains $model $k $h $rint $cint 0] delay]
+  } trap [list RCWDRV $repeater_off_grid] {} {
+    incr skipped
+    return ""
+  }
+}
+
+################################################################
+# Neighbours of the chosen chain
+################################################################
+
+proc rcwdrv::repeater_neighbours { k n h sized } {
+  set cmd "repeater_neighbours"
+  check_repeater_count $cmd k $k
+  check_repeater_count $cmd n $n
+  check_repeater_positive $cmd h $h
+  if { $sized ni {0 1} } {
+    fail 1012 "$cmd: sized is '$sized', not 0 or 1."
+  }
+  set candidates [list chosen $k $n]
+  if { $k > 1 } {
+    lappend candidates k-1 [expr {$k - 1}] $n
+  }
+  lappend candidates k+1 [expr {$k + 1}] $n
+  if { $sized } {
+    lappend candidates h/sqrt2 $k [expr {max(1, round($h / sqrt(2.0)))}]
+    lappend candidates h*sqrt2 $k [expr {max(1, round($h * sqrt(2.0)))}]
+  }
+  set out {}
+  set seen {}
+  foreach {name count copies} $candidates {
+    if { "$count,$copies" in $seen } {
+      continue
+    }
+    lappend seen "$count,$copies"
+    lappend out [dict create name $name k $count n $copies]
+  }
+  return $out
+}
+
+################################################################
+# Slew factor
+################################################################
+
+# least squares through the origin of output slew against tau
+proc rcwdrv::fit_kappa { points } {
+  set cmd "fit_kappa"
+  if { [catch { llength $points } count] || $count < 2 } {
+    fail 1018 "$cmd: a fit needs two points or more, not '[string range $points 0 60]'."
+  }
+  foreach point $points {
+    if { [catch { dict size $point }] || ![dict exists $point slew] || ![dict exists $point tau] } {
+      fail 1019 "$cmd: point '$point' is not a dict of slew and tau."
+    }
+    foreach key {slew tau} {
+      set value [dict get $point $key]
+      if { ![finite_number $value] || !($value > 0.0) } {
+        fail 1019 "$cmd: $key '$value' of point '$point' is not a positive finite number."
+      }
+    }
+  }
+
+  set product 0.0
+  set square 0.0
+  foreach point $points {
+    set product [expr {$product + [dict get $point slew] * [dict get $point tau]}]
+    set square [expr {$square + [dict get $point tau] ** 2}]
+  }
+  set kappa [expr {$product / $square}]
+  set worst 0.0
+  foreach point $points {
+    set slew [dict get $point slew]
+    set worst [expr {max($worst, 100.0 * abs($slew - $kappa * [dict get $point tau]) / $slew)}]
+  }
+  return [dict create kappa $kappa worst_pct $worst]
+}

@@ -1,0 +1,536 @@
+################################################################
+# repeaters.test  repeater expression, search and slew factor
+################################################################
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import -force rcwtest::*
+
+set ln2 [expr {log(2.0)}]
+
+################################################################
+# Hand-made entries
+################################################################
+
+# an entry as tcllib json reads one cells.CELL object of drivers.json
+proc rep_entry { sense slews ro_rise ro_fall b_rise b_fall co } {
+  return [dict create sense $sense summary [dict create slews_ps $slews ro_rise_ohm $ro_rise \
+            ro_fall_ohm $ro_fall b_rise_ps $b_rise b_fall_ps $b_fall co_ff $co]]
+}
+
+# the same values at every slew of the grid
+proc rep_constant { sense slews ro_rise ro_fall b_rise b_fall co kappa } {
+  set count [llength $slews]
+  set entry [rep_entry $sense $slews [lrepeat $count $ro_rise] [lrepeat $count $ro_fall] \
+               [lrepeat $count $b_rise] [lrepeat $count $b_fall] $co]
+  return [rcwdrv::repeater_model test_cell $entry $kappa]
+}
+
+proc rep_with { entry key value } {
+  dict set entry summary $key $value
+  return $entry
+}
+
+proc rep_without { entry key } {
+  dict set entry summary [dict remove [dict get $entry summary] $key]
+  return $entry
+}
+
+proc ps { seconds } {
+  return [format %.4f [expr {$seconds * 1e12}]]
+}
+
+# Four slews whose values all differ, so every interval has its own
+# slope at both edges.
+set good [rep_entry negative_unate {10 20 40 80} {1000 1100 1300 1700} {900 950 1050 1250} \
+            {5 7 12 20} {4 6 9 15} 4.5]
+
+################################################################
+# Model
+################################################################
+
+test repeaters-model-si {ps, ohm and fF become SI and the sense sets inverting} -body {
+  set model [rcwdrv::repeater_model inv $good 0.9]
+  set buffer [rcwdrv::repeater_model buf [dict replace $good sense positive_unate]]
+  list [dict get $model cell] [dict get $model inverting] [dict get $buffer inverting] \
+    [lmap value [dict get $model slews] {ps $value}] [dict get $model ro_fall] \
+    [lmap value [dict get $model b_rise] {ps $value}] [near [dict get $model co] 4.5e-15 1e-12] \
+    [dict get $model kappa] [dict get $buffer kappa]
+} -result {inv 1 0 {10.0000 20.0000 40.0000 80.0000} {900.0 950.0 1050.0 1250.0}\
+  {5.0000 7.0000 12.0000 20.0000} ok 0.9 {}}
+
+test repeaters-model-missing {a missing sense, summary or summary field fails} -body {
+  list [failure { rcwdrv::repeater_model inv [dict remove $good sense] } "no sense"] \
+       [failure { rcwdrv::repeater_model inv [dict remove $good summary] } "no summary"] \
+       [failure { rcwdrv::repeater_model inv [rep_without $good ro_fall_ohm] } "no ro_fall_ohm"] \
+       [failure { rcwdrv::repeater_model inv [rep_without $good co_ff] } "no co_ff"] \
+       [failure { rcwdrv::repeater_model inv {not a dict at all} } "not a JSON object"] \
+       [failure { rcwdrv::repeater_model inv [dict create sense negative_unate summary {1 2 3}] } "not a JSON object"]
+} -result {{1001 {no sense}} {1001 {no summary}} {1001 {no ro_fall_ohm}} {1001 {no co_ff}}\
+  {1001 {not a JSON object}} {1001 {not a JSON object}}}
+
+test repeaters-model-not-finite {NaN, Inf, 1e999 and a word fail in a list or in Co} -body {
+  list [failure { rcwdrv::repeater_model inv [rep_with $good ro_rise_ohm {1000 NaN 1300 1700}] } NaN] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good b_fall_ps {4 6 9 Inf}] } Inf] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good slews_ps {10 20 1e999 80}] } 1e999] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good co_ff small] } small] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good b_rise_ps "5 7 \{12"] } "not a list"]
+} -result {{1002 NaN} {1002 Inf} {1002 1e999} {1002 small} {1002 {not a list}}}
+
+test repeaters-model-lengths {a list one longer or one shorter than the slews fails} -body {
+  list [failure { rcwdrv::repeater_model inv [rep_with $good ro_fall_ohm {900 950 1050 1250 1400}] } \
+          "4 slews but 5 values of ro_fall_ohm"] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good b_rise_ps {5 7 12}] } "4 slews but 3 values of b_rise_ps"]
+} -result {{1003 {4 slews but 5 values of ro_fall_ohm}} {1003 {4 slews but 3 values of b_rise_ps}}}
+
+test repeaters-model-one-slew {one slew fails and two pass} -body {
+  set one [rep_entry negative_unate {10} {1000} {900} {5} {4} 4.5]
+  set two [rep_entry negative_unate {10 20} {1000 1100} {900 950} {5 7} {4 6} 4.5]
+  list [failure { rcwdrv::repeater_model inv $one } "1 slews"] \
+       [llength [dict get [rcwdrv::repeater_model inv $two] slews]]
+} -result {{1003 {1 slews}} 2}
+
+test repeaters-model-slews {equal, falling and zero slews fail, slews 1e-6 ps apart pass} -body {
+  list [failure { rcwdrv::repeater_model inv [rep_with $good slews_ps {10 20 20 80}] } "20 ps follows 20 ps"] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good slews_ps {10 40 20 80}] } "20 ps follows 40 ps"] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good slews_ps {0 20 40 80}] } "0 ps follows"] \
+       [llength [dict get [rcwdrv::repeater_model inv [rep_with $good slews_ps {10 20 20.000001 80}]] slews]]
+} -result {{1004 {20 ps follows 20 ps}} {1004 {20 ps follows 40 ps}} {1004 {0 ps follows}} 4}
+
+test repeaters-model-resistance {a zero or negative Ro and a zero Co fail, 1e-6 ohm and 1e-6 fF pass} -body {
+  list [failure { rcwdrv::repeater_model inv [rep_with $good ro_rise_ohm {1000 1100 0 1700}] } "ro_rise_ohm of cell inv holds 0,"] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good ro_fall_ohm {-900 950 1050 1250}] } "ro_fall_ohm of cell inv holds -900"] \
+       [failure { rcwdrv::repeater_model inv [rep_with $good co_ff 0.0] } "co_ff of cell inv is 0.0"] \
+       [dict get [rcwdrv::repeater_model inv [rep_with $good ro_rise_ohm {1000 1100 1e-6 1700}]] cell] \
+       [near [dict get [rcwdrv::repeater_model inv [rep_with $good co_ff 1e-6]] co] 1e-21 1e-9]
+} -result {{1005 {ro_rise_ohm of cell inv holds 0,}} {1005 {ro_fall_ohm of cell inv holds -900}} {1005 {co_ff of cell inv is 0.0}} inv ok}
+
+test repeaters-model-kappa {kappa zero, negative, NaN or a word fails, 1e-9 and empty pass} -body {
+  list [failure { rcwdrv::repeater_model inv $good 0.0 } "'0.0'"] \
+       [failure { rcwdrv::repeater_model inv $good -0.9 } "'-0.9'"] \
+       [failure { rcwdrv::repeater_model inv $good NaN } "'NaN'"] \
+       [failure { rcwdrv::repeater_model inv $good fitted } "'fitted'"] \
+       [dict get [rcwdrv::repeater_model inv $good 1e-9] kappa] \
+       [dict get [rcwdrv::repeater_model inv $good ""] kappa]
+} -result {{1006 '0.0'} {1006 '-0.9'} {1006 'NaN'} {1006 'fitted'} 1e-9 {}}
+
+test repeaters-model-sense {a sense other than the two unate ones fails} -body {
+  list [failure { rcwdrv::repeater_model xor [dict replace $good sense non_unate] } non_unate] \
+       [failure { rcwdrv::repeater_model xor [dict replace $good sense ""] } "sense ''"]
+} -result {{1007 non_unate} {1007 {sense ''}}}
+
+test repeaters-model-arguments {a model without its keys, a bad edge, slew and count fail} -body {
+  set model [rcwdrv::repeater_model inv $good 0.9]
+  list [failure { rcwdrv::summary_at [dict remove $model co] rise 15e-12 } "no co"] \
+       [failure { rcwdrv::summary_at "" rise 15e-12 } "no cell"] \
+       [failure { rcwdrv::summary_at "a \{" rise 15e-12 } "not a repeater model"] \
+       [failure { rcwdrv::summary_at $model up 15e-12 } "'up'"] \
+       [failure { rcwdrv::summary_at $model rise fast } "slew 'fast'"] \
+       [failure { rcwdrv::stage_tau $model rise 15e-12 0 100.0 1e-15 } "h '0'"] \
+       [failure { rcwdrv::repeater_chain $model 0 1.0 100.0 1e-15 rise } "k '0'"] \
+       [failure { rcwdrv::repeater_delay $model 1.5 1.0 100.0 1e-15 } "k '1.5'"] \
+       [failure { rcwdrv::repeater_search $model 100.0 -1e-15 } "cint '-1e-15'"]
+} -result {{1014 {no co}} {1014 {no cell}} {1014 {not a repeater model}} {1008 'up'} {1011 {slew 'fast'}} {1011 {h '0'}}\
+  {1012 {k '0'}} {1012 {k '1.5'}} {1011 {cint '-1e-15'}}}
+
+################################################################
+# Summary at a slew
+################################################################
+
+# 25 ps is a quarter of the way from 20 to 40 ps:
+#   Ro rise 1100 + 0.25 x 200 = 1150, b rise 7 + 0.25 x 5 = 8.25 ps
+#   Ro fall  950 + 0.25 x 100 =  975, b fall 6 + 0.25 x 3 = 6.75 ps
+test repeaters-summary-middle {a slew inside the second interval, both edges} -body {
+  set model [rcwdrv::repeater_model inv $good 0.9]
+  set rise [rcwdrv::summary_at $model rise 25e-12]
+  set fall [rcwdrv::summary_at $model fall 25e-12]
+  list [within [dict get $rise ro] 1150.0 1e-9] [ps [dict get $rise b]] \
+       [within [dict get $fall ro] 975.0 1e-9] [ps [dict get $fall b]]
+} -result {ok 8.2500 ok 6.7500}
+
+# 70 ps is three quarters of the way from 40 to 80 ps:
+#   Ro rise 1300 + 0.75 x 400 = 1600, b rise 12 + 0.75 x 8 = 18 ps
+#   Ro fall 1050 + 0.75 x 200 = 1200, b fall  9 + 0.75 x 6 = 13.5 ps
+test repeaters-summary-last {a slew inside the last interval, both edges} -body {
+  set model [rcwdrv::repeater_model inv $good 0.9]
+  set rise [rcwdrv::summary_at $model rise 70e-12]
+  set fall [rcwdrv::summary_at $model fall 70e-12]
+  list [within [dict get $rise ro] 1600.0 1e-9] [ps [dict get $rise b]] \
+       [within [dict get $fall ro] 1200.0 1e-9] [ps [dict get $fall b]]
+} -result {ok 18.0000 ok 13.5000}
+
+test repeaters-summary-ends {the first and last slews give the end values} -body {
+  set model [rcwdrv::repeater_model inv $good 0.9]
+  list [dict get [rcwdrv::summary_at $model rise 10e-12] ro] [dict get [rcwdrv::summary_at $model fall 80e-12] ro] \
+       [ps [dict get [rcwdrv::summary_at $model fall 10e-12] b]] [ps [dict get [rcwdrv::summary_at $model rise 80e-12] b]]
+} -result {1000.0 1250.0 4.0000 20.0000}
+
+test repeaters-summary-off-grid {a slew just below or above the grid fails with the off-grid number} -body {
+  set model [rcwdrv::repeater_model inv $good 0.9]
+  set low [failure { rcwdrv::summary_at $model rise 9.999e-12 } 9.999 "10 to 80 ps" inv]
+  set high [failure { rcwdrv::summary_at $model fall 80.001e-12 } 80 "10 to 80 ps" "output fall"]
+  catch { rcwdrv::summary_at $model rise 5e-12 } message options
+  list $low $high [dict get $options -errorcode] $rcwdrv::repeater_off_grid
+} -result {{1009 9.999 {10 to 80 ps} inv} {1009 80 {10 to 80 ps} {output fall}} {RCWDRV 1009} 1009}
+
+test repeaters-classic-resistance {the mean Ro at the middle slew, the second of four} -body {
+  rcwdrv::classic_resistance [rcwdrv::repeater_model inv $good 0.9]
+} -result 1025.0
+
+################################################################
+# Classic optimum
+################################################################
+
+# Ro 1000 ohm, Co 10 fF, Rint 1120 ohm, Cint 1 pF: Ro Co 10 ps and
+# Rint Cint 1120 ps.
+#   k   = sqrt(0.4 x 1120 / (0.7 x 10)) = sqrt(64) = 8
+#   h   = sqrt(1000 x 1e-12 / (1120 x 1e-14)) = sqrt(89.2857) = 9.44911
+#   T50 = 2.5 x sqrt(10 x 1120) ps = 2.5 x 105.8301 = 264.575 ps
+test repeaters-classic {Bakoglu and Meindl's count, size and delay by hand} -body {
+  set classic [rcwdrv::classic_repeaters 1000.0 10e-15 1120.0 1e-12]
+  list [within [dict get $classic k] 8.0 1e-9] [near [dict get $classic h] 9.44911 1e-6] \
+       [near [dict get $classic t50] 264.575e-12 1e-6]
+} -result {ok ok ok}
+
+test repeaters-classic-bad {a zero or garbled value fails} -body {
+  list [failure { rcwdrv::classic_repeaters 0.0 10e-15 1120.0 1e-12 } "ro '0.0'"] \
+       [failure { rcwdrv::classic_repeaters 1000.0 10e-15 Inf 1e-12 } "rint 'Inf'"]
+} -result {{1011 {ro '0.0'}} {1011 {rint 'Inf'}}}
+
+################################################################
+# One stage
+################################################################
+
+# Ro rise 2000, Ro fall 1000 ohm, b rise 10, b fall 6 ps, Co 5 fF,
+# kappa 0.8, h 4, Rw 400 ohm, Cw 100 fF, so Cw + h Co = 120 fF.
+#   rise: Ro/h 500, delay 10 + ln2 x 60 + 400 x (38 + ln2 x 20) fF
+#         = 10 + 41.5888 + 20.7452 = 72.3340 ps
+#         tau 60 + 400 x (50 + 20) fF = 88 ps, slew 70.4 ps
+#   fall: Ro/h 250, delay 6 + 20.7944 + 20.7452 = 47.5396 ps
+#         tau 30 + 28 = 58 ps, slew 46.4 ps
+set grid {1 10 100 1000}
+proc stage_model { sense {kappa 0.8} } {
+  return [rep_constant $sense $::grid 2000 1000 10 6 5 $kappa]
+}
+
+test repeaters-stage {delay, tau and slew of one stage at each output edge} -body {
+  set model [stage_model negative_unate]
+  set rise [rcwdrv::repeater_stage $model rise 30e-12 4.0 400.0 100e-15]
+  set fall [rcwdrv::repeater_stage $model fall 30e-12 4.0 400.0 100e-15]
+  list [ps [dict get $rise delay]] [ps [dict get $rise tau]] [ps [dict get $rise slew]] [dict get $rise ro] \
+       [ps [dict get $fall delay]] [ps [dict get $fall tau]] [ps [dict get $fall slew]] [ps [dict get $fall b]] \
+       [ps [rcwdrv::stage_tau $model fall 30e-12 4.0 400.0 100e-15]]
+} -result {72.3340 88.0000 70.4000 2000.0 47.5396 58.0000 46.4000 6.0000 58.0000}
+
+test repeaters-stage-no-kappa {without kappa the delay and tau work and the slew fails} -body {
+  set model [stage_model negative_unate ""]
+  list [ps [rcwdrv::repeater_stage_delay $model rise 30e-12 4.0 400.0 100e-15]] \
+       [ps [rcwdrv::stage_tau $model rise 30e-12 4.0 400.0 100e-15]] \
+       [failure { rcwdrv::repeater_stage $model rise 30e-12 4.0 400.0 100e-15 } "no kappa"] \
+       [failure { rcwdrv::ramp_slew $model 4.0 400.0 100e-15 rise } "no kappa"] \
+       [failure { rcwdrv::repeater_search $model 800.0 200e-15 } "no kappa"]
+} -result {72.3340 88.0000 {1010 {no kappa}} {1010 {no kappa}} {1010 {no kappa}}}
+
+################################################################
+# Chains of two stages
+################################################################
+
+proc stage_rows { chain } {
+  lmap stage [dict get $chain stages] {
+    list [dict get $stage extra] [dict get $stage input_edge] [ps [dict get $stage input_slew]] \
+      [dict get $stage output_edge] [ps [dict get $stage delay]] [ps [dict get $stage output_slew]]
+  }
+}
+
+proc chain_row { chain } {
+  list [dict get $chain ramp_edge] [ps [dict get $chain ramp]] [ps [dict get $chain delay]] \
+    [dict get $chain end_edge] [ps [dict get $chain estimate]] [dict get $chain rw] \
+    [format %.4f [expr {[dict get $chain cw] * 1e15}]]
+}
+
+# Rint 800 ohm, Cint 200 fF in k = 2 segments of 400 ohm and 100 fF.
+# A rising edge at in1 is made by the extra stage from a falling ramp,
+# whose settled slew is the output slew of a falling stage, 46.4 ps.
+#   extra   fall 46.4 -> rise 72.3340 ps, 70.4
+#   stage 1 rise 70.4 -> fall 47.5396 ps, 46.4
+#   stage 2 fall 46.4 -> rise 72.3340 ps, 70.4
+#   delay 119.8736 ps, estimate adds the extra stage and an end stage
+#   (rise input, 47.5396 ps) for 239.7472 ps
+test repeaters-chain-inverting {two inverting stages by hand, slews carried} -body {
+  set model [stage_model negative_unate]
+  set chain [rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 rise]
+  list [chain_row $chain] {*}[stage_rows $chain]
+} -result {{fall 46.4000 119.8736 rise 239.7472 400.0 100.0000}\
+  {1 fall 46.4000 rise 72.3340 70.4000} {0 rise 70.4000 fall 47.5396 46.4000} {0 fall 46.4000 rise 72.3340 70.4000}}
+
+test repeaters-chain-inverting-fall {the falling chain starts from a rising ramp} -body {
+  set model [stage_model negative_unate]
+  set chain [rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 fall]
+  list [chain_row $chain] {*}[stage_rows $chain]
+} -result {{rise 70.4000 119.8736 fall 239.7472 400.0 100.0000}\
+  {1 rise 70.4000 fall 47.5396 46.4000} {0 fall 46.4000 rise 72.3340 70.4000} {0 rise 70.4000 fall 47.5396 46.4000}}
+
+# A buffer keeps the edge, so the rising chain is three rising stages
+# and the falling one three falling stages:
+#   rise delay 2 x 72.3340 = 144.6680 ps, estimate 4 x 72.3340 = 289.3360 ps
+#   fall delay 2 x 47.5396 =  95.0792 ps, estimate 190.1584 ps
+#   mean delay 119.8736 ps
+test repeaters-chain-buffer {two non-inverting stages by hand, both edges and the mean} -body {
+  set model [stage_model positive_unate]
+  set chains [rcwdrv::repeater_delay $model 2 4.0 800.0 200e-15]
+  list [chain_row [dict get $chains rise]] [stage_rows [dict get $chains rise]] \
+       [chain_row [dict get $chains fall]] [ps [dict get $chains delay]]
+} -result {{rise 70.4000 144.6680 rise 289.3360 400.0 100.0000}\
+  {{1 rise 70.4000 rise 72.3340 70.4000} {0 rise 70.4000 rise 72.3340 70.4000} {0 rise 70.4000 rise 72.3340 70.4000}}\
+  {fall 46.4000 95.0792 fall 190.1584 400.0 100.0000} 119.8736}
+
+# With b = b0 + 0.5 x slew, each stage adds half its own input slew:
+#   extra   fall 46.4 -> rise 72.3340 + 23.2 = 95.5340 ps
+#   stage 1 rise 70.4 -> fall 47.5396 + 35.2 = 82.7396 ps
+#   stage 2 fall 46.4 -> rise 95.5340 ps
+test repeaters-chain-slew-intercept {an intercept linear in slew takes each stage's own input slew} -body {
+  set b_rise [lmap slew $grid {expr {10 + 0.5 * $slew}}]
+  set b_fall [lmap slew $grid {expr {6 + 0.5 * $slew}}]
+  set entry [rep_entry negative_unate $grid {2000 2000 2000 2000} {1000 1000 1000 1000} $b_rise $b_fall 5]
+  set model [rcwdrv::repeater_model inv $entry 0.8]
+  set chain [rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 rise]
+  list [ps [dict get $chain delay]] [lmap stage [dict get $chain stages] {ps [dict get $stage delay]}]
+} -result {178.2736 {95.5340 82.7396 95.5340}}
+
+test repeaters-chain-segment {Rw and Cw are the line over k} -body {
+  set chain [rcwdrv::repeater_chain [stage_model negative_unate] 3 4.0 900.0 300e-15 rise]
+  list [dict get $chain rw] [format %.6f [expr {[dict get $chain cw] * 1e15}]] [dict get $chain k] \
+       [llength [dict get $chain stages]]
+} -result {300.0 100.000000 3 4}
+
+################################################################
+# Settled ramp slew
+################################################################
+
+# A buffer at h 1 with Rw 100 ohm, Cw 50 fF, Co 10 fF and kappa 1, where
+# Ro = R0 + 15 ohm/ps x slew, gives
+#   slew_out = 60 fF x Ro + 100 x 35 fF = 0.06 R0 ps + 3.5 ps + 0.9 slew_in
+# so the slew settles to 10 x (0.06 R0 + 3.5) ps from the middle slew of
+# 100 ps, with the step shrinking by 0.9 a stage. The test at stage n is
+# 0.9^(n-1) x 0.1 x |100 - s*| <= 1e-6 s*.
+#   R0 185: s* 146 ps, r = 46/146 = 0.3151, passes at n = 100 (0.930e-6)
+#           and not at n = 99 (1.033e-6)
+#   R0 200: s* 155 ps, r = 55/155 = 0.3548, not at n = 100 (1.047e-6)
+proc settle_model { sense r_rise r_fall per_ps } {
+  set slews {1 100 1e6}
+  set ro_rise [lmap slew $slews {expr {$r_rise + $per_ps * $slew}}]
+  set ro_fall [lmap slew $slews {expr {$r_fall + $per_ps * $slew}}]
+  return [rcwdrv::repeater_model settle [rep_entry $sense $slews $ro_rise $ro_fall {1 1 1} {1 1 1} 10] 1.0]
+}
+
+test repeaters-ramp-settles {a buffer whose slew settles at the hundredth stage} -body {
+  near [rcwdrv::ramp_slew [settle_model positive_unate 185.0 185.0 15.0] 1.0 100.0 50e-15 rise] 146e-12 1e-5
+} -result ok
+
+test repeaters-ramp-unsettled {a buffer that needs a hundred and one stages fails} -body {
+  failure { rcwdrv::ramp_slew [settle_model positive_unate 200.0 200.0 15.0] 1.0 100.0 50e-15 rise } \
+    "did not settle in 100 stages"
+} -result {1013 {did not settle in 100 stages}}
+
+# An inverter with Ro rise 1000 + 5 ohm/ps x slew and Ro fall 500 + 5
+# ohm/ps x slew, same wire: a rising stage gives 63.5 + 0.3 slew_in and
+# a falling one 33.5 + 0.3 slew_in (ps). The rising slew x and falling
+# slew y meet x = 63.5 + 0.3 y and y = 33.5 + 0.3 x:
+#   x = (63.5 + 0.3 x 33.5) / (1 - 0.09) = 80.8242 ps, y = 57.7473 ps
+test repeaters-ramp-inverting {an inverter's rising and falling ramps by hand} -body {
+  set model [settle_model negative_unate 1000.0 500.0 5.0]
+  list [ps [rcwdrv::ramp_slew $model 1.0 100.0 50e-15 rise]] [ps [rcwdrv::ramp_slew $model 1.0 100.0 50e-15 fall]]
+} -result {80.8242 57.7473}
+
+test repeaters-ramp-off-grid {a ramp that leaves the grid fails with the off-grid number} -body {
+  failure { rcwdrv::ramp_slew [settle_model positive_unate 185.0 185.0 15.0] 1.0 100.0 50e-9 rise } "outside its grid"
+} -result {1009 {outside its grid}}
+
+################################################################
+# Count and size search
+################################################################
+
+# With constant data, h fixed at 1 and kappa 1 the line's delay is
+#   D(k) = k A + B / k + ln2 Ro Cint + ln2 Rint Co
+# with A = b + ln2 Ro Co and B = 0.38 Rint Cint. Ro 1000 ohm, Co 10 fF
+# and b 20 ps give A = 26.9315 ps; Cint is 1 pF and Rint sets B / A.
+set wide {1 1e3 1e6}
+proc count_case { ratio } {
+  set a [expr {20e-12 + $::ln2 * 1000.0 * 10e-15}]
+  set rint [expr {$ratio * $a / (0.38 * 1e-12)}]
+  set model [rep_constant negative_unate $::wide 1000 1000 20 20 10 1.0]
+  set found [rcwdrv::repeater_search $model $rint 1e-12 1]
+  set k [dict get $found k]
+  set expected [expr {$k * $a + $ratio * $a / $k + $::ln2 * (1000.0 * 1e-12 + $rint * 10e-15)}]
+  list $k [dict get $found n] [near [dict get $found delay_real] $expected 1e-9] \
+    [near [dict get $found delay] $expected 1e-9] [llength [dict get $found curve]]
+}
+
+# B = 10 A: D(2) 7 A, D(3) 6.333 A, D(4) 6.5 A, so k 3 with k 2 worse
+# than k 4; the search stops at k 6, three counts past the best.
+test repeaters-search-three-of-four {k 3 is least and k 2 is worse than k 4} -body {
+  count_case 10.0
+} -result {3 1 ok ok 6}
+
+# B = 7 A: D(2) 5.5 A, D(3) 5.333 A, D(4) 5.75 A, so k 3 with k 4 worse
+# than k 2.
+test repeaters-search-three-of-two {k 3 is least and k 4 is worse than k 2} -body {
+  count_case 7.0
+} -result {3 1 ok ok 6}
+
+# B = 1.5 A: D(1) 2.5 A and D(2) 2.75 A. B = 2.5 A: D(1) 3.5 A and D(2)
+# 3.25 A, so k 2 once B passes 2 A.
+test repeaters-search-short {a short line takes one stage, one just longer two} -body {
+  list [count_case 1.5] [count_case 2.5]
+} -result {{1 1 ok ok 4} {2 1 ok ok 5}}
+
+# B = 61^2 A puts the least at k 61, decided at k 64. B = 62^2 A puts it
+# at k 62, which the limit of 64 counts cannot decide.
+test repeaters-search-stage-limit {the least at k 61 passes, at k 62 the search fails} -body {
+  list [count_case 3721.0] \
+       [failure { count_case 3844.0 } "still falling" "best k 62"]
+} -result {{61 1 ok ok 64} {1017 {still falling} {best k 62}}}
+
+# With constant data dD/dh = ln2 (Rw Co - Ro Cw / h^2) = 0 gives
+#   h = sqrt(Ro Cint / (Rint Co)) = sqrt(1000 x 2e-12 / (1000 x 1e-14)) = 14.1421
+# between the coarse sizes 13.45 and 16. With b 40 ps, A = 46.9315 ps
+# and B = 760 ps give k 4 (D(3) 394.1, D(4) 377.7, D(5) 386.7 ps plus
+# the size terms). At that size the delay is
+#   4 A + B / 4 + 2 ln2 sqrt(Ro Co Rint Cint) = 377.726 + 196.054 = 573.780 ps
+# and at n = 14 the size terms are ln2 (2000 / 14 + 10 x 14) ps.
+test repeaters-search-size {the size search finds dD/dh = 0 between coarse points} -body {
+  set model [rep_constant negative_unate $wide 1000 1000 40 40 10 1.0]
+  set found [rcwdrv::repeater_search $model 1000.0 2e-12]
+  set a [expr {40e-12 + $ln2 * 1e-11}]
+  set at_n [expr {4 * $a + 190e-12 + $ln2 * (2000.0 / 14 + 140.0) * 1e-12}]
+  list [dict get $found k] [near [dict get $found h] [expr {sqrt(200.0)}] 1e-4] [dict get $found n] \
+       [near [dict get $found delay_real] 573.780e-12 1e-5] [near [dict get $found delay] $at_n 1e-9] \
+       [dict get $found skipped]
+} -result {4 ok 14 ok ok 0}
+
+# Rint 1 ohm and Cint 1.6 pF want h = sqrt(1000 x 1.6e-12 / 1e-14) = 400.
+test repeaters-search-size-limit {a size over 256 stops at 256} -body {
+  set model [rep_constant negative_unate $wide 1000 1000 40 40 10 1.0]
+  set found [rcwdrv::repeater_search $model 1.0 1.6e-12]
+  list [dict get $found k] [near [dict get $found h] 256.0 1e-12] [dict get $found n]
+} -result {1 ok 256}
+
+# Ro 1000 ohm, Co 10 fF, Rint 1000 ohm, Cint 1 pF, b 100 ps, h 1.4:
+# tau at k 1 is 1238 ps, at k 2 499.1 ps (640 ps with one copy), at k 3
+# 308.3 ps. A = 106.93 ps and B = 380 ps make k 2 the least of k 2 and
+# up (D(2) 403.9, D(3) 447.5 ps plus the size terms). At k 2 the size
+# terms add ln2 (1000 / 1.4 + 10 x 1.4) ps = 504.8 ps.
+proc size_case { top } {
+  set model [rep_constant negative_unate [list 1 100 $top] 1000 1000 100 100 10 1.0]
+  return [rcwdrv::repeater_search $model 1000.0 1e-12 1.4]
+}
+
+test repeaters-search-skipped {off-grid counts are skipped and counted} -body {
+  set found [size_case 650]
+  set a [expr {100e-12 + $ln2 * 1e-11}]
+  set expected [expr {2 * $a + 190e-12 + $ln2 * (1000.0 / 1.4 + 14.0) * 1e-12}]
+  set curve [dict get $found curve]
+  list [dict get $found k] [dict get $found h] [dict get $found n] [dict get $found skipped] \
+       [dict get [lindex $curve 0] delay] [near [dict get [lindex $curve 1] delay] $expected 1e-9] \
+       [near [dict get $found delay_real] $expected 1e-9]
+} -result {2 1.4 1 1 {} ok ok}
+
+test repeaters-search-skipped-none {a grid up to 1240 ps keeps k 1 and skips nothing} -body {
+  dict get [size_case 1240] skipped
+} -result 0
+
+test repeaters-search-rounded-off-grid {a size on the grid whose whole copies leave it fails} -body {
+  failure { size_case 550 } "h 1.4" "not with 1 whole copies"
+} -result {1016 {h 1.4} {not with 1 whole copies}}
+
+test repeaters-search-none {no feasible candidate fails} -body {
+  set model [rep_constant negative_unate {1 2} 1000 1000 100 100 10 1.0]
+  list [failure { rcwdrv::repeater_search $model 1000.0 1e-12 } "no count from 1 to 64" "off the grid"] \
+       [failure { rcwdrv::repeater_search $model 1000.0 1e-12 1 } "no count from 1 to 64"]
+} -result {{1015 {no count from 1 to 64} {off the grid}} {1015 {no count from 1 to 64}}}
+
+################################################################
+# Neighbours
+################################################################
+
+proc neighbour_rows { neighbours } {
+  lmap entry $neighbours {list [dict get $entry name] [dict get $entry k] [dict get $entry n]}
+}
+
+test repeaters-neighbours-sized {a sized chain has five neighbours in order} -body {
+  neighbour_rows [rcwdrv::repeater_neighbours 3 10 10.3 1]
+} -result {{chosen 3 10} {k-1 2 10} {k+1 4 10} {h/sqrt2 3 7} {h*sqrt2 3 15}}
+
+test repeaters-neighbours-unsized {an unsized chain at k 1 has no k-1 and no size neighbours} -body {
+  list [neighbour_rows [rcwdrv::repeater_neighbours 1 5 5.2 0]] \
+       [neighbour_rows [rcwdrv::repeater_neighbours 2 5 5.2 0]]
+} -result {{{chosen 1 5} {k+1 2 5}} {{chosen 2 5} {k-1 1 5} {k+1 3 5}}}
+
+test repeaters-neighbours-duplicates {size neighbours equal to the chosen chain are dropped} -body {
+  list [neighbour_rows [rcwdrv::repeater_neighbours 2 1 1.0 1]] \
+       [neighbour_rows [rcwdrv::repeater_neighbours 2 1 1.1 1]] \
+       [neighbour_rows [rcwdrv::repeater_neighbours 1 1 0.6 1]]
+} -result {{{chosen 2 1} {k-1 1 1} {k+1 3 1}} {{chosen 2 1} {k-1 1 1} {k+1 3 1} {h*sqrt2 2 2}}\
+  {{chosen 1 1} {k+1 2 1}}}
+
+test repeaters-neighbours-bad {a zero count, a fractional size count and a bad flag fail} -body {
+  list [failure { rcwdrv::repeater_neighbours 0 5 5.0 1 } "k '0'"] \
+       [failure { rcwdrv::repeater_neighbours 2 2.5 2.5 1 } "n '2.5'"] \
+       [failure { rcwdrv::repeater_neighbours 2 5 5.0 yes } "'yes'"]
+} -result {{1012 {k '0'}} {1012 {n '2.5'}} {1012 'yes'}}
+
+################################################################
+# Slew factor
+################################################################
+
+# tau 10, 20, 40 ps against slews 9, 20, 37 ps:
+#   kappa = (90 + 400 + 1480) / (100 + 400 + 1600) = 1970 / 2100 = 0.938095
+#   residuals 9 - 9.38095, 20 - 18.7619, 37 - 37.5238 ps
+#   = 4.233 %, 6.190 % and 1.416 % of the slew, worst 6.190 %
+proc kappa_points { pairs } {
+  lmap {tau slew} $pairs {dict create tau [expr {$tau * 1e-12}] slew [expr {$slew * 1e-12}]}
+}
+
+test repeaters-kappa-hand {three points by hand} -body {
+  set fit [rcwdrv::fit_kappa [kappa_points {10 9 20 20 40 37}]]
+  list [near [dict get $fit kappa] 0.938095 1e-6] [format %.3f [dict get $fit worst_pct]]
+} -result {ok 6.190}
+
+test repeaters-kappa-order {the worst residual first or last gives the same fit} -body {
+  set first [rcwdrv::fit_kappa [kappa_points {20 20 10 9 40 37}]]
+  set last [rcwdrv::fit_kappa [kappa_points {10 9 40 37 20 20}]]
+  list [format %.6f [dict get $first kappa]] [format %.3f [dict get $first worst_pct]] \
+       [format %.6f [dict get $last kappa]] [format %.3f [dict get $last worst_pct]]
+} -result {0.938095 6.190 0.938095 6.190}
+
+test repeaters-kappa-count {one point fails and two pass} -body {
+  list [failure { rcwdrv::fit_kappa [kappa_points {10 9}] } "two points"] \
+       [failure { rcwdrv::fit_kappa {} } "two points"] \
+       [format %.6f [dict get [rcwdrv::fit_kappa [kappa_points {10 9 20 18}]] kappa]]
+} -result {{1018 {two points}} {1018 {two points}} 0.900000}
+
+test repeaters-kappa-values {a zero, negative, NaN or missing value fails, 1e-18 passes} -body {
+  list [failure { rcwdrv::fit_kappa [kappa_points {10 9 20 0}] } "slew '0.0'"] \
+       [failure { rcwdrv::fit_kappa [kappa_points {-10 9 20 18}] } "tau '-1e-11'"] \
+       [failure { rcwdrv::fit_kappa [list [dict create tau NaN slew 1e-12] [dict create tau 1e-12 slew 1e-12]] } \
+          "tau 'NaN'"] \
+       [failure { rcwdrv::fit_kappa [list [dict create tau 1e-12] [dict create tau 1e-12 slew 1e-12]] } \
+          "not a dict of slew and tau"] \
+       [failure { rcwdrv::fit_kappa {garbled "point \{" list} } "point 'garbled'"] \
+       [failure { rcwdrv::fit_kappa "\{tau 1e-12 slew 1e-12\} \{" } "two points"] \
+       [failure { rcwdrv::fit_kappa {{tau 1e-12 slew} {tau 1e-12 slew 1e-12}} } "not a dict"] \
+       [format %.3f [dict get [rcwdrv::fit_kappa [list [dict create tau 1e-18 slew 1e-18] \
+                                                   [dict create tau 2e-18 slew 2e-18]]] kappa]]
+} -result {{1019 {slew '0.0'}} {1019 {tau '-1e-11'}} {1019 {tau 'NaN'}} {1019 {not a dict of slew and tau}}\
+  {1019 {point 'garbled'}} {1018 {two points}} {1019 {not a dict}} 1.000}
+
+################################################################
+# Limits
+################################################################
+
+test repeaters-variables {unit cells, counts and bounds} -body {
+  list [dict get $rcwdrv::repeater_unit sky130A] [dict get $rcwdrv::repeater_unit ihp-sg13g2] \
+       $rcwdrv::repeater_sections $rcwdrv::repeater_bound_pct $rcwdrv::repeater_neighbour_pct \
+       $rcwdrv::repeater_max_stages $rcwdrv::repeater_max_size $rcwdrv::repeater_kappa_lengths
+} -result {sky130_fd_sc_hd__inv_2 sg13g2_inv_1 20 10.0 5.0 64 256 {350.0 700.0 1300.0 2200.0}}
+
+cleanupTests

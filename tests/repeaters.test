@@ -407,6 +407,27 @@ test repeaters-search-size {the size search finds dD/dh = 0 between coarse point
        [dict get $found skipped]
 } -result {4 ok 14 ok ok 0}
 
+# Cint 2.3409 pF moves the optimum to sqrt(234.09) = 15.3, below the
+# nearest coarse size of 16, so the refinement must look below it too.
+test repeaters-search-size-below {an optimum just below the best coarse size} -body {
+  set model [rep_constant negative_unate $wide 1000 1000 40 40 10 1.0]
+  set found [rcwdrv::repeater_search $model 1000.0 2.3409e-12]
+  list [near [dict get $found h] 15.3 1e-4] [dict get $found n]
+} -result {ok 15}
+
+# Cint 336.4 fF puts the optimum at h = sqrt(33.64) = 5.8. At k 1 the
+# slew is tau = 336.4 / h + 10 + 168.2 + 10 h ps = 294.2 + 116 (cosh u - 1)
+# ps with u = ln(h / 5.8), so a grid ending at 294.57 ps keeps only
+# |u| <= 0.08: the coarse size 5.66 and the whole size 6, but neither 4
+# nor 8. B = 127.8 ps and b 80 ps (A = 86.93 ps) make k 1 the least,
+# 23 ps ahead of k 2, so a grid of nine coarse sizes would miss it.
+test repeaters-search-narrow {a narrow window of sizes on the grid is found} -body {
+  set model [rep_constant negative_unate {1 100 294.57} 1000 1000 80 80 10 1.0]
+  set found [rcwdrv::repeater_search $model 1000.0 336.4e-15]
+  list [dict get $found k] [near [dict get $found h] 5.8 1e-4] [dict get $found n] \
+       [expr {[dict get $found skipped] > 0}]
+} -result {1 ok 6 1}
+
 # Rint 1 ohm and Cint 1.6 pF want h = sqrt(1000 x 1.6e-12 / 1e-14) = 400.
 test repeaters-search-size-limit {a size over 256 stops at 256} -body {
   set model [rep_constant negative_unate $wide 1000 1000 40 40 10 1.0]
@@ -482,25 +503,25 @@ test repeaters-neighbours-bad {a zero count, a fractional size count and a bad f
 # Slew factor
 ################################################################
 
-# tau 10, 20, 40 ps against slews 9, 20, 37 ps:
-#   kappa = (90 + 400 + 1480) / (100 + 400 + 1600) = 1970 / 2100 = 0.938095
-#   residuals 9 - 9.38095, 20 - 18.7619, 37 - 37.5238 ps
-#   = 4.233 %, 6.190 % and 1.416 % of the slew, worst 6.190 %
+# tau 10, 20, 40 ps against slews 9, 22, 37 ps:
+#   kappa = (90 + 440 + 1480) / (100 + 400 + 1600) = 2010 / 2100 = 0.957143
+#   residuals 9 - 9.57143, 22 - 19.14286, 37 - 38.28571 ps
+#   = 6.349 %, 12.987 % and 3.475 % of the slew, worst 12.987 %
 proc kappa_points { pairs } {
   lmap {tau slew} $pairs {dict create tau [expr {$tau * 1e-12}] slew [expr {$slew * 1e-12}]}
 }
 
 test repeaters-kappa-hand {three points by hand} -body {
-  set fit [rcwdrv::fit_kappa [kappa_points {10 9 20 20 40 37}]]
-  list [near [dict get $fit kappa] 0.938095 1e-6] [format %.3f [dict get $fit worst_pct]]
-} -result {ok 6.190}
+  set fit [rcwdrv::fit_kappa [kappa_points {10 9 20 22 40 37}]]
+  list [near [dict get $fit kappa] 0.957143 1e-6] [format %.3f [dict get $fit worst_pct]]
+} -result {ok 12.987}
 
 test repeaters-kappa-order {the worst residual first or last gives the same fit} -body {
-  set first [rcwdrv::fit_kappa [kappa_points {20 20 10 9 40 37}]]
-  set last [rcwdrv::fit_kappa [kappa_points {10 9 40 37 20 20}]]
+  set first [rcwdrv::fit_kappa [kappa_points {20 22 10 9 40 37}]]
+  set last [rcwdrv::fit_kappa [kappa_points {10 9 40 37 20 22}]]
   list [format %.6f [dict get $first kappa]] [format %.3f [dict get $first worst_pct]] \
        [format %.6f [dict get $last kappa]] [format %.3f [dict get $last worst_pct]]
-} -result {0.938095 6.190 0.938095 6.190}
+} -result {0.957143 12.987 0.957143 12.987}
 
 test repeaters-kappa-count {one point fails and two pass} -body {
   list [failure { rcwdrv::fit_kappa [kappa_points {10 9}] } "two points"] \

@@ -421,6 +421,7 @@ proc rcwdrv::repeater_search { model rint cint {size ""} } {
         keeps every slew on the grid for Rint [format %.4g $rint] ohm, Cint [format %.4g [expr {$cint * 1e15}]] fF\
         ($skipped candidates off the grid)."
   }
+  # undecided at the stage limit
   if { !$stopped } {
     fail 1017 "$cmd: the delay of cell [dict get $model cell] for Rint [format %.4g $rint] ohm,\
         Cint [format %.4g [expr {$cint * 1e15}]] fF was still falling near $repeater_max_stages stages\

@@ -7,7 +7,7 @@ namespace eval rcwdrv {
   variable home [file dirname [file normalize [info script]]]
 }
 
-foreach rcwdrv::file {cmdargs kit layers spice magic cells liberty rctree wires drivers summary score} {
+foreach rcwdrv::file {cmdargs kit layers spice magic cells liberty rctree wires drivers summary score chains} {
   source [file join $rcwdrv::home $rcwdrv::file.tcl]
 }
 

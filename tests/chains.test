@@ -114,8 +114,35 @@ test chains-copies-bad {zero, negative or broken counts and prefixes fail} -body
 # Slew measure on an RC line
 ################################################################
 
-# The far end of a distributed line driven by a step rises from 20% to
-# 80% in 0.571 RC, which is 1.14 times its Elmore constant RC/2.
+# Far-end voltage of an open distributed RC line after a unit step, from
+# the series solution of the diffusion equation, at t in units of RC.
+proc line_step_voltage { t } {
+  set sum 0.0
+  for { set term 0 } { $term < 200 } { incr term } {
+    set odd [expr {2 * $term + 1}]
+    set sum [expr {$sum + (($term % 2) ? -1.0 : 1.0) / $odd * exp(-$odd * $odd * acos(-1) ** 2 * $t / 4.0)}]
+  }
+  return [expr {1.0 - 4.0 / acos(-1) * $sum}]
+}
+
+# time in units of RC at which the far end reaches a level
+proc line_step_time { level } {
+  set low 1e-6
+  set high 10.0
+  for { set step 0 } { $step < 100 } { incr step } {
+    set middle [expr {($low + $high) / 2.0}]
+    if { [line_step_voltage $middle] < $level } {
+      set low $middle
+    } else {
+      set high $middle
+    }
+  }
+  return $low
+}
+
+# The series gives 0.565 RC from 20% to 80%, 1.131 Elmore constants
+# (RC/2), which the textbook rounds to 1.14. The ladder and the chain
+# deck's step rule must come within 0.2% of the series.
 test chains-kappa-line {a stepped 100-section line takes 1.14 Elmore constants from 20% to 80%} -body {
   set bench [ideal_bench]
   set tree [rcwdrv::wire_tree in far 1000.0 1e-12 100]
@@ -127,9 +154,11 @@ test chains-kappa-line {a stepped 100-section line takes 1.14 Elmore constants f
       measures [rcwdrv::chain_edge_measures $bench "line" $names in far rise rise 4.9e-9]] "chain_rc_line.sp"]
   set deck [dict create name chain_line text $text measures [dict values $names]]
   set measured [dict get [rcwdrv::run_decks [list $deck] -kit sky130A -stage tests/chains] chain_line]
-  list [near $elmore 0.5e-9 1e-9] [near [expr {[dict get $measured line_end_slew_rise] / $elmore}] 1.14 0.01] \
+  set ratio [expr {[dict get $measured line_end_slew_rise] / $elmore}]
+  set series [expr {([line_step_time 0.8] - [line_step_time 0.2]) / 0.5}]
+  list [near $elmore 0.5e-9 1e-9] [near $ratio 1.14 0.01] [near $ratio $series 0.002] \
        [near [dict get $measured line_final_rise] 1.8 0.001]
-} -result {ok ok ok}
+} -result {ok ok ok ok}
 
 ################################################################
 # Chain circuit
@@ -250,6 +279,24 @@ test chains-deck-levels {thresholds from the Liberty header, slews from the lowe
           ? "$name $from $to" : [continue]}
   }
 } -result {{c3_delay_fall 0.9 0.9} {c3_in_slew_fall 1.44 0.36} {c3_end_slew_fall 0.36 1.44}}
+
+# Every threshold differs, so a level taken from the wrong edge or node
+# shows.
+test chains-deck-levels-distinct {each level is the one of its node and edge} -body {
+  set bench [unit_bench sky130A]
+  dict set bench vdd 1.0
+  foreach {key value} {input_threshold_pct_rise 41 input_threshold_pct_fall 42 output_threshold_pct_rise 43
+                       output_threshold_pct_fall 44 slew_lower_threshold_pct_rise 11 slew_lower_threshold_pct_fall 12
+                       slew_upper_threshold_pct_rise 91 slew_upper_threshold_pct_fall 92} {
+    dict set bench header $key $value
+  }
+  set deck [rcwdrv::chain_deck d $bench title "" "" [list [small_chain]]]
+  lmap line [split [dict get $deck text] "\n"] {
+    expr {[regexp {^meas tran (\S+) trig \S+ val=(\S+) \S+ targ \S+ val=(\S+)} $line -> name from to]
+          ? "$name $from $to" : [continue]}
+  }
+} -result {{c3_delay_fall 0.42 0.43} {c3_in_slew_fall 0.92 0.12} {c3_end_slew_fall 0.11 0.91}\
+  {c3_delay_rise 0.41 0.44} {c3_in_slew_rise 0.11 0.91} {c3_end_slew_rise 0.92 0.12}}
 
 test chains-deck-saves {only the measured nodes are saved} -body {
   set bench [unit_bench sky130A]

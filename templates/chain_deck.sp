@@ -6,7 +6,7 @@
 {header}
 
 * Truncation error is held tight and the step left free, as in the arc
-* deck, because a fixed fine step over the settle windows costs minutes.
+* deck, so that the settle windows cost few steps.
 .option reltol=1e-4 chgtol=1e-16 trtol=0.15
 
 * cell netlist
@@ -17,8 +17,7 @@
 
 {chains}
 
-* Only the measured nodes are kept, so that the waveforms of large
-* chains stay small beside the model library.
+* measured nodes only
 .control
 save {saves}
 tran {step} {stop} 0 {max_step}

@@ -74,3 +74,20 @@ foreach {kit corner cells} $stages {
   write_drivers -kit $kit -corner $corner
   write_layers [file join build $kit $corner layers.json] -kit $kit -corner $corner
 }
+
+################################################################
+# Slew factors of the repeater expression
+################################################################
+
+set tasks {}
+foreach {kit corner cells} $stages {
+  lappend tasks $kit/$corner [list fit_repeaters -kit $kit -corner $corner]
+}
+set hold [rcwdrv::spice::hold_job_limit $jobs]
+set start [clock milliseconds]
+try {
+  concurrently $tasks
+} finally {
+  rcwdrv::spice::release_job_limit $hold
+}
+puts "rcwdrv: every slew factor fitted in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"

@@ -3,9 +3,6 @@
 ################################################################
 
 namespace eval rcwdrv {
-  # pi sections of every wire segment
-  variable repeater_sections 20
-
   # settled end node, share of the supply from its rail
   variable chain_settle_share 0.01
 
@@ -61,7 +58,10 @@ proc rcwdrv::check_chain { cmd chain } {
       fail 1034 "$cmd: chain $name has $key '$value', not a positive number."
     }
   }
-  foreach key {ramp estimate} {
+  foreach key {ramp ramp_second estimate} {
+    if { ![dict exists $chain $key] } {
+      continue
+    }
     set value [dict get $chain $key]
     if { ![finite_number $value] || !($value > 0.0) } {
       fail 1036 "$cmd: chain $name has $key '$value' s, not a positive time."
@@ -76,10 +76,6 @@ proc rcwdrv::check_chain { cmd chain } {
 ################################################################
 # Edges and times
 ################################################################
-
-proc rcwdrv::opposite_edge { edge } {
-  return [expr {$edge eq "rise" ? "fall" : "rise"}]
-}
 
 # edge after a number of stages of the bench's cell
 proc rcwdrv::edge_through { bench edge stages } {
@@ -106,13 +102,18 @@ proc rcwdrv::chain_windows { bench chain } {
   return $windows
 }
 
-# ramp starts and run end of one chain
+# Ramp starts and run end of one chain. The second edge may have a slew
+# of its own (ramp_second), because the expression settles each input
+# edge of the extra stage at its own slew.
 proc rcwdrv::chain_times { bench chain } {
   variable settle_factor
   set settle [expr {$settle_factor * [dict get $chain estimate]}]
   set times [arc_times $bench [dict get $chain ramp] [dict create t_rise 10e-12 settle $settle]]
-  return [dict create ramp [dict get $times ramp] first [dict get $times t_rise] \
-            second [dict get $times t_fall] stop [dict get $times stop] settle $settle]
+  set ramp_second [expr {[dict exists $chain ramp_second]
+                         ? [full_ramp $bench [dict get $chain ramp_second]] : [dict get $times ramp]}]
+  set second [dict get $times t_fall]
+  return [dict create ramp [dict get $times ramp] ramp_second $ramp_second first [dict get $times t_rise] \
+            second $second stop [expr {$second + $ramp_second + $settle}] settle $settle]
 }
 
 ################################################################
@@ -134,8 +135,9 @@ proc rcwdrv::chain_lines { bench chain } {
   set first [dict get $times first]
   set second [dict get $times second]
   set lines [list "* chain $name, $k measured stages of $n copies" \
-                 [format "V%s %s_in0 0 PWL(0 %s %.6e %s %.6e %s %.6e %s %.6e %s)" $name $name \
-                    $from $first $from [expr {$first + $ramp}] $to $second $to [expr {$second + $ramp}] $from]]
+                 [format "V%s %s_in0 0 PWL(0 %s %.6e %s %.6e %s %.6e %s %.6e %s)" $name $name $from $first \
+                    $from [expr {$first + $ramp}] $to $second $to [expr {$second + [dict get $times ramp_second]}] \
+                    $from]]
 
   # extra first stage, measured stages, end stage with its open wire
   for { set stage 0 } { $stage <= $k + 1 } { incr stage } {

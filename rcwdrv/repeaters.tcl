@@ -598,3 +598,285 @@ proc rcwdrv::fit_kappa { points } {
   }
   return [dict create kappa $kappa worst_pct $worst]
 }
+################################################################
+# Slew factor runs
+################################################################
+
+namespace eval rcwdrv {
+  # the middle routing layer of each kit, where kappa is fitted and the
+  # chains of the sign-off bench run
+  variable repeater_layer {sky130A met3 ihp-sg13g2 Metal4}
+}
+
+rcwdrv::define_cmd_args "fit_repeaters" {-corner corner_name [-kit kit_name] [-layer name]}
+
+# Every written driver of the kit and corner drives each kappa length
+# into a copy of itself, behind an extra stage of its own that shapes
+# the input edge. The ramp into that extra stage is the middle slew of
+# the cell's grid, because kappa is not known yet.
+proc rcwdrv::fit_repeaters { args } {
+  variable repeater_layer
+  variable repeater_kappa_lengths
+  variable version
+  package require json::write
+  parse_key_args "fit_repeaters" args keys {-corner -kit -layer}
+  check_argc_eq0 "fit_repeaters" $args
+  lassign [keyed_kit_corner "fit_repeaters" keys] kit_name corner
+  set corner_name [dict get $corner name]
+  set layer [expr {[info exists keys(-layer)] ? $keys(-layer) : [dict get $repeater_layer $kit_name]}]
+  set width [dict get [routing_layer "fit_repeaters" $kit_name $layer] width]
+  set folder [file join $spice::build_dir $kit_name $corner_name]
+  set models [read_drivers_json [file join $folder drivers.json] $kit_name $corner]
+  set cells [dict keys [dict get $models cells]]
+  if { $cells eq {} } {
+    fail 1061 "fit_repeaters: $folder/drivers.json holds no driver model of $kit_name at $corner_name."
+  }
+
+  # one deck a cell, one chain a length
+  set kit [get_kit "fit_repeaters" $kit_name]
+  set plans [dict create]
+  set tasks {}
+  foreach cell $cells {
+    set model [repeater_model $cell [dict get $models cells $cell]]
+    set bench [cell_bench $kit $corner $cell]
+    set slew [lindex [dict get $model slews] [middle_index [llength [dict get $model slews]]]]
+    set chains {}
+    set index 0
+    foreach length $repeater_kappa_lengths {
+      set wire [wire_values "fit_repeaters" $kit_name $layer $width $length [dict get $corner temperature]]
+      set rw [dict get $wire resistance]
+      set cw [dict get $wire capacitance]
+      lappend chains [dict create name l$index n 1 k 1 rw $rw cw $cw ramp $slew ramp_edge rise \
+                        estimate [chain_estimate $model 1 1 $rw $cw $slew] length $length]
+      incr index
+    }
+    dict set plans $cell [dict create model $model chains $chains]
+    set name [string map {- _} "kappa_${kit_name}_${corner_name}_$cell"]
+    lappend tasks $cell [list rcwdrv::simulate_chains $kit_name $bench [dict get $bench model_header] \
+                           [dict get $bench netlist] $chains $name kappa/$kit_name/$corner_name]
+  }
+  progress "kappa of [llength $cells] drivers of $kit_name at $corner_name on $layer"
+  set results [concurrently $tasks]
+
+  # fit and file
+  set entries {}
+  foreach cell $cells {
+    set model [dict get $plans $cell model]
+    set points {}
+    foreach chain [dict get $plans $cell chains] {
+      set rw [dict get $chain rw]
+      set cw [dict get $chain cw]
+      dict for {edge figures} [dict get $results $cell [dict get $chain name]] {
+        set output_edge [expr {[dict get $model inverting] ? [opposite_edge $edge] : $edge}]
+        set input_slew [dict get $figures input_slew]
+        lappend points [dict create length [dict get $chain length] edge $edge slew [dict get $figures end_slew] \
+            tau [stage_tau $model $output_edge $input_slew 1.0 $rw $cw] input_slew $input_slew \
+            delay [dict get $figures delay] \
+            expression [repeater_stage_delay $model $output_edge $input_slew 1.0 $rw $cw]]
+      }
+    }
+    set fit [fit_kappa $points]
+    progress [format "%s at %s: kappa %.4f, worst slew residual %.2f%% over %d runs" $cell $corner_name \
+                [dict get $fit kappa] [dict get $fit worst_pct] [llength $points]]
+    lappend entries $cell [json::write object kappa [dict get $fit kappa] worst_pct [dict get $fit worst_pct] \
+        points [json::write array {*}[lmap point $points {
+          json::write object length_um [dict get $point length] edge [json::write string [dict get $point edge]] \
+            input_slew_ps [expr {[dict get $point input_slew] * 1e12}] tau_ps [expr {[dict get $point tau] * 1e12}] \
+            slew_ps [expr {[dict get $point slew] * 1e12}] delay_ps [expr {[dict get $point delay] * 1e12}] \
+            expression_ps [expr {[dict get $point expression] * 1e12}]
+        }]]]
+  }
+  set path [file join $folder repeaters.json]
+  write_file_atomic $path "[json::write object \
+      generator [json::write string "rcwdrv $version fit_repeaters"] \
+      kit [json::write string $kit_name] corner [json::write string $corner_name] \
+      temperature_c [dict get $corner temperature] vdd_v [dict get $corner voltage] \
+      layer [json::write string $layer] sections $::rcwdrv::repeater_sections \
+      cells [json::write object {*}$entries]]\n"
+  progress "wrote $path"
+  return $path
+}
+
+# Delay from the ramp to the end stage's input, slower edge, every stage
+# at the ramp's slew. It only sets a run's window.
+proc rcwdrv::chain_estimate { model k h rw cw slew } {
+  set worst 0.0
+  foreach edge {rise fall} {
+    set worst [expr {max($worst, ($k + 2) * [repeater_stage_delay $model $edge $slew $h $rw $cw])}]
+  }
+  return $worst
+}
+
+################################################################
+# Kappa file
+################################################################
+
+proc rcwdrv::read_repeaters_json { path kit_name corner_name } {
+  package require json
+  if { ![file readable $path] } {
+    fail 1062 "cannot read $path; fit_repeaters writes it."
+  }
+  if { [catch { json::json2dict [read_text $path "slew factors"] } values] || [catch { dict size $values }] } {
+    fail 1063 "$path is not a JSON object."
+  }
+  foreach key {kit corner layer cells} {
+    if { ![dict exists $values $key] } {
+      fail 1063 "$path has no $key."
+    }
+  }
+  foreach {key wanted} [list kit $kit_name corner $corner_name] {
+    if { [dict get $values $key] ne $wanted } {
+      fail 1063 "$path holds $key [dict get $values $key], not $wanted."
+    }
+  }
+  return $values
+}
+
+proc rcwdrv::cell_kappa { values path cell } {
+  if { ![dict exists $values cells $cell kappa] } {
+    fail 1064 "$path has no kappa of $cell; run fit_repeaters after write_drivers."
+  }
+  set kappa [dict get $values cells $cell kappa]
+  if { ![finite_number $kappa] || !($kappa > 0.0) } {
+    fail 1063 "$path holds kappa '$kappa' for $cell, not a positive number."
+  }
+  return $kappa
+}
+
+################################################################
+# Report
+################################################################
+
+rcwdrv::define_cmd_args "report_repeaters" {-line layer -length um [-corner corner_name] [-kit kit_name] \
+                                              [-cell cell_name]}
+
+proc rcwdrv::report_repeaters { args } {
+  variable kits
+  variable repeater_unit
+  parse_key_args "report_repeaters" args keys {-line -length -corner -kit -cell}
+  check_argc_eq0 "report_repeaters" $args
+  require_keys "report_repeaters" keys {-line -length}
+  set kit_name [dict get [get_kit "report_repeaters" [expr {[info exists keys(-kit)] ? $keys(-kit) : ""}]] name]
+  set length [check_positive_float "report_repeaters" -length $keys(-length)]
+  set width [dict get [routing_layer "report_repeaters" $kit_name $keys(-line)] width]
+  if { [info exists keys(-corner)] } {
+    set corners [list [get_corner "report_repeaters" $kit_name $keys(-corner)]]
+  } else {
+    set corners [dict values [dict get $kits($kit_name) corners]]
+    if { $corners eq {} } {
+      fail 1065 "report_repeaters: kit $kit_name has no corner; define one with define_corner."
+    }
+  }
+  set sized [expr {![info exists keys(-cell)]}]
+  set cell [expr {$sized ? [dict get $repeater_unit $kit_name] : $keys(-cell)}]
+
+  set rows {}
+  foreach corner $corners {
+    set case [dict create kit $kit_name corner $corner cell $cell layer $keys(-line) length $length \
+                width $width sized $sized]
+    set row [repeater_case $case]
+    set chain [chain_of chosen [dict get $row k] [dict get $row n] [dict get $row chains]]
+    set bench [dict get $row bench]
+    set name [string map {- _} "repeaters_${kit_name}_[dict get $corner name]_${cell}_[format %.0f $length]"]
+    set simulated [simulate_chains $kit_name $bench [dict get $bench model_header] [dict get $bench netlist] \
+                     [list $chain] $name repeaters/$kit_name/[dict get $corner name]]
+    set row [repeater_scores $row [dict get $simulated chosen]]
+    print_repeater_row $row
+    lappend rows [dict remove $row bench model chains]
+  }
+  return $rows
+}
+
+# The expressions of one case: the classic optimum and the gated one,
+# with the chosen chain's ramp and window.
+proc rcwdrv::repeater_case { case } {
+  dict with case {}
+  set corner_name [dict get $corner name]
+  set folder [file join $spice::build_dir $kit [dict get $corner name]]
+  set drivers_path [file join $folder drivers.json]
+  set models [read_drivers_json $drivers_path $kit $corner]
+  if { ![dict exists $models cells $cell] } {
+    if { [dict exists $models left_out $cell] } {
+      fail 1066 "report_repeaters: the driver model of $cell at $corner_name is left out\
+                 ([dict get $models left_out $cell])."
+    }
+    fail 1066 "report_repeaters: $drivers_path has no driver model of $cell;\
+               [nearest_names $cell [dict keys [dict get $models cells]]]."
+  }
+  set kappa_path [file join $folder repeaters.json]
+  set kappa [cell_kappa [read_repeaters_json $kappa_path $kit $corner_name] $kappa_path $cell]
+  set model [repeater_model $cell [dict get $models cells $cell] $kappa]
+  set wire [wire_values "report_repeaters" $kit $layer $width $length [dict get $corner temperature]]
+  set rint [dict get $wire resistance]
+  set cint [dict get $wire capacitance]
+
+  set classic [classic_repeaters [classic_resistance $model] [dict get $model co] $rint $cint]
+  set search [repeater_search $model $rint $cint [expr {$sized ? "" : 1}]]
+  set chains [dict get $search chains]
+  return [dict merge $case [dict create model $model kappa $kappa rint $rint cint $cint \
+      bench [cell_bench [get_kit "report_repeaters" $kit] $corner $cell] \
+      classic $classic k [dict get $search k] h [dict get $search h] n [dict get $search n] \
+      delay [dict get $search delay] rise [dict get $chains rise delay] fall [dict get $chains fall delay] \
+      chains $chains]]
+}
+
+# The simulated chain of k stages of n copies, whose ramp gives the first
+# measured stage a rising input first. Each ramp edge takes the slew
+# that the expression settles to for that edge.
+proc rcwdrv::chain_of { name k n chains } {
+  set rise [dict get $chains rise]
+  set fall [dict get $chains fall]
+  return [dict create name $name n $n k $k rw [dict get $rise rw] cw [dict get $rise cw] \
+            ramp [dict get $rise ramp] ramp_second [dict get $fall ramp] ramp_edge [dict get $rise ramp_edge] \
+            estimate [expr {max([dict get $rise estimate], [dict get $fall estimate])}]]
+}
+
+proc rcwdrv::repeater_scores { row simulated } {
+  set mean [expr {([dict get $simulated rise delay] + [dict get $simulated fall delay]) / 2.0}]
+  dict set row simulated_rise [dict get $simulated rise delay]
+  dict set row simulated_fall [dict get $simulated fall delay]
+  dict set row simulated $mean
+  dict set row error_pct [error_pct [dict get $row delay] $mean]
+  dict set row rise_error_pct [error_pct [dict get $row rise] [dict get $simulated rise delay]]
+  dict set row fall_error_pct [error_pct [dict get $row fall] [dict get $simulated fall delay]]
+  dict set row classic_error_pct [error_pct [dict get $row classic t50] $mean]
+  return $row
+}
+
+proc rcwdrv::print_repeater_row { row } {
+  dict with row {}
+  set sizes [expr {$sized ? "sized" : "at h = 1"}]
+  puts [format "repeaters of %s (%s) on %g um of %s at %s: R %.1f ohm, C %.1f fF, kappa %.3f" \
+          $cell $sizes $length $layer [dict get $corner name] $rint [expr {$cint * 1e15}] $kappa]
+  puts [format "%-10s %7s %7s %4s %9s %9s %9s %9s %8s" expression k h n "T50 rise" "T50 fall" T50 simulated error]
+  puts [format "%-10s %7s %7s %4s %9s %9s %9s %9s %8s" "" "" "" "" (ps) (ps) (ps) (ps) (%)]
+  puts [format "%-10s %7.2f %7.2f %4s %9s %9s %9.1f %9.1f %8.1f" classic [dict get $classic k] \
+          [dict get $classic h] - - - [expr {[dict get $classic t50] * 1e12}] [expr {$simulated * 1e12}] \
+          $classic_error_pct]
+  puts [format "%-10s %7d %7.2f %4d %9.1f %9.1f %9.1f %9.1f %8.1f" gated $k $h $n [expr {$rise * 1e12}] \
+          [expr {$fall * 1e12}] [expr {$delay * 1e12}] [expr {$simulated * 1e12}] $error_pct]
+}
+
+################################################################
+# Neighbours
+################################################################
+
+# the neighbour of least mean delay, the first of equals
+proc rcwdrv::best_neighbour { means } {
+  set best ""
+  dict for {name mean} $means {
+    if { $name eq "chosen" } {
+      continue
+    }
+    if { ![finite_number $mean] || !($mean > 0.0) } {
+      fail 1067 "best_neighbour: chain $name has delay '$mean', not a positive number."
+    }
+    if { $best eq "" || $mean < [dict get $means $best] } {
+      set best $name
+    }
+  }
+  if { $best eq "" } {
+    fail 1067 "best_neighbour: no neighbour beside the chosen chain ([join [dict keys $means] {, }])."
+  }
+  return $best
+}

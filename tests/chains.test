@@ -20,10 +20,7 @@ proc unit_bench { kit_name {role cell} } {
     return $unit_benches($kit_name,$role)
   }
   set unit [dict get $::chain_units $kit_name]
-  need_kit $kit_name
-  if { [rcwdrv::layer_names $kit_name routing] eq {} } {
-    rcwdrv::read_layers -kit $kit_name
-  }
+  need_layers $kit_name
   set corner [dict get $unit corner]
   rcwdrv::define_corner $corner -process tt -voltage [dict get $unit voltage] -temperature 25 -kit $kit_name
   set unit_benches($kit_name,$role) [rcwdrv::cell_bench [rcwdrv::get_kit test $kit_name] \
@@ -317,7 +314,7 @@ test chains-deck-stop {the run lasts the slowest chain's two windows} -body {
   }
 } -result {ok ok}
 
-test chains-deck-options {the arc deck's options, title first, header and netlist in place} -body {
+test chains-deck-options {a tight relative tolerance, title first, header and netlist in place} -body {
   set bench [unit_bench sky130A]
   set text [dict get [rcwdrv::chain_deck d $bench "chains of a test" "* header here" "* netlist here" \
                         [list [small_chain]]] text]
@@ -325,7 +322,7 @@ test chains-deck-options {the arc deck's options, title first, header and netlis
   list [lindex $lines 0] [lsearch -inline $lines .option*] \
        [expr {[lsearch -exact $lines "* header here"] < [lsearch -exact $lines "* netlist here"]}] \
        [lsearch -inline $lines Vsupply*]
-} -result {{* chains of a test} {.option reltol=1e-4 chgtol=1e-16 trtol=0.15} 1 {Vsupply vdd 0 1.8}}
+} -result {{* chains of a test} {.option reltol=1e-4} 1 {Vsupply vdd 0 1.8}}
 
 test chains-deck-bad {no chains, a chain twice or a cell that is not unate fails} -body {
   set bench [unit_bench sky130A]

@@ -9,7 +9,7 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require rcwdrv
 
 namespace eval rcwtest {
-  namespace export need_kit failure put_text file_text case near within rc_deck ideal_bench sta_run \
+  namespace export need_kit need_layers with_drivers failure put_text file_text case near within rc_deck ideal_bench sta_run \
     session_measure
   variable tests [file dirname [file normalize [info script]]]
   variable cases [file join $tests cases]
@@ -64,6 +64,14 @@ proc rcwtest::need_kit { name } {
 # Runs the script and gives the rcwdrv error number followed by each
 # expected word found in the message. A missing word is given with the
 # whole message, so a failing test shows what was said.
+# the kit with its routing layers read once
+proc rcwtest::need_layers { name } {
+  need_kit $name
+  if { [rcwdrv::layer_names $name routing] eq {} } {
+    rcwdrv::read_layers -kit $name
+  }
+}
+
 proc rcwtest::failure { script args } {
   if { ![catch { uplevel 1 $script } message options] } {
     return [list "no error" $message]
@@ -167,4 +175,31 @@ proc rcwtest::session_measure { bench name script } {
   uplevel 1 [list set session $name]
   return [uplevel 1 [list rcwdrv::spice::with_session $name [rcwdrv::deck_text $bench $name] \
                        [dict get $bench kit] tests/$name $script]]
+}
+
+# Runs the script with build_dir at a folder of its own and the kit
+# table holding sky130A with the given corners only, then restores both.
+proc rcwtest::with_drivers { corners files script {voltage 1.8} } {
+  rcwtest::need_kit sky130A
+  set saved_kits [array get ::rcwdrv::kits]
+  set saved_build $::rcwdrv::spice::build_dir
+  set build [file join $::rcwtest::scratch summary_build]
+  file delete -force $build
+  try {
+    set kit [dict replace $::rcwdrv::kits(sky130A) corners {}]
+    array unset ::rcwdrv::kits
+    set ::rcwdrv::kits(sky130A) $kit
+    foreach {name temperature} $corners {
+      ::rcwdrv::define_corner $name -process tt -voltage $voltage -temperature $temperature -kit sky130A
+    }
+    set ::rcwdrv::spice::build_dir $build
+    foreach {corner text} $files {
+      rcwtest::put_text [file join $build sky130A $corner drivers.json] $text
+    }
+    return [uplevel 1 $script]
+  } finally {
+    array unset ::rcwdrv::kits
+    array set ::rcwdrv::kits $saved_kits
+    set ::rcwdrv::spice::build_dir $saved_build
+  }
 }

@@ -6,10 +6,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 namespace import -force rcwtest::*
 
 proc layer_kit { kit_name } {
-  need_kit $kit_name
-  if { [rcwdrv::layer_names $kit_name routing] eq {} } {
-    rcwdrv::read_layers -kit $kit_name
-  }
+  need_layers $kit_name
 }
 
 proc layer_field { kit_name layer field } {

@@ -555,3 +555,105 @@ test repeaters-variables {unit cells, counts and bounds} -body {
 } -result {sky130_fd_sc_hd__inv_2 sg13g2_inv_1 20 10.0 5.0 64 256 {350.0 700.0 1300.0 2200.0}}
 
 cleanupTests
+
+################################################################
+# Best neighbour
+################################################################
+
+test repeaters-best-neighbour-order {the fastest neighbour wins in either order, never the chosen chain} -body {
+  list [rcwdrv::best_neighbour [dict create chosen 1e-10 k-1 3e-10 k+1 2e-10]] \
+       [rcwdrv::best_neighbour [dict create chosen 1e-10 k+1 2e-10 k-1 3e-10]] \
+       [rcwdrv::best_neighbour [dict create k+1 2.0001e-10 chosen 1e-10 k-1 2e-10]]
+} -result {k+1 k+1 k-1}
+
+test repeaters-best-neighbour-bad {no neighbour or a garbled delay fails} -body {
+  list [failure { rcwdrv::best_neighbour [dict create chosen 1e-10] } "no neighbour"] \
+       [failure { rcwdrv::best_neighbour [dict create chosen 1e-10 k+1 0.0] } k+1] \
+       [failure { rcwdrv::best_neighbour [dict create chosen 1e-10 k+1 slow] } slow]
+} -result {{1067 {no neighbour}} {1067 k+1} {1067 slow}}
+
+################################################################
+# Chain of an expression
+################################################################
+
+# Each ramp edge keeps the slew that its own input edge settled to, so
+# the edges must not trade places.
+test repeaters-chain-of {the chain takes the rise chain's ramp first and the fall chain's second} -body {
+  set chains [dict create \
+      rise [dict create rw 10.0 cw 1e-15 ramp 2e-11 ramp_edge fall estimate 1e-10] \
+      fall [dict create rw 10.0 cw 1e-15 ramp 3e-11 ramp_edge rise estimate 2e-10]]
+  set chain [rcwdrv::chain_of c0 3 4 $chains]
+  list [dict get $chain ramp] [dict get $chain ramp_second] [dict get $chain ramp_edge] \
+       [dict get $chain estimate] [dict get $chain k] [dict get $chain n]
+} -result {2e-11 3e-11 fall 2e-10 3 4}
+
+################################################################
+# Slew factor file
+################################################################
+
+proc rep_kappa_file { text } {
+  return [put_text [file join $rcwtest::scratch repeaters_kappa repeaters.json] $text]
+}
+
+test repeaters-kappa-file {a good file gives each cell's kappa} -body {
+  set path [rep_kappa_file {{"kit": "sky130A", "corner": "tt_025C_1v80", "layer": "met3",
+    "cells": {"case_inv": {"kappa": 0.93}}}}]
+  set values [rcwdrv::read_repeaters_json $path sky130A tt_025C_1v80]
+  rcwdrv::cell_kappa $values $path case_inv
+} -result 0.93
+
+test repeaters-kappa-file-bad {a missing, garbled or foreign file, or a bad kappa, fails} -body {
+  set good {"kit": "sky130A", "corner": "tt_025C_1v80", "layer": "met3"}
+  list [failure { rcwdrv::read_repeaters_json [file join $rcwtest::scratch none.json] sky130A tt_025C_1v80 } \
+          none.json fit_repeaters] \
+       [failure { rcwdrv::read_repeaters_json [rep_kappa_file "\{$good, \"cells\": "] sky130A tt_025C_1v80 } \
+          "not a JSON object"] \
+       [failure { rcwdrv::read_repeaters_json [rep_kappa_file "\{$good\}"] sky130A tt_025C_1v80 } "no cells"] \
+       [failure { rcwdrv::read_repeaters_json [rep_kappa_file "\{$good, \"cells\": \{\}\}"] sky130A tt_125C_1v80 } \
+          "corner tt_025C_1v80, not tt_125C_1v80"] \
+       [failure { rcwdrv::cell_kappa [dict create cells {}] x.json case_inv } "no kappa of case_inv"] \
+       [failure { rcwdrv::cell_kappa [dict create cells {case_inv {kappa 0}}] x.json case_inv } "kappa '0'"] \
+       [failure { rcwdrv::cell_kappa [dict create cells {case_inv {kappa fast}}] x.json case_inv } "kappa 'fast'"]
+} -result {{1062 none.json fit_repeaters} {1063 {not a JSON object}} {1063 {no cells}} {1063 {corner tt_025C_1v80, not tt_125C_1v80}} {1064 {no kappa of case_inv}} {1063 {kappa '0'}} {1063 {kappa 'fast'}}}
+
+################################################################
+# Commands, bad input
+################################################################
+
+set small [file_text [case drivers_small.json]]
+
+proc rep_report { args } {
+  need_layers sky130A
+  with_drivers {tt_025C_1v80 25} [list tt_025C_1v80 $::small] [list report_repeaters -kit sky130A {*}$args]
+}
+
+test repeaters-report-bad-input {a bad layer, length, kit or cell fails before any run} -body {
+  need_layers sky130A
+  list [failure { rep_report -line met9 -length 1000 } met9] \
+       [failure { rep_report -line met3 -length 0 } -length] \
+       [failure { rep_report -line met3 -length -5 } -length] \
+       [failure { report_repeaters -kit nokit -line met3 -length 1000 } nokit] \
+       [failure { rep_report -line met3 -length 1000 -corner tt_025C_1v80 } sky130_fd_sc_hd__inv_2 "none close"] \
+       [failure { rep_report -line met3 -length 1000 -cell case_weak } "left out" "1.20 of the bound"] \
+       [failure { rep_report -line met3 -length 1000 -cell case_inv } repeaters.json fit_repeaters] \
+       [failure { report_repeaters -kit sky130A -length 1000 } -line]
+} -match glob -result {{6* met9} {107 -length} {107 -length} {2* nokit} {1066 sky130_fd_sc_hd__inv_2 {none close}} {1066 {left out} {1.20 of the bound}} {1062 repeaters.json fit_repeaters} {1* -line}}
+
+test repeaters-report-no-kappa {a kappa file without the cell fails with its name} -body {
+  need_layers sky130A
+  with_drivers {tt_025C_1v80 25} [list tt_025C_1v80 $::small] {
+    put_text [file join $rcwdrv::spice::build_dir sky130A tt_025C_1v80 repeaters.json] \
+      {{"kit": "sky130A", "corner": "tt_025C_1v80", "layer": "met3", "cells": {"case_buffer": {"kappa": 0.9}}}}
+    failure { report_repeaters -kit sky130A -line met3 -length 1000 -cell case_inv } "no kappa of case_inv"
+  }
+} -result {1064 {no kappa of case_inv}}
+
+test repeaters-fit-no-drivers {fit_repeaters without a drivers.json or with no written driver fails} -body {
+  need_layers sky130A
+  list [with_drivers {tt_025C_1v80 25} {} { failure { fit_repeaters -kit sky130A -corner tt_025C_1v80 } drivers.json }] \
+       [with_drivers {tt_025C_1v80 25} [list tt_025C_1v80 {{"kit": "sky130A", "corner": "tt_025C_1v80",
+          "temperature_c": 25, "vdd_v": 1.8, "left_out": {"case_weak": "worst 1.20 of the bound (x)"}, "cells": {}}}] {
+         failure { fit_repeaters -kit sky130A -corner tt_025C_1v80 } "no driver model"
+       }] \
+       [with_drivers {tt_025C_1v80 25} {} { failure { fit_repeaters -kit sky130A -corner tt_025C_1v80 -layer met9 } met9 }]
+} -match glob -result {{954 drivers.json} {1061 {no driver model}} {6* met9}}

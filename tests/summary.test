@@ -323,33 +323,6 @@ test summary-result-names-cell {errors name the cell, kit and corner} -body {
 # report_drivers
 ################################################################
 
-# Runs the script with build_dir at a folder of its own and the kit
-# table holding sky130A with the given corners only, then restores both.
-proc with_drivers { corners files script {voltage 1.8} } {
-  need_kit sky130A
-  set saved_kits [array get rcwdrv::kits]
-  set saved_build $rcwdrv::spice::build_dir
-  set build [file join $rcwtest::scratch summary_build]
-  file delete -force $build
-  try {
-    set kit [dict replace $rcwdrv::kits(sky130A) corners {}]
-    array unset rcwdrv::kits
-    set rcwdrv::kits(sky130A) $kit
-    foreach {name temperature} $corners {
-      rcwdrv::define_corner $name -process tt -voltage $voltage -temperature $temperature -kit sky130A
-    }
-    set rcwdrv::spice::build_dir $build
-    foreach {corner text} $files {
-      put_text [file join $build sky130A $corner drivers.json] $text
-    }
-    return [uplevel 1 $script]
-  } finally {
-    array unset rcwdrv::kits
-    array set rcwdrv::kits $saved_kits
-    set rcwdrv::spice::build_dir $saved_build
-  }
-}
-
 set small [file_text [case drivers_small.json]]
 set small_output {drivers of sky130A at tt_025C_1v80, 25 C, vdd 1.8 V (slews and b in ps)
              Ro rise  Ro fall guess rise  ratio guess fall  ratio     Co     Cp    slew    slew    slew  b rise  b rise  b rise  b fall  b fall  b fall

@@ -25,9 +25,17 @@ LEF on sky130A, and the typical ITF with Magic's typical extraction rules on
 ihp-sg13g2. The main job writes a `layers.json` for every kit and corner,
 with the resistance scaled by the kit's metal resistor models. `make wires`
 checks the layer model against Magic's extraction of a 1000 um wire on
-every layer and against ngspice. Repeaters, net reduction, SPEF, timed
-paths and the reliability figures are not built yet. Each of these parts
-stands as a row of `signoff/pending`, the list of open items.
+every layer and against ngspice.
+
+For repeated lines, `report_repeaters` gives Bakoglu and Meindl's classic
+repeater count, size and delay beside a gated expression built from the
+driver models' linear summary, and simulates the chosen chain at transistor
+level. A repeater bench under `signoff run` checks the expression against
+simulated chains of the unit inverter and of every cell on both kits. Net
+reduction, SPEF, timed paths and the reliability figures are not built yet.
+Each of these parts stands as a row of `signoff/pending`, the list of open
+items, where every repeater case that misses its bound is also listed with
+its measured error.
 
 ## Set-up
 
@@ -38,8 +46,9 @@ The main job and the full test run are:
 
 `make` characterises the drivers and writes the Liberty files under
 `build/KIT/CORNER/lib/`, the driver models in `build/KIT/CORNER/drivers.sp`
-and `drivers.json` (their tables under `build/KIT/CORNER/drivers/`), and the
-layer values in `build/KIT/CORNER/layers.json`.
+and `drivers.json` (their tables under `build/KIT/CORNER/drivers/`), the
+layer values in `build/KIT/CORNER/layers.json`, and the slew factors of the
+repeater expression in `build/KIT/CORNER/repeaters.json`.
 `make test` runs the unit tests, the session of the Use section below
 (`make readme`), the wire checks (`make wires`), the main job, `signoff run`
 on both sign-off configurations in `signoff/` and the Yosys mapping test on
@@ -134,6 +143,25 @@ Elmore delay of every node in seconds:
     rcwdrv::rc_tree_add_segment tree drv far [dict get $wire resistance] [dict get $wire capacitance] 10
     rcwdrv::rc_tree_add_capacitance tree far 10e-15
     puts [format "far end %.2f ps" [expr {[dict get [rcwdrv::elmore $tree] far] * 1e12}]]
+
+Repeaters need the driver models and the layers of the kit. `fit_repeaters`
+runs each written driver of a corner behind four wire lengths into a copy
+of itself and fits the factor `kappa` between a stage's output slew and its
+Elmore constant. `report_repeaters` then prints, for a line of a given layer
+and length, the classic optimum and the gated one for the unit inverter
+(sky130_fd_sc_hd__inv_2, sg13g2_inv_1), or for `-cell CELL` at one copy a
+stage, with the simulated delay of the chosen chain and the errors of both
+expressions:
+
+    fit_repeaters -kit sky130A -corner tt_025C_1v80
+    report_repeaters -kit sky130A -corner tt_025C_1v80 -line met3 -length 3000
+
+The chain is simulated as the expression assumes it: `n = round(h)` parallel
+copies a stage (never an instance multiplier, which the sky130 transistors
+ignore), a 20-section ladder a segment, an extra stage of the same size
+before the first measured stage and another at the end of the line. The
+delay runs from the first measured stage's input to the end stage's input,
+for both input edges.
 
 `rcwdrv::help` lists every command with its usage. The rcwdrv Datasheet and
 the Design Review notes are in `doc/`, and run reports are under `runs/`.

@@ -2,8 +2,13 @@
 # bench_common.tcl  shared parts of the sign-off benches
 ################################################################
 
-# Each bench sets bench_name to its script's name before sourcing this
-# file, so that its errors name it.
+# Each bench sets root and bench_name (its script's name, which its
+# errors give) before sourcing this file.
+
+lappend auto_path $root
+package require rcwdrv
+package require json
+package require json::write
 
 ################################################################
 # Inputs and runs

@@ -3,10 +3,6 @@
 ################################################################
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path $root
-package require rcwdrv
-package require json
-package require json::write
 cd $root
 set bench_name repeaters.tcl
 source [file join $root flows bench_common.tcl]

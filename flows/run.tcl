@@ -27,6 +27,18 @@ set stages {
   ihp-sg13g2 typ_1p20V_125C {sg13g2_buf_8 sg13g2_inv_1}
 }
 
+# Runs the tasks in one pool held at the job count, and prints the time.
+proc pooled { tasks done } {
+  set hold [rcwdrv::spice::hold_job_limit $::jobs]
+  set start [clock milliseconds]
+  try {
+    concurrently $tasks
+  } finally {
+    rcwdrv::spice::release_job_limit $hold
+  }
+  puts "rcwdrv: $done in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+}
+
 ################################################################
 # Characterisation
 ################################################################
@@ -54,14 +66,7 @@ foreach first {1 0} {
     }
   }
 }
-set hold [rcwdrv::spice::hold_job_limit $jobs]
-set start [clock milliseconds]
-try {
-  concurrently $tasks
-} finally {
-  rcwdrv::spice::release_job_limit $hold
-}
-puts "rcwdrv: every driver extracted in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+pooled $tasks "every driver extracted"
 
 ################################################################
 # Liberty, driver models and results
@@ -83,11 +88,4 @@ set tasks {}
 foreach {kit corner cells} $stages {
   lappend tasks $kit/$corner [list fit_repeaters -kit $kit -corner $corner]
 }
-set hold [rcwdrv::spice::hold_job_limit $jobs]
-set start [clock milliseconds]
-try {
-  concurrently $tasks
-} finally {
-  rcwdrv::spice::release_job_limit $hold
-}
-puts "rcwdrv: every slew factor fitted in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+pooled $tasks "every slew factor fitted"

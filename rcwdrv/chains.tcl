@@ -310,7 +310,7 @@ proc rcwdrv::simulate_chains { kit_name bench header netlist chains deck_name st
     set title "repeater chain $name of [dict get $bench cell], [dict get $chain k] stages of [dict get $chain n]"
     lappend decks [chain_deck ${deck_name}_$name $bench $title $header $netlist [list $chain]]
   }
-  progress "$deck_name: [llength $chains] chains of [dict get $bench cell]"
+  progress "$deck_name: [llength $chains] [expr {[llength $chains] == 1 ? "chain" : "chains"}] of [dict get $bench cell]"
   set measured [run_decks $decks -kit $kit_name -stage $stage]
 
   set figures [dict create]

@@ -318,15 +318,18 @@ proc rcwdrv::settled_slew { model h rw cw edge } {
 }
 
 proc rcwdrv::repeater_chain { model k h rint cint edge } {
-  set cmd "repeater_chain"
+  check_chain_arguments "repeater_chain" $model $k $h $rint $cint
+  check_repeater_edge "repeater_chain" $edge
+  return [chain_values $model $k $h $rint $cint $edge]
+}
+
+proc rcwdrv::check_chain_arguments { cmd model k h rint cint } {
   check_repeater_model $cmd $model
   check_repeater_count $cmd k $k
   foreach name {h rint cint} {
     check_repeater_positive $cmd $name [set $name]
   }
-  check_repeater_edge $cmd $edge
   check_repeater_kappa $cmd $model
-  return [chain_values $model $k $h $rint $cint $edge]
 }
 
 # The search asks for the delay alone and skips the stage list.
@@ -363,13 +366,7 @@ proc rcwdrv::chain_values { model k h rint cint edge {collect 1} } {
 }
 
 proc rcwdrv::repeater_delay { model k h rint cint } {
-  set cmd "repeater_delay"
-  check_repeater_model $cmd $model
-  check_repeater_count $cmd k $k
-  foreach name {h rint cint} {
-    check_repeater_positive $cmd $name [set $name]
-  }
-  check_repeater_kappa $cmd $model
+  check_chain_arguments "repeater_delay" $model $k $h $rint $cint
   return [both_chains $model $k $h $rint $cint]
 }
 
@@ -855,6 +852,8 @@ proc rcwdrv::print_repeater_row { row } {
           $classic_error_pct]
   puts [format "%-10s %7d %7.2f %4d %9.1f %9.1f %9.1f %9.1f %8.1f" gated $k $h $n [expr {$rise * 1e12}] \
           [expr {$fall * 1e12}] [expr {$delay * 1e12}] [expr {$simulated * 1e12}] $error_pct]
+  puts [format "%-10s %7d %7s %4d %9.1f %9.1f %9.1f" simulated $k - $n [expr {$simulated_rise * 1e12}] \
+          [expr {$simulated_fall * 1e12}] [expr {$simulated * 1e12}]]
 }
 
 ################################################################

@@ -228,7 +228,9 @@ proc mapping::run_yosys { folder script log } {
   variable yosys
   set temporary [file join $folder tmp]
   file mkdir $temporary
-  if { [catch { exec env TMPDIR=$temporary $yosys -s $script >& $log } message options] } {
+  # yosys-abc waits for ever on its pipe to yosys when TERM is unset or
+  # dumb, as in a bare CI environment, so yosys runs with a plain type.
+  if { [catch { exec env TMPDIR=$temporary TERM=vt100 $yosys -s $script >& $log } message options] } {
     set code [dict get $options -errorcode]
     if { [lindex $code 0] eq "CHILDSTATUS" } {
       return [lindex $code 2]

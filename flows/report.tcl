@@ -15,7 +15,7 @@ set stages {
 
 # Each part has its own file, flows/report_PART.tcl, which reads its
 # inputs and queues its files. They are read in this order.
-set parts {library wires drivers}
+set parts {library wires drivers repeaters}
 
 set flows [file dirname [file normalize [info script]]]
 source [file join $flows report_common.tcl]

@@ -374,7 +374,7 @@ proc case_lines { corner bench } {
       lappend rows [list $name $k [format %.2f $h] $n [format %.2f [dict get $classic k]] \
           [format %.2f [dict get $classic h]] [format %.1f [dict get $classic t50_ps]] [format %.1f $expression_ps] \
           [format %.1f $simulated_ps] [signed $error_pct 2] [signed $classic_error_pct 1] \
-          [format %.3f $worst_share] [format %.3f $ratio] $best [expr {$pending ? "pending" : "gated"}]]
+          [format %.3f $worst_share] [format %.4f $ratio] $best [expr {$pending ? "pending" : "gated"}]]
     }
   }
   set lines [list "### Cases" ""]
@@ -491,7 +491,7 @@ foreach {kit corner config reference} $stages {
   dict for {name case} [dict get $repeater_benches $kit/$corner cases] {
     dict set case corner $corner
     if { [dict get $case pending] } {
-      lappend pending_words [format "%s at %s (worst share %.3f, ratio %.3f)" $name $corner \
+      lappend pending_words [format "%s at %s (worst share %.3f, ratio %.4f)" $name $corner \
                                  [dict get $case worst_share] [dict get $case ratio]]
     } else {
       lappend gated $case
@@ -511,7 +511,7 @@ if { $gated eq {} } {
   set worst [greatest $gated worst_share]
   set slowest [greatest $gated ratio]
   lappend lines {*}[paragraph [format "The worst share of the gated cases is %.3f (%s at %s), and the greatest\
-      ratio is %.3f (%s at %s)." [dict get $worst worst_share] [dict get $worst name] [dict get $worst corner] \
+      ratio is %.4f (%s at %s)." [dict get $worst worst_share] [dict get $worst name] [dict get $worst corner] \
       [dict get $slowest ratio] [dict get $slowest name] [dict get $slowest corner]]]
   set misses {}
   foreach case $gated {
@@ -521,7 +521,7 @@ if { $gated eq {} } {
         lappend words [format "a worst share of %.3f, over 1" $worst_share]
       }
       if { $ratio > $ratio_limit } {
-        lappend words [format "a ratio of %.3f to its %s neighbour, over %.2f" $ratio $best $ratio_limit]
+        lappend words [format "a ratio of %.4f to its %s neighbour, over %.2f" $ratio $best $ratio_limit]
       }
       if { $words ne {} } {
         lappend misses {*}[paragraph "$name at $corner missed with [join $words { and }]."]

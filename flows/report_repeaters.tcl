@@ -3,8 +3,8 @@
 ################################################################
 
 # bench limits and budget of the specification
-set repeater_bound_pct     10.0
-set repeater_neighbour_pct 5.0
+set repeater_bound_pct     $rcwdrv::repeater_bound_pct
+set repeater_neighbour_pct $rcwdrv::repeater_neighbour_pct
 set repeater_budget_s      600.0
 
 # cases of the bench, lengths in um

@@ -22,10 +22,17 @@ namespace eval rcwdrv {
   variable repeater_settle_stages  100
   variable repeater_settle_ratio   1e-6
 
-  # error number of a slew outside the grid, trapped by the search
-  variable repeater_off_grid       1009
+  # effective capacitance, a count of iterations
+  variable repeater_ceff_iterations 20
+  variable repeater_ceff_ratio      1e-4
+  variable repeater_transition_span 0.6
 
-  variable repeater_model_keys {cell inverting slews ro_rise ro_fall b_rise b_fall co kappa}
+  # error numbers of a slew or load outside the grid, trapped by the search
+  variable repeater_off_grid       1009
+  variable repeater_table_off_grid 1025
+
+  variable repeater_model_keys {cell inverting slews ro_rise ro_fall b_rise b_fall co kappa tables}
+  variable repeater_table_names {cell_rise cell_fall rise_transition fall_transition}
   variable repeater_senses     [dict create negative_unate 1 positive_unate 0]
 }
 
@@ -33,9 +40,10 @@ namespace eval rcwdrv {
 # Model from drivers.json
 ################################################################
 
-# The entry is one cells.CELL object of drivers.json as tcllib json
-# reads it. Every value is converted to SI.
-proc rcwdrv::repeater_model { cell entry {kappa ""} } {
+# The entry is one cells.CELL object of drivers.json and the tables one
+# cells.CELL object of cells.json, both as tcllib json reads them. Every
+# value is converted to SI.
+proc rcwdrv::repeater_model { cell entry {kappa ""} {tables ""} } {
   variable repeater_senses
   set cmd "repeater_model"
   if { [catch { dict size $entry }] } {
@@ -112,6 +120,9 @@ proc rcwdrv::repeater_model { cell entry {kappa ""} } {
   }
 
   set scaled [lmap slew [dict get $lists slews_ps] {expr {$slew * 1e-12}}]
+  if { $tables ne "" } {
+    set tables [repeater_tables $cell $tables]
+  }
   return [dict create \
       cell      $cell \
       inverting [dict get $repeater_senses $sense] \
@@ -121,7 +132,208 @@ proc rcwdrv::repeater_model { cell entry {kappa ""} } {
       b_rise    [lmap value [dict get $lists b_rise_ps] {expr {$value * 1e-12}}] \
       b_fall    [lmap value [dict get $lists b_fall_ps] {expr {$value * 1e-12}}] \
       co        [expr {$co * 1e-15}] \
-      kappa     [expr {$kappa eq "" ? "" : double($kappa)}]]
+      kappa     [expr {$kappa eq "" ? "" : double($kappa)}] \
+      tables    $tables]
+}
+
+################################################################
+# Characterised tables
+################################################################
+
+# Rows over the slews, columns over the loads. A cell delay may be
+# negative, as at a slow input edge into a light load, so only the
+# transitions must be positive.
+proc rcwdrv::repeater_tables { cell values } {
+  variable repeater_table_names
+  set cmd "repeater_model"
+  if { [catch { dict size $values }] } {
+    fail 1020 "$cmd: the tables of cell $cell are not a JSON object."
+  }
+  foreach key {slews_ns loads_pf delay_tables_ns} {
+    if { ![dict exists $values $key] } {
+      fail 1020 "$cmd: the tables of cell $cell have no $key."
+    }
+  }
+  set delays [dict get $values delay_tables_ns]
+  if { [catch { dict size $delays }] } {
+    fail 1020 "$cmd: delay_tables_ns of cell $cell is not a JSON object."
+  }
+  foreach name $repeater_table_names {
+    if { ![dict exists $delays $name] } {
+      fail 1020 "$cmd: delay_tables_ns of cell $cell has no $name."
+    }
+  }
+
+  # axes
+  set axes {}
+  foreach {key unit scale} {slews_ns ns 1e-9 loads_pf pF 1e-12} {
+    set axis [table_numbers $cmd $cell $key [dict get $values $key]]
+    if { [llength $axis] < 2 } {
+      fail 1022 "$cmd: $key of cell $cell has [llength $axis] points, and interpolation needs two or more."
+    }
+    set previous 0.0
+    foreach value $axis {
+      if { !($value > $previous) } {
+        fail 1023 "$cmd: $key of cell $cell must be positive and rising, but $value $unit follows $previous $unit."
+      }
+      set previous $value
+    }
+    lappend axes [lmap value $axis {expr {$value * $scale}}]
+  }
+  lassign $axes slews loads
+  set out [dict create slews $slews loads $loads]
+
+  # one row a slew, one column a load
+  foreach name $repeater_table_names {
+    set rows [dict get $delays $name]
+    if { [catch { llength $rows } count] } {
+      fail 1021 "$cmd: $name of cell $cell is not a list."
+    }
+    if { $count != [llength $slews] } {
+      fail 1022 "$cmd: $name of cell $cell has $count rows for [llength $slews] slews."
+    }
+    set table {}
+    set index 0
+    foreach row $rows {
+      set numbers [table_numbers $cmd $cell "$name row $index" $row]
+      if { [llength $numbers] != [llength $loads] } {
+        fail 1022 "$cmd: $name row $index of cell $cell has [llength $numbers] values for [llength $loads] loads."
+      }
+      if { [string match *_transition $name] } {
+        foreach value $numbers {
+          if { !($value > 0.0) } {
+            fail 1024 "$cmd: $name row $index of cell $cell holds $value ns, not a positive time."
+          }
+        }
+      }
+      lappend table [lmap value $numbers {expr {$value * 1e-9}}]
+      incr index
+    }
+    dict set out $name $table
+  }
+  return $out
+}
+
+proc rcwdrv::table_numbers { cmd cell what values } {
+  if { [catch { llength $values }] } {
+    fail 1021 "$cmd: $what of cell $cell is not a list."
+  }
+  foreach value $values {
+    if { ![finite_number $value] } {
+      fail 1021 "$cmd: $what of cell $cell holds '$value', not a finite number."
+    }
+  }
+  return $values
+}
+
+proc rcwdrv::check_repeater_tables { cmd model } {
+  if { [dict get $model tables] eq "" } {
+    fail 1026 "$cmd: cell [dict get $model cell] has no characterised tables, so a stage delay is unknown;\
+        repeater_model takes them from cells.json."
+  }
+}
+
+proc rcwdrv::table_delay { model edge slew load } {
+  check_table_arguments "table_delay" $model $edge $slew $load
+  return [table_value $model cell_$edge $slew $load]
+}
+
+proc rcwdrv::table_transition { model edge slew load } {
+  check_table_arguments "table_transition" $model $edge $slew $load
+  return [table_value $model ${edge}_transition $slew $load]
+}
+
+proc rcwdrv::check_table_arguments { cmd model edge slew load } {
+  check_repeater_model $cmd $model
+  check_repeater_edge $cmd $edge
+  check_repeater_positive $cmd slew $slew
+  check_repeater_positive $cmd load $load
+  check_repeater_tables $cmd $model
+}
+
+# Bilinear within the grid only. A slew or load off the grid is an
+# error, never extrapolated or clamped, and the search traps its number.
+proc rcwdrv::table_value { model name slew load } {
+  variable repeater_table_off_grid
+  set tables [dict get $model tables]
+  set slews [dict get $tables slews]
+  set loads [dict get $tables loads]
+  foreach {what value axis unit scale} [list "input slew" $slew $slews ps 1e12 load $load $loads fF 1e15] {
+    if { !($value >= [lindex $axis 0] && $value <= [lindex $axis end]) } {
+      fail $repeater_table_off_grid "$name of cell [dict get $model cell]: $what\
+          [format %.4g [expr {$value * $scale}]] $unit is outside its grid of\
+          [format %.4g [expr {[lindex $axis 0] * $scale}]] to [format %.4g [expr {[lindex $axis end] * $scale}]] $unit."
+    }
+  }
+  return [bilinear $slews $loads [dict get $tables $name] $slew $load]
+}
+
+################################################################
+# Effective capacitance
+################################################################
+
+# O'Brien and Savarino's pi model of a uniform line of resistance r and
+# capacitance c into a load, from its first three admittance moments
+proc rcwdrv::line_pi { r c load } {
+  set cmd "line_pi"
+  check_repeater_positive $cmd r $r
+  check_repeater_positive $cmd c $c
+  check_repeater_load $cmd $load
+  lassign [pi_values $r $c $load] c1 r2 c2
+  return [dict create c1 $c1 r2 $r2 c2 $c2]
+}
+
+proc rcwdrv::check_repeater_load { cmd load } {
+  if { ![finite_number $load] || $load < 0.0 } {
+    fail 1011 "$cmd: load '$load' is not a finite number of zero or more."
+  }
+}
+
+proc rcwdrv::pi_values { r c load } {
+  set y1 [expr {$c + $load}]
+  set y2 [expr {-$r * ($c * $c / 3.0 + $c * $load + $load * $load)}]
+  set y3 [expr {$r * $r * (2.0 * $c ** 3 / 15.0 + 2.0 * $c * $c * $load / 3.0
+                          + 4.0 * $c * $load * $load / 3.0 + $load ** 3)}]
+  set c2 [expr {$y2 * $y2 / $y3}]
+  return [list [expr {$y1 - $c2}] [expr {-$y3 * $y3 / $y2 ** 3}] $c2]
+}
+
+proc rcwdrv::effective_capacitance { model edge slew r c load } {
+  set cmd "effective_capacitance"
+  check_repeater_model $cmd $model
+  check_repeater_edge $cmd $edge
+  foreach name {slew r c} {
+    check_repeater_positive $cmd $name [set $name]
+  }
+  check_repeater_load $cmd $load
+  check_repeater_tables $cmd $model
+  return [ceff_value $model $edge $slew $r $c $load]
+}
+
+# The driver is taken as a ramp of the full swing, whose length is the
+# 20% to 80% transition of the table over the 0.6 of the swing it spans.
+# The iteration starts from the whole capacitance.
+proc rcwdrv::ceff_value { model edge slew r c load } {
+  variable repeater_ceff_iterations
+  variable repeater_ceff_ratio
+  variable repeater_transition_span
+  lassign [pi_values $r $c $load] c1 r2 c2
+  set ceff [expr {$c1 + $c2}]
+  set change Inf
+  for {set iteration 0} {$iteration < $repeater_ceff_iterations} {incr iteration} {
+    set ramp [expr {[table_value $model ${edge}_transition $slew $ceff] / $repeater_transition_span}]
+    set x [expr {$r2 * $c2 / $ramp}]
+    set next [expr {$c1 + $c2 * (1.0 - $x * (1.0 - exp(-1.0 / $x)))}]
+    set change [expr {abs($next - $ceff)}]
+    set ceff $next
+  }
+  if { !($change < $repeater_ceff_ratio * $ceff) } {
+    fail 1027 "effective_capacitance: Ceff of cell [dict get $model cell] (output $edge, input slew\
+        [format %.4g [expr {$slew * 1e12}]] ps, R [format %.4g $r] ohm, C [format %.4g [expr {$c * 1e15}]] fF,\
+        load [format %.4g [expr {$load * 1e15}]] fF) still moved [format %.3g [expr {$change * 1e15}]] fF\
+        in iteration $repeater_ceff_iterations of $repeater_ceff_iterations."
+  }
+  return $ceff
 }
 
 ################################################################
@@ -219,20 +431,21 @@ proc rcwdrv::stage_tau { model edge slew h rw cw } {
 }
 
 proc rcwdrv::repeater_stage_delay { model edge slew h rw cw } {
-  check_repeater_stage "repeater_stage_delay" $model $edge $slew $h $rw $cw
-  lassign [summary_values $model $edge $slew] ro b
-  return [expr {$b + [stage_delay [expr {$ro / $h}] 0.0 $rw $cw [expr {$h * [dict get $model co]}]]}]
+  set cmd "repeater_stage_delay"
+  check_repeater_stage $cmd $model $edge $slew $h $rw $cw
+  check_repeater_tables $cmd $model
+  return [lindex [stage_delay_values $model $edge $slew $h $rw $cw] 0]
 }
 
 proc rcwdrv::repeater_stage { model edge slew h rw cw } {
   set cmd "repeater_stage"
   check_repeater_stage $cmd $model $edge $slew $h $rw $cw
   check_repeater_kappa $cmd $model
+  check_repeater_tables $cmd $model
   lassign [summary_values $model $edge $slew] ro b
-  set co [dict get $model co]
-  set tau [stage_time_constant $ro $co $h $rw $cw]
-  set delay [expr {$b + [stage_delay [expr {$ro / $h}] 0.0 $rw $cw [expr {$h * $co}]]}]
-  return [dict create delay $delay slew [expr {[dict get $model kappa] * $tau}] tau $tau ro $ro b $b]
+  set tau [stage_time_constant $ro [dict get $model co] $h $rw $cw]
+  lassign [stage_delay_values $model $edge $slew $h $rw $cw] delay ceff
+  return [dict create delay $delay slew [expr {[dict get $model kappa] * $tau}] tau $tau ro $ro b $b ceff $ceff]
 }
 
 proc rcwdrv::check_repeater_kappa { cmd model } {
@@ -245,13 +458,23 @@ proc rcwdrv::stage_time_constant { ro co h rw cw } {
   return [expr {($ro / $h) * ($cw + $h * $co) + $rw * ($cw / 2.0 + $h * $co)}]
 }
 
+# Each copy drives its share of the segment (h Rw, Cw / h) into one copy
+# of the next stage, and is timed by its table at the effective
+# capacitance. The far end lags by the Elmore delay of the segment.
+proc rcwdrv::stage_delay_values { model edge slew h rw cw } {
+  check_repeater_tables "stage delay" $model
+  set co [dict get $model co]
+  set ceff [ceff_value $model $edge $slew [expr {$rw * $h}] [expr {$cw / $h}] $co]
+  set delay [expr {[table_value $model cell_$edge $slew $ceff] + $rw * ($cw / 2.0 + $h * $co)}]
+  return [list $delay $ceff]
+}
+
 # input edge and slew to output edge, delay and slew
 proc rcwdrv::stage_step { model input_edge slew h rw cw } {
   set edge [expr {[dict get $model inverting] ? [opposite_edge $input_edge] : $input_edge}]
-  lassign [summary_values $model $edge $slew] ro b
-  set co [dict get $model co]
-  set delay [expr {$b + [stage_delay [expr {$ro / $h}] 0.0 $rw $cw [expr {$h * $co}]]}]
-  set tau [stage_time_constant $ro $co $h $rw $cw]
+  lassign [summary_values $model $edge $slew] ro
+  set tau [stage_time_constant $ro [dict get $model co] $h $rw $cw]
+  lassign [stage_delay_values $model $edge $slew $h $rw $cw] delay
   return [list $edge $delay [expr {[dict get $model kappa] * $tau}]]
 }
 
@@ -388,7 +611,6 @@ proc rcwdrv::both_chains { model k h rint cint {collect 1} } {
 proc rcwdrv::repeater_search { model rint cint {size ""} } {
   variable repeater_max_stages
   variable repeater_worse_stages
-  variable repeater_off_grid
   set cmd "repeater_search"
   check_repeater_model $cmd $model
   foreach name {rint cint} {
@@ -398,6 +620,7 @@ proc rcwdrv::repeater_search { model rint cint {size ""} } {
     check_repeater_positive $cmd size $size
   }
   check_repeater_kappa $cmd $model
+  check_repeater_tables $cmd $model
 
   set skipped 0
   set curve {}
@@ -415,7 +638,7 @@ proc rcwdrv::repeater_search { model rint cint {size ""} } {
   }
   if { $best eq "" } {
     fail 1015 "$cmd: no count from 1 to $repeater_max_stages and no size of cell [dict get $model cell]\
-        keeps every slew on the grid for Rint [format %.4g $rint] ohm, Cint [format %.4g [expr {$cint * 1e15}]] fF\
+        keeps every slew and load on the grids for Rint [format %.4g $rint] ohm, Cint [format %.4g [expr {$cint * 1e15}]] fF\
         ($skipped candidates off the grid)."
   }
   # undecided at the stage limit
@@ -431,8 +654,11 @@ proc rcwdrv::repeater_search { model rint cint {size ""} } {
   set n [expr {max(1, round($h))}]
   try {
     set chains [both_chains $model $k $n $rint $cint]
-  } trap [list RCWDRV $repeater_off_grid] {message} {
-    fail 1016 "$cmd: cell [dict get $model cell] at k $k and h [format %.4g $h] stays on the slew grid,\
+  } on error {message options} {
+    if { ![off_grid $options] } {
+      return -options $options $message
+    }
+    fail 1016 "$cmd: cell [dict get $model cell] at k $k and h [format %.4g $h] stays on the grids,\
         but not with $n whole copies: $message"
   }
   return [dict create k $k h $h n $n delay_real [dict get $best delay] delay [dict get $chains delay] \
@@ -516,14 +742,23 @@ proc rcwdrv::search_delay { model k log_h rint cint skipped_var } {
 
 # mean delay of both chains, empty off the grid
 proc rcwdrv::candidate_delay { model k h rint cint skipped_var } {
-  variable repeater_off_grid
   upvar 1 $skipped_var skipped
-  try {
-    return [dict get [both_chains $model $k $h $rint $cint 0] delay]
-  } trap [list RCWDRV $repeater_off_grid] {} {
+  if { [catch { dict get [both_chains $model $k $h $rint $cint 0] delay } delay options] } {
+    if { ![off_grid $options] } {
+      return -options $options $delay
+    }
     incr skipped
     return ""
   }
+  return $delay
+}
+
+# a slew off the summary's grid, or a slew or load off the tables' grid
+proc rcwdrv::off_grid { options } {
+  variable repeater_off_grid
+  variable repeater_table_off_grid
+  set code [dict get $options -errorcode]
+  return [expr {[lindex $code 0] eq "RCWDRV" && [lindex $code 1] in [list $repeater_off_grid $repeater_table_off_grid]}]
 }
 
 ################################################################
@@ -629,12 +864,15 @@ proc rcwdrv::fit_repeaters { args } {
     fail 1061 "fit_repeaters: $folder/drivers.json holds no driver model of $kit_name at $corner_name."
   }
 
+  set tables_path [file join $folder cells.json]
+  set tables [read_cell_tables_json $tables_path $kit_name $corner_name]
+
   # one deck a cell, one chain a length
   set kit [get_kit "fit_repeaters" $kit_name]
   set plans [dict create]
   set tasks {}
   foreach cell $cells {
-    set model [repeater_model $cell [dict get $models cells $cell]]
+    set model [repeater_model $cell [dict get $models cells $cell] "" [cell_tables $tables $tables_path $cell]]
     set bench [cell_bench $kit $corner $cell]
     set slew [lindex [dict get $model slews] [middle_index [llength [dict get $model slews]]]]
     set chains {}
@@ -741,6 +979,46 @@ proc rcwdrv::cell_kappa { values path cell } {
 }
 
 ################################################################
+# Characterised tables file
+################################################################
+
+proc rcwdrv::read_cell_tables_json { path kit_name corner_name } {
+  package require json
+  if { ![file readable $path] } {
+    fail 1028 "cannot read $path; write_cells_json writes it."
+  }
+  if { [catch { json::json2dict [read_text $path "characterised cells"] } values] || [catch { dict size $values }] } {
+    fail 1028 "$path is not a JSON object."
+  }
+  foreach key {stage.kit stage.corner cells} {
+    if { ![dict exists $values {*}[split $key .]] } {
+      fail 1028 "$path has no $key."
+    }
+  }
+  foreach {key wanted} [list kit $kit_name corner $corner_name] {
+    if { [dict get $values stage $key] ne $wanted } {
+      fail 1028 "$path holds stage.$key [dict get $values stage $key], not $wanted."
+    }
+  }
+  if { [catch { dict size [dict get $values cells] }] } {
+    fail 1028 "cells in $path is not a JSON object."
+  }
+  return $values
+}
+
+# Only a cell whose characterisation passed gives its tables.
+proc rcwdrv::cell_tables { values path cell } {
+  if { ![dict exists $values cells $cell] } {
+    fail 1029 "$path has no tables of $cell; [nearest_names $cell [dict keys [dict get $values cells]]]."
+  }
+  set entry [dict get $values cells $cell]
+  if { [catch { dict get $entry passed } passed] || ![string is true -strict $passed] } {
+    fail 1029 "$path holds tables of $cell whose characterisation did not pass (passed '$passed')."
+  }
+  return $entry
+}
+
+################################################################
 # Report
 ################################################################
 
@@ -802,7 +1080,9 @@ proc rcwdrv::repeater_case { case } {
   }
   set kappa_path [file join $folder repeaters.json]
   set kappa [cell_kappa [read_repeaters_json $kappa_path $kit $corner_name] $kappa_path $cell]
-  set model [repeater_model $cell [dict get $models cells $cell] $kappa]
+  set tables_path [file join $folder cells.json]
+  set tables [cell_tables [read_cell_tables_json $tables_path $kit $corner_name] $tables_path $cell]
+  set model [repeater_model $cell [dict get $models cells $cell] $kappa $tables]
   set wire [wire_values "report_repeaters" $kit $layer $width $length [dict get $corner temperature]]
   set rint [dict get $wire resistance]
   set cint [dict get $wire capacitance]

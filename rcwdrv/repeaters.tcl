@@ -471,11 +471,16 @@ proc rcwdrv::stage_delay_values { model edge slew h rw cw } {
 
 # input edge and slew to output edge, delay and slew
 proc rcwdrv::stage_step { model input_edge slew h rw cw } {
+  lassign [stage_slew $model $input_edge $slew $h $rw $cw] edge output_slew
+  lassign [stage_delay_values $model $edge $slew $h $rw $cw] delay
+  return [list $edge $delay $output_slew]
+}
+
+proc rcwdrv::stage_slew { model input_edge slew h rw cw } {
   set edge [expr {[dict get $model inverting] ? [opposite_edge $input_edge] : $input_edge}]
   lassign [summary_values $model $edge $slew] ro
   set tau [stage_time_constant $ro [dict get $model co] $h $rw $cw]
-  lassign [stage_delay_values $model $edge $slew $h $rw $cw] delay
-  return [list $edge $delay [expr {[dict get $model kappa] * $tau}]]
+  return [list $edge [expr {[dict get $model kappa] * $tau}]]
 }
 
 ################################################################
@@ -525,7 +530,7 @@ proc rcwdrv::settled_slew { model h rw cw edge } {
   set previous $slew
   set input_edge $edge
   for {set stage 1} {$stage <= $repeater_settle_stages} {incr stage} {
-    lassign [stage_step $model $input_edge $slew $h $rw $cw] input_edge delay slew
+    lassign [stage_slew $model $input_edge $slew $h $rw $cw] input_edge slew
     if { $input_edge ne $edge } {
       continue
     }

@@ -17,12 +17,38 @@ proc rep_entry { sense slews ro_rise ro_fall b_rise b_fall co } {
             ro_fall_ohm $ro_fall b_rise_ps $b_rise b_fall_ps $b_fall co_ff $co]]
 }
 
+# Tables as tcllib json reads one cells.CELL object of cells.json, from
+# values in ps and fF. Each row is the line b + ln2 Ro C over the loads,
+# which bilinear interpolation follows exactly, and each transition is
+# the same at every point.
+proc rep_tables { slews loads ro_rise ro_fall b_rise b_fall transitions } {
+  set tables [dict create slews_ns [lmap slew $slews {expr {$slew * 1e-3}}] \
+                loads_pf [lmap load $loads {expr {$load * 1e-3}}] delay_tables_ns {}]
+  foreach edge {rise fall} ros [list $ro_rise $ro_fall] intercepts [list $b_rise $b_fall] \
+      transition $transitions {
+    dict set tables delay_tables_ns cell_$edge [lmap ro $ros b $intercepts {
+      lmap load $loads {expr {($b + $::ln2 * $ro * $load * 1e-3) * 1e-3}}
+    }]
+    dict set tables delay_tables_ns ${edge}_transition \
+      [lrepeat [llength $slews] [lrepeat [llength $loads] [expr {$transition * 1e-3}]]]
+  }
+  return $tables
+}
+
+# The entry and tables of one set of lists. A transition of 1e18 ps
+# leaves each line unshielded, so Ceff is C + CL to 1e-12.
+proc rep_model { sense slews ro_rise ro_fall b_rise b_fall co kappa {transitions {1e18 1e18}} \
+                   {loads {1e-3 1e5}} } {
+  set entry [rep_entry $sense $slews $ro_rise $ro_fall $b_rise $b_fall $co]
+  set tables [rep_tables $slews $loads $ro_rise $ro_fall $b_rise $b_fall $transitions]
+  return [rcwdrv::repeater_model test_cell $entry $kappa $tables]
+}
+
 # the same values at every slew of the grid
-proc rep_constant { sense slews ro_rise ro_fall b_rise b_fall co kappa } {
+proc rep_constant { sense slews ro_rise ro_fall b_rise b_fall co kappa {transitions {1e18 1e18}} } {
   set count [llength $slews]
-  set entry [rep_entry $sense $slews [lrepeat $count $ro_rise] [lrepeat $count $ro_fall] \
-               [lrepeat $count $b_rise] [lrepeat $count $b_fall] $co]
-  return [rcwdrv::repeater_model test_cell $entry $kappa]
+  return [rep_model $sense $slews [lrepeat $count $ro_rise] [lrepeat $count $ro_fall] \
+            [lrepeat $count $b_rise] [lrepeat $count $b_fall] $co $kappa $transitions]
 }
 
 proc rep_with { entry key value } {
@@ -43,6 +69,24 @@ proc ps { seconds } {
 # slope at both edges.
 set good [rep_entry negative_unate {10 20 40 80} {1000 1100 1300 1700} {900 950 1050 1250} \
             {5 7 12 20} {4 6 9 15} 4.5]
+
+# Three slews (10, 20, 40 ps) and three loads (1, 3, 7 fF) whose values
+# all differ in each table, with no row or column a multiple of another.
+set good_tables [dict create slews_ns {0.01 0.02 0.04} loads_pf {0.001 0.003 0.007} delay_tables_ns [dict create \
+    cell_rise       {{0.005 0.009 0.016} {0.007 0.012 0.021} {0.011 0.017 0.030}} \
+    cell_fall       {{0.004 0.006 0.011} {0.005 0.008 0.014} {0.008 0.012 0.020}} \
+    rise_transition {{0.010 0.020 0.041} {0.013 0.024 0.046} {0.019 0.031 0.055}} \
+    fall_transition {{0.008 0.015 0.030} {0.010 0.018 0.034} {0.015 0.024 0.042}}]]
+
+proc table_with { key value } {
+  set tables $::good_tables
+  if { $key in {slews_ns loads_pf} } {
+    dict set tables $key $value
+  } else {
+    dict set tables delay_tables_ns $key $value
+  }
+  return $tables
+}
 
 ################################################################
 # Model
@@ -201,25 +245,39 @@ test repeaters-classic-bad {a zero or garbled value fails} -body {
 ################################################################
 
 # Ro rise 2000, Ro fall 1000 ohm, b rise 10, b fall 6 ps, Co 5 fF,
-# kappa 0.8, h 4, Rw 400 ohm, Cw 100 fF, so Cw + h Co = 120 fF.
-#   rise: Ro/h 500, delay 10 + ln2 x 60 + 400 x (38 + ln2 x 20) fF
-#         = 10 + 41.5888 + 20.7452 = 72.3340 ps
+# kappa 0.8, h 4, Rw 400 ohm, Cw 100 fF, and transitions of 60 ps
+# rising and 30 ps falling at every point. Each copy drives R = h Rw =
+# 1600 ohm and C = Cw / h = 25 fF into CL = Co = 5 fF, so a = CL / C =
+# 0.2 and
+#   y1 = 30 fF
+#   y2 = -R C^2 (1/3 + a + a^2) = -1e-24 x 0.573333 = -5.73333e-25
+#   y3 = R^2 C^3 (2/15 + 2a/3 + 4a^2/3 + a^3) = 4e-35 x 0.328 = 1.312e-35
+#   C2 = y2^2 / y3 = 25.0542 fF, C1 = 4.9458 fF, R2 C2 = -y3 / y2 = 22.8837 ps
+#   rise: Tr = 60 / 0.6 = 100 ps, x = 0.228837, exp(-1/x) = 0.0126523,
+#         1 - x (1 - exp(-1/x)) = 0.774058, Ceff = 24.3392 fF
+#   fall: Tr = 50 ps, x = 0.457674, exp(-1/x) = 0.112482, 0.593806,
+#         Ceff = 19.8231 fF
+# The far end adds Rw (Cw / 2 + h Co) = 400 x 70 fF = 28 ps.
+#   rise: delay 10 + ln2 x 2000 x 24.3392 fF + 28 = 10 + 33.7413 + 28
+#         = 71.7413 ps
 #         tau 60 + 400 x (50 + 20) fF = 88 ps, slew 70.4 ps
-#   fall: Ro/h 250, delay 6 + 20.7944 + 20.7452 = 47.5396 ps
+#   fall: delay 6 + ln2 x 1000 x 19.8231 fF + 28 = 6 + 13.7403 + 28
+#         = 47.7403 ps
 #         tau 30 + 28 = 58 ps, slew 46.4 ps
 set grid {1 10 100 1000}
 proc stage_model { sense {kappa 0.8} } {
-  return [rep_constant $sense $::grid 2000 1000 10 6 5 $kappa]
+  return [rep_constant $sense $::grid 2000 1000 10 6 5 $kappa {60 30}]
 }
 
-test repeaters-stage {delay, tau and slew of one stage at each output edge} -body {
+test repeaters-stage {delay, Ceff, tau and slew of one stage at each output edge} -body {
   set model [stage_model negative_unate]
   set rise [rcwdrv::repeater_stage $model rise 30e-12 4.0 400.0 100e-15]
   set fall [rcwdrv::repeater_stage $model fall 30e-12 4.0 400.0 100e-15]
   list [ps [dict get $rise delay]] [ps [dict get $rise tau]] [ps [dict get $rise slew]] [dict get $rise ro] \
        [ps [dict get $fall delay]] [ps [dict get $fall tau]] [ps [dict get $fall slew]] [ps [dict get $fall b]] \
-       [ps [rcwdrv::stage_tau $model fall 30e-12 4.0 400.0 100e-15]]
-} -result {72.3340 88.0000 70.4000 2000.0 47.5396 58.0000 46.4000 6.0000 58.0000}
+       [ps [rcwdrv::stage_tau $model fall 30e-12 4.0 400.0 100e-15]] \
+       [near [dict get $rise ceff] 24.3392e-15 1e-5] [near [dict get $fall ceff] 19.8231e-15 1e-5]
+} -result {71.7413 88.0000 70.4000 2000.0 47.7403 58.0000 46.4000 6.0000 58.0000 ok ok}
 
 test repeaters-stage-no-kappa {without kappa the delay and tau work and the slew fails} -body {
   set model [stage_model negative_unate ""]
@@ -228,7 +286,24 @@ test repeaters-stage-no-kappa {without kappa the delay and tau work and the slew
        [failure { rcwdrv::repeater_stage $model rise 30e-12 4.0 400.0 100e-15 } "no kappa"] \
        [failure { rcwdrv::ramp_slew $model 4.0 400.0 100e-15 rise } "no kappa"] \
        [failure { rcwdrv::repeater_search $model 800.0 200e-15 } "no kappa"]
-} -result {72.3340 88.0000 {1010 {no kappa}} {1010 {no kappa}} {1010 {no kappa}}}
+} -result {71.7413 88.0000 {1010 {no kappa}} {1010 {no kappa}} {1010 {no kappa}}}
+
+# The summary alone still gives tau and the slew, but no delay.
+test repeaters-stage-no-tables {without tables tau and the slew work and every delay fails} -body {
+  set model [rcwdrv::repeater_model inv [rep_entry negative_unate $grid {2000 2000 2000 2000} {1000 1000 1000 1000} \
+                                          {10 10 10 10} {6 6 6 6} 5] 0.8]
+  list [ps [rcwdrv::stage_tau $model rise 30e-12 4.0 400.0 100e-15]] \
+       [ps [rcwdrv::ramp_slew $model 4.0 400.0 100e-15 fall]] \
+       [dict get [rcwdrv::summary_at $model fall 30e-12] ro] \
+       [failure { rcwdrv::repeater_stage_delay $model rise 30e-12 4.0 400.0 100e-15 } "no characterised tables" inv] \
+       [failure { rcwdrv::repeater_stage $model rise 30e-12 4.0 400.0 100e-15 } "no characterised tables"] \
+       [failure { rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 rise } "no characterised tables"] \
+       [failure { rcwdrv::repeater_search $model 800.0 200e-15 } "no characterised tables"] \
+       [failure { rcwdrv::table_delay $model rise 30e-12 10e-15 } "no characterised tables"] \
+       [failure { rcwdrv::effective_capacitance $model rise 30e-12 100.0 10e-15 0.0 } "no characterised tables"]
+} -result {88.0000 46.4000 1000.0 {1026 {no characterised tables} inv} {1026 {no characterised tables}}\
+  {1026 {no characterised tables}} {1026 {no characterised tables}} {1026 {no characterised tables}}\
+  {1026 {no characterised tables}}}
 
 ################################################################
 # Chains of two stages
@@ -250,51 +325,51 @@ proc chain_row { chain } {
 # Rint 800 ohm, Cint 200 fF in k = 2 segments of 400 ohm and 100 fF.
 # A rising edge at in1 is made by the extra stage from a falling ramp,
 # whose settled slew is the output slew of a falling stage, 46.4 ps.
-#   extra   fall 46.4 -> rise 72.3340 ps, 70.4
-#   stage 1 rise 70.4 -> fall 47.5396 ps, 46.4
-#   stage 2 fall 46.4 -> rise 72.3340 ps, 70.4
-#   delay 119.8736 ps, estimate adds the extra stage and an end stage
-#   (rise input, 47.5396 ps) for 239.7472 ps
+#   extra   fall 46.4 -> rise 71.7413 ps, 70.4
+#   stage 1 rise 70.4 -> fall 47.7403 ps, 46.4
+#   stage 2 fall 46.4 -> rise 71.7413 ps, 70.4
+#   delay 119.4817 ps, estimate adds the extra stage and an end stage
+#   (rise input, 47.7403 ps) for 238.9633 ps
 test repeaters-chain-inverting {two inverting stages by hand, slews carried} -body {
   set model [stage_model negative_unate]
   set chain [rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 rise]
   list [chain_row $chain] {*}[stage_rows $chain]
-} -result {{fall 46.4000 119.8736 rise 239.7472 400.0 100.0000}\
-  {1 fall 46.4000 rise 72.3340 70.4000} {0 rise 70.4000 fall 47.5396 46.4000} {0 fall 46.4000 rise 72.3340 70.4000}}
+} -result {{fall 46.4000 119.4817 rise 238.9633 400.0 100.0000}\
+  {1 fall 46.4000 rise 71.7413 70.4000} {0 rise 70.4000 fall 47.7403 46.4000} {0 fall 46.4000 rise 71.7413 70.4000}}
 
 test repeaters-chain-inverting-fall {the falling chain starts from a rising ramp} -body {
   set model [stage_model negative_unate]
   set chain [rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 fall]
   list [chain_row $chain] {*}[stage_rows $chain]
-} -result {{rise 70.4000 119.8736 fall 239.7472 400.0 100.0000}\
-  {1 rise 70.4000 fall 47.5396 46.4000} {0 fall 46.4000 rise 72.3340 70.4000} {0 rise 70.4000 fall 47.5396 46.4000}}
+} -result {{rise 70.4000 119.4817 fall 238.9633 400.0 100.0000}\
+  {1 rise 70.4000 fall 47.7403 46.4000} {0 fall 46.4000 rise 71.7413 70.4000} {0 rise 70.4000 fall 47.7403 46.4000}}
 
 # A buffer keeps the edge, so the rising chain is three rising stages
 # and the falling one three falling stages:
-#   rise delay 2 x 72.3340 = 144.6680 ps, estimate 4 x 72.3340 = 289.3360 ps
-#   fall delay 2 x 47.5396 =  95.0792 ps, estimate 190.1584 ps
-#   mean delay 119.8736 ps
+#   rise delay 2 x 71.741305 = 143.4826 ps, estimate 4 x 71.741305 = 286.9652 ps
+#   fall delay 2 x 47.740347 = 95.4807 ps, estimate 190.9614 ps
+#   mean delay 119.4817 ps
 test repeaters-chain-buffer {two non-inverting stages by hand, both edges and the mean} -body {
   set model [stage_model positive_unate]
   set chains [rcwdrv::repeater_delay $model 2 4.0 800.0 200e-15]
   list [chain_row [dict get $chains rise]] [stage_rows [dict get $chains rise]] \
        [chain_row [dict get $chains fall]] [ps [dict get $chains delay]]
-} -result {{rise 70.4000 144.6680 rise 289.3360 400.0 100.0000}\
-  {{1 rise 70.4000 rise 72.3340 70.4000} {0 rise 70.4000 rise 72.3340 70.4000} {0 rise 70.4000 rise 72.3340 70.4000}}\
-  {fall 46.4000 95.0792 fall 190.1584 400.0 100.0000} 119.8736}
+} -result {{rise 70.4000 143.4826 rise 286.9652 400.0 100.0000}\
+  {{1 rise 70.4000 rise 71.7413 70.4000} {0 rise 70.4000 rise 71.7413 70.4000} {0 rise 70.4000 rise 71.7413 70.4000}}\
+  {fall 46.4000 95.4807 fall 190.9614 400.0 100.0000} 119.4817}
 
-# With b = b0 + 0.5 x slew, each stage adds half its own input slew:
-#   extra   fall 46.4 -> rise 72.3340 + 23.2 = 95.5340 ps
-#   stage 1 rise 70.4 -> fall 47.5396 + 35.2 = 82.7396 ps
-#   stage 2 fall 46.4 -> rise 95.5340 ps
+# With b = b0 + 0.5 x slew in the summary and the tables, each stage
+# adds half its own input slew:
+#   extra   fall 46.4 -> rise 71.7413 + 23.2 = 94.9413 ps
+#   stage 1 rise 70.4 -> fall 47.7403 + 35.2 = 82.9403 ps
+#   stage 2 fall 46.4 -> rise 94.9413 ps
 test repeaters-chain-slew-intercept {an intercept linear in slew takes each stage's own input slew} -body {
   set b_rise [lmap slew $grid {expr {10 + 0.5 * $slew}}]
   set b_fall [lmap slew $grid {expr {6 + 0.5 * $slew}}]
-  set entry [rep_entry negative_unate $grid {2000 2000 2000 2000} {1000 1000 1000 1000} $b_rise $b_fall 5]
-  set model [rcwdrv::repeater_model inv $entry 0.8]
+  set model [rep_model negative_unate $grid {2000 2000 2000 2000} {1000 1000 1000 1000} $b_rise $b_fall 5 0.8 {60 30}]
   set chain [rcwdrv::repeater_chain $model 2 4.0 800.0 200e-15 rise]
   list [ps [dict get $chain delay]] [lmap stage [dict get $chain stages] {ps [dict get $stage delay]}]
-} -result {178.2736 {95.5340 82.7396 95.5340}}
+} -result {177.8817 {94.9413 82.9403 94.9413}}
 
 test repeaters-chain-segment {Rw and Cw are the line over k} -body {
   set chain [rcwdrv::repeater_chain [stage_model negative_unate] 3 4.0 900.0 300e-15 rise]
@@ -349,18 +424,20 @@ test repeaters-ramp-off-grid {a ramp that leaves the grid fails with the off-gri
 # Count and size search
 ################################################################
 
-# With constant data, h fixed at 1 and kappa 1 the line's delay is
-#   D(k) = k A + B / k + ln2 Ro Cint + ln2 Rint Co
-# with A = b + ln2 Ro Co and B = 0.38 Rint Cint. Ro 1000 ohm, Co 10 fF
-# and b 20 ps give A = 26.9315 ps; Cint is 1 pF and Rint sets B / A.
+# With constant data, unshielded lines (Ceff = Cw / h + Co) and kappa 1
+# a stage takes b + ln2 Ro (Cw / h + Co) + Rw (Cw / 2 + h Co), so the
+# line's delay is
+#   D(k) = k A + B / k + ln2 Ro Cint / h + Rint Co h
+# with A = b + ln2 Ro Co and B = 0.5 Rint Cint. Ro 1000 ohm, Co 10 fF
+# and b 20 ps give A = 26.9315 ps; h is 1, Cint 1 pF and Rint sets B / A.
 set wide {1 1e3 1e6}
 proc count_case { ratio } {
   set a [expr {20e-12 + $::ln2 * 1000.0 * 10e-15}]
-  set rint [expr {$ratio * $a / (0.38 * 1e-12)}]
+  set rint [expr {$ratio * $a / (0.5 * 1e-12)}]
   set model [rep_constant negative_unate $::wide 1000 1000 20 20 10 1.0]
   set found [rcwdrv::repeater_search $model $rint 1e-12 1]
   set k [dict get $found k]
-  set expected [expr {$k * $a + $ratio * $a / $k + $::ln2 * (1000.0 * 1e-12 + $rint * 10e-15)}]
+  set expected [expr {$k * $a + $ratio * $a / $k + $::ln2 * 1000.0 * 1e-12 + $rint * 10e-15}]
   list $k [dict get $found n] [near [dict get $found delay_real] $expected 1e-9] \
     [near [dict get $found delay] $expected 1e-9] [llength [dict get $found curve]]
 }
@@ -390,39 +467,48 @@ test repeaters-search-stage-limit {the least at k 61 passes, at k 62 the search 
        [failure { count_case 3844.0 } "still falling" "best k 62"]
 } -result {{61 1 ok ok 64} {1017 {still falling} {best k 62}}}
 
-# With constant data dD/dh = ln2 (Rw Co - Ro Cw / h^2) = 0 gives
-#   h = sqrt(Ro Cint / (Rint Co)) = sqrt(1000 x 2e-12 / (1000 x 1e-14)) = 14.1421
-# between the coarse sizes 13.45 and 16. With b 40 ps, A = 46.9315 ps
-# and B = 760 ps give k 4 (D(3) 394.1, D(4) 377.7, D(5) 386.7 ps plus
+# With constant data dD/dh = Rint Co - ln2 Ro Cint / h^2 = 0 gives
+#   h = sqrt(ln2 Ro Cint / (Rint Co)) = sqrt(ln2 x 200) = 11.7741
+# between the coarse sizes 11.31 and 13.45. With b 40 ps, A = 46.9315 ps
+# and B = 1000 ps give k 5 (D(4) 437.7, D(5) 434.7, D(6) 448.3 ps plus
 # the size terms). At that size the delay is
-#   4 A + B / 4 + 2 ln2 sqrt(Ro Co Rint Cint) = 377.726 + 196.054 = 573.780 ps
-# and at n = 14 the size terms are ln2 (2000 / 14 + 10 x 14) ps.
+#   5 A + B / 5 + 2 sqrt(ln2 Ro Cint Rint Co) = 434.657 + 235.483 = 670.140 ps
+# and at n = 12 the size terms are (ln2 x 2000 / 12 + 10 x 12) ps.
 test repeaters-search-size {the size search finds dD/dh = 0 between coarse points} -body {
   set model [rep_constant negative_unate $wide 1000 1000 40 40 10 1.0]
   set found [rcwdrv::repeater_search $model 1000.0 2e-12]
   set a [expr {40e-12 + $ln2 * 1e-11}]
-  set at_n [expr {4 * $a + 190e-12 + $ln2 * (2000.0 / 14 + 140.0) * 1e-12}]
-  list [dict get $found k] [near [dict get $found h] [expr {sqrt(200.0)}] 1e-4] [dict get $found n] \
-       [near [dict get $found delay_real] 573.780e-12 1e-5] [near [dict get $found delay] $at_n 1e-9] \
+  set at_n [expr {5 * $a + 200e-12 + ($ln2 * 2000.0 / 12 + 120.0) * 1e-12}]
+  list [dict get $found k] [near [dict get $found h] [expr {sqrt($ln2 * 200.0)}] 1e-4] [dict get $found n] \
+       [near [dict get $found delay_real] 670.140e-12 1e-5] [near [dict get $found delay] $at_n 1e-9] \
        [dict get $found skipped]
-} -result {4 ok 14 ok ok 0}
+} -result {5 ok 12 ok ok 0}
 
-# Cint 2.3409 pF moves the optimum to sqrt(234.09) = 15.3, below the
-# nearest coarse size of 16, so the refinement must look below it too.
+# Cint 2.3409 pF / ln2 = 3.37721 pF moves the optimum to sqrt(234.09) =
+# 15.3, below the nearest coarse size of 16, so the refinement must look
+# below it too.
 test repeaters-search-size-below {an optimum just below the best coarse size} -body {
   set model [rep_constant negative_unate $wide 1000 1000 40 40 10 1.0]
-  set found [rcwdrv::repeater_search $model 1000.0 2.3409e-12]
+  set found [rcwdrv::repeater_search $model 1000.0 [expr {2.3409e-12 / $ln2}]]
   list [near [dict get $found h] 15.3 1e-4] [dict get $found n]
 } -result {ok 15}
 
-# Cint 336.4 fF puts the optimum at h = sqrt(33.64) = 5.8. At k 1 the
+# Cint 336.4 fF puts the least tau at h = sqrt(33.64) = 5.8. At k 1 the
 # slew is tau = 336.4 / h + 10 + 168.2 + 10 h ps = 294.2 + 116 (cosh u - 1)
 # ps with u = ln(h / 5.8), so a grid ending at 294.57 ps keeps only
 # |u| <= 0.08: the coarse size 5.66 and the whole size 6, but neither 4
-# nor 8. B = 127.8 ps and b 80 ps (A = 86.93 ps) make k 1 the least,
-# 23 ps ahead of k 2, so a grid of nine coarse sizes would miss it.
+# nor 8. The tables take Ro / ln2 as their resistance, so a stage takes
+# b + Ro (Cw / h + Co) + Rw (Cw / 2 + h Co) and the least delay is at
+# h = 5.8 too. There A = b + Ro Co = 110 ps with b 100 ps, and B = 0.5
+# Rint Cint = 168.2 ps, so D(1) = 278.2 ps and D(2) = 304.1 ps plus the
+# size terms of 116 ps. k 1 is 25.9 ps ahead of k 2, and a grid of nine
+# coarse sizes would miss it.
 test repeaters-search-narrow {a narrow window of sizes on the grid is found} -body {
-  set model [rep_constant negative_unate {1 100 294.57} 1000 1000 80 80 10 1.0]
+  set slews {1 100 294.57}
+  set entry [rep_entry negative_unate $slews {1000 1000 1000} {1000 1000 1000} {100 100 100} {100 100 100} 10]
+  set ro [expr {1000 / $ln2}]
+  set tables [rep_tables $slews {1e-3 1e5} [list $ro $ro $ro] [list $ro $ro $ro] {100 100 100} {100 100 100} {1e18 1e18}]
+  set model [rcwdrv::repeater_model narrow $entry 1.0 $tables]
   set found [rcwdrv::repeater_search $model 1000.0 336.4e-15]
   list [dict get $found k] [near [dict get $found h] 5.8 1e-4] [dict get $found n] \
        [expr {[dict get $found skipped] > 0}]
@@ -437,9 +523,9 @@ test repeaters-search-size-limit {a size over 256 stops at 256} -body {
 
 # Ro 1000 ohm, Co 10 fF, Rint 1000 ohm, Cint 1 pF, b 100 ps, h 1.4:
 # tau at k 1 is 1238 ps, at k 2 499.1 ps (640 ps with one copy), at k 3
-# 308.3 ps. A = 106.93 ps and B = 380 ps make k 2 the least of k 2 and
-# up (D(2) 403.9, D(3) 447.5 ps plus the size terms). At k 2 the size
-# terms add ln2 (1000 / 1.4 + 10 x 1.4) ps = 504.8 ps.
+# 308.3 ps. A = 106.93 ps and B = 500 ps make k 2 the least of k 2 and
+# up (D(2) 463.9, D(3) 487.5 ps plus the size terms). At k 2 the size
+# terms add (ln2 x 1000 / 1.4 + 10 x 1.4) ps = 509.1 ps.
 proc size_case { top } {
   set model [rep_constant negative_unate [list 1 100 $top] 1000 1000 100 100 10 1.0]
   return [rcwdrv::repeater_search $model 1000.0 1e-12 1.4]
@@ -448,7 +534,7 @@ proc size_case { top } {
 test repeaters-search-skipped {off-grid counts are skipped and counted} -body {
   set found [size_case 650]
   set a [expr {100e-12 + $ln2 * 1e-11}]
-  set expected [expr {2 * $a + 190e-12 + $ln2 * (1000.0 / 1.4 + 14.0) * 1e-12}]
+  set expected [expr {2 * $a + 250e-12 + ($ln2 * 1000.0 / 1.4 + 14.0) * 1e-12}]
   set curve [dict get $found curve]
   list [dict get $found k] [dict get $found h] [dict get $found n] [dict get $found skipped] \
        [dict get [lindex $curve 0] delay] [near [dict get [lindex $curve 1] delay] $expected 1e-9] \

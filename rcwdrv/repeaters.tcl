@@ -252,20 +252,28 @@ proc rcwdrv::check_table_arguments { cmd model edge slew load } {
 }
 
 # Bilinear within the grid only. A slew or load off the grid is an
-# error, never extrapolated or clamped, and the search traps its number.
+# error, never extrapolated, and the search traps its number. A point
+# within a billionth of the span beyond an end is taken as that end,
+# because the grids were written in ns and pF and can land a rounding
+# step away from the same slew in ps.
 proc rcwdrv::table_value { model name slew load } {
   variable repeater_table_off_grid
   set tables [dict get $model tables]
   set slews [dict get $tables slews]
   set loads [dict get $tables loads]
+  set point {}
   foreach {what value axis unit scale} [list "input slew" $slew $slews ps 1e12 load $load $loads fF 1e15] {
-    if { !($value >= [lindex $axis 0] && $value <= [lindex $axis end]) } {
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    set slack [expr {1e-9 * ($last - $first)}]
+    if { !($value >= $first - $slack && $value <= $last + $slack) } {
       fail $repeater_table_off_grid "$name of cell [dict get $model cell]: $what\
           [format %.4g [expr {$value * $scale}]] $unit is outside its grid of\
-          [format %.4g [expr {[lindex $axis 0] * $scale}]] to [format %.4g [expr {[lindex $axis end] * $scale}]] $unit."
+          [format %.4g [expr {$first * $scale}]] to [format %.4g [expr {$last * $scale}]] $unit."
     }
+    lappend point [expr {min(max($value, $first), $last)}]
   }
-  return [bilinear $slews $loads [dict get $tables $name] $slew $load]
+  return [bilinear $slews $loads [dict get $tables $name] {*}$point]
 }
 
 ################################################################

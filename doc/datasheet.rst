@@ -610,3 +610,118 @@ ihp-sg13g2.
 The worst share of every cell and corner is listed below.
 
 .. include:: ../runs/datasheet_unseen.rst
+
+6. Repeaters
+============
+
+6.1 Expressions
+---------------
+
+A line of total resistance ``Rint`` and capacitance ``Cint`` is cut into
+``k`` equal segments (``Rw = Rint/k``, ``Cw = Cint/k``), each driven by a
+repeater of ``h`` copies of a cell. The unit inverter is the smallest
+inverter of each kit, sky130_fd_sc_hd__inv_2 and sg13g2_inv_1.
+``report_repeaters`` gives two optimums for the unit inverter, or for a
+named cell at one copy a stage.
+
+Bakoglu and Meindl's classic optimum uses one resistance, the mean of the
+rise and fall ``Ro`` at the middle slew of section 5.2, and the input
+capacitance ``Co``:
+
+::
+
+   k   = sqrt(0.4 * Rint * Cint / (0.7 * Ro * Co))
+   h   = sqrt(Ro * Cint / (Rint * Co))
+   T50 = 2.5 * sqrt(Ro * Co * Rint * Cint)
+
+It has no intrinsic delay, is reported with its error against the simulated
+chain, and is not gated.
+
+The gated expression sums the stages of the chain, each at the slew that
+its input sees. A stage whose output edge is ``e`` and whose input slew is
+``s`` takes
+
+::
+
+   T_stage = D_e(s, Ceff) + Rw * (Cw/2 + h*Co)
+
+``D_e`` is the cell's characterised delay table of that edge (section 3),
+interpolated in input slew and load, and a point off either axis is an
+error. ``Ceff`` is the load that one copy's driver sees behind its share of
+the segment (``Rw*h``, ``Cw/h``, ``Co``). The segment is reduced to the
+O'Brien and Savarino pi model (``C1``, ``R2``, ``C2``) from the first three
+moments of its input admittance, and ``Ceff = C1 + C2 * (1 - x * (1 -
+exp(-1/x)))`` with ``x = R2*C2/Tr``, where ``Tr`` is the copy's full output
+ramp, its transition table at ``Ceff`` over the 60% span. The iteration
+starts from ``C1 + C2`` and runs 20 times, and a last change above 1e-4
+stops it. The second term is the Elmore lag of the segment's far end behind
+its near end.
+
+The plan's first form, ``b(s) + 0.69 * (Ro(s)/h) * (Cw + h*Co) + Rw *
+(0.38*Cw + 0.69*h*Co)`` from the linear summary of section 5.2, timed every
+inverter chain at one copy a stage 11% to 17% fast. At slow slews the delay
+grows with load along a concave curve, and the straight line of the summary
+lies up to 25% under the characterised table at the middle loads that these
+stages drive (sky130_fd_sc_hd__inv_2 at 358 ps and 36 fF: 177 ps in the
+table, 132 ps on the line). The sized chains met the bound only because that
+error cancelled the shielding of a strong driver behind a long segment,
+which the effective capacitance now carries.
+
+The output slew of a stage (20% to 80%) is ``kappa`` times its Elmore
+constant ``(Ro(s)/h) * (Cw + h*Co) + Rw * (Cw/2 + h*Co)``, and it is the
+next stage's input slew. ``Ro(s)`` is the linear summary's resistance at
+the slew, linear between the grid slews, and a slew off the grid is an
+error, never a clamped value. ``kappa`` is fitted for each cell and corner
+by ``fit_repeaters`` from single-stage transistor-level runs of the cell
+behind 0.35, 0.7, 1.3 and 2.2 mm of the kit's middle routing layer into a
+copy of itself, lengths that no chain uses. Each run has an extra copy
+ahead of the measured one to shape its input edge.
+
+The search takes ``k`` over whole numbers from one upward, until three
+counts in a row past the best are slower (64 at most). For each ``k`` it
+takes ``h`` on 33 points of a log scale from 1 to 256 and refines around
+the best one with 20 golden-section steps. A candidate whose slews leave the
+grid is skipped. The chain that is simulated has ``n = round(h)`` copies a
+stage, so the expression is evaluated again at ``n``, and that figure is
+the one gated.
+
+6.2 Chains
+----------
+
+A chain is simulated in the form that the expression assumes. Every stage
+is ``n`` separate instances of the cell in parallel, because the sky130
+transistors ignore an instance multiplier. Each stage drives a 20-section
+ladder of ``Rw`` and ``Cw`` into the next one. An extra stage of the same
+size, driven by an ideal ramp, feeds the first measured stage through its
+own segment, and an extra stage ends the line with its own segment. The
+ramp of each edge has the slew that the expression settles to for that
+edge. The delay runs from the 50% point at the first measured stage's input
+to the 50% point at the end stage's input, for both input edges.
+
+The repeater bench (``flows/repeaters.tcl``) runs under ``signoff run`` at
+every corner of both kits. Its cases are listed below.
+
+===============================  ==============  =========================================
+case                             line            neighbours beside the chosen chain
+===============================  ==============  =========================================
+unit inverter, sized             3 mm and 10 mm  ``k - 1`` (where ``k > 1``), ``k + 1``,
+                                                 ``h / sqrt(2)``, ``h * sqrt(2)``
+every cell of section 2, h = 1   10 mm           ``k - 1`` (where ``k > 1``), ``k + 1``
+===============================  ==============  =========================================
+
+The line is the middle routing layer of each kit at its least width (met3
+on sky130A, Metal4 on ihp-sg13g2). Every chain and edge must lie within 10%
+of the expression, and each chosen chain's mean delay over both edges
+within 5% of its fastest neighbour's. A case that misses stands in
+``signoff/pending`` by name with its measured error and is left out of the
+gated figures, and a pending case that meets both bounds stops the bench.
+
+A unit test checks on both kits that 11 parallel copies, the size built for
+``h = 10.6``, deliver 11 times the unit cell's DC output current within 1%.
+
+6.3 Measured Results
+--------------------
+
+RESULTS
+
+.. include:: ../runs/datasheet_repeaters.rst

@@ -71,8 +71,8 @@ proc read_inputs { kit_name environment } {
     lappend every_case {*}[lmap case [kit_cases $name] {dict get $case name}]
     lappend every_corner {*}[dict keys [dict get [rcwdrv::get_kit "repeaters.tcl" $name] corners]]
   }
-  dict set run pending_rows [rcwdrv::read_pending_items [file join $root signoff pending] repeaters \
-                               $every_case $every_corner]
+  dict set run pending_rows [rcwdrv::read_pending_rows [file join $root signoff pending] \
+                               $every_case $every_corner repeaters]
   foreach cell [dict get $kit_cells $kit_name] {
     rcwdrv::check_model_ports [rcwdrv::cell_bench $kit $corner $cell] [dict get $environment netlist] $cell \
       "SIGNOFF_NETLIST cell"

@@ -72,7 +72,7 @@ proc read_inputs { kit_name environment } {
     lappend every_cell {*}[dict get $kit_cells $name]
     lappend every_corner {*}[dict keys [dict get [rcwdrv::get_kit "unseen.tcl" $name] corners]]
   }
-  set rows [rcwdrv::read_pending_drivers [file join $root signoff pending] $every_cell $every_corner]
+  set rows [rcwdrv::read_pending_rows [file join $root signoff pending] $every_cell $every_corner]
   dict set run pending_rows $rows
 
   # characterised cells and written models

@@ -162,7 +162,7 @@ proc rcwdrv::median { values } {
 # Rows rcwdrv:PART:ITEM/CORNER as the part's reader takes them, each
 # with its item (as cell), corner, worst share, reason and line. A row
 # must name an item that some kit scores.
-proc rcwdrv::read_pending_drivers { path cells corners {part drivers} } {
+proc rcwdrv::read_pending_rows { path cells corners {part drivers} } {
   variable pending_parts
   set noun [lindex [dict get $pending_parts $part] 2]
   set rows {}

@@ -126,7 +126,7 @@ proc rcwtest::pending { text } {
   variable pending_cells
   variable pending_corners
   set path [put_text [file join $rcwtest::scratch score_pending] $text]
-  return [rcwdrv::read_pending_drivers $path $pending_cells $pending_corners]
+  return [rcwdrv::read_pending_rows $path $pending_cells $pending_corners]
 }
 
 test score-pending-rows {cell rows with their shares, other drivers rows skipped} -body {
@@ -168,7 +168,7 @@ rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.20 of the bound (x)\n" } pen
 } -result {935 pending:2 twice}
 
 test score-pending-missing {a missing pending list fails} -body {
-  failure { rcwdrv::read_pending_drivers [file join $rcwtest::scratch no_pending] {} {} } no_pending
+  failure { rcwdrv::read_pending_rows [file join $rcwtest::scratch no_pending] {} {} } no_pending
 } -result {937 no_pending}
 
 proc rcwtest::places { args } {
@@ -566,14 +566,14 @@ test score-pending-repeaters {repeater case rows are read apart from driver rows
   set path [put_text [file join $rcwtest::scratch repeater_pending] "rcwdrv:repeaters:bench   not built\n\
 rcwdrv:drivers:sg13g2_buf_8/typ_1p20V_25C   worst 1.10 of the bound (x)\n\
 rcwdrv:repeaters:sg13g2_buf_8_10mm/typ_1p20V_25C   worst 1.30 of the bound (expression 1.30)\n"]
-  set rows [rcwdrv::read_pending_drivers $path {sg13g2_buf_8_10mm} $rcwtest::pending_corners repeaters]
+  set rows [rcwdrv::read_pending_rows $path {sg13g2_buf_8_10mm} $rcwtest::pending_corners repeaters]
   lmap row $rows {list [dict get $row cell] [dict get $row corner] [dict get $row share] [dict get $row line]}
 } -result {{sg13g2_buf_8_10mm typ_1p20V_25C 1.30 3}}
 
 test score-pending-repeater-words {a repeater row names its case, not a cell} -body {
   set path [put_text [file join $rcwtest::scratch repeater_bare] \
               "rcwdrv:repeaters:sg13g2_buf_8_10mm   worst 1.30 of the bound (x)\n"]
-  failure { rcwdrv::read_pending_drivers $path {sg13g2_buf_8_10mm} {} repeaters } "repeater row" CASE/CORNER
+  failure { rcwdrv::read_pending_rows $path {sg13g2_buf_8_10mm} {} repeaters } "repeater row" CASE/CORNER
 } -result {934 {repeater row} CASE/CORNER}
 
 test score-verdict-repeaters {a repeater case past the bound is given a repeaters row} -body {

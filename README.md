@@ -28,14 +28,15 @@ checks the layer model against Magic's extraction of a 1000 um wire on
 every layer and against ngspice.
 
 For repeated lines, `report_repeaters` gives Bakoglu and Meindl's classic
-repeater count, size and delay beside a gated expression built from the
-driver models' linear summary, and simulates the chosen chain at transistor
-level. A repeater bench under `signoff run` checks the expression against
-simulated chains of the unit inverter and of every cell on both kits. Net
-reduction, SPEF, timed paths and the reliability figures are not built yet.
-Each of these parts stands as a row of `signoff/pending`, the list of open
-items, where every repeater case that misses its bound is also listed with
-its measured error.
+repeater count, size and delay beside a gated expression, and simulates the
+chosen chain at transistor level. The gated expression times each stage
+from the cell's characterised delay table at an effective capacitance and
+carries each stage's slew from the driver models' linear summary. A
+repeater bench under `signoff run` checks it against simulated chains of the
+unit inverter and of every cell on both kits. Net reduction, SPEF, timed
+paths and the reliability figures are not built yet. Each of these parts
+stands as a row of `signoff/pending`, the list of open items, where every
+repeater case that misses its bound is also listed with its measured error.
 
 ## Set-up
 
@@ -144,7 +145,8 @@ Elmore delay of every node in seconds:
     rcwdrv::rc_tree_add_capacitance tree far 10e-15
     puts [format "far end %.2f ps" [expr {[dict get [rcwdrv::elmore $tree] far] * 1e12}]]
 
-Repeaters need the driver models and the layers of the kit. `fit_repeaters`
+Repeaters need the driver models, the characterised tables in `cells.json`
+and the layers of the kit. `fit_repeaters`
 runs each written driver of a corner behind four wire lengths into a copy
 of itself and fits the factor `kappa` between a stage's output slew and its
 Elmore constant. `report_repeaters` then prints, for a line of a given layer
@@ -153,6 +155,7 @@ and length, the classic optimum and the gated one for the unit inverter
 stage, with the simulated delay of the chosen chain and the errors of both
 expressions:
 
+    write_cells_json -kit sky130A -corner tt_025C_1v80
     fit_repeaters -kit sky130A -corner tt_025C_1v80
     report_repeaters -kit sky130A -corner tt_025C_1v80 -line met3 -length 3000
 

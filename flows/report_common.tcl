@@ -289,3 +289,18 @@ proc kit_corners { kit } {
   }
   return $corners
 }
+
+# Cost table of a bench, its memory notes, its CPU time against the
+# budget and a note on cached blocks, whose runs the sum leaves out.
+proc cost_lines { columns rows notes used budget texts cached noun } {
+  set lines [markdown_table $columns $rows]
+  if { $notes ne {} } {
+    lappend lines "" {*}$notes
+  }
+  lappend lines {*}[against_limit $used $budget {*}$texts]
+  if { $cached > 0 } {
+    lappend lines "" {*}[paragraph "$cached $noun blocks came from the cache, so the sum leaves their runs\
+        out and does not show the cost of a fresh run."]
+  }
+  return $lines
+}

@@ -780,19 +780,12 @@ lappend lines {*}[paragraph "The bench runs the transistor-level references firs
     one wall time. CPU time is summed and memory peaked over the ngspice processes of each kind. A block\
     taken from the cache adds no CPU time."]
 lappend lines ""
-lappend lines {*}[markdown_table {kit corner runs "ngspice processes" "cached blocks" "CPU (s)" "wall (s)"
-                                  "peak memory (MB)"} $rows]
-if { $memory_notes ne {} } {
-  lappend lines "" {*}$memory_notes
-}
-lappend lines {*}[against_limit $references_cpu_s $references_budget_s \
+lappend lines {*}[cost_lines {kit corner runs "ngspice processes" "cached blocks" "CPU (s)" "wall (s)"
+                              "peak memory (MB)"} \
+    $rows $memory_notes $references_cpu_s $references_budget_s [list \
     "The references of every cell and corner used %.1f CPU s together, against the specification's" \
     "budget of %.0f s (%.0f core-minutes) for the transistor-level scoring references." \
-    "The references are over their CPU budget by %.1f s."]
-if { $references_cached > 0 } {
-  lappend lines "" {*}[paragraph "$references_cached reference blocks came from the cache, so the sum leaves\
-      their runs out and does not show the cost of a fresh run."]
-}
+    "The references are over their CPU budget by %.1f s."] $references_cached reference]
 lappend lines ""
 set driver_lines $lines
 

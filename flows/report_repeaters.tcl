@@ -568,19 +568,11 @@ lappend lines "" "## Bench cost" ""
 lappend lines {*}[paragraph "CPU time is summed and memory peaked over the ngspice processes of the chain\
     runs at each kit and corner. A block taken from the cache adds no CPU time."]
 lappend lines ""
-lappend lines {*}[markdown_table {kit corner "ngspice processes" "cached blocks" "CPU (s)" "wall (s)"
-                                  "peak memory (MB)"} $rows]
-if { $memory_notes ne {} } {
-  lappend lines "" {*}$memory_notes
-}
-lappend lines {*}[against_limit $bench_cpu_s $repeater_budget_s \
+lappend lines {*}[cost_lines {kit corner "ngspice processes" "cached blocks" "CPU (s)" "wall (s)" "peak memory (MB)"} \
+    $rows $memory_notes $bench_cpu_s $repeater_budget_s [list \
     "The chains of both kits and corners used %.1f CPU s together, against the specification's" \
     "budget of %.0f s (%.0f core-minutes) for the repeater bench." \
-    "The repeater bench is over its CPU budget by %.1f s."]
-if { $bench_cached > 0 } {
-  lappend lines "" {*}[paragraph "$bench_cached chain blocks came from the cache, so the sum leaves their runs\
-      out and does not show the cost of a fresh run."]
-}
+    "The repeater bench is over its CPU budget by %.1f s."] $bench_cached chain]
 lappend lines ""
 set repeater_lines $lines
 

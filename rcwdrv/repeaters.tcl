@@ -960,21 +960,32 @@ proc rcwdrv::chain_estimate { model k h rw cw slew } {
 ################################################################
 
 proc rcwdrv::read_repeaters_json { path kit_name corner_name } {
+  return [read_corner_json $path "slew factors" fit_repeaters {1062 1063} {kit corner layer cells} "" \
+            $kit_name $corner_name]
+}
+
+# A results file of one kit and corner: readable, a JSON object, with
+# the given keys (dotted where nested), and with the kit and corner asked
+# for under place ("" for the top).
+proc rcwdrv::read_corner_json { path what writer ids keys place kit_name corner_name } {
   package require json
+  lassign $ids missing bad
   if { ![file readable $path] } {
-    fail 1062 "cannot read $path; fit_repeaters writes it."
+    fail $missing "cannot read $path; $writer writes it."
   }
-  if { [catch { json::json2dict [read_text $path "slew factors"] } values] || [catch { dict size $values }] } {
-    fail 1063 "$path is not a JSON object."
+  if { [catch { json::json2dict [read_text $path $what] } values] || [catch { dict size $values }] } {
+    fail $bad "$path is not a JSON object."
   }
-  foreach key {kit corner layer cells} {
-    if { ![dict exists $values $key] } {
-      fail 1063 "$path has no $key."
+  foreach key $keys {
+    if { ![dict exists $values {*}[split $key .]] } {
+      fail $bad "$path has no $key."
     }
   }
   foreach {key wanted} [list kit $kit_name corner $corner_name] {
-    if { [dict get $values $key] ne $wanted } {
-      fail 1063 "$path holds $key [dict get $values $key], not $wanted."
+    set field [expr {$place eq "" ? $key : "$place.$key"}]
+    set value [dict get $values {*}[split $field .]]
+    if { $value ne $wanted } {
+      fail $bad "$path holds $field $value, not $wanted."
     }
   }
   return $values
@@ -996,23 +1007,8 @@ proc rcwdrv::cell_kappa { values path cell } {
 ################################################################
 
 proc rcwdrv::read_cell_tables_json { path kit_name corner_name } {
-  package require json
-  if { ![file readable $path] } {
-    fail 1028 "cannot read $path; write_cells_json writes it."
-  }
-  if { [catch { json::json2dict [read_text $path "characterised cells"] } values] || [catch { dict size $values }] } {
-    fail 1028 "$path is not a JSON object."
-  }
-  foreach key {stage.kit stage.corner cells} {
-    if { ![dict exists $values {*}[split $key .]] } {
-      fail 1028 "$path has no $key."
-    }
-  }
-  foreach {key wanted} [list kit $kit_name corner $corner_name] {
-    if { [dict get $values stage $key] ne $wanted } {
-      fail 1028 "$path holds stage.$key [dict get $values stage $key], not $wanted."
-    }
-  }
+  set values [read_corner_json $path "characterised cells" write_cells_json {1028 1028} \
+                {stage.kit stage.corner cells} stage $kit_name $corner_name]
   if { [catch { dict size [dict get $values cells] }] } {
     fail 1028 "cells in $path is not a JSON object."
   }

@@ -722,6 +722,34 @@ A unit test checks on both kits that 11 parallel copies, the size built for
 6.3 Measured Results
 --------------------
 
-RESULTS
+The figures below are from the run at commit 718b8d9 on two cores. The
+slew factor ``kappa`` came out at 0.893 to 1.015 over every cell and
+corner. On the single-stage runs that fit it, the expression's stage delay
+lay between -9.1% and +20.5% of the transistor level (printed, not gated).
+The largest error, +20.5%, is sky130_fd_sc_hd__inv_8 behind the shortest
+wire, where its 47 ps stage delay is mostly its own.
+
+Of the 20 cases, 17 met both bounds on every chain and edge, with the
+worst gated share at 0.89 of the bound (sg13g2_inv_1 at one copy on 10 mm
+at typ_1p20V_25C, whose chosen chain took 3144 ps against 2890 ps from the
+expression). Every chosen chain lay within
+1.6% of its fastest neighbour, and the unit inverter's chosen chains within
+3.5% of the expression. The three cases that miss are the sized unit
+inverter on 3 mm at both sky130A corners and at typ_1p20V_25C. In each of
+them it is the neighbour with one segment (``k = 1``) whose rising input
+edge the expression times 11% to 20% slow, while its chosen chain lies
+within 3.5%. The three cases stand in ``signoff/pending`` with their
+measured errors. The classic expression lay 31% to 40% under the sized
+chains. For a cell at one copy it gives its own optimum size, not one copy,
+so its 68% to 91% gap there compares different chains. The chains of both
+kits and corners took 149.0 s of CPU time, against the 10 core-minutes of
+their budget.
+
+The planted fault ``ro_co_swap`` trades the written ``Ro`` and ``Co`` of
+sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__inv_8. The refitted ``kappa``
+absorbs most of the ``Ro`` swap in the slews, but the unit inverter's
+swapped ``Co`` misplaces its size and load, and the sized chains missed the
+expression by 12.4 to 12.5 times the bound in the same run's sign-off.
+Each kit and corner's cases are listed below.
 
 .. include:: ../runs/datasheet_repeaters.rst

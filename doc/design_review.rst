@@ -7,13 +7,14 @@ of the changed plan followed. Both looked for inputs on which the design would
 fail. Each failing case is listed here with the change that answers it and its
 status. The project holds the Liberty of both kits at both corners, the
 wire models with their checks, and the current-source driver models with
-their unseen-point bench. Repeaters, nets, SPEF, timed paths and the
-reliability figures are not built yet. A case whose part is built names the
-test, bench or report that covers it. A case whose part is not built yet
-stands open, and its row stays in the list of open items (``signoff/pending``)
-until the part and its gate exist. Figures of the project's own runs name
-the run that made them, and the run at commit 78ce98a is the one made for the
-driver models.
+their unseen-point bench, and the repeater expressions with their chain
+bench. Nets, SPEF, timed paths and the reliability figures are not built
+yet. A case whose part is built names the test, bench or report that covers
+it. A case whose part is not built yet stands open, and its row stays in the
+list of open items (``signoff/pending``) until the part and its gate exist.
+Figures of the project's own runs name the run that made them. The run at
+commit 78ce98a is the one made for the driver models, and the run at commit
+718b8d9 the one made for the repeaters.
 
 
 1. Review of the Plan
@@ -47,10 +48,9 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        corner on every run, and its sign-off row holds the worst share over
        every cell without a pending row. A pending row that names a passing
        model fails the bench. In the run at commit 78ce98a the worst share
-       was 0.18, with no pending row. The Ro and Co swap stands open until
-       the repeater bench is built (row ``rcwdrv:faults:ro_co_swap``),
-       because playback uses the tables and no unseen point moves when
-       ``Ro`` and ``Co`` are swapped (case 15).
+       was 0.18, with no pending row. The Ro and Co swap is caught by the
+       repeater bench instead (case 15), because playback uses the tables and
+       no unseen point moves when ``Ro`` and ``Co`` are swapped.
    * - 2
      - The Bakoglu and Meindl delay omits each repeater's intrinsic delay and
        output capacitance, so it cannot meet a 10% gate. ihp inv_1 on 10 mm of
@@ -62,8 +62,10 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
        ``Cp`` of each stage, and choose ``k`` and ``h`` from it. The classic
        ``k``, ``h`` and ``T50`` are reported beside it with their measured gap
        and are not gated (section 9).
-     - Stands open until the repeater bench is built (row
-       ``rcwdrv:repeaters:bench``).
+     - Built. ``report_repeaters`` prints both, and the repeater bench gates
+       the extended expression (case 20 gives its final form). In the run at
+       commit 718b8d9 the classic ``T50`` lay 31% to 40% under the sized
+       unit-inverter chains.
    * - 3
      - The sky130 instance multiplier ``m`` does not reach the transistors, so
        a repeater of size ``h`` is a unit cell. The inv_1 operating point draws
@@ -73,8 +75,11 @@ rcwdrv Architecture. The thirteen findings and their status are listed below.
      - Build a repeater of size ``h`` from ``round(h)`` parallel instances. A
        unit test checks on both kits that its DC output current is ``h`` times
        the unit cell's within 1% (section 9).
-     - Stands open until the sizing test is built (row
-       ``rcwdrv:repeaters:sizing``).
+     - Built. Tests ``chains-copies-sky130A`` and ``chains-copies-ihp-sg13g2``
+       in ``tests/chains.test`` build 11 copies, the size of ``h = 10.6``,
+       and find 11 times the unit cell's current within 1% with the input
+       high and low. The same test with one instance at ``m=11`` fails on
+       sky130A.
    * - 4
      - The ihp tech LEF holds the high-resistance corner. It gives Metal1
        0.135 ohm/sq and 20 ohm a via, where the typical ITF gives 0.110 ohm/sq
@@ -372,11 +377,11 @@ the first review's.
      - The linear summary is a regression ``delay = b(s) + 0.69 Ro CL`` at
        each slew of the grid. ``b(s)`` holds ``tint + 0.69 Ro Cp``, so the
        expression needs no separate ``Cp`` (sections 8.2 and 9).
-     - Built in part. The regression of ``report_drivers`` gives ``b(s)``
-       and ``Ro(s)`` at every slew of the grid (test
-       ``summary-ro-each-slew`` in ``tests/summary.test``). The repeater
-       expression that uses them stands open (row
-       ``rcwdrv:repeaters:bench``).
+     - Built. The regression gives ``b(s)`` and ``Ro(s)`` at every slew of
+       the grid (test ``summary-ro-each-slew`` in ``tests/summary.test``),
+       and the repeater expression interpolates ``Ro(s)`` for each stage's
+       slew. The stage delay itself now comes from the characterised
+       tables (case 20).
    * - 15
      - Only the unit inverter's ``Ro`` and ``Co`` reach a gate, so a swap
        between two other drive strengths passes. Swapping them between inv_8
@@ -386,8 +391,11 @@ the first review's.
      - The repeater bench also runs a chain of every cell at its own size,
        with ``k`` chosen by the expression. The probe put the swapped values
        72% to 138% off (sections 9 and 12.2).
-     - Stands open until the repeater bench is built (rows
-       ``rcwdrv:repeaters:bench`` and ``rcwdrv:faults:ro_co_swap``).
+     - Built. The bench runs every cell at its own size on 10 mm at every
+       corner. The planted fault ``ro_co_swap`` (inv_2 and inv_8) is caught
+       at 12.4 to 12.5 times the bound in the run at commit 718b8d9, through
+       the sized unit-inverter chains, while the cells' own chains moved
+       less than the bound (case 22).
    * - 16
      - The sizing check fails for any ``h`` not near an integer. ``h = 10.6``
        is built as 11 copies, which draw 1.038 times ``h`` units of current,
@@ -395,8 +403,9 @@ the first review's.
      - moderate
      - Compare ``round(h)`` copies with ``round(h)`` times the unit cell, and
        evaluate the expression at ``round(h)`` (section 9).
-     - Stands open until the sizing test is built (row
-       ``rcwdrv:repeaters:sizing``).
+     - Built. The sizing test compares ``round(h)`` copies with
+       ``round(h)`` times the unit cell, and the bench evaluates the
+       expression at ``n = round(h)``.
    * - 17
      - The scoring references overrun the per-driver budget and share no
        cache entry with the main job. References of 72 points cost 34 s
@@ -438,5 +447,68 @@ the first review's.
        at lengths that no chain uses, and ``b(s)`` and ``Ro(s)`` are taken at
        each stage's slew. The probe found all 65 chains within 7.4% and the
        chosen chain within 1.5% of its best neighbour (section 9).
-     - Stands open until the repeater bench is built (row
-       ``rcwdrv:repeaters:bench``).
+     - Built, with the stage delay of case 20. The chains have the extra
+       stages, ``kappa`` is fitted per cell (0.893 to 1.015 in the run at
+       commit 718b8d9) and ``Ro(s)`` is taken at each stage's slew. 17 of the
+       20 cases meet both bounds, and the other three stand in
+       ``signoff/pending`` (case 21).
+
+
+4. Findings of the Repeater Bench
+=================================
+
+The first runs of the repeater bench, on every case of both kits at both
+corners, gave three more findings. They are the project's own, from the
+bench's chains and the single-stage runs of ``fit_repeaters``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case (project's runs)
+     - severity
+     - fix
+     - status
+   * - 20
+     - The expression of case 19 timed every inverter chain at one copy a
+       stage 11% to 17% fast, on both kits, while the sized chains met the
+       bound. At slow slews the characterised delay grows with load along a
+       concave curve, and the straight line of the summary lies up to 25%
+       under the table at the middle loads of these stages
+       (sky130_fd_sc_hd__inv_2 at 358 ps and 36 fF: 177 ps in the table,
+       132 ps on the line). The sized chains passed only because that error
+       cancelled the resistive shielding of a strong driver behind a long
+       segment.
+     - serious
+     - Time each stage from the cell's delay table at an effective
+       capacitance (O'Brien and Savarino pi model of the copy's share of the
+       segment, charge matched over the copy's output ramp) and add the
+       Elmore lag of the far end. The slew keeps the summary's ``Ro(s)`` and
+       ``kappa``.
+     - Built. On the stored chains of the first runs, 17 of 20 cases moved
+       within 8.5% and the unit-size inverter chains from 11% to 17% fast to
+       at most 8.2% fast.
+   * - 21
+     - The neighbour with one segment (``k = 1``) of the sized unit
+       inverter on 3 mm is timed 11% to 20% slow on its rising input edge,
+       at both sky130A corners and at typ_1p20V_25C. Its falling edge and the
+       chosen chains lie within 3.5%.
+     - moderate
+     - Not found yet. The segment's resistance (462 ohm on sky130A met3) is
+       twice the driver's, so the far end's lag behind a fast near end is
+       the first suspect.
+     - Open. The three cases stand in ``signoff/pending`` with their
+       measured shares (1.13 to 1.95 of the bound).
+   * - 22
+     - With the stage delay from the tables, ``Ro`` reaches the expression
+       only through the slew, and ``fit_repeaters`` refits ``kappa`` on the
+       same ``Ro``, so a wrong ``Ro`` is largely absorbed. Under the planted
+       swap of inv_2 and inv_8, ``kappa`` came out at 2.85 and 0.30, and the
+       cells' own chains moved to 0.33 to 1.14 of the bound. The fault is
+       caught through the swapped ``Co`` in the sized unit-inverter chains.
+     - moderate
+     - Check ``kappa`` of each cell against a band set by the line's own
+       value (1.14 with no driver resistance) and the single-stage runs, or
+       score the single-stage slews with a fixed ``kappa``.
+     - Open. Named here and in the closing report of the repeater work.

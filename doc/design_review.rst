@@ -486,9 +486,10 @@ bench's chains and the single-stage runs of ``fit_repeaters``.
        segment, charge matched over the copy's output ramp) and add the
        Elmore lag of the far end. The slew keeps the summary's ``Ro(s)`` and
        ``kappa``.
-     - Built. On the stored chains of the first runs, 17 of 20 cases moved
-       within 8.5% and the unit-size inverter chains from 11% to 17% fast to
-       at most 8.2% fast.
+     - Built. On the chains that the bench stored at commit 0636498, 17 of
+       20 cases moved within 8.5% and the unit-size inverter chains from 11%
+       to 17% fast to at most 8.2% fast. In the run at commit 718b8d9 the
+       same 17 cases met both bounds, with a worst share of 0.89.
    * - 21
      - The neighbour with one segment (``k = 1``) of the sized unit
        inverter on 3 mm is timed 11% to 20% slow on its rising input edge,
@@ -504,9 +505,10 @@ bench's chains and the single-stage runs of ``fit_repeaters``.
      - With the stage delay from the tables, ``Ro`` reaches the expression
        only through the slew, and ``fit_repeaters`` refits ``kappa`` on the
        same ``Ro``, so a wrong ``Ro`` is largely absorbed. Under the planted
-       swap of inv_2 and inv_8, ``kappa`` came out at 2.85 and 0.30, and the
-       cells' own chains moved to 0.33 to 1.14 of the bound. The fault is
-       caught through the swapped ``Co`` in the sized unit-inverter chains.
+       swap of inv_2 and inv_8 in the sign-off of the run at commit 718b8d9,
+       ``kappa`` came out at 2.80 to 2.85 and 0.30 to 0.32, and the cells'
+       own chains moved to 0.33 to 1.14 of the bound. The fault is caught
+       through the swapped ``Co`` in the sized unit-inverter chains.
      - moderate
      - Check ``kappa`` of each cell against a band set by the line's own
        value (1.14 with no driver resistance) and the single-stage runs, or

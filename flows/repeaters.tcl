@@ -98,7 +98,8 @@ proc case_plan { run case } {
     set name [dict get $neighbour name]
     set k [dict get $neighbour k]
     set n [dict get $neighbour n]
-    set delays [rcwdrv::repeater_delay $model $k $n [dict get $row rint] [dict get $row cint]]
+    set delays [expr {$name eq "chosen" ? [dict get $row chains]
+                      : [rcwdrv::repeater_delay $model $k $n [dict get $row rint] [dict get $row cint]]}]
     dict set expressions $name $delays
     lappend chains [dict merge [rcwdrv::chain_of [chain_word $name] $k $n $delays] [dict create label $name]]
   }
@@ -117,26 +118,12 @@ proc chain_word { name } {
 # expression against each chain and edge, and the chosen chain's mean
 # delay over its best neighbour's
 proc case_scores { plan simulated } {
-  variable ::rcwdrv::repeater_bound_pct
-  set rows {}
-  set means [dict create]
-  foreach chain [dict get $plan chains] {
-    set label [dict get $chain label]
-    set figures [dict get $simulated [dict get $chain name]]
-    foreach edge {rise fall} {
-      set predicted [dict get $plan expressions $label $edge delay]
-      set measured [dict get $figures $edge delay]
-      lappend rows [dict create chain $label k [dict get $chain k] n [dict get $chain n] edge $edge \
-          expression $predicted simulated $measured \
-          error_pct [rcwdrv::error_pct $predicted $measured] \
-          share [rcwdrv::miss_ratio $predicted $measured $repeater_bound_pct 0.0]]
-    }
-    dict set means $label [expr {([dict get $figures rise delay] + [dict get $figures fall delay]) / 2.0}]
-  }
-  set worst [rcwdrv::worst_row $rows share]
-  set best [rcwdrv::best_neighbour $means]
-  return [dict create rows $rows means $means worst $worst best $best \
-            ratio [expr {[dict get $means chosen] / [dict get $means $best]}]]
+  set chains [lmap chain [dict get $plan chains] {
+    dict create label [dict get $chain label] k [dict get $chain k] n [dict get $chain n] \
+      expression [dict get $plan expressions [dict get $chain label]] \
+      simulated [dict get $simulated [dict get $chain name]]
+  }]
+  return [rcwdrv::chain_scores $chains]
 }
 
 ################################################################
@@ -218,8 +205,9 @@ proc repeaters { argv } {
     puts stderr "repeaters.tcl: $problem"
   }
   if { $gated ne {} } {
-    figure_line worst_share [tcl::mathfunc::max {*}[lmap name $gated {dict get $scores $name worst share}]]
-    figure_line neighbour_ratio [tcl::mathfunc::max {*}[lmap name $gated {dict get $scores $name ratio}]]
+    set figures [rcwdrv::gated_figures $scores $gated]
+    figure_line worst_share [dict get $figures worst_share]
+    figure_line neighbour_ratio [dict get $figures neighbour_ratio]
   }
   foreach case $cases {
     set name [dict get $case name]

@@ -291,9 +291,9 @@ proc rcwdrv::chain_figures { bench chain measured where } {
 # Each chain gets a deck of its own, named after the given deck, and all
 # of them go to the job pool as one batch. The sky130A models take about
 # 0.6 MB of memory a transistor, and a deck steps through the edges of
-# every chain it holds. One sky130A deck of five 10 mm chains (6 to 8
-# stages of 17 to 34 copies) took 3 GB and 700 s, one of those chains
-# alone 0.6 GB and 60 s.
+# every chain it holds. Under the arc deck's truncation limit one sky130A
+# deck of five 10 mm chains (6 to 8 stages of 17 to 34 copies) took 3 GB
+# and 700 s, one of those chains alone 0.6 GB and 60 s.
 proc rcwdrv::simulate_chains { kit_name bench header netlist chains deck_name stage } {
   if { $chains eq {} } {
     fail 1038 "simulate_chains $deck_name: no chains given."

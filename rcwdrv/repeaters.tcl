@@ -843,6 +843,7 @@ proc rcwdrv::fit_kappa { points } {
   }
   return [dict create kappa $kappa worst_pct $worst]
 }
+
 ################################################################
 # Slew factor runs
 ################################################################
@@ -1167,4 +1168,64 @@ proc rcwdrv::best_neighbour { means } {
     fail 1067 "best_neighbour: no neighbour beside the chosen chain ([join [dict keys $means] {, }])."
   }
   return $best
+}
+
+
+################################################################
+# Chain scores
+################################################################
+
+# Each chain is a dict of label, k, n, its expression (a repeater_delay
+# result) and its simulated figures by input edge. Every chain and edge
+# is held to the bound, and the chosen chain's mean delay over both
+# edges is compared with its fastest neighbour's.
+proc rcwdrv::chain_scores { chains } {
+  variable repeater_bound_pct
+  set rows {}
+  set means [dict create]
+  foreach chain $chains {
+    set label [dict get $chain label]
+    foreach edge {rise fall} {
+      set predicted [dict get $chain expression $edge delay]
+      set measured [dict get $chain simulated $edge delay]
+      if { ![finite_number $measured] || !($measured > 0.0) || ![finite_number $predicted] } {
+        fail 1068 "chain_scores: chain $label ($edge) has expression '$predicted' and simulated '$measured';\
+                   both must be finite and the simulated delay positive."
+      }
+      lappend rows [dict create chain $label k [dict get $chain k] n [dict get $chain n] edge $edge \
+          expression $predicted simulated $measured error_pct [error_pct $predicted $measured] \
+          share [miss_ratio $predicted $measured $repeater_bound_pct 0.0]]
+    }
+    dict set means $label [expr {([dict get $chain simulated rise delay] + [dict get $chain simulated fall delay]) / 2.0}]
+  }
+  if { ![dict exists $means chosen] } {
+    fail 1068 "chain_scores: no chosen chain among [join [dict keys $means] {, }]."
+  }
+  set best [best_neighbour $means]
+  return [dict create rows $rows means $means worst [worst_row $rows share] best $best \
+            ratio [expr {[dict get $means chosen] / [dict get $means $best]}]]
+}
+
+# the sign-off figures, the greatest of the gated cases' worst shares
+# and of their ratios
+proc rcwdrv::gated_figures { scores names } {
+  if { $names eq {} } {
+    fail 1069 "gated_figures: no gated case."
+  }
+  set share ""
+  set ratio ""
+  foreach name $names {
+    if { ![dict exists $scores $name] } {
+      fail 1069 "gated_figures: case $name has no scores."
+    }
+    set case_share [dict get $scores $name worst share]
+    set case_ratio [dict get $scores $name ratio]
+    if { $share eq "" || $case_share > $share } {
+      set share $case_share
+    }
+    if { $ratio eq "" || $case_ratio > $ratio } {
+      set ratio $case_ratio
+    }
+  }
+  return [dict create worst_share $share neighbour_ratio $ratio]
 }

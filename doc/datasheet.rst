@@ -473,7 +473,10 @@ voltage of a node in femtocoulombs, and the current through 1 fF on that
 node, which is the charge's time derivative, is drawn from the gate or drain
 net by a current-controlled source. A 1 Gohm resistor from each drain net to
 each rail keeps the matrix regular, because the flat end of a current table
-leaves the drain without a DC path. Every ``drivers.sp`` sets
+leaves the drain without a DC path. The tables hold at the corner's supply.
+Every source of the model is taken against node 0, so its supply ports carry
+only the rail resistors and its well ports nothing, and a supply that moves
+is not modelled. Every ``drivers.sp`` sets
 ``.option noopiter``, so that each operating point of a deck that includes
 it starts with gmin stepping, because plain Newton steps carried a buffer's
 output beyond its tables. The ``table2d`` order is 2. The tables are written

@@ -121,8 +121,10 @@ written cell:
     report_drivers -kit sky130A -corner tt_025C_1v80
 
 A deck includes `build/sky130A/tt_025C_1v80/drivers.sp` and instantiates
-`sky130_fd_sc_hd__inv_2_csm` where it would place the cell. The table files
-are named by absolute path, so a build folder cannot be moved.
+`sky130_fd_sc_hd__inv_2_csm` where it would place the cell, with its ground
+on node 0 and its supply at the corner's voltage, because the model's sources
+ignore its supply ports. The table files are named by absolute path, so a
+build folder cannot be moved.
 
 Wires are built from the layers of a kit that has been read. A wire's
 resistance and capacitance, and the closed-form delay of a driver, wire and
